@@ -1,0 +1,72 @@
+# Jurvo build
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+.PHONY: all xschem rtl stimulus test check levels signoff clean
+
+all: xschem rtl stimulus
+
+# Cell netlists
+# xschem exits 1 with no netlist when HOME has no .xschem, so it gets a home of its own.
+# Its exit code is not reliable (10 on complete netlists), so the netlist itself is checked.
+xschem: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/gates/*.s?? xschem/parts/*.s??)
+	@mkdir -p build/xschem build/xschem_home/.xschem
+	@echo "netlist $*"
+	@rm -f $@
+	@cd xschem && HOME=$(abspath build/xschem_home) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem $*.sch >../build/xschem/$*.log 2>&1 || true
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ && ! grep -qi 'error' build/xschem/$*.log \
+	  || { echo "xschem gave no complete netlist for $*"; cat build/xschem/$*.log; exit 1; }
+
+# Conversion logic for d_cosim
+rtl: build/rtl/jurvo_ctrl.vvp
+
+build/rtl/jurvo_ctrl.vvp: rtl/jurvo_ctrl.sv rtl/jurvo_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s jurvo_ctrl_cosim -o $@ $^
+
+# Logic testbench
+# vvp exits 0 even when checks fail, so the verdict is read from the closing line.
+.PHONY: logic-test
+logic-test: build/rtl/jurvo_ctrl_tb.vvp
+	@set -o pipefail; vvp -n $< | tee build/rtl/jurvo_ctrl_tb.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/jurvo_ctrl_tb.log
+
+build/rtl/jurvo_ctrl_tb.vvp: rtl/jurvo_ctrl.sv rtl/jurvo_ctrl_cosim.sv tests/logic/jurvo_ctrl_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s jurvo_ctrl_tb -o $@ $^
+
+# Bench stimulus
+stimulus: build/stim/dc16.txt
+
+build/stim/dc16.txt: tests/cases/dc16_levels.txt benches/stimulus.tcl
+	tclsh benches/stimulus.tcl $< $@
+
+# Measurement tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# The 16 levels at tt, codes and INL
+levels: all
+	signoff sim signoff/jurvo.toml dc16 --corner tt
+
+signoff: all
+	signoff run signoff/jurvo.toml
+
+# Everything that CI runs: the build, the tests and the whole sign-off
+check: all
+	$(MAKE) test
+	$(MAKE) logic-test
+	signoff run signoff/jurvo.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,162 @@
+Cells and phases
+================
+
+Jurvo is built from nine leaf cells, each an xschem schematic in ``xschem/``, and
+the conversion logic in ``rtl/``. The converter netlist ``spice/jurvo.spice``
+instantiates the cells by position, so each schematic declares its pins in
+exactly the order given here (the order of the ``ipin``, ``opin`` and ``iopin``
+instances in the file). Every cell has ``VDD`` and ``VSS``. Logic levels are
+full swing, and a control input is active high unless its name ends in ``B``.
+
+Cell ports
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Cell
+     - Ports, in order
+     - Function
+   * - bootstrap
+     - VIN BOOT PD B16 B8 B4 B2 B1 B0 VDD VSS
+     - One side. Six bootstrapped NMOS switches share one boosted gate and
+       connect VIN to the six bottom-plate groups of one side of cdac1 while
+       BOOT is high. PD high clamps the boosted gate and discharges the
+       bootstrap capacitor.
+   * - cdac1
+     - B16P B8P B4P B2P B1P B0P B16N B8N B4N B2N B1N B0N TOPP TOPN
+       UP4 UP3 UP2 UP1 UP0 DN4 DN3 DN2 DN1 DN0 HOLD TOP VREFP VREFN VCM VDD VSS
+     - 2 x 32 units (16, 8, 4, 2, 1, dummy). While HOLD is high, group k
+       of side P goes to VREFP when UPk is high, to VREFN when DNk is high and
+       to VCM otherwise; side N is mirrored. TOP high ties both top plates to
+       VCM.
+   * - cdac2
+     - VOUTP VOUTN TOPP TOPN UP4 UP3 UP2 UP1 UP0 DN4 DN3 DN2 DN1 DN0
+       TRK HOLD TOP VREFP VREFN VCM VDD VSS
+     - As cdac1, with smaller units. While TRK is high, every bottom plate of
+       side P follows VOUTP and of side N follows VOUTN.
+   * - comparator
+     - INP INN CLKC FORCE OUTP OUTN Q VDD VSS
+     - StrongARM latch. OUTP and OUTN are low while CLKC is low, and one of
+       them rises after CLKC rises (OUTP when INP > INN). Q is the output
+       latch and holds the last decision through reset. FORCE high ends a
+       tie by pulling the latch to OUTN.
+   * - ready
+     - OUTP OUTN CLKC READY FORCE VDD VSS
+     - READY rises after either output, late enough for Q to be settled.
+       FORCE rises if no decision has come about 2 ns past the nominal
+       decision time at the corner, and falls with CLKC.
+   * - sartimer
+     - EN HOLD READY CLKC VDD VSS
+     - CLKC is low while EN or HOLD is low, falls at once when READY rises, and
+       rises a settle delay after HOLD rises or READY falls. The delay is a
+       replica of the CDAC's switch and unit RC.
+   * - resamp
+     - TOPP TOPN VOUTP VOUTN AMP AZ PD VCM VDD VSS
+     - Ring amplifier with C_AZ, Cf, SC CMFB and switches. TOPP and TOPN are
+       the cdac1 top plates, which are the summing nodes. AMP high
+       amplifies, with Cf from TOPP to VOUTP and from TOPN to VOUTN. AZ high
+       auto-zeroes the first stage, parks stages 2 and 3, holds the outputs
+       at VCM and refreshes the CMFB. With neither, the amplifier is off
+       and its outputs are held at VCM. PD resets every bias-holding
+       capacitor.
+   * - clkgen
+     - CLK SP AMPREQ PD CLKI TOP1 AZ BOOT HOLD1 TOP2 TRK2 HOLD2 AMP VDD VSS
+     - Buffers CLK (CLKI, to the logic) and makes every phase below from
+       CLK, the logic's SP and AMPREQ, and PD. In power-down every output
+       but CLKI is low.
+   * - refdecap
+     - VREFP VREFN VCM VSS
+     - MIM decoupling of the three references.
+
+Conversion logic
+----------------
+
+``rtl/jurvo_ctrl.sv`` runs in ngspice through d_cosim on Icarus. Its co-simulation
+wrapper has one input and one output vector. The first node listed on a d_cosim
+instance is the most significant bit of the vector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Direction
+     - Meaning
+   * - PD
+     - in
+     - power-down, asserts asynchronously
+   * - CLKI
+     - in
+     - buffered CLK
+   * - READY1, Q1
+     - in
+     - stage-1 ready and decision (Q1 high: input above the DAC level)
+   * - READY2, Q2
+     - in
+     - stage-2 ready and decision
+   * - SP
+     - out
+     - high during the CLK period that ends with the sampling edge
+   * - AMPREQ
+     - out
+     - stage 1 has made its five decisions; amplification may start
+   * - GO1, GO2
+     - out
+     - a search of stage 1 or 2 is under way (sartimer EN)
+   * - UP1[4:0], DN1[4:0]
+     - out
+     - cdac1 switch requests, bit 4 on the 16-unit group
+   * - UP2[4:0], DN2[4:0]
+     - out
+     - cdac2 switch requests
+   * - DOUT[9:0], DVALID
+     - out
+     - output code and its strobe
+
+Phases
+------
+
+A conversion lasts two CLK periods (100 ns at 10 MS/s). The sampling edge is the
+CLK rise that ends the period in which SP is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - High
+     - Edges
+   * - TOP1, AZ
+     - SP high and CLK low: stage-1 tracking and auto-zero
+     - rise about 0.7 ns after the CLK fall, after TRK2 has fallen; fall
+       first at the sampling edge
+   * - BOOT
+     - as TOP1, with HOLD1 low
+     - falls 0.2 to 0.5 ns after TOP1 (bottom-plate sampling)
+   * - HOLD1
+     - from BOOT's fall until tracking starts (the CLK fall with SP high)
+     - never overlaps BOOT
+   * - AMP
+     - from AMPREQ to the CLK fall
+     - falls 0.2 to 0.5 ns after TOP2
+   * - TOP2
+     - as AMP
+     - falls first at the CLK fall (stage-2 sampling edge)
+   * - TRK2
+     - as AMP, with HOLD2 low
+     - never overlaps HOLD2
+   * - HOLD2
+     - from TRK2's fall to the next AMPREQ
+     - 
+
+In power-down the logic drives every output low without a clock, clkgen holds
+every phase low, and resamp resets C_AZ and the CMFB capacitors.
+
+Devices
+-------
+
+Every device is the kit's: ``nfet_01v8``, ``pfet_01v8``, ``nfet_01v8_lvt``,
+``pfet_01v8_hvt``, ``cap_mim_m3_1`` and ``res_high_po``. Each MOS gives its
+junction areas and perimeters (``ad as pd ps``). Matched units are separate
+instances, because copies made with ``m`` share one mismatch draw. Each
+schematic carries its estimated wire loads as ``parax_cap`` instances.

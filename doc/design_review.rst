@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and again later from the plan alone. Each finding
+below is a failing case that was worked through the plan, with its fix and the
+run that now covers it. Runs named here are benches of ``signoff/jurvo.toml``
+unless the table says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Both top plates float at VCM after bottom-plate sampling, so the first
+       comparison sees 0 V for every input. With +0.6 V in and a wrong first
+       decision stage 2 clips and the code is 527 instead of 896.
+     - serious
+     - After the input switches open, clkgen raises HOLD1 and every bottom
+       plate goes to VCM. The first comparator clock waits for the sartimer's
+       settle delay after HOLD1.
+     - dc16 at every corner (levels at -52 and +52 mV lie 2 mV from a
+       stage-1 threshold), and the vcm_step bench, which measures the top
+       plates against -Vin at the first comparator clock.
+   * - R2
+     - At ss and -40 C a decision takes about 4.3 ns, so a 10 MHz clock at
+       50 % left 26 ns of amplification against 30 ns of settling.
+     - serious
+     - CLK runs at 20 MHz. Search and amplification share three half
+       periods (75 ns) and tracking takes the fourth. The settle delay is a
+       replica of the CDAC's switch and unit RC.
+     - dc16, which prints the longest search (search_max_ns) and the
+       shortest amplification window (amp_min_ns) at each corner, and the
+       linearity rows.
+   * - R3
+     - A guard at 9 ns turns one stuck decision into 6 ns of lost
+       amplification, and a noiseless run at exactly 0 V ties on every
+       conversion.
+     - moderate
+     - The ready cell raises FORCE about 2 ns past the nominal decision
+       time, and FORCE pulls the comparator to a decision.
+     - the tie bench: the converter at exactly 0 V differential, tt, nominal
+       devices, every valid code 511 or 512.
+   * - R4
+     - A stage that just meets 0.1 % in 30 ns still moves 1.7 mV in the last
+       5 ns of a 30 ns window, and a settling bench whose window ends at
+       30 ns can never report more than 30 ns.
+     - serious
+     - residue_step uses a 45 ns window. residue_loop holds amplification
+       for 150 ns and auto-zero for 100 ns and measures the last 10 ns of
+       each.
+     - residue_step and residue_loop at every corner and at -40, 27 and
+       85 C.
+   * - R5
+     - With its output tied to its input the whole ring amplifier sees 19
+       times the loop gain of amplification, so a dead zone wide enough for
+       auto-zero is far too wide for amplification.
+     - moderate
+     - Only the first stage is auto-zeroed, with the triode-PMOS loop
+       setting its common mode. Stages 2 and 3 stay parked, and the CMFB
+       refreshes in that phase.
+     - residue_loop (auto-zero window) and residue_start.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The stability figure measured the differential output alone. A CMFB
+       or first-stage common-mode limit cycle moves both outputs together
+       and passes unseen.
+     - serious
+     - residue_loop's ripple_mv is the largest of the differential and the
+       common-mode peak-to-peak, for the outputs over the last 10 ns of
+       amplification and for the first stage (its auto-zeroed inputs and its
+       outputs) over the last 10 ns of auto-zero.
+     - residue_loop, and the measurement tests, which feed a common-mode
+       oscillation under a quiet difference.
+   * - C2
+     - The settling row is the extracted stage's, but a configuration of
+       kind models judges the schematic. A schematic that settles in 28 ns
+       can pass while the drawn stage takes 34 ns.
+     - serious
+     - The residue stage gets a configuration of kind analog when it is
+       drawn, with residue_step on its extracted netlist. Until then the
+       settling figure is marked as the schematic's, and the extracted row
+       stands in signoff/pending.
+     - open: listed in signoff/pending until the layout exists.
+   * - C3
+     - PD's release can be taken one CLK period early or late, which moves
+       the sampling instant by half a sample from one line to the next, and
+       a receiver on the 20 MHz CLK that reads DVALID as a level takes every
+       code twice.
+     - moderate
+     - DOUT and DVALID change only on the sampling CLK rise, DVALID is high
+       for one CLK period per code, and the datasheet gives PD's set-up time
+       to CLK and the sampling edge counted from its release.
+     - the logic testbench (strobe pattern and latency) and the wakeup
+       bench.
+   * - C4
+     - PD is the only reset. If the supply rises with PD low, the flops
+       clocked by READY can start in a state that requests no comparator
+       clock, and the converter never starts.
+     - serious
+     - Each stage's sampling edge clears its search state from the CLK
+       side, so no state survives a conversion. The port table says that PD
+       must be high at power-up.
+     - the logic testbench, which starts a search from a corrupt state and
+       from a stopped READY.

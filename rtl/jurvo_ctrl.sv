@@ -1,0 +1,182 @@
+// Jurvo conversion control
+
+`timescale 1ns/1ps
+
+module jurvo_ctrl (
+    input  logic       PD,
+    input  logic       CLKI,
+    input  logic       READY1,
+    input  logic       Q1,
+    input  logic       READY2,
+    input  logic       Q2,
+    output logic       SP,
+    output logic       AMPREQ,
+    output logic       GO1,
+    output logic       GO2,
+    output logic [4:0] UP1,
+    output logic [4:0] DN1,
+    output logic [4:0] UP2,
+    output logic [4:0] DN2,
+    output logic [9:0] DOUT,
+    output logic       DVALID
+);
+
+    logic       pd_meta;
+    logic       pd_sync;
+    logic       reset;
+    logic       sp_delayed;
+    logic       armed1;
+    logic       armed2;
+    logic       clear1;
+    logic       clear2;
+    logic [4:0] decided1;
+    logic [4:0] next1;
+    logic       done1;
+    logic [4:0] up2;
+    logic [4:0] dn2;
+    logic [4:0] decided2;
+    logic [4:0] next2;
+    logic       last2;
+    logic       done2;
+    logic [4:0] d1_held;
+    logic [9:0] code;
+    logic [1:0] filled;
+
+    // Correct the two stage codes
+    function automatic logic [9:0] correct(input logic [4:0] d1, input logic [5:0] d2);
+        logic [10:0] sum;
+        logic [10:0] shifted;
+        sum = {1'b0, d1, 5'b00000} + {5'b00000, d2};
+        shifted = sum - 11'd16;
+        if (sum < 11'd16)
+            correct = 10'd0;
+        else if (sum > 11'd1039)
+            correct = 10'd1023;
+        else
+            correct = shifted[9:0];
+    endfunction
+
+    // Synchronise power-down release
+    // PD also enters the reset directly, so a PD that is already high at time 0,
+    // which d_cosim delivers with no edge, still clears every register.
+    always_ff @(posedge CLKI or posedge PD)
+        if (PD) begin
+            pd_meta <= 1'b1;
+            pd_sync <= 1'b1;
+        end else begin
+            pd_meta <= 1'b0;
+            pd_sync <= pd_meta;
+        end
+
+    assign reset = PD | pd_sync;
+
+    // Sample phase and first sampling edge
+    always_ff @(posedge CLKI or posedge reset)
+        if (reset) begin
+            SP     <= 1'b0;
+            armed1 <= 1'b0;
+        end else begin
+            SP <= ~SP;
+            if (SP)
+                armed1 <= 1'b1;
+        end
+
+    // SP half a period late, and the first stage-2 sampling edge
+    always_ff @(negedge CLKI or posedge reset)
+        if (reset) begin
+            sp_delayed <= 1'b0;
+            armed2     <= 1'b0;
+        end else begin
+            sp_delayed <= SP;
+            if (SP && armed1)
+                armed2 <= 1'b1;
+        end
+
+    // Clear the searches between conversions
+    // Stage 1 is held clear during tracking and stage 2 during the half period
+    // before its sampling edge, which also restarts a search whose readies stopped.
+    // The windows are decoded from SP and sp_delayed, never from CLKI, because
+    // SP & CLKI pulses at every sampling edge and would clear a finished stage 2.
+    assign clear1 = reset | ~armed1 | (SP & sp_delayed);
+    assign clear2 = reset | ~armed2 | (SP & ~sp_delayed);
+
+    // Stage-1 search
+    assign decided1 = UP1 | DN1;
+    assign next1    = ~decided1 & {1'b1, decided1[4:1]};
+    assign done1    = decided1[0];
+
+    always_ff @(posedge READY1 or posedge clear1)
+        if (clear1) begin
+            UP1 <= 5'b00000;
+            DN1 <= 5'b00000;
+        end else begin
+            for (int k = 0; k < 5; k++)
+                if (next1[k]) begin
+                    UP1[k] <= Q1;
+                    DN1[k] <= ~Q1;
+                end
+        end
+
+    assign GO1    = ~clear1 & ~done1;
+    assign AMPREQ = done1;
+
+    // Stage-2 search
+    assign decided2 = up2 | dn2;
+    assign next2    = ~decided2 & {1'b1, decided2[4:1]};
+
+    always_ff @(posedge READY2 or posedge clear2)
+        if (clear2) begin
+            up2   <= 5'b00000;
+            dn2   <= 5'b00000;
+            last2 <= 1'b0;
+            done2 <= 1'b0;
+        end else begin
+            for (int k = 0; k < 5; k++)
+                if (next2[k]) begin
+                    up2[k] <= Q2;
+                    dn2[k] <= ~Q2;
+                end
+            if (decided2[0] && !done2) begin
+                last2 <= Q2;
+                done2 <= 1'b1;
+            end
+        end
+
+    // Return cdac2 to VCM after the sixth decision
+    assign UP2 = up2 & {5{~done2}};
+    assign DN2 = dn2 & {5{~done2}};
+    assign GO2 = ~clear2 & ~done2;
+
+    // Hold D1 while stage 2 converts
+    // D1 is taken at the CLKI rise inside the conversion, well after the
+    // search and before tracking clears it.
+    always_ff @(posedge CLKI or posedge reset)
+        if (reset)
+            d1_held <= 5'b00000;
+        else if (!SP)
+            d1_held <= UP1;
+
+    // Correct at the CLKI fall of the first period
+    // Stage 2 of the previous sample has finished by then, and is not restarted
+    // for another half period.
+    always_ff @(negedge CLKI or posedge reset)
+        if (reset)
+            code <= 10'd0;
+        else if (!SP)
+            code <= correct(d1_held, {up2, last2});
+
+    // Output register and strobe
+    always_ff @(posedge CLKI or posedge reset)
+        if (reset) begin
+            DOUT   <= 10'd0;
+            DVALID <= 1'b0;
+            filled <= 2'b00;
+        end else if (SP) begin
+            DOUT   <= code;
+            DVALID <= filled[1];
+            filled <= {filled[0], 1'b1};
+        end else begin
+            DVALID <= 1'b0;
+        end
+
+endmodule

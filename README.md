@@ -1,0 +1,76 @@
+# Jurvo
+
+Jurvo is a 10-bit, 10 MS/s SAR-assisted pipeline ADC macro for SKY130 at 1.8 V.
+A 5-bit first-stage SAR samples the input on its own capacitor DAC, and a fully
+differential, self-biased ring amplifier multiplies the residue by 16 onto a
+6-bit second-stage SAR. One bit of interstage redundancy gives 5 + 6 - 1 = 10
+bits. The converter powers down between video lines and wakes to a valid code
+within 1 us.
+
+```
+ VINP/VINN -> [bootstrap x2] -> [cdac1: 5b MCS] --top plates = summing node--+--> [comparator] -> [ready] -> ctrl
+                                    ^ VREFP VREFN VCM                          |        ^ [sartimer]
+                                    |                                     C_AZ |
+                               ctrl bits                             [resamp: ring amplifier,
+                                                                      Cf = 2 Cu1, SC CMFB, AZ switches]
+                                                                               | VOUTP/VOUTN (x16)
+                                                                               v
+                                 [cdac2: 6b MCS, reset to VCM] -> [comparator] -> [ready] -> ctrl -> DOUT[9:0], DVALID
+ CLK, PD -> [clkgen: sampling edges, non-overlap, amplifier phases] <-> ctrl
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | every block |
+| VINP, VINN | input | 0.8 V common mode, 0.4 to 1.2 V each | 1.6 Vpp differential full scale |
+| VREFP, VREFN, VCM | input | 1.2, 0.4, 0.8 V | references, decoupled on chip |
+| CLK | input | CMOS, 20 MHz, 50 % duty | two periods a conversion; the sampling edge is every other rising edge |
+| PD | input | CMOS, high = power-down | asserts asynchronously; must be high at power-up, because it is the only reset |
+| DOUT[9:0] | output | CMOS, offset binary | code 0 at -0.8 V, 1023 at +0.8 V differential, latency two conversions |
+| DVALID | output | CMOS | high for one CLK period per valid code; low in power-down and wake-up |
+
+PD's release is registered on a CLK rise. PD must fall at least 1 ns before a
+CLK rise for that rise to count as the first after the release, and the first
+sampling edge is then the fourth CLK rise, counted from that one. DOUT and
+DVALID change only on a sampling edge: DVALID rises with a new code and falls
+at the next CLK rise, so a receiver clocked by CLK takes each code exactly once
+on the rise that follows a sampling edge.
+
+## Using the project
+
+You need the tools of the `chip` machine on PATH (xschem, ngspice 45 with
+d_cosim, Icarus Verilog, tclsh, Python 3 with numpy and pytest) and the
+project's sign-off tool, `signoff`. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
+stands in `signoff/pending`.
+
+Convert the 16 DC levels at tt and print the codes and the INL:
+
+    make levels
+
+Build everything and run the tests and the whole sign-off, as CI does:
+
+    make check
+
+Both commands build what they need from source (xschem netlists, the compiled
+logic for d_cosim and the bench stimulus). CI runs `.ci/run`, which installs the
+packages that the tests import and then runs `make check`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | the nine leaf cells, with gates/ and parts/ below them |
+| spice/ | the converter netlist |
+| rtl/ | the conversion logic and its d_cosim wrapper |
+| benches/ | ngspice decks, their shared fixture and the stimulus script |
+| measure/ | Python measurement, run by signoff after each deck |
+| signoff/ | jurvo.toml, the locked limits and the pending list |
+| tests/ | measurement tests, the logic testbench, cases/ and faults/ |
+| doc/ | cells, design review, failures |
