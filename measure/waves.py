@@ -218,3 +218,14 @@ def main(bench, measure, arguments=None):
     for line in lines:
         print(line)
     return 0
+
+
+def codes_after_release(waves, bits):
+    """(rise, code) of every DVALID pulse after PD's last fall, DOUT read mid-pulse."""
+    releases = edges(waves, "pd", "fall")
+    if releases.size == 0:
+        raise MeasureError("PD never falls")
+    release = releases[-1]
+    strobes = [(rise, fall) for rise, fall in pulses(waves, "dvalid") if rise > release]
+    return release, [(rise, code_at(waves, bits, (rise + fall) / 2)) for rise, fall in strobes]
+

@@ -5,8 +5,10 @@
 * because the path of the compiled logic is known only there, and sets
 * .param vdd to the supply of the corner.
 
-* Logic delay: clock to output of a kit flip-flop (sky130_fd_sc_hd__dfrtp_1 into a
-* light load), 0.6 ns at ss and -40 C, 0.35 ns at tt and 0.25 ns at ff
+* Logic delay: clock to Q of the kit's sky130_fd_sc_hd__dfrtp_1 into 1.3 to 3.5 fF,
+* read from its Liberty (0.31 ns at tt, 0.61 ns at ss and -40 C, 0.19 ns at ff
+* and 100 C), taken as 0.35, 0.6 and 0.25 ns. The routed logic's own figures
+* replace these once the flow exists.
 .param tlogic = {vdd < 1.7 ? 0.6n : (vdd > 1.9 ? 0.25n : 0.35n)}
 
 * Bridges: a gate's threshold at mid-supply on the way in, a kit buffer's

@@ -33,6 +33,19 @@ def logic(time, intervals, high=1.8, ramp=0.1 * NS):
     return value
 
 
+def strobed_codes(path, codes, pd_pulses, first, vdd=1.8):
+    """Record of PD and of a DVALID strobe every 100 ns from first, each with its DOUT code."""
+    time = np.arange(0, first + 100 * NS * len(codes) + 50 * NS, 0.25 * NS)
+    pd = logic(time, pd_pulses, high=vdd)
+    starts = first + 100 * NS * np.arange(len(codes))
+    dvalid = logic(time, [(start, start + 50 * NS) for start in starts], high=vdd)
+    columns = {"time": time, "pd": pd, "dvalid": dvalid, "vdd": np.full_like(time, vdd)}
+    for bit in range(9, -1, -1):
+        intervals = [(start, start + 100 * NS) for start, code in zip(starts, codes) if (code >> bit) & 1]
+        columns[f"dout{bit}"] = logic(time, intervals, high=vdd)
+    return write_dat(path, columns)
+
+
 def run_module(module, *arguments, signoff_dir=None):
     """Run python3 -m measure.MODULE from the project root, as signoff does."""
     environment = dict(os.environ)

@@ -1,24 +1,15 @@
 # Tests of the tie measurement
 
-import numpy as np
 import pytest
 
-from conftest import NS, logic, printed_figures, run_module, write_dat
+from conftest import NS, printed_figures, run_module, strobed_codes
 from measure.tie import measure
 from measure.waves import MeasureError
 
 
 def record(path, codes, release=100 * NS, first=400 * NS, vdd=1.8):
     """PD high until release; strobes every 100 ns from first, each with its code."""
-    time = np.arange(0, first + 100 * NS * len(codes) + 50 * NS, 0.25 * NS)
-    pd = logic(time, [(5 * NS, release)], high=vdd)
-    starts = first + 100 * NS * np.arange(len(codes))
-    dvalid = logic(time, [(start, start + 50 * NS) for start in starts], high=vdd)
-    columns = {"time": time, "pd": pd, "dvalid": dvalid, "vdd": np.full_like(time, vdd)}
-    for bit in range(9, -1, -1):
-        intervals = [(start, start + 100 * NS) for start, code in zip(starts, codes) if (code >> bit) & 1]
-        columns[f"dout{bit}"] = logic(time, intervals, high=vdd)
-    return write_dat(path, columns)
+    return strobed_codes(path, codes, [(5 * NS, release)], first, vdd)
 
 
 @pytest.mark.parametrize("codes, low, high", [

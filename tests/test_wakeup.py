@@ -1,9 +1,8 @@
 # Tests of the wake-up measurement
 
-import numpy as np
 import pytest
 
-from conftest import NS, logic, printed_figures, run_module, write_dat
+from conftest import NS, printed_figures, run_module, strobed_codes
 from measure.waves import MeasureError
 from measure.wakeup import measure
 
@@ -12,15 +11,7 @@ BITS = [f"dout{k}" for k in range(9, -1, -1)]
 
 def record(path, codes, release=300 * NS, first=700 * NS, pd_pulses=((0, 100 * NS),), vdd=1.8):
     """PD high until release; strobes every 100 ns from first, each with its code."""
-    time = np.arange(0, first + 100 * NS * len(codes) + 50 * NS, 0.25 * NS)
-    pd = logic(time, list(pd_pulses) + [(150 * NS, release)], high=vdd)
-    starts = first + 100 * NS * np.arange(len(codes))
-    dvalid = logic(time, [(start, start + 50 * NS) for start in starts], high=vdd)
-    columns = {"time": time, "pd": pd, "dvalid": dvalid, "vdd": np.full_like(time, vdd)}
-    for bit in range(9, -1, -1):
-        intervals = [(start, start + 100 * NS) for start, code in zip(starts, codes) if (code >> bit) & 1]
-        columns[f"dout{bit}"] = logic(time, intervals, high=vdd)
-    return write_dat(path, columns)
+    return strobed_codes(path, codes, list(pd_pulses) + [(150 * NS, release)], first, vdd)
 
 
 def test_first_code_time_and_error(tmp_path):
