@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all xschem rtl stimulus test check levels signoff clean
+.PHONY: all xschem rtl stimulus packages test check levels signoff clean
 
 all: xschem rtl stimulus
 
@@ -51,19 +51,24 @@ stimulus: build/stim/dc16.txt
 build/stim/dc16.txt: tests/cases/dc16_levels.txt benches/stimulus.tcl
 	tclsh benches/stimulus.tcl $< $@
 
+# Python packages that the measurement and its tests import
+packages:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest
+
 # Measurement tests
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
 # The 16 levels at tt, codes and INL
-levels: all
+levels: all packages
 	signoff sim signoff/jurvo.toml dc16 --corner tt
 
 signoff: all
 	signoff run signoff/jurvo.toml
 
 # Everything that CI runs: the build, the tests and the whole sign-off
-check: all
+check: all packages
 	$(MAKE) test
 	$(MAKE) logic-test
 	signoff run signoff/jurvo.toml

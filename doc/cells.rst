@@ -160,3 +160,14 @@ Every device is the kit's: ``nfet_01v8``, ``pfet_01v8``, ``nfet_01v8_lvt``,
 junction areas and perimeters (``ad as pd ps``). Matched units are separate
 instances, because copies made with ``m`` share one mismatch draw. Each
 schematic carries its estimated wire loads as ``parax_cap`` instances.
+
+Sub-schematics
+--------------
+
+The cells share a few sub-schematics, which xschem writes into each cell's
+netlist: the gates in ``xschem/gates/`` (``inverter``, ``nand2``, ``nand3``
+and ``nor2``, sized by their instance parameters) and the CDAC bit slice in
+``xschem/parts/dacslice``. A slice decodes one bit's UP and DN requests with
+HOLD and drives the three bottom-plate switches of both sides. Its VCM gate
+opens before either reference switch closes. Only the nine cells above are
+listed to the sign-off; the sub-schematics reach it inside their netlists.

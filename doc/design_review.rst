@@ -111,8 +111,8 @@ Second review
      - DOUT and DVALID change only on the sampling CLK rise, DVALID is high
        for one CLK period per code, and the datasheet gives PD's set-up time
        to CLK and the sampling edge counted from its release.
-     - the logic testbench (strobe pattern and latency) and the wakeup
-       bench.
+     - the logic testbench (strobe pattern, latency, and sampling at the
+       fourth CLK rise after the release) and the wakeup bench.
    * - C4
      - PD is the only reset. If the supply rises with PD low, the flops
        clocked by READY can start in a state that requests no comparator
@@ -121,5 +121,7 @@ Second review
      - Each stage's sampling edge clears its search state from the CLK
        side, so no state survives a conversion. The port table says that PD
        must be high at power-up.
-     - the logic testbench, which starts a search from a corrupt state and
-       from a stopped READY.
+     - the logic testbench, which stops the readies in the middle of
+       searches and checks the conversions that follow. A random power-up
+       state is not simulated, because Icarus starts every register unknown
+       and the testbench raises PD first.

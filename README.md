@@ -21,7 +21,38 @@ within 1 us.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (estimated wire loads and junction
+areas, no extracted layout) and was made by the sign-off run of 2026-12-20
+00:14 UTC on commit beb8693 (`signoff run signoff/jurvo.toml`, report in
+build/signoff/jurvo/report.json). Corners are tt (1.8 V, 27 C), ss (1.62 V,
+-40 C, high R and C) and ff (1.98 V, 85 C, low R and C); the residue benches
+also run at -40, 27 and 85 C at each corner. Mismatch samples use signoff's
+fixed seeds.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| linearity_typ (INL, nominal devices) | 2 LSB | 0.50 |  |  | met |
+| linearity (INL, two mismatch samples) | 2 LSB | 0.72, 0.50 | 23.5, 24.4 | 0.50, 0.47 | pending at ss |
+| gain_error | reported | 0.016 % |  |  | reported |
+| offset_error | reported | 0 LSB |  |  | reported |
+| residue_settling (schematic; -40, 27, 85 C) | 30 ns | 21.2, 22.6, 25.7 | 42.9, 29.6, 32.8 | 26.6, 24.1, 23.7 | pending at ss; extracted row open |
+| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.0012, 0.0023, 0.038 | 0.72, 0.0016, 0.046 | 0.0009, 0.0031, 0.036 | met |
+| residue_startup (-40, 27, 85 C) | 20 ns | 4.4, 4.4, 6.2 | 19.5, 12.5, 14.0 | 1.6, 1.8, 3.6 | met |
+| wakeup_time | 1000 ns | 379 | 379 | 378 | met |
+| wakeup_error | 2 LSB | 0 | 0 | 0 | met |
+| powerdown_current (85 C) | 2 uA |  |  | 9.76 | pending |
+| active_power | 1.0 mW | 0.66 |  |  | met |
+| sndr, sfdr, sndr_20msps (model) | 55, 65, 50 dB |  |  |  | pending: no model yet |
+| model_agreement | 1 LSB |  |  |  | pending: no model yet |
+| logic rows (bench, reset, slack, route) | 0 / 0 / 0 ns |  |  |  | pending: no bench around the model or flow yet |
+| tie_code_low, tie_code_high (project) | 511 to 512 | 512, 512 |  |  | met |
+| vcm_step_settled (project) | 1 mV | 0.76 | 2.46 | 0.34 | pending at ss |
+| vcm_step_sign (project) | -1 to -0.75 | -0.85 | -0.83 | -0.83 | met |
+
+A row marked pending stands in `signoff/pending` with its reason. The
+specification's settling row is for the extracted residue stage; the figure
+above is the schematic's, and the extracted row stays open until the stage is
+drawn.
 
 ## Ports
 
