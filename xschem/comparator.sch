@@ -43,37 +43,37 @@ C {lab_pin.sym} 1700 230 0 1 {name=l18 lab=DN}
 C {lab_pin.sym} 1660 200 0 0 {name=l19 lab=XP}
 C {lab_pin.sym} 1700 200 0 1 {name=l20 lab=VSS}
 T {latch} 1740 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=M7 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 230 0 1 {name=l21 lab=XP}
 C {lab_pin.sym} 2120 170 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 2080 200 0 0 {name=l23 lab=XN}
 C {lab_pin.sym} 2120 200 0 1 {name=l24 lab=VDD}
 T {latch} 2160 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=M8 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l25 lab=XN}
 C {lab_pin.sym} 20 390 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} -20 420 0 0 {name=l27 lab=XP}
 C {lab_pin.sym} 20 420 0 1 {name=l28 lab=VDD}
 T {latch} 60 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 420 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 420 0 0 {name=M9 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 450 0 1 {name=l29 lab=XP}
 C {lab_pin.sym} 440 390 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 400 420 0 0 {name=l31 lab=CLKC}
 C {lab_pin.sym} 440 420 0 1 {name=l32 lab=VDD}
 T {reset} 480 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 420 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 420 0 0 {name=M10 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 450 0 1 {name=l33 lab=XN}
 C {lab_pin.sym} 860 390 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 820 420 0 0 {name=l35 lab=CLKC}
 C {lab_pin.sym} 860 420 0 1 {name=l36 lab=VDD}
 T {reset} 900 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 420 0 0 {name=M11 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 420 0 0 {name=M11 W=0.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 450 0 1 {name=l37 lab=DP}
 C {lab_pin.sym} 1280 390 0 1 {name=l38 lab=VDD}
 C {lab_pin.sym} 1240 420 0 0 {name=l39 lab=CLKC}
 C {lab_pin.sym} 1280 420 0 1 {name=l40 lab=VDD}
 T {reset} 1320 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 420 0 0 {name=M12 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 420 0 0 {name=M12 W=0.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 450 0 1 {name=l41 lab=DN}
 C {lab_pin.sym} 1700 390 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 1660 420 0 0 {name=l43 lab=CLKC}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 20 670 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} -20 640 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 640 0 1 {name=l52 lab=VSS}
 T {dummy for M15} 60 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 640 0 0 {name=M17 W=0.6 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 640 0 0 {name=M17 W=0.6 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 670 0 1 {name=l53 lab=OUTP}
 C {lab_pin.sym} 440 610 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 400 640 0 0 {name=l55 lab=XP}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 860 670 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 820 640 0 0 {name=l59 lab=XP}
 C {lab_pin.sym} 860 640 0 1 {name=l60 lab=VSS}
 T {low threshold} 900 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 640 0 0 {name=M19 W=0.6 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 640 0 0 {name=M19 W=0.6 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 670 0 1 {name=l61 lab=OUTN}
 C {lab_pin.sym} 1280 610 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 1240 640 0 0 {name=l63 lab=XN}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 1700 670 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 1660 640 0 0 {name=l67 lab=XN}
 C {lab_pin.sym} 1700 640 0 1 {name=l68 lab=VSS}
 T {low threshold} 1740 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 640 0 0 {name=M21 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 640 0 0 {name=M21 W=0.84 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 670 0 1 {name=l69 lab=OPB}
 C {lab_pin.sym} 2120 610 0 1 {name=l70 lab=VDD}
 C {lab_pin.sym} 2080 640 0 0 {name=l71 lab=OUTP}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 20 890 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} -20 860 0 0 {name=l75 lab=OUTP}
 C {lab_pin.sym} 20 860 0 1 {name=l76 lab=VSS}
 T {inverter} 60 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 860 0 0 {name=M23 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 860 0 0 {name=M23 W=0.84 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 890 0 1 {name=l77 lab=ONB}
 C {lab_pin.sym} 440 830 0 1 {name=l78 lab=VDD}
 C {lab_pin.sym} 400 860 0 0 {name=l79 lab=OUTN}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 860 890 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 820 860 0 0 {name=l83 lab=OUTN}
 C {lab_pin.sym} 860 860 0 1 {name=l84 lab=VSS}
 T {matches the load of M21 and M22} 900 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 860 0 0 {name=M25 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 860 0 0 {name=M25 W=2 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 890 0 1 {name=l85 lab=Q}
 C {lab_pin.sym} 1280 830 0 1 {name=l86 lab=VDD}
 C {lab_pin.sym} 1240 860 0 0 {name=l87 lab=OPB}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 2120 890 0 1 {name=l94 lab=VSS}
 C {lab_pin.sym} 2080 860 0 0 {name=l95 lab=OUTP}
 C {lab_pin.sym} 2120 860 0 1 {name=l96 lab=VSS}
 T {matches the load of M26} 2160 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1080 0 0 {name=M27 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1080 0 0 {name=M27 W=0.42 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1110 0 1 {name=l97 lab=QK}
 C {lab_pin.sym} 20 1050 0 1 {name=l98 lab=VDD}
 C {lab_pin.sym} -20 1080 0 0 {name=l99 lab=Q}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 1280 1110 0 1 {name=l110 lab=VSS}
 C {lab_pin.sym} 1240 1080 0 0 {name=l111 lab=QK}
 C {lab_pin.sym} 1280 1080 0 1 {name=l112 lab=VSS}
 T {weak keeper} 1320 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1080 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1080 0 0 {name=M29 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1110 0 1 {name=l113 lab=AP}
 C {lab_pin.sym} 1700 1050 0 1 {name=l114 lab=VDD}
 C {lab_pin.sym} 1660 1080 0 0 {name=l115 lab=XP}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 20 1330 0 1 {name=l122 lab=VSS}
 C {lab_pin.sym} -20 1300 0 0 {name=l123 lab=XP}
 C {lab_pin.sym} 20 1300 0 1 {name=l124 lab=VSS}
 T {stacked, so the threshold follows the latch NMOS} 60 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1300 0 0 {name=M31 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1300 0 0 {name=M31 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1330 0 1 {name=l125 lab=AN}
 C {lab_pin.sym} 440 1270 0 1 {name=l126 lab=VDD}
 C {lab_pin.sym} 400 1300 0 0 {name=l127 lab=XN}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 1280 1330 0 1 {name=l134 lab=VSS}
 C {lab_pin.sym} 1240 1300 0 0 {name=l135 lab=XN}
 C {lab_pin.sym} 1280 1300 0 1 {name=l136 lab=VSS}
 T {stacked, so the threshold follows the latch NMOS} 1320 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1300 0 0 {name=M54 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1300 0 0 {name=M54 W=0.84 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1330 0 1 {name=l137 lab=APB}
 C {lab_pin.sym} 1700 1270 0 1 {name=l138 lab=VDD}
 C {lab_pin.sym} 1660 1300 0 0 {name=l139 lab=AP}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 2120 1330 0 1 {name=l142 lab=VSS}
 C {lab_pin.sym} 2080 1300 0 0 {name=l143 lab=AP}
 C {lab_pin.sym} 2120 1300 0 1 {name=l144 lab=VSS}
 T {gain after the detector} 2160 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1520 0 0 {name=M56 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1520 0 0 {name=M56 W=0.84 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1550 0 1 {name=l145 lab=ANB}
 C {lab_pin.sym} 20 1490 0 1 {name=l146 lab=VDD}
 C {lab_pin.sym} -20 1520 0 0 {name=l147 lab=AN}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 440 1550 0 1 {name=l150 lab=VSS}
 C {lab_pin.sym} 400 1520 0 0 {name=l151 lab=AN}
 C {lab_pin.sym} 440 1520 0 1 {name=l152 lab=VSS}
 T {gain after the detector} 480 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1520 0 0 {name=M58 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1520 0 0 {name=M58 W=0.84 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1550 0 1 {name=l153 lab=AP2}
 C {lab_pin.sym} 860 1490 0 1 {name=l154 lab=VDD}
 C {lab_pin.sym} 820 1520 0 0 {name=l155 lab=APB}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 1280 1550 0 1 {name=l158 lab=VSS}
 C {lab_pin.sym} 1240 1520 0 0 {name=l159 lab=APB}
 C {lab_pin.sym} 1280 1520 0 1 {name=l160 lab=VSS}
 T {gain after the detector} 1320 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1520 0 0 {name=M60 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1520 0 0 {name=M60 W=0.84 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1550 0 1 {name=l161 lab=AN2}
 C {lab_pin.sym} 1700 1490 0 1 {name=l162 lab=VDD}
 C {lab_pin.sym} 1660 1520 0 0 {name=l163 lab=ANB}
@@ -265,13 +265,13 @@ C {lab_pin.sym} 2120 1550 0 1 {name=l166 lab=VSS}
 C {lab_pin.sym} 2080 1520 0 0 {name=l167 lab=ANB}
 C {lab_pin.sym} 2120 1520 0 1 {name=l168 lab=VSS}
 T {gain after the detector} 2160 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1740 0 0 {name=M33 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1740 0 0 {name=M33 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l169 lab=GO}
 C {lab_pin.sym} 20 1710 0 1 {name=l170 lab=VDD}
 C {lab_pin.sym} -20 1740 0 0 {name=l171 lab=CLKC}
 C {lab_pin.sym} 20 1740 0 1 {name=l172 lab=VDD}
 T {release in reset} 60 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1740 0 0 {name=M34 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1740 0 0 {name=M34 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1770 0 1 {name=l173 lab=GO}
 C {lab_pin.sym} 440 1710 0 1 {name=l174 lab=VDD}
 C {lab_pin.sym} 400 1740 0 0 {name=l175 lab=FORCEB}
@@ -319,7 +319,7 @@ C {lab_pin.sym} 860 1990 0 1 {name=l202 lab=VSS}
 C {lab_pin.sym} 820 1960 0 0 {name=l203 lab=FRZ}
 C {lab_pin.sym} 860 1960 0 1 {name=l204 lab=VSS}
 T {weak keeper} 900 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1960 0 0 {name=M41 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1960 0 0 {name=M41 W=0.42 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1990 0 1 {name=l205 lab=FRZ}
 C {lab_pin.sym} 1280 1930 0 1 {name=l206 lab=VDD}
 C {lab_pin.sym} 1240 1960 0 0 {name=l207 lab=GO}
@@ -331,7 +331,7 @@ C {lab_pin.sym} 1700 1990 0 1 {name=l210 lab=VSS}
 C {lab_pin.sym} 1660 1960 0 0 {name=l211 lab=GO}
 C {lab_pin.sym} 1700 1960 0 1 {name=l212 lab=VSS}
 T {keeper} 1740 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1960 0 0 {name=M43 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1960 0 0 {name=M43 W=0.42 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1990 0 1 {name=l213 lab=FORCEB}
 C {lab_pin.sym} 2120 1930 0 1 {name=l214 lab=VDD}
 C {lab_pin.sym} 2080 1960 0 0 {name=l215 lab=FORCE}
@@ -343,13 +343,13 @@ C {lab_pin.sym} 20 2210 0 1 {name=l218 lab=VSS}
 C {lab_pin.sym} -20 2180 0 0 {name=l219 lab=FORCE}
 C {lab_pin.sym} 20 2180 0 1 {name=l220 lab=VSS}
 T {inverter} 60 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2180 0 0 {name=M13 W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2180 0 0 {name=M13 W=1.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 2210 0 1 {name=l221 lab=XP}
 C {lab_pin.sym} 440 2150 0 1 {name=l222 lab=VDD}
 C {lab_pin.sym} 400 2180 0 0 {name=l223 lab=GO}
 C {lab_pin.sym} 440 2180 0 1 {name=l224 lab=VDD}
 T {holds a tie in reset} 480 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2180 0 0 {name=M14 W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2180 0 0 {name=M14 W=1.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 2210 0 1 {name=l225 lab=XN}
 C {lab_pin.sym} 860 2150 0 1 {name=l226 lab=VDD}
 C {lab_pin.sym} 820 2180 0 0 {name=l227 lab=GO}
@@ -369,3 +369,4 @@ C {parax_cap.sym} 840 2400 0 0 {name=C6 gnd=VSS value=1f m=1}
 C {lab_pin.sym} 840 2390 0 0 {name=l234 lab=OUTN}
 C {parax_cap.sym} 1260 2400 0 0 {name=C7 gnd=VSS value=1f m=1}
 C {lab_pin.sym} 1260 2390 0 0 {name=l235 lab=Q}
+T {every PMOS at 0.18 um or longer, because the kit's 0.15 um PMOS leaks 57 nA/um at ff and 85 C in power-down} 0 -200 0 0 0.3 0.3 {}

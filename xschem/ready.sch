@@ -11,25 +11,25 @@ C {opin.sym} -400 320 0 0 {name=p4 lab=READY}
 C {opin.sym} -400 360 0 0 {name=p5 lab=FORCE}
 C {iopin.sym} -400 400 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 440 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M1 W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M1 W=1.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l1 lab=N1}
 C {lab_pin.sym} 20 170 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l3 lab=OUTP}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=VDD}
 T {nor, first half} 60 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 200 0 0 {name=M2 W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 200 0 0 {name=M2 W=1.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 230 0 1 {name=l5 lab=NDEC}
 C {lab_pin.sym} 440 170 0 1 {name=l6 lab=N1}
 C {lab_pin.sym} 400 200 0 0 {name=l7 lab=OUTN}
 C {lab_pin.sym} 440 200 0 1 {name=l8 lab=VDD}
 T {nor, first half} 480 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=M3 W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=M3 W=1.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 230 0 1 {name=l9 lab=N2}
 C {lab_pin.sym} 860 170 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 820 200 0 0 {name=l11 lab=OUTN}
 C {lab_pin.sym} 860 200 0 1 {name=l12 lab=VDD}
 T {nor, mirrored half} 900 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 200 0 0 {name=M4 W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 200 0 0 {name=M4 W=1.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 1 {name=l13 lab=NDEC}
 C {lab_pin.sym} 1280 170 0 1 {name=l14 lab=N2}
 C {lab_pin.sym} 1240 200 0 0 {name=l15 lab=OUTP}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 2120 230 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 2080 200 0 0 {name=l23 lab=OUTN}
 C {lab_pin.sym} 2120 200 0 1 {name=l24 lab=VSS}
 T {nor} 2160 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=MD0P W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=MD0P W=0.42 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l25 lab=ND1}
 C {lab_pin.sym} 20 390 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} -20 420 0 0 {name=l27 lab=NDEC}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 440 450 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 400 420 0 0 {name=l31 lab=NDEC}
 C {lab_pin.sym} 440 420 0 1 {name=l32 lab=VSS}
 T {Q set-up delay} 480 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 420 0 0 {name=MD1P W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 420 0 0 {name=MD1P W=0.42 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 450 0 1 {name=l33 lab=ND2}
 C {lab_pin.sym} 860 390 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 820 420 0 0 {name=l35 lab=ND1}
@@ -71,13 +71,13 @@ C {lab_pin.sym} 1280 450 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1240 420 0 0 {name=l39 lab=ND1}
 C {lab_pin.sym} 1280 420 0 1 {name=l40 lab=VSS}
 T {Q set-up delay} 1320 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 420 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 420 0 0 {name=M7 W=2 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 450 0 1 {name=l41 lab=R1}
 C {lab_pin.sym} 1700 390 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 1660 420 0 0 {name=l43 lab=NDEC}
 C {lab_pin.sym} 1700 420 0 1 {name=l44 lab=VDD}
 T {nor, drives the logic and the timer} 1740 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 420 0 0 {name=M8 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 420 0 0 {name=M8 W=2 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 450 0 1 {name=l45 lab=READY}
 C {lab_pin.sym} 2120 390 0 1 {name=l46 lab=R1}
 C {lab_pin.sym} 2080 420 0 0 {name=l47 lab=ND2}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 440 670 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 400 640 0 0 {name=l55 lab=ND2}
 C {lab_pin.sym} 440 640 0 1 {name=l56 lab=VSS}
 T {nor, drives the logic and the timer} 480 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 640 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 640 0 0 {name=M11 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 670 0 1 {name=l57 lab=G}
 C {lab_pin.sym} 860 610 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 820 640 0 0 {name=l59 lab=CLKC}
@@ -116,7 +116,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 640 0 0 {name=CG0 model=cap_mim_m3_1 W=3.
 C {lab_pin.sym} 2100 610 0 0 {name=l68 lab=G}
 C {lab_pin.sym} 2100 670 0 0 {name=l69 lab=VSS}
 T {guard time} 2160 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 860 0 0 {name=M13 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 860 0 0 {name=M13 W=0.84 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 890 0 1 {name=l70 lab=GB}
 C {lab_pin.sym} 20 830 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} -20 860 0 0 {name=l72 lab=G}
@@ -128,13 +128,13 @@ C {lab_pin.sym} 440 890 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 400 860 0 0 {name=l76 lab=G}
 C {lab_pin.sym} 440 860 0 1 {name=l77 lab=VSS}
 T {end of the guard time} 480 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 860 0 0 {name=M15 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 860 0 0 {name=M15 W=0.84 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 890 0 1 {name=l78 lab=FB}
 C {lab_pin.sym} 860 830 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 820 860 0 0 {name=l80 lab=GB}
 C {lab_pin.sym} 860 860 0 1 {name=l81 lab=VDD}
 T {nand} 900 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 860 0 0 {name=M16 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 860 0 0 {name=M16 W=0.84 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 890 0 1 {name=l82 lab=FB}
 C {lab_pin.sym} 1280 830 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 1240 860 0 0 {name=l84 lab=NDEC}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 2120 890 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 2080 860 0 0 {name=l92 lab=NDEC}
 C {lab_pin.sym} 2120 860 0 1 {name=l93 lab=VSS}
 T {nand} 2160 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1080 0 0 {name=M19 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1080 0 0 {name=M19 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1110 0 1 {name=l94 lab=FORCE}
 C {lab_pin.sym} 20 1050 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} -20 1080 0 0 {name=l96 lab=FB}
@@ -172,3 +172,4 @@ C {parax_cap.sym} 1680 1080 0 0 {name=CP3 gnd=VSS value=1f m=1}
 C {lab_pin.sym} 1680 1070 0 0 {name=l104 lab=G}
 C {parax_cap.sym} 2100 1080 0 0 {name=CP4 gnd=VSS value=1f m=1}
 C {lab_pin.sym} 2100 1070 0 0 {name=l105 lab=FORCE}
+T {every PMOS at 0.18 um or longer, because the kit's 0.15 um PMOS leaks 57 nA/um at ff and 85 C in power-down} 0 -200 0 0 0.3 0.3 {}

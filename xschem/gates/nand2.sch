@@ -9,13 +9,13 @@ C {ipin.sym} -300 -80 0 0 {name=p2 lab=B}
 C {opin.sym} -300 -60 0 0 {name=p3 lab=Y}
 C {iopin.sym} -300 -40 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -20 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 W=WP L=0.15 nf=1 mult=1 ad="'WP*0.29'" pd="'2*(WP+0.29)'" as="'WP*0.29'" ps="'2*(WP+0.29)'" nrd="'0.29/WP'" nrs="'0.29/WP'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 W=WP L=0.18 nf=1 mult=1 ad="'WP*0.29'" pd="'2*(WP+0.29)'" as="'WP*0.29'" ps="'2*(WP+0.29)'" nrd="'0.29/WP'" nrs="'0.29/WP'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l6 lab=Y}
 C {lab_pin.sym} 20 -130 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} -20 -100 0 0 {name=l8 lab=A}
 C {lab_pin.sym} 20 -100 0 1 {name=l9 lab=VDD}
-T {parallel pull-up} 60 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M2 W=WP L=0.15 nf=1 mult=1 ad="'WP*0.29'" pd="'2*(WP+0.29)'" as="'WP*0.29'" ps="'2*(WP+0.29)'" nrd="'0.29/WP'" nrs="'0.29/WP'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {parallel pull-up, 0.18 um against the leakage of 0.15 um PMOS at ff} 60 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M2 W=WP L=0.18 nf=1 mult=1 ad="'WP*0.29'" pd="'2*(WP+0.29)'" as="'WP*0.29'" ps="'2*(WP+0.29)'" nrd="'0.29/WP'" nrs="'0.29/WP'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -70 0 1 {name=l10 lab=Y}
 C {lab_pin.sym} 220 -130 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 180 -100 0 0 {name=l12 lab=B}
