@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all xschem rtl stimulus packages test check levels signoff clean
+.PHONY: all xschem rtl stimulus packages test check levels signoff crossed clean
 
 all: xschem rtl stimulus
 
@@ -64,14 +64,28 @@ test: packages
 levels: all packages
 	signoff sim signoff/jurvo.toml dc16 --corner tt
 
+# Whole sign-off of every configuration, with its CPU time
+# GNU time counts the simulations too, because signoff waits for each of them.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/jurvo.toml
+	@rm -f build/signoff_cpu.txt; status=0; \
+	for config in $(CONFIGS); do \
+	  /usr/bin/time -a -o build/signoff_cpu.txt -f "$$config %U %S" signoff run $$config || status=1; \
+	done; \
+	awk '{ printf "sign-off CPU time of %s: %.1f core-minutes\n", $$1, ($$2 + $$3) / 60; total += $$2 + $$3 } \
+	  END { printf "sign-off CPU time in all: %.1f core-minutes (budget 200)\n", total / 60 }' build/signoff_cpu.txt; \
+	exit $$status
+
+# Crossed corners, outside CI: each block's shortest benches
+crossed: all packages
+	tclsh benches/crossed.tcl
 
 # Everything that CI runs: the build, the tests and the whole sign-off
 check: all packages
 	$(MAKE) test
 	$(MAKE) logic-test
-	signoff run signoff/jurvo.toml
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xadc.top1 vdd refp_src refn_src vcm_src i(vdd) i(vrefp) i(vrefn) i(vvcm)
-tran 0.5n 1.05u
+tran 0.5n 0.85u
 let top1 = v(xadc.top1)
 let pwr = -(v(vdd)*i(vdd) + v(refp_src)*i(vrefp) + v(refn_src)*i(vrefn) + v(vcm_src)*i(vvcm))
 wrdata power.dat top1 pwr

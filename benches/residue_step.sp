@@ -73,7 +73,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save amp voutp voutn
-tran 0.05n 380n
+tran 0.1n 380n
 
 wrdata residue_step.dat amp voutp voutn
 .endc

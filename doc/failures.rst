@@ -105,3 +105,14 @@ named are scratch runs of one cell at one corner unless a bench is named.
      - None yet. Stronger limiters brought the limit cycle back, and a
        smaller output stage slowed tt and ff. The row stands in
        signoff/pending.
+   * - every cell
+     - The power-down bench gave 9.76 uA at ff and 85 C against 2 uA. A
+       breakdown by block (each block's supply through its own meter, the
+       powerdown deck at ff) gave 3.06 uA in cdac1, 3.00 uA in cdac2,
+       1.47 uA in clkgen and 0.2 to 0.4 uA in each other cell, all from VDD.
+       The kit's pfet_01v8 at 0.15 um leaks 57 nA/um at ff, 85 C and 1.98 V,
+       against 1.4 nA/um at 0.18 um and 0.05 nA/um for nfet_01v8 at
+       0.15 um, and every gate that idles with its output low has such a
+       PMOS off across the full supply.
+     - Every pfet_01v8 is at least 0.18 um long, in the gates and in every
+       cell. The same deck then gave 0.31 uA in all.
