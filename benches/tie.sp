@@ -16,7 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save pd dvalid vdd dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 0.5n 0.75u
+tran 0.5n 0.78u
 wrdata tie.dat pd dvalid vdd dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 .endc
 .end

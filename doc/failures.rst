@@ -116,3 +116,12 @@ named are scratch runs of one cell at one corner unless a bench is named.
        PMOS off across the full supply.
      - Every pfet_01v8 is at least 0.18 um long, in the gates and in every
        cell. The same deck then gave 0.31 uA in all.
+   * - ready
+     - The tie run at tt gave 271 for its first code after the PMOS were
+       lengthened. The first decision of that conversion came at 3.3 ns,
+       just before the guard, and the guard capacitor was not back at VDD
+       when CLKC rose for the second decision, so FORCE rose 0.1 ns into it
+       and pulled a decision that should have been 1 to 0. The 1 um refill
+       PMOS had only the settle delay to recharge the capacitor.
+     - The refill PMOS is 4 um wide. The same conversion now ends its tie
+       through the guard (FORCE at 4.9 ns) and every tie code is 512.

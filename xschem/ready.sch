@@ -95,12 +95,12 @@ C {lab_pin.sym} 440 670 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 400 640 0 0 {name=l55 lab=ND2}
 C {lab_pin.sym} 440 640 0 1 {name=l56 lab=VSS}
 T {nor, drives the logic and the timer} 480 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 640 0 0 {name=M11 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 640 0 0 {name=M11 W=4 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 670 0 1 {name=l57 lab=G}
 C {lab_pin.sym} 860 610 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 820 640 0 0 {name=l59 lab=CLKC}
 C {lab_pin.sym} 860 640 0 1 {name=l60 lab=VDD}
-T {refill} 900 560 0 0 0.2 0.2 {}
+T {refill, wide: G must be back at VDD within the shortest CLKC low time, even after a decision that came just before the guard} 900 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 640 0 0 {name=R1 W=0.35 L=85 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 610 0 0 {name=l61 lab=G}
 C {lab_pin.sym} 1260 670 0 0 {name=l62 lab=GR}
