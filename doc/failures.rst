@@ -117,11 +117,16 @@ named are scratch runs of one cell at one corner unless a bench is named.
      - Every pfet_01v8 is at least 0.18 um long, in the gates and in every
        cell. The same deck then gave 0.31 uA in all.
    * - ready
-     - The tie run at tt gave 271 for its first code after the PMOS were
-       lengthened. The first decision of that conversion came at 3.3 ns,
-       just before the guard, and the guard capacitor was not back at VDD
-       when CLKC rose for the second decision, so FORCE rose 0.1 ns into it
-       and pulled a decision that should have been 1 to 0. The 1 um refill
-       PMOS had only the settle delay to recharge the capacitor.
-     - The refill PMOS is 4 um wide. The same conversion now ends its tie
-       through the guard (FORCE at 4.9 ns) and every tie code is 512.
+     - The tie run at tt gave 271 for one code (D1 00111, D2 63) after the
+       PMOS were lengthened. At an exact tie the first decision hovers near
+       metastability. In one probed run the guard capacitor was not back at
+       VDD when CLKC rose for the second decision, so FORCE rose 0.1 ns into
+       it and pulled a 1 to 0. In the unprobed run the logic's own trace
+       (a display in the co-simulated wrapper, which leaves the analog run
+       unchanged) showed a 27 ps READY runt: the logic took it as the first
+       decision, the sartimer missed it, and the comparator's forced
+       decision was then taken as the second.
+     - The refill PMOS of the guard is 4 um wide, and READY is a latch: set
+       by a decision, cleared only while CLKC is low (a CLKC-low switch in
+       its pull-down and two weak keepers). A hovering comparator now gives
+       one whole READY pulse or none. The tie run gives 512 on every code.

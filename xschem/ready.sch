@@ -84,13 +84,13 @@ C {lab_pin.sym} 2080 420 0 0 {name=l47 lab=ND2}
 C {lab_pin.sym} 2120 420 0 1 {name=l48 lab=VDD}
 T {nor, drives the logic and the timer} 2160 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 610 0 1 {name=l49 lab=READY}
+C {lab_pin.sym} 20 610 0 1 {name=l49 lab=RDN}
 C {lab_pin.sym} 20 670 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} -20 640 0 0 {name=l51 lab=NDEC}
 C {lab_pin.sym} 20 640 0 1 {name=l52 lab=VSS}
 T {nor, drives the logic and the timer} 60 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 640 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 610 0 1 {name=l53 lab=READY}
+C {lab_pin.sym} 440 610 0 1 {name=l53 lab=RDN}
 C {lab_pin.sym} 440 670 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 400 640 0 0 {name=l55 lab=ND2}
 C {lab_pin.sym} 440 640 0 1 {name=l56 lab=VSS}
@@ -173,3 +173,46 @@ C {lab_pin.sym} 1680 1070 0 0 {name=l104 lab=G}
 C {parax_cap.sym} 2100 1080 0 0 {name=CP4 gnd=VSS value=1f m=1}
 C {lab_pin.sym} 2100 1070 0 0 {name=l105 lab=FORCE}
 T {every PMOS at 0.18 um or longer, because the kit's 0.15 um PMOS leaks 57 nA/um at ff and 85 C in power-down} 0 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M21 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=lM211 lab=READY}
+C {lab_pin.sym} 20 1330 0 1 {name=lM212 lab=RDN}
+C {lab_pin.sym} -20 1300 0 0 {name=lM213 lab=CLKCB}
+C {lab_pin.sym} 20 1300 0 1 {name=lM214 lab=VSS}
+T {READY falls only while CLKC is low} 60 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1300 0 0 {name=M22 W=0.84 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1270 0 1 {name=lM221 lab=VDD}
+C {lab_pin.sym} 440 1330 0 1 {name=lM222 lab=CLKCB}
+C {lab_pin.sym} 400 1300 0 0 {name=lM223 lab=CLKC}
+C {lab_pin.sym} 440 1300 0 1 {name=lM224 lab=VDD}
+T {CLKC inverted} 480 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1300 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 1270 0 1 {name=lM231 lab=CLKCB}
+C {lab_pin.sym} 860 1330 0 1 {name=lM232 lab=VSS}
+C {lab_pin.sym} 820 1300 0 0 {name=lM233 lab=CLKC}
+C {lab_pin.sym} 860 1300 0 1 {name=lM234 lab=VSS}
+T {CLKC inverted} 900 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1300 0 0 {name=M24 W=0.84 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1270 0 1 {name=lM241 lab=VDD}
+C {lab_pin.sym} 1280 1330 0 1 {name=lM242 lab=RB}
+C {lab_pin.sym} 1240 1300 0 0 {name=lM243 lab=READY}
+C {lab_pin.sym} 1280 1300 0 1 {name=lM244 lab=VDD}
+T {READY inverted for the keepers} 1320 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1300 0 0 {name=M25 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 1270 0 1 {name=lM251 lab=RB}
+C {lab_pin.sym} 1700 1330 0 1 {name=lM252 lab=VSS}
+C {lab_pin.sym} 1660 1300 0 0 {name=lM253 lab=READY}
+C {lab_pin.sym} 1700 1300 0 1 {name=lM254 lab=VSS}
+T {READY inverted for the keepers} 1740 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1300 0 0 {name=M26 W=0.42 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1270 0 1 {name=lM261 lab=VDD}
+C {lab_pin.sym} 2120 1330 0 1 {name=lM262 lab=READY}
+C {lab_pin.sym} 2080 1300 0 0 {name=lM263 lab=RB}
+C {lab_pin.sym} 2120 1300 0 1 {name=lM264 lab=VDD}
+T {weak keeper, holds READY high until CLKC falls} 2160 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1520 0 0 {name=M27 W=0.42 L=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1490 0 1 {name=lM271 lab=READY}
+C {lab_pin.sym} 20 1550 0 1 {name=lM272 lab=VSS}
+C {lab_pin.sym} -20 1520 0 0 {name=lM273 lab=RB}
+C {lab_pin.sym} 20 1520 0 1 {name=lM274 lab=VSS}
+T {weak keeper, holds READY low while CLKC is high} 60 1440 0 0 0.2 0.2 {}
+T {READY is a latch: set by a decision, cleared only while CLKC is low, so a comparator that hovers near metastability gives one whole READY pulse or none, never a runt that the logic takes and the sartimer misses} 0 -150 0 0 0.3 0.3 {}
