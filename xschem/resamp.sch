@@ -62,54 +62,48 @@ C {lab_pin.sym} 2120 30 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 0 0 0 {name=l31 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2120 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {drives the tail switch, minimum} 2160 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M1H W=24 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=VH}
-C {lab_pin.sym} 20 170 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 200 0 0 {name=l35 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 20 200 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {header, under 5 mV drop at full current} 60 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M1T1 W=12 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M1T1 W=6 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 230 0 1 {name=l37 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 320 170 0 1 {name=l38 sig_type=std_logic lab=VH}
+C {lab_pin.sym} 320 170 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 200 0 0 {name=l39 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 320 200 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {triode tail, half the pair width: common-mode gain without starving ss} 360 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M1T2 W=12 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lvt triode tail, half the pair width; its gate on O1 keeps headroom at ss} 360 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=M1T2 W=6 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 230 0 1 {name=l41 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 620 170 0 1 {name=l42 sig_type=std_logic lab=VH}
+C {lab_pin.sym} 620 170 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 200 0 0 {name=l43 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 620 200 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {triode tail, half the pair width: common-mode gain without starving ss} 660 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M1C W=6 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lvt triode tail, half the pair width; its gate on O1 keeps headroom at ss} 660 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M1C W=3 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 230 0 1 {name=l45 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 920 170 0 1 {name=l46 sig_type=std_logic lab=VH}
+C {lab_pin.sym} 920 170 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 200 0 0 {name=l47 sig_type=std_logic lab=CMX}
 C {lab_pin.sym} 920 200 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {CMFB tail, half a triode tail to keep the CM loop below the DM loop} 960 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M1PP W=24 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lvt CMFB tail, half a triode tail to keep the CM loop below the DM loop} 960 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M1PP W=12 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 1 {name=l49 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 1220 170 0 1 {name=l50 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1180 200 0 0 {name=l51 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 1220 200 0 1 {name=l52 sig_type=std_logic lab=TP}
-T {minimum L, the only PMOS threshold that fits 1.5 V at ss} 1260 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=M1PN W=24 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {lvt at its minimum L: gate at the trip point, on at ss and -40 C} 1260 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=M1PN W=12 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 230 0 1 {name=l53 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 1520 170 0 1 {name=l54 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1480 200 0 0 {name=l55 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 1520 200 0 1 {name=l56 sig_type=std_logic lab=TP}
-T {minimum L, the only PMOS threshold that fits 1.5 V at ss} 1560 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M1NP W=9 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt at its minimum L: gate at the trip point, on at ss and -40 C} 1560 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M1NP W=4.5 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l57 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 1820 230 0 1 {name=l58 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 1780 200 0 0 {name=l59 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 1820 200 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {L=0.5 lvt for gain, width puts V* near mid-supply} 1860 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M1NN W=9 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {L=0.5 lvt for gain, width puts the trip near mid-supply} 1860 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M1NN W=4.5 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l61 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 2120 230 0 1 {name=l62 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 2080 200 0 0 {name=l63 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 2120 200 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {L=0.5 lvt for gain, width puts V* near mid-supply} 2160 140 0 0 0.2 0.2 {}
+T {L=0.5 lvt for gain, width puts the trip near mid-supply} 2160 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1S W=12 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l65 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 20 430 0 1 {name=l66 sig_type=std_logic lab=VSS}
@@ -176,37 +170,31 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CF2N model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 1200 570 0 0 {name=l103 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 1200 630 0 0 {name=l104 sig_type=std_logic lab=VOUTN}
 T {equal to the cdac1 unit, gain 16} 1260 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M2H W=12.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 630 0 1 {name=l105 sig_type=std_logic lab=VH2}
-C {lab_pin.sym} 1520 570 0 1 {name=l106 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 600 0 0 {name=l107 sig_type=std_logic lab=AMPB}
-C {lab_pin.sym} 1520 600 0 1 {name=l108 sig_type=std_logic lab=VDD}
-T {half of the stage-1 header, so the trip tracks V*} 1560 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=M2T1 W=6.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=M2T1 W=3 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 630 0 1 {name=l109 sig_type=std_logic lab=TP2}
-C {lab_pin.sym} 1820 570 0 1 {name=l110 sig_type=std_logic lab=VH2}
+C {lab_pin.sym} 1820 570 0 1 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 600 0 0 {name=l111 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 1820 600 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {half of the stage-1 tail, so the trip tracks V*} 1860 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=M2T2 W=6.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {half of the stage-1 tail, so the trip tracks stage 1} 1860 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=M2T2 W=3 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 630 0 1 {name=l113 sig_type=std_logic lab=TP2}
-C {lab_pin.sym} 2120 570 0 1 {name=l114 sig_type=std_logic lab=VH2}
+C {lab_pin.sym} 2120 570 0 1 {name=l114 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 600 0 0 {name=l115 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 2120 600 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {half of the stage-1 tail, so the trip tracks V*} 2160 540 0 0 0.2 0.2 {}
+T {half of the stage-1 tail, so the trip tracks stage 1} 2160 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M2F W=6.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l117 sig_type=std_logic lab=TN2}
 C {lab_pin.sym} 20 830 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 800 0 0 {name=l119 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 20 800 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {switch, under 20 mV drop} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M2PP W=12.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=M2PP W=6 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 830 0 1 {name=l121 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 320 770 0 1 {name=l122 sig_type=std_logic lab=TP2}
 C {lab_pin.sym} 280 800 0 0 {name=l123 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 320 800 0 1 {name=l124 sig_type=std_logic lab=TP2}
 T {half of the stage-1 PMOS} 360 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=RBP W=0.35 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=RBP W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 770 0 0 {name=l125 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 600 830 0 0 {name=l126 sig_type=std_logic lab=RP}
 C {lab_pin.sym} 580 800 0 0 {name=l127 sig_type=std_logic lab=VSS}
@@ -223,7 +211,7 @@ C {lab_pin.sym} 1220 770 0 1 {name=l133 sig_type=std_logic lab=RP}
 C {lab_pin.sym} 1180 800 0 0 {name=l134 sig_type=std_logic lab=AMPB}
 C {lab_pin.sym} 1220 800 0 1 {name=l135 sig_type=std_logic lab=VDD}
 T {passes B above mid-supply} 1260 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 800 0 0 {name=M2NP W=4.5 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 800 0 0 {name=M2NP W=2.25 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 1 {name=l136 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 1520 830 0 1 {name=l137 sig_type=std_logic lab=TN2}
 C {lab_pin.sym} 1480 800 0 0 {name=l138 sig_type=std_logic lab=O1P}
@@ -241,18 +229,18 @@ C {lab_pin.sym} 2120 830 0 1 {name=l145 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 800 0 0 {name=l146 sig_type=std_logic lab=AMPB}
 C {lab_pin.sym} 2120 800 0 1 {name=l147 sig_type=std_logic lab=VSS}
 T {parks the stage-3 NMOS off, minimum} 2160 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1000 0 0 {name=M3PP W=8 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M3PP W=4 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l148 sig_type=std_logic lab=VOUTP}
 C {lab_pin.sym} 20 970 0 1 {name=l149 sig_type=std_logic lab=TP3P}
 C {lab_pin.sym} -20 1000 0 0 {name=l150 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 20 1000 0 1 {name=l151 sig_type=std_logic lab=VDD}
-T {hvt, L=0.5: light load on stage 2, its limiter sets the slew} 60 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=M3NP W=2.5 L=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt, L=0.5, same type as stage 2 so the dead zone tracks it; small for light load on stage 2} 60 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=M3NP W=1.25 L=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 970 0 1 {name=l152 sig_type=std_logic lab=VOUTP}
 C {lab_pin.sym} 320 1030 0 1 {name=l153 sig_type=std_logic lab=TN3P}
 C {lab_pin.sym} 280 1000 0 0 {name=l154 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 320 1000 0 1 {name=l155 sig_type=std_logic lab=VSS}
-T {L=1: output resistance, regular Vt widens the dead zone when cold} 360 940 0 0 0.2 0.2 {}
+T {lvt, L=1: output resistance; same type as stage 2 so the dead zone tracks it} 360 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=MHNP W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l156 sig_type=std_logic lab=VOUTP}
 C {lab_pin.sym} 620 1030 0 1 {name=l157 sig_type=std_logic lab=VCM}
@@ -281,12 +269,12 @@ C {lab_pin.sym} 1820 1030 0 1 {name=l171 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1780 1000 0 0 {name=l172 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1820 1000 0 1 {name=l173 sig_type=std_logic lab=VSS}
 T {power-down reset, minimum} 1860 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1000 0 0 {name=MDOP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 970 0 1 {name=l174 sig_type=std_logic lab=O1P}
-C {lab_pin.sym} 2120 1030 0 1 {name=l175 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 2080 1000 0 0 {name=l176 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 2120 1000 0 1 {name=l177 sig_type=std_logic lab=VSS}
-T {holds the floating first-stage output in power-down} 2160 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=MUOP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 1 {name=l174 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 1030 0 1 {name=l175 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 2080 1000 0 0 {name=l176 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2120 1000 0 1 {name=l177 sig_type=std_logic lab=VDD}
+T {parks O1 at VDD while stage 1 is off, so the tails are off too} 2160 940 0 0 0.2 0.2 {}
 C {parax_cap.sym} 0 1200 0 0 {name=CW1P gnd=VSS value=2f m=1}
 C {lab_pin.sym} 0 1190 0 0 {name=l178 sig_type=std_logic lab=O1P}
 C {parax_cap.sym} 300 1200 0 0 {name=CW2P gnd=VSS value=2f m=1}
@@ -299,13 +287,13 @@ C {parax_cap.sym} 1200 1200 0 0 {name=CW5P gnd=VSS value=2f m=1}
 C {lab_pin.sym} 1200 1190 0 0 {name=l182 sig_type=std_logic lab=G1P}
 C {parax_cap.sym} 1500 1200 0 0 {name=CW6P gnd=VSS value=4f m=1}
 C {lab_pin.sym} 1500 1190 0 0 {name=l183 sig_type=std_logic lab=TOPP}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=M2PN W=12.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=M2PN W=6 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1230 0 1 {name=l184 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 1820 1170 0 1 {name=l185 sig_type=std_logic lab=TP2}
 C {lab_pin.sym} 1780 1200 0 0 {name=l186 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 1820 1200 0 1 {name=l187 sig_type=std_logic lab=TP2}
 T {half of the stage-1 PMOS} 1860 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=RBN W=0.35 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1200 0 0 {name=RBN W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1170 0 0 {name=l188 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 2100 1230 0 0 {name=l189 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 2080 1200 0 0 {name=l190 sig_type=std_logic lab=VSS}
@@ -322,7 +310,7 @@ C {lab_pin.sym} 320 1370 0 1 {name=l196 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 280 1400 0 0 {name=l197 sig_type=std_logic lab=AMPB}
 C {lab_pin.sym} 320 1400 0 1 {name=l198 sig_type=std_logic lab=VDD}
 T {passes B above mid-supply} 360 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1400 0 0 {name=M2NN W=4.5 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1400 0 0 {name=M2NN W=2.25 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l199 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 620 1430 0 1 {name=l200 sig_type=std_logic lab=TN2}
 C {lab_pin.sym} 580 1400 0 0 {name=l201 sig_type=std_logic lab=O1N}
@@ -340,18 +328,18 @@ C {lab_pin.sym} 1220 1430 0 1 {name=l208 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 1400 0 0 {name=l209 sig_type=std_logic lab=AMPB}
 C {lab_pin.sym} 1220 1400 0 1 {name=l210 sig_type=std_logic lab=VSS}
 T {parks the stage-3 NMOS off, minimum} 1260 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 1400 0 0 {name=M3PN W=8 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1400 0 0 {name=M3PN W=4 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1430 0 1 {name=l211 sig_type=std_logic lab=VOUTN}
 C {lab_pin.sym} 1520 1370 0 1 {name=l212 sig_type=std_logic lab=TP3N}
 C {lab_pin.sym} 1480 1400 0 0 {name=l213 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 1520 1400 0 1 {name=l214 sig_type=std_logic lab=VDD}
-T {hvt, L=0.5: light load on stage 2, its limiter sets the slew} 1560 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=M3NN W=2.5 L=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt, L=0.5, same type as stage 2 so the dead zone tracks it; small for light load on stage 2} 1560 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1400 0 0 {name=M3NN W=1.25 L=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1370 0 1 {name=l215 sig_type=std_logic lab=VOUTN}
 C {lab_pin.sym} 1820 1430 0 1 {name=l216 sig_type=std_logic lab=TN3N}
 C {lab_pin.sym} 1780 1400 0 0 {name=l217 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 1820 1400 0 1 {name=l218 sig_type=std_logic lab=VSS}
-T {L=1: output resistance, regular Vt widens the dead zone when cold} 1860 1340 0 0 0.2 0.2 {}
+T {lvt, L=1: output resistance; same type as stage 2 so the dead zone tracks it} 1860 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 1400 0 0 {name=MHNN W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 1370 0 1 {name=l219 sig_type=std_logic lab=VOUTN}
 C {lab_pin.sym} 2120 1430 0 1 {name=l220 sig_type=std_logic lab=VCM}
@@ -380,12 +368,12 @@ C {lab_pin.sym} 920 1630 0 1 {name=l234 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 880 1600 0 0 {name=l235 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 920 1600 0 1 {name=l236 sig_type=std_logic lab=VSS}
 T {power-down reset, minimum} 960 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1600 0 0 {name=MDON W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 1 {name=l237 sig_type=std_logic lab=O1N}
-C {lab_pin.sym} 1220 1630 0 1 {name=l238 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1180 1600 0 0 {name=l239 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 1220 1600 0 1 {name=l240 sig_type=std_logic lab=VSS}
-T {holds the floating first-stage output in power-down} 1260 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MUON W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 1 {name=l237 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1630 0 1 {name=l238 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} 1180 1600 0 0 {name=l239 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1220 1600 0 1 {name=l240 sig_type=std_logic lab=VDD}
+T {parks O1 at VDD while stage 1 is off, so the tails are off too} 1260 1540 0 0 0.2 0.2 {}
 C {parax_cap.sym} 1500 1600 0 0 {name=CW1N gnd=VSS value=2f m=1}
 C {lab_pin.sym} 1500 1590 0 0 {name=l241 sig_type=std_logic lab=O1N}
 C {parax_cap.sym} 1800 1600 0 0 {name=CW2N gnd=VSS value=2f m=1}
@@ -416,47 +404,47 @@ C {parax_cap.sym} 1800 1800 0 0 {name=CW8 gnd=VSS value=1f m=1}
 C {lab_pin.sym} 1800 1790 0 0 {name=l256 sig_type=std_logic lab=TP}
 C {parax_cap.sym} 2100 1800 0 0 {name=CW9 gnd=VSS value=1f m=1}
 C {lab_pin.sym} 2100 1790 0 0 {name=l257 sig_type=std_logic lab=TN}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MLPP W=3 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=MLPP W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 1 {name=l401 sig_type=std_logic lab=TP3P}
 C {lab_pin.sym} -20 2100 0 0 {name=l402 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 20 2070 0 1 {name=l403 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 2100 0 1 {name=l404 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2300 0 0 {name=MKPP W=3 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2300 0 0 {name=MKPP W=1 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2270 0 1 {name=l405 sig_type=std_logic lab=TN3P}
 C {lab_pin.sym} -20 2300 0 0 {name=l406 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 20 2330 0 1 {name=l407 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 2300 0 1 {name=l408 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=MLPN W=3 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2100 0 0 {name=MLPN W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 2130 0 1 {name=l409 sig_type=std_logic lab=TP3P}
 C {lab_pin.sym} 380 2100 0 0 {name=l410 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 420 2070 0 1 {name=l411 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 2100 0 1 {name=l412 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2300 0 0 {name=MKPN W=3 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2300 0 0 {name=MKPN W=1 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 2270 0 1 {name=l413 sig_type=std_logic lab=TN3P}
 C {lab_pin.sym} 380 2300 0 0 {name=l414 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 420 2330 0 1 {name=l415 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 2300 0 1 {name=l416 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2100 0 0 {name=MLNP W=3 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2100 0 0 {name=MLNP W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 2130 0 1 {name=l417 sig_type=std_logic lab=TP3N}
 C {lab_pin.sym} 780 2100 0 0 {name=l418 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 820 2070 0 1 {name=l419 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 2100 0 1 {name=l420 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2300 0 0 {name=MKNP W=3 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2300 0 0 {name=MKNP W=1 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 2270 0 1 {name=l421 sig_type=std_logic lab=TN3N}
 C {lab_pin.sym} 780 2300 0 0 {name=l422 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 820 2330 0 1 {name=l423 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 2300 0 1 {name=l424 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2100 0 0 {name=MLNN W=3 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2100 0 0 {name=MLNN W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 2130 0 1 {name=l425 sig_type=std_logic lab=TP3N}
 C {lab_pin.sym} 1180 2100 0 0 {name=l426 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 1220 2070 0 1 {name=l427 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 2100 0 1 {name=l428 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2300 0 0 {name=MKNN W=3 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2300 0 0 {name=MKNN W=1 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 2270 0 1 {name=l429 sig_type=std_logic lab=TN3N}
 C {lab_pin.sym} 1180 2300 0 0 {name=l430 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 1220 2330 0 1 {name=l431 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 2300 0 1 {name=l432 sig_type=std_logic lab=VSS}
-T {stage-1 input type at the auto-zero point, caps the stage-3 pull-up at a fixed share of the stage-1 current} 60 2020 0 0 0.2 0.2 {}
+T {lvt like the stage-1 PMOS, on G1 at the auto-zero point: caps the stage-3 pull-up at a share of the stage-1 current} 60 2020 0 0 0.2 0.2 {}
 T {same type and L as the stage-1 NMOS, caps the stage-3 pull-down the same way} 60 2220 0 0 0.2 0.2 {}
 T {one device on G1P and one on G1N per side, so the cap follows the common mode only} 60 2420 0 0 0.2 0.2 {}
 C {parax_cap.sym} 1800 2110 0 0 {name=CW10 gnd=VSS value=1f m=1}
