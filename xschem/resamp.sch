@@ -62,43 +62,43 @@ C {lab_pin.sym} 2120 30 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 0 0 0 {name=l31 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2120 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {drives the tail switch, minimum} 2160 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M1T1 W=6 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M1T1 W=8 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 230 0 1 {name=l37 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 320 170 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 200 0 0 {name=l39 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 320 200 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {lvt triode tail, half the pair width; its gate on O1 keeps headroom at ss} 360 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=M1T2 W=6 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=M1T2 W=8 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 230 0 1 {name=l41 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 620 170 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 200 0 0 {name=l43 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 620 200 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {lvt triode tail, half the pair width; its gate on O1 keeps headroom at ss} 660 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M1C W=3 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M1C W=4 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 230 0 1 {name=l45 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 920 170 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 200 0 0 {name=l47 sig_type=std_logic lab=CMX}
 C {lab_pin.sym} 920 200 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {lvt CMFB tail, half a triode tail to keep the CM loop below the DM loop} 960 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M1PP W=12 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M1PP W=16 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 1 {name=l49 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 1220 170 0 1 {name=l50 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1180 200 0 0 {name=l51 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 1220 200 0 1 {name=l52 sig_type=std_logic lab=TP}
 T {lvt at its minimum L: gate at the trip point, on at ss and -40 C} 1260 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=M1PN W=12 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=M1PN W=16 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 230 0 1 {name=l53 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 1520 170 0 1 {name=l54 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1480 200 0 0 {name=l55 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 1520 200 0 1 {name=l56 sig_type=std_logic lab=TP}
 T {lvt at its minimum L: gate at the trip point, on at ss and -40 C} 1560 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M1NP W=4.5 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M1NP W=6 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l57 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 1820 230 0 1 {name=l58 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 1780 200 0 0 {name=l59 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 1820 200 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {L=0.5 lvt for gain, width puts the trip near mid-supply} 1860 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M1NN W=4.5 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M1NN W=6 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l61 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 2120 230 0 1 {name=l62 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 2080 200 0 0 {name=l63 sig_type=std_logic lab=G1N}
@@ -205,12 +205,12 @@ C {lab_pin.sym} 920 830 0 1 {name=l129 sig_type=std_logic lab=RP}
 C {lab_pin.sym} 880 800 0 0 {name=l130 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 920 800 0 1 {name=l131 sig_type=std_logic lab=VSS}
 T {opens R_B while parked, part of R_B when on} 960 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M2QP W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M2QP W=4 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 830 0 1 {name=l132 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 1220 770 0 1 {name=l133 sig_type=std_logic lab=RP}
 C {lab_pin.sym} 1180 800 0 0 {name=l134 sig_type=std_logic lab=AMPB}
 C {lab_pin.sym} 1220 800 0 1 {name=l135 sig_type=std_logic lab=VDD}
-T {passes B above mid-supply} 1260 740 0 0 0.2 0.2 {}
+T {passes B above mid-supply, L=0.3 to cut its power-down leak} 1260 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 800 0 0 {name=M2NP W=2.25 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 1 {name=l136 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 1520 830 0 1 {name=l137 sig_type=std_logic lab=TN2}
@@ -229,13 +229,13 @@ C {lab_pin.sym} 2120 830 0 1 {name=l145 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 800 0 0 {name=l146 sig_type=std_logic lab=AMPB}
 C {lab_pin.sym} 2120 800 0 1 {name=l147 sig_type=std_logic lab=VSS}
 T {parks the stage-3 NMOS off, minimum} 2160 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M3PP W=4 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M3PP W=8 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l148 sig_type=std_logic lab=VOUTP}
 C {lab_pin.sym} 20 970 0 1 {name=l149 sig_type=std_logic lab=TP3P}
 C {lab_pin.sym} -20 1000 0 0 {name=l150 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 20 1000 0 1 {name=l151 sig_type=std_logic lab=VDD}
-T {lvt, L=0.5, same type as stage 2 so the dead zone tracks it; small for light load on stage 2} 60 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=M3NP W=1.25 L=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, L=0.5, same type as stage 2 so the dead zone tracks it} 60 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=M3NP W=2.5 L=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 970 0 1 {name=l152 sig_type=std_logic lab=VOUTP}
 C {lab_pin.sym} 320 1030 0 1 {name=l153 sig_type=std_logic lab=TN3P}
 C {lab_pin.sym} 280 1000 0 0 {name=l154 sig_type=std_logic lab=BP}
@@ -304,12 +304,12 @@ C {lab_pin.sym} 20 1430 0 1 {name=l192 sig_type=std_logic lab=RN}
 C {lab_pin.sym} -20 1400 0 0 {name=l193 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 20 1400 0 1 {name=l194 sig_type=std_logic lab=VSS}
 T {opens R_B while parked, part of R_B when on} 60 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1400 0 0 {name=M2QN W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1400 0 0 {name=M2QN W=4 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1430 0 1 {name=l195 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 320 1370 0 1 {name=l196 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 280 1400 0 0 {name=l197 sig_type=std_logic lab=AMPB}
 C {lab_pin.sym} 320 1400 0 1 {name=l198 sig_type=std_logic lab=VDD}
-T {passes B above mid-supply} 360 1340 0 0 0.2 0.2 {}
+T {passes B above mid-supply, L=0.3 to cut its power-down leak} 360 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1400 0 0 {name=M2NN W=2.25 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l199 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 620 1430 0 1 {name=l200 sig_type=std_logic lab=TN2}
@@ -328,13 +328,13 @@ C {lab_pin.sym} 1220 1430 0 1 {name=l208 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 1400 0 0 {name=l209 sig_type=std_logic lab=AMPB}
 C {lab_pin.sym} 1220 1400 0 1 {name=l210 sig_type=std_logic lab=VSS}
 T {parks the stage-3 NMOS off, minimum} 1260 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1400 0 0 {name=M3PN W=4 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1400 0 0 {name=M3PN W=8 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1430 0 1 {name=l211 sig_type=std_logic lab=VOUTN}
 C {lab_pin.sym} 1520 1370 0 1 {name=l212 sig_type=std_logic lab=TP3N}
 C {lab_pin.sym} 1480 1400 0 0 {name=l213 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 1520 1400 0 1 {name=l214 sig_type=std_logic lab=VDD}
-T {lvt, L=0.5, same type as stage 2 so the dead zone tracks it; small for light load on stage 2} 1560 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1400 0 0 {name=M3NN W=1.25 L=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, L=0.5, same type as stage 2 so the dead zone tracks it} 1560 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1400 0 0 {name=M3NN W=2.5 L=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1370 0 1 {name=l215 sig_type=std_logic lab=VOUTN}
 C {lab_pin.sym} 1820 1430 0 1 {name=l216 sig_type=std_logic lab=TN3N}
 C {lab_pin.sym} 1780 1400 0 0 {name=l217 sig_type=std_logic lab=BN}
