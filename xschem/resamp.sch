@@ -20,12 +20,12 @@ C {lab_pin.sym} 20 -30 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {minimum inverter, light gate load} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MI2 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MI2 W=0.5 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=AMPB}
 C {lab_pin.sym} 320 30 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {minimum inverter, light gate load} 360 -60 0 0 0.2 0.2 {}
+T {L=0.3: off in power-down, cuts its leak} 360 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MO1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l9 sig_type=std_logic lab=ORX}
 C {lab_pin.sym} 620 -30 0 1 {name=l10 sig_type=std_logic lab=VDD}
@@ -38,67 +38,67 @@ C {lab_pin.sym} 920 -30 0 1 {name=l14 sig_type=std_logic lab=ORX}
 C {lab_pin.sym} 880 0 0 0 {name=l15 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 920 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {NOR pull-up, twice the pull-down} 960 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MO3 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MO3 W=0.5 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {NOR pull-down, minimum} 1260 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MO4 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {NOR pull-down, L=0.3 to cut its power-down leak} 1260 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MO4 W=0.5 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1520 30 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 0 0 0 {name=l23 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {NOR pull-down, minimum} 1560 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MO5 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {NOR pull-down, L=0.3 to cut its power-down leak} 1560 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MO5 W=1 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l25 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1820 -30 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 0 0 0 {name=l27 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1820 0 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {drives the tail switch, minimum} 1860 -60 0 0 0.2 0.2 {}
+T {drives the tail switch, L=0.3 to cut its power-down leak} 1860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MO6 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l29 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 2120 30 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 0 0 0 {name=l31 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 2120 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {drives the tail switch, minimum} 2160 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M1T1 W=8 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M1T1 W=8 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 230 0 1 {name=l37 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 320 170 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 200 0 0 {name=l39 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 320 200 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {lvt triode tail, half the pair width; its gate on O1 keeps headroom at ss} 360 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=M1T2 W=8 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=M1T2 W=8 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 230 0 1 {name=l41 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 620 170 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 200 0 0 {name=l43 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 620 200 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {lvt triode tail, half the pair width; its gate on O1 keeps headroom at ss} 660 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M1C W=4 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M1C W=4 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 230 0 1 {name=l45 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 920 170 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 200 0 0 {name=l47 sig_type=std_logic lab=CMX}
 C {lab_pin.sym} 920 200 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {lvt CMFB tail, half a triode tail to keep the CM loop below the DM loop} 960 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M1PP W=16 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M1PP W=16 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 1 {name=l49 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 1220 170 0 1 {name=l50 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1180 200 0 0 {name=l51 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 1220 200 0 1 {name=l52 sig_type=std_logic lab=TP}
 T {lvt at its minimum L: gate at the trip point, on at ss and -40 C} 1260 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=M1PN W=16 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=M1PN W=16 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 230 0 1 {name=l53 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 1520 170 0 1 {name=l54 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1480 200 0 0 {name=l55 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 1520 200 0 1 {name=l56 sig_type=std_logic lab=TP}
 T {lvt at its minimum L: gate at the trip point, on at ss and -40 C} 1560 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M1NP W=6 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M1NP W=6 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l57 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 1820 230 0 1 {name=l58 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 1780 200 0 0 {name=l59 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 1820 200 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {L=0.5 lvt for gain, width puts the trip near mid-supply} 1860 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M1NN W=6 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M1NN W=6 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l61 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 2120 230 0 1 {name=l62 sig_type=std_logic lab=TN}
 C {lab_pin.sym} 2080 200 0 0 {name=l63 sig_type=std_logic lab=G1N}
@@ -122,12 +122,12 @@ C {lab_pin.sym} 620 370 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 400 0 0 {name=l75 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 620 400 0 1 {name=l76 sig_type=std_logic lab=VDD}
 T {minimum inverter, light gate load} 660 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MI4 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MI4 W=0.5 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l77 sig_type=std_logic lab=AZB}
 C {lab_pin.sym} 920 430 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 400 0 0 {name=l79 sig_type=std_logic lab=AZ}
 C {lab_pin.sym} 920 400 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {minimum inverter, light gate load} 960 340 0 0 0.2 0.2 {}
+T {L=0.3: off in power-down, cuts its leak} 960 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MZDP W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l81 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 1220 430 0 1 {name=l82 sig_type=std_logic lab=G1P}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 20 830 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 800 0 0 {name=l119 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 20 800 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {switch, under 20 mV drop} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=M2PP W=6 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=M2PP W=6 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 830 0 1 {name=l121 sig_type=std_logic lab=AP}
 C {lab_pin.sym} 320 770 0 1 {name=l122 sig_type=std_logic lab=TP2}
 C {lab_pin.sym} 280 800 0 0 {name=l123 sig_type=std_logic lab=O1P}
@@ -205,12 +205,12 @@ C {lab_pin.sym} 920 830 0 1 {name=l129 sig_type=std_logic lab=RP}
 C {lab_pin.sym} 880 800 0 0 {name=l130 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 920 800 0 1 {name=l131 sig_type=std_logic lab=VSS}
 T {opens R_B while parked, part of R_B when on} 960 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M2QP W=4 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M2QP W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 830 0 1 {name=l132 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 1220 770 0 1 {name=l133 sig_type=std_logic lab=RP}
 C {lab_pin.sym} 1180 800 0 0 {name=l134 sig_type=std_logic lab=AMPB}
 C {lab_pin.sym} 1220 800 0 1 {name=l135 sig_type=std_logic lab=VDD}
-T {passes B above mid-supply, L=0.3 to cut its power-down leak} 1260 740 0 0 0.2 0.2 {}
+T {passes B above mid-supply} 1260 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 800 0 0 {name=M2NP W=2.25 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 1 {name=l136 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 1520 830 0 1 {name=l137 sig_type=std_logic lab=TN2}
@@ -229,7 +229,7 @@ C {lab_pin.sym} 2120 830 0 1 {name=l145 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 800 0 0 {name=l146 sig_type=std_logic lab=AMPB}
 C {lab_pin.sym} 2120 800 0 1 {name=l147 sig_type=std_logic lab=VSS}
 T {parks the stage-3 NMOS off, minimum} 2160 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M3PP W=8 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M3PP W=8 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l148 sig_type=std_logic lab=VOUTP}
 C {lab_pin.sym} 20 970 0 1 {name=l149 sig_type=std_logic lab=TP3P}
 C {lab_pin.sym} -20 1000 0 0 {name=l150 sig_type=std_logic lab=AP}
@@ -287,7 +287,7 @@ C {parax_cap.sym} 1200 1200 0 0 {name=CW5P gnd=VSS value=2f m=1}
 C {lab_pin.sym} 1200 1190 0 0 {name=l182 sig_type=std_logic lab=G1P}
 C {parax_cap.sym} 1500 1200 0 0 {name=CW6P gnd=VSS value=4f m=1}
 C {lab_pin.sym} 1500 1190 0 0 {name=l183 sig_type=std_logic lab=TOPP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=M2PN W=6 L=0.35 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=M2PN W=6 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1230 0 1 {name=l184 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 1820 1170 0 1 {name=l185 sig_type=std_logic lab=TP2}
 C {lab_pin.sym} 1780 1200 0 0 {name=l186 sig_type=std_logic lab=O1N}
@@ -304,12 +304,12 @@ C {lab_pin.sym} 20 1430 0 1 {name=l192 sig_type=std_logic lab=RN}
 C {lab_pin.sym} -20 1400 0 0 {name=l193 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 20 1400 0 1 {name=l194 sig_type=std_logic lab=VSS}
 T {opens R_B while parked, part of R_B when on} 60 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1400 0 0 {name=M2QN W=4 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1400 0 0 {name=M2QN W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1430 0 1 {name=l195 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 320 1370 0 1 {name=l196 sig_type=std_logic lab=RN}
 C {lab_pin.sym} 280 1400 0 0 {name=l197 sig_type=std_logic lab=AMPB}
 C {lab_pin.sym} 320 1400 0 1 {name=l198 sig_type=std_logic lab=VDD}
-T {passes B above mid-supply, L=0.3 to cut its power-down leak} 360 1340 0 0 0.2 0.2 {}
+T {passes B above mid-supply} 360 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1400 0 0 {name=M2NN W=2.25 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l199 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 620 1430 0 1 {name=l200 sig_type=std_logic lab=TN2}
@@ -328,7 +328,7 @@ C {lab_pin.sym} 1220 1430 0 1 {name=l208 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 1400 0 0 {name=l209 sig_type=std_logic lab=AMPB}
 C {lab_pin.sym} 1220 1400 0 1 {name=l210 sig_type=std_logic lab=VSS}
 T {parks the stage-3 NMOS off, minimum} 1260 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1400 0 0 {name=M3PN W=8 L=0.5 nf=2 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1400 0 0 {name=M3PN W=8 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1430 0 1 {name=l211 sig_type=std_logic lab=VOUTN}
 C {lab_pin.sym} 1520 1370 0 1 {name=l212 sig_type=std_logic lab=TP3N}
 C {lab_pin.sym} 1480 1400 0 0 {name=l213 sig_type=std_logic lab=AN}
