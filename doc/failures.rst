@@ -99,9 +99,62 @@ named are scratch runs of one cell at one corner unless a bench is named.
        current follows the stage-1 current. The ripple at ss and -40 C is
        now 0.63 mV.
    * - resamp
-     - Still open: at ss the stage settles in 43 ns at -40 C and 33 ns at
-       85 C, against 30 ns. Once limited, the output slews and then rings
-       slowly, because stage 2 moves the third-stage gates slowly at cold.
-     - None yet. Stronger limiters brought the limit cycle back, and a
-       smaller output stage slowed tt and ff. The row stands in
+     - At ss and -40 C the stage settled in 43 ns (33 ns at 85 C) against
+       30 ns. Stage 1 carried 20 uA against 240 uA at tt and the output
+       slewed at 58 mV/ns, because every regular PMOS whose gate sat at the
+       0.6 V trip point (stages 1 and 2 and the pull-up limiters) had about
+       1 V of threshold, and a header sat in series with each stage's
+       triode tails.
+     - Stages 1 and 2, their triode tails, the CMFB tail and the pull-up
+       limiters became ``pfet_01v8_lvt`` (L=0.35), and both headers were
+       removed, so each stage is switched by its NMOS foot alone. A PMOS
+       parks O1 at VDD while stage 1 is off, which also turns its tails
+       off. Stage 1 now carries a third of its tt current at ss and -40 C.
+   * - resamp
+     - With the low-threshold PMOS at the old widths the ring amplifier
+       took about 0.81 mW at tt, and the doubled stage-2 current held the
+       output stage deep in its dead zone: at tt the output stopped 30 mV
+       short and settled in 43 ns.
+     - The widths of stages 1 and 2 were halved, then stage 1 grew by a
+       third (about 0.53 mW at tt from the stage currents).
+   * - resamp
+     - With the old output stage (hvt PMOS, regular NMOS of L=1) behind the
+       new stages 1 and 2, the stage-3 thresholds at ss and -40 C add up
+       to more than the 1.62 V supply. The output stopped 7 to 15 mV from
+       its final value and crept in on 0.1 uA of stage-3 current (39 ns).
+       A regular PMOS in stage 3 gave the same (40 ns).
+     - Stage 3 uses the stage-2 device types (``pfet_01v8_lvt`` of L=0.5,
+       ``nfet_01v8_lvt`` of L=1), so its quiescent current follows stage 2
+       over the corners.
+   * - resamp
+     - With the low-threshold stage 3 and 1.5 um limiters the output rang
+       at 70 mV for the whole window at ss and -40 C. R_B from 2 to 12 um
+       moved the stage-3 quiescent current little (1.0 to 1.5 uA), a 1 um
+       CMFB tail made the ringing larger, and L=0.5 PMOS in stages 1 and 2
+       turned it into a 150 mV limit cycle.
+     - Limiters of 1 um, R_B of 6 um and the larger stage 1. The ripple
+       after a long hold is now under 0.1 mV at every corner.
+   * - resamp
+     - In power-down at ff and 85 C the stage drew 0.42 uA from VDD against
+       its 0.4 uA share (0.33 uA before). The low-threshold output PMOS
+       leaks 84 nA a side into VCM through the output reset, beside the
+       R_B pass PMOS (95 nA a side) and the control gates (57 nA each).
+     - The devices of the control gates that are off in power-down went
+       to L=0.3, which gives 0.36 uA. A longer or high-threshold R_B pass
+       PMOS cut another 0.19 uA but slowed settling at ss and 85 C from 25
+       to 30 ns, so it was not kept.
+   * - resamp
+     - Splitting the wide devices into two fingers slowed settling at ss
+       by 1.3 ns at -40 C and by 2 ns at 85 C. The kit bins
+       its models by the width of one finger, so two fingers are a
+       different device.
+     - Single fingers are kept. The drawn stage must keep the finger
+       widths of the schematic.
+   * - resamp
+     - Still open: at ss and -40 C the stage settles in 31.4 ns against
+       30 ns. The output slews in 6 ns, then rings at about 7 ns and
+       settles with a 6 ns tail, because the stage-3 current in the dead
+       zone is small at cold.
+     - None yet. A smaller output stage lengthened the tail, and more
+       stage-3 current brought the ringing back. The row stands in
        signoff/pending.
