@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all xschem rtl stimulus packages test check levels signoff clean
+.PHONY: all xschem rtl stimulus layout packages test check levels signoff clean
 
 all: xschem rtl stimulus
 
@@ -26,6 +26,25 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/gates/*.s?? xschem/parts/*.
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem $*.sch >../build/xschem/$*.log 2>&1 || true
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ && ! grep -qi 'error' build/xschem/$*.log \
 	  || { echo "xschem gave no complete netlist for $*"; cat build/xschem/$*.log; exit 1; }
+
+# Residue stage layout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/resamp.gds build/layout/resamp.spice
+
+build/layout/resamp.gds: layout/resamp.tcl
+	@mkdir -p build/layout
+	@echo "layout resamp"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/resamp.tcl resamp.gds \
+	  </dev/null >resamp.log 2>&1 || { cat resamp.log; exit 1; }
+	@grep '^resamp:' build/layout/resamp.log
+	@test -s $@
+
+# The drawn stage's schematic: its estimated wire loads (ideal capacitors) go,
+# because the extracted layout carries the real ones
+build/layout/resamp.spice: build/xschem/resamp.spice
+	@mkdir -p build/layout
+	awk 'toupper(substr($$1, 1, 1)) != "C"' $< >$@
 
 # Conversion logic for d_cosim
 rtl: build/rtl/jurvo_ctrl.vvp

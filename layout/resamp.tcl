@@ -1,0 +1,627 @@
+# Residue stage layout
+
+# Devices
+# Every transistor sits in the bottom (NMOS) or top (PMOS) row. A negative
+# slot is left of the axis and a positive one right of it, counted outward,
+# so a device and its mirror share a slot number of opposite sign. Right-hand
+# devices are drawn mirrored. Pairs and tails that must match are split into
+# parallel halves; netgen merges them again.
+#   name  model  W  L  fingers  row  slot  drain gate source body
+set devices {
+    DN1   nfet_01v8_lvt  4.5  0.5   1 bottom  -3  VSS  VSS  VSS  VSS
+    M1NPa nfet_01v8_lvt  4.5  0.5   1 bottom  -2  O1P  G1P  TN   VSS
+    M1NNa nfet_01v8_lvt  4.5  0.5   1 bottom  -1  O1N  G1N  TN   VSS
+    M1NNb nfet_01v8_lvt  4.5  0.5   1 bottom   1  O1N  G1N  TN   VSS
+    M1NPb nfet_01v8_lvt  4.5  0.5   1 bottom   2  O1P  G1P  TN   VSS
+    DN2   nfet_01v8_lvt  4.5  0.5   1 bottom   3  VSS  VSS  VSS  VSS
+    M1Sa  nfet_01v8      6    0.15  1 bottom  -6  TN   EN   VSS  VSS
+    M1Sb  nfet_01v8      6    0.15  1 bottom   6  TN   EN   VSS  VSS
+    MZP   nfet_01v8_lvt  4    0.15  1 bottom  -7  G1P  AZ   O1P  VSS
+    MZN   nfet_01v8_lvt  4    0.15  1 bottom   7  G1N  AZ   O1N  VSS
+    MZDP  nfet_01v8_lvt  2    0.15  1 bottom  -8  G1P  AZB  G1P  VSS
+    MZDN  nfet_01v8_lvt  2    0.15  1 bottom   8  G1N  AZB  G1N  VSS
+    M2NP  nfet_01v8_lvt  4.5  0.5   1 bottom  -9  BP   O1P  TN2  VSS
+    M2NN  nfet_01v8_lvt  4.5  0.5   1 bottom   9  BN   O1N  TN2  VSS
+    M2Fa  nfet_01v8      3    0.15  1 bottom -10  TN2  AMP  VSS  VSS
+    M2Fb  nfet_01v8      3    0.15  1 bottom  10  TN2  AMP  VSS  VSS
+    M2SP  nfet_01v8      1    0.15  1 bottom -11  BP   AMP  RP   VSS
+    M2SN  nfet_01v8      1    0.15  1 bottom  11  BN   AMP  RN   VSS
+    M2LP  nfet_01v8      1    0.15  1 bottom -12  BP   AMPB VSS  VSS
+    M2LN  nfet_01v8      1    0.15  1 bottom  12  BN   AMPB VSS  VSS
+    M3NP  nfet_01v8      2.5  1     1 bottom -13  VOUTP BP TN3P VSS
+    M3NN  nfet_01v8      2.5  1     1 bottom  13  VOUTN BN TN3N VSS
+    MHNP  nfet_01v8_lvt  4    0.15  1 bottom -14  VOUTP AMPB VCM VSS
+    MHNN  nfet_01v8_lvt  4    0.15  1 bottom  14  VOUTN AMPB VCM VSS
+    MKPP  nfet_01v8_lvt  3    0.5   1 bottom -15  TN3P G1P VSS  VSS
+    MKNN  nfet_01v8_lvt  3    0.5   1 bottom  15  TN3N G1N VSS  VSS
+    MKPN  nfet_01v8_lvt  3    0.5   1 bottom -16  TN3P G1N VSS  VSS
+    MKNP  nfet_01v8_lvt  3    0.5   1 bottom  16  TN3N G1P VSS  VSS
+    MDGP  nfet_01v8_lvt  0.42 0.15  1 bottom -17  G1P  PD   VCM  VSS
+    MDGN  nfet_01v8_lvt  0.42 0.15  1 bottom  17  G1N  PD   VCM  VSS
+    MDTP  nfet_01v8_lvt  0.42 0.15  1 bottom -18  TOPP PD   VCM  VSS
+    MDTN  nfet_01v8_lvt  0.42 0.15  1 bottom  18  TOPN PD   VCM  VSS
+    MDOP  nfet_01v8_lvt  0.42 0.15  1 bottom -19  O1P  PD   VCM  VSS
+    MDON  nfet_01v8_lvt  0.42 0.15  1 bottom  19  O1N  PD   VCM  VSS
+    MCZ   nfet_01v8_lvt  1    0.15  1 bottom -20  CMX  AZ   VCM  VSS
+    MCD   nfet_01v8_lvt  1    0.15  1 bottom  20  CMX  PD   VCM  VSS
+    MI2   nfet_01v8      0.5  0.15  1 bottom -21  AMPB AMP  VSS  VSS
+    MO3   nfet_01v8      0.5  0.15  1 bottom -22  ENB  AMP  VSS  VSS
+    MO4   nfet_01v8      0.5  0.15  1 bottom -23  ENB  AZ   VSS  VSS
+    MO6   nfet_01v8      0.5  0.15  1 bottom  21  EN   ENB  VSS  VSS
+    MI4   nfet_01v8      0.5  0.15  1 bottom  22  AZB  AZ   VSS  VSS
+
+    DP1   pfet_01v8      12   0.15  2 top     -3  TP   TP   TP   TP
+    M1PPa pfet_01v8      12   0.15  2 top     -2  O1P  G1P  TP   TP
+    M1PNa pfet_01v8      12   0.15  2 top     -1  O1N  G1N  TP   TP
+    M1PNb pfet_01v8      12   0.15  2 top      1  O1N  G1N  TP   TP
+    M1PPb pfet_01v8      12   0.15  2 top      2  O1P  G1P  TP   TP
+    DP2   pfet_01v8      12   0.15  2 top      3  TP   TP   TP   TP
+    M1T1  pfet_01v8      12   0.15  2 top     -4  TP   O1P  VH   VDD
+    M1T2  pfet_01v8      12   0.15  2 top      4  TP   O1N  VH   VDD
+    M1Ha  pfet_01v8      12   0.15  2 top     -5  VH   ENB  VDD  VDD
+    M1Hb  pfet_01v8      12   0.15  2 top      5  VH   ENB  VDD  VDD
+    M1Ca  pfet_01v8      3    0.15  1 top     -6  TP   CMX  VH   VDD
+    M1Cb  pfet_01v8      3    0.15  1 top      6  TP   CMX  VH   VDD
+    M2Ha  pfet_01v8      6    0.15  1 top     -7  VH2  AMPB VDD  VDD
+    M2Hb  pfet_01v8      6    0.15  1 top      7  VH2  AMPB VDD  VDD
+    M2T1  pfet_01v8      6    0.15  1 top     -8  TP2  O1P  VH2  VDD
+    M2T2  pfet_01v8      6    0.15  1 top      8  TP2  O1N  VH2  VDD
+    M2PP  pfet_01v8      12   0.15  2 top     -9  AP   O1P  TP2  TP2
+    M2PN  pfet_01v8      12   0.15  2 top      9  AN   O1N  TP2  TP2
+    M2KP  pfet_01v8      1    0.15  1 top    -10  AP   AMP  VDD  VDD
+    M2KN  pfet_01v8      1    0.15  1 top     10  AN   AMP  VDD  VDD
+    M2QP  pfet_01v8      2    0.15  1 top    -11  BP   AMPB RP   VDD
+    M2QN  pfet_01v8      2    0.15  1 top     11  BN   AMPB RN   VDD
+    M3PP  pfet_01v8_hvt  8    0.5   2 top    -12  VOUTP AP  TP3P VDD
+    M3PN  pfet_01v8_hvt  8    0.5   2 top     12  VOUTN AN  TP3N VDD
+    MHPP  pfet_01v8      4    0.15  1 top    -13  VOUTP AMP VCM  VDD
+    MHPN  pfet_01v8      4    0.15  1 top     13  VOUTN AMP VCM  VDD
+    MLPP  pfet_01v8      3    0.15  1 top    -14  TP3P G1P VDD  VDD
+    MLNN  pfet_01v8      3    0.15  1 top     14  TP3N G1N VDD  VDD
+    MLPN  pfet_01v8      3    0.15  1 top    -15  TP3P G1N VDD  VDD
+    MLNP  pfet_01v8      3    0.15  1 top     15  TP3N G1P VDD  VDD
+    MI1   pfet_01v8      1    0.15  1 top    -16  AMPB AMP  VDD  VDD
+    MO1   pfet_01v8      1    0.15  1 top    -17  ORX  AMP  VDD  VDD
+    MO2   pfet_01v8      1    0.15  1 top    -18  ENB  AZ   ORX  VDD
+    MO5   pfet_01v8      1    0.15  1 top     16  EN   ENB  VDD  VDD
+    MI3   pfet_01v8      1    0.15  1 top     17  AZB  AZ   VDD  VDD
+}
+
+# Bias resistors R_B in the bottom row, with a dummy outside each
+#   name  W  L  row  slot  ends
+set resistors {
+    RDP  0.35 1.5 bottom -5  VSS VSS
+    RBP  0.35 1.5 bottom -4  RP  AP
+    RBN  0.35 1.5 bottom  4  RN  AN
+    RDN  0.35 1.5 bottom  5  VSS VSS
+}
+
+# MIM array, P half left of the axis and mirrored; x and y give the lower
+# left corner of the P unit, in um from the axis and the array's base
+#   name  W  L  x  y
+set mims {
+    CAZ  11  11  -11.9  12.4
+    CF2  3.9 3.9  -4.8   6.4
+    CF1  3.9 3.9 -10.1   6.4
+    CS   5.5 5.5  -7.2   0
+}
+
+set ports {TOPP TOPN VOUTP VOUTN AMP AZ PD VCM VDD VSS}
+set out [lindex $argv end]
+
+# Geometry, in um
+set sd 0.29
+set gap 0.8
+set well_gap 3.6
+set pitch 0.8
+set track_w 0.34
+
+# Paint one rectangle, in um on the 5 nm grid
+proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} return
+    set coords {}
+    foreach v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+                   [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
+        lappend coords [format %.3fum [expr {round($v / 0.005) * 0.005}]]
+    }
+    box {*}$coords
+    paint $layer
+}
+
+# Map device coordinates (u across, v toward the channel) onto the cell
+proc place_rect {dev layer u1 v1 u2 v2} {
+    lassign $dev x0 width flip row
+    if {$flip} {
+        set x1 [expr {$x0 + $width - $u1}]
+        set x2 [expr {$x0 + $width - $u2}]
+    } else {
+        set x1 [expr {$x0 + $u1}]
+        set x2 [expr {$x0 + $u2}]
+    }
+    if {$row eq "bottom"} {
+        rect $layer $x1 $v1 $x2 $v2
+    } else {
+        set top $::row_top
+        rect $layer $x1 [expr {$top - $v1}] $x2 [expr {$top - $v2}]
+    }
+}
+
+proc place_x {dev u} {
+    lassign $dev x0 width flip
+    expr {$flip ? $x0 + $width - $u : $x0 + $u}
+}
+
+proc place_y {row v} {
+    expr {$row eq "bottom" ? $v : $::row_top - $v}
+}
+
+proc mos_width {nf l} {
+    expr {($nf + 1) * $::sd + $nf * $l + 0.565}
+}
+
+proc res_width {l} {
+    expr {4.32 + $l - 0.16 + 0.4}
+}
+
+# Draw a transistor; returns its terminals as {net x v_start}
+proc mos {dev model w l nf drain gate source} {
+    set sd $::sd
+    set wf [expr {$w / $nf}]
+    switch $model {
+        nfet_01v8     {set diff ndiff; set cont ndiffc; set chan nfet}
+        nfet_01v8_lvt {set diff ndiff; set cont ndiffc; set chan nfetlvt}
+        pfet_01v8     {set diff pdiff; set cont pdiffc; set chan pfet}
+        pfet_01v8_lvt {set diff pdiff; set cont pdiffc; set chan pfetlvt}
+        pfet_01v8_hvt {set diff pdiff; set cont pdiffc; set chan pfethvt}
+        default {error "no layout for $model"}
+    }
+    set terminals {}
+    set gate_top [expr {$wf + 0.48}]
+
+    # Source and drain strips, alternating
+    for {set i 0} {$i <= $nf} {incr i} {
+        set u [expr {$i * ($l + $sd)}]
+        place_rect $dev $diff $u 0 [expr {$u + $sd}] $wf
+        place_rect $dev $cont [expr {$u + 0.06}] 0.06 [expr {$u + 0.23}] [expr {$wf - 0.06}]
+        place_rect $dev li [expr {$u + 0.06}] -0.02 [expr {$u + 0.23}] [expr {$wf + 0.02}]
+        place_rect $dev mcon [expr {$u + 0.06}] 0.06 [expr {$u + 0.23}] [expr {$wf - 0.06}]
+        place_rect $dev m1 [expr {$u + 0.015}] 0 [expr {$u + 0.275}] $gate_top
+        set net [expr {$i % 2 ? $drain : $source}]
+        lappend terminals [list $net [place_x $dev [expr {$u + 0.145}]] 0]
+    }
+
+    # Gate fingers joined by a poly bar beyond the channel edge
+    for {set i 0} {$i < $nf} {incr i} {
+        set u [expr {$sd + $i * ($l + $sd)}]
+        place_rect $dev $chan $u 0 [expr {$u + $l}] $wf
+        place_rect $dev poly $u -0.13 [expr {$u + $l}] 0
+        place_rect $dev poly $u $wf [expr {$u + $l}] [expr {$wf + 0.15}]
+    }
+    set end [expr {($nf + 1) * $sd + $nf * $l}]
+    place_rect $dev poly $sd [expr {$wf + 0.15}] [expr {$end + 0.565}] $gate_top
+
+    # Gate contact past the last strip
+    set gu [expr {$end + 0.40}]
+    place_rect $dev pc [expr {$gu - 0.085}] [expr {$wf + 0.23}] [expr {$gu + 0.085}] [expr {$wf + 0.40}]
+    place_rect $dev li [expr {$gu - 0.085}] [expr {$wf + 0.15}] [expr {$gu + 0.085}] $gate_top
+    place_rect $dev mcon [expr {$gu - 0.085}] [expr {$wf + 0.23}] [expr {$gu + 0.085}] [expr {$wf + 0.40}]
+    place_rect $dev m1 [expr {$gu - 0.13}] [expr {$wf + 0.15}] [expr {$gu + 0.13}] $gate_top
+    lappend terminals [list $gate [place_x $dev $gu] [expr {$wf + 0.15}]]
+    return $terminals
+}
+
+# Draw a res_high_po lying along the row; Magic reports its length as the
+# drawn body plus 0.16 um, so the body is drawn 0.16 um short.
+proc resistor {dev l end1 end2} {
+    set body [expr {$l - 0.16}]
+    set head 2.16
+    set u1 0.2
+    set u2 [expr {$u1 + $head + $body}]
+    place_rect $dev xpc $u1 0 [expr {$u1 + $head}] 0.35
+    place_rect $dev xhrpoly [expr {$u1 + $head}] 0 $u2 0.35
+    place_rect $dev xpc $u2 0 [expr {$u2 + $head}] 0.35
+    set terminals {}
+    foreach u [list $u1 $u2] net [list $end1 $end2] {
+        place_rect $dev mcon [expr {$u + 0.085}] 0.08 [expr {$u + $head - 0.085}] 0.27
+        place_rect $dev m1 [expr {$u + 0.025}] 0.05 [expr {$u + $head - 0.025}] 0.30
+        lappend terminals [list $net [place_x $dev [expr {$u + $head / 2}]] 0.05]
+    }
+    return $terminals
+}
+
+# Tap ring of four strips, with li over it
+proc ring {tap cont x1 y1 x2 y2} {
+    set w 0.34
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] \
+                           $x1 [expr {$y2 - $w}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + $w}] $y2 \
+                           [expr {$x2 - $w}] $y1 $x2 $y2] {
+        rect $tap $a $b $c $d
+        rect li $a $b $c $d
+    }
+    rect $cont [expr {$x1 + 0.6}] [expr {$y1 + 0.085}] [expr {$x2 - 0.6}] [expr {$y1 + 0.255}]
+    rect $cont [expr {$x1 + 0.6}] [expr {$y2 - 0.255}] [expr {$x2 - 0.6}] [expr {$y2 - 0.085}]
+    rect $cont [expr {$x1 + 0.085}] [expr {$y1 + 0.6}] [expr {$x1 + 0.255}] [expr {$y2 - 0.6}]
+    rect $cont [expr {$x2 - 0.255}] [expr {$y1 + 0.6}] [expr {$x2 - 0.085}] [expr {$y2 - 0.6}]
+}
+
+# Lay out each row from the axis outward
+proc layout_row {row items} {
+    set result {}
+    foreach side {-1 1} {
+        set slots [lsort -integer -unique [lmap item $items {
+            set slot [lindex $item 1]
+            if {$slot * $side > 0} {expr {abs($slot)}} else {continue}
+        }]]
+        set edge [expr {$side * $::gap / 2}]
+        set last_body ""
+        foreach slot $slots {
+            foreach item $items {
+                lassign $item name s width body
+                if {$s != $side * $slot} continue
+                if {$last_body ne "" && $body ne $last_body} {
+                    set edge [expr {$edge + $side * ($::well_gap - $::gap)}]
+                }
+                set x0 [expr {$side < 0 ? $edge - $width : $edge}]
+                lappend result $name [list $x0 $width [expr {$side > 0}] $row]
+                set edge [expr {$edge + $side * ($width + $::gap)}]
+                set last_body $body
+            }
+        }
+    }
+    return $result
+}
+
+# Draw every device of a row; returns their terminals as {net x v}
+proc draw_row {row} {
+    set terminals {}
+    foreach {name model w l nf r slot d g s b} $::devices {
+        if {$r ne $row} continue
+        lappend terminals {*}[mos $::placed($name) $model $w $l $nf $d $g $s]
+    }
+    foreach {name w l r slot e1 e2} $::resistors {
+        if {$r ne $row} continue
+        lappend terminals {*}[resistor $::placed($name) $l $e1 $e2]
+    }
+    return $terminals
+}
+
+# Group the top row into wells, one for each run of devices with one body
+proc wells {} {
+    set items {}
+    foreach {name model w l nf r slot d g s b} $::devices {
+        if {$r ne "top"} continue
+        lassign $::placed($name) x0 width
+        lappend items [list $x0 [expr {$x0 + $width}] $b]
+    }
+    set wells {}
+    set current {}
+    foreach item [lsort -real -index 0 $items] {
+        lassign $item x1 x2 body
+        if {$current ne "" && ($body ne [lindex $current 0] || $x1 - [lindex $current 2] > $::gap + 0.01)} {
+            lappend wells $current
+            set current {}
+        }
+        if {$current eq ""} {
+            set current [list $body $x1 $x2]
+        } else {
+            lset current 2 $x2
+        }
+    }
+    lappend wells $current
+    return $wells
+}
+
+# Start the cell
+drc off
+units internal
+snap internal
+cellname create resamp
+load resamp
+set dry 1
+set row_top 0
+
+# Place the rows from the axis outward
+foreach row {bottom top} {
+    set items {}
+    foreach {name model w l nf r slot d g s b} $devices {
+        if {$r eq $row} {lappend items [list $name $slot [mos_width $nf $l] $b]}
+    }
+    foreach {name w l r slot e1 e2} $resistors {
+        if {$r eq $row} {lappend items [list $name $slot [res_width $l] VSS]}
+    }
+    array set placed [layout_row $row $items]
+}
+
+# Measure the rows
+set height(bottom) 0.35
+set height(top) 0
+foreach {name model w l nf r slot d g s b} $devices {
+    set height($r) [expr {max($height($r), $w / $nf + 0.48)}]
+}
+foreach row {bottom top} {
+    set left($row) 1e9
+    set right($row) -1e9
+}
+foreach name [array names placed] {
+    lassign $placed($name) x0 width flip row
+    set left($row) [expr {min($left($row), $x0)}]
+    set right($row) [expr {max($right($row), $x0 + $width)}]
+}
+
+# Collect terminals, with the taps of the NMOS ring and of each well
+set terminals(bottom) [draw_row bottom]
+set terminals(top) [draw_row top]
+set ring_in 0.4
+set ring_out [expr {$ring_in + 0.34}]
+set nring [list [expr {$left(bottom) - $ring_out}] [expr {-0.13 - $ring_out}] \
+               [expr {$right(bottom) + $ring_out}] [expr {$height(bottom) + $ring_out}]]
+foreach x [list [expr {[lindex $nring 0] + 0.17}] [expr {[lindex $nring 2] - 0.17}]] {
+    lappend terminals(bottom) [list VSS $x [expr {$height(bottom) + $ring_in}]]
+}
+set wells [wells]
+foreach well $wells {
+    lassign $well body x1 x2
+    lappend terminals(top) [list $body [expr {$x1 - $ring_out + 0.17}] [expr {$height(top) + $ring_in}]]
+}
+
+# MIM straps, as {net x}: P half, N half and the shared CMFB node
+set straps {}
+foreach {net x} {G1 -13.55 TOP -11.85 VOUT -9.65 DUMMY -17.05} {
+    foreach side {-1 1} suffix {P N} {
+        if {$net eq "DUMMY"} {
+            if {$side > 0} continue
+            lappend straps [list VSS [expr {$side * -$x}]]
+        } else {
+            lappend straps [list $net$suffix [expr {$side * -$x}]]
+        }
+    }
+}
+lappend straps {CMX 0}
+
+# Channels: nets of the bottom row run below, those of the top row above
+foreach row {bottom top} {
+    set nets($row) [lsort -unique [lmap t $terminals($row) {lindex $t 0}]]
+}
+set m3_used [lmap s $straps {lindex $s 1}]
+set xs(bottom) {}
+set xs(top) {}
+foreach t $terminals(bottom) {lassign $t net x; dict lappend xs(bottom) $net $x}
+foreach t $terminals(top) {lassign $t net x; dict lappend xs(top) $net $x}
+
+# Land each strap in the top channel when its net runs there
+set landings {}
+foreach s $straps {
+    lassign $s net x
+    set row [expr {$net in $nets(top) ? "top" : "bottom"}]
+    dict lappend xs($row) $net $x
+    lappend landings [list $net $x $row]
+}
+
+# Bridge each net that runs in both channels with a vertical in metal 3
+proc free_x {x} {
+    for {set step 0} {$step < 400} {incr step} {
+        foreach candidate [list [expr {$x + $step * 0.1}] [expr {$x - $step * 0.1}]] {
+            set clear 1
+            foreach used $::m3_used {
+                if {abs($candidate - $used) < 0.9} {set clear 0; break}
+            }
+            if {$clear} {return $candidate}
+        }
+    }
+    error "no free metal 3 column near $x"
+}
+set bridges {}
+foreach net $nets(bottom) {
+    if {$net ni $nets(top)} continue
+    set below [dict get $xs(bottom) $net]
+    set above [dict get $xs(top) $net]
+    set lo [expr {max([tcl::mathfunc::min {*}$below], [tcl::mathfunc::min {*}$above])}]
+    set hi [expr {min([tcl::mathfunc::max {*}$below], [tcl::mathfunc::max {*}$above])}]
+    set x [free_x [expr {$lo < $hi ? ($lo + $hi) / 2 : [lindex $below 0]}]]
+    lappend m3_used $x
+    lappend bridges [list $net $x]
+    dict lappend xs(bottom) $net $x
+    dict lappend xs(top) $net $x
+}
+
+# Pack each channel's nets onto tracks, left edge first
+proc pack {spans} {
+    set tracks {}
+    set assigned {}
+    foreach item [lsort -real -index 1 $spans] {
+        lassign $item net x1 x2
+        set index 0
+        foreach end $tracks {
+            if {$end + 0.6 < $x1} break
+            incr index
+        }
+        if {$index == [llength $tracks]} {
+            lappend tracks $x2
+        } else {
+            lset tracks $index $x2
+        }
+        dict set assigned $net $index
+    }
+    return [list [llength $tracks] $assigned]
+}
+foreach row {bottom top} {
+    set spans {}
+    dict for {net list} $xs($row) {
+        lappend spans [list $net [expr {[tcl::mathfunc::min {*}$list] - 0.3}] \
+                           [expr {[tcl::mathfunc::max {*}$list] + 0.3}]]
+    }
+    set span($row) $spans
+    lassign [pack $spans] count($row) track($row)
+}
+
+# Vertical plan
+set channel(bottom) [expr {[lindex $nring 3] + 0.6}]
+set channel(top) [expr {$channel(bottom) + $count(bottom) * $pitch + 1.0}]
+set channel_end [expr {$channel(top) + ($count(top) - 1) * $pitch + $track_w}]
+set row_top [expr {$channel_end + 0.6 + $ring_out + $height(top)}]
+set mim_base [expr {$row_top + $ring_out + 0.18 + 6.5}]
+proc track_y {row net} {
+    expr {$::channel($row) + [dict get $::track($row) $net] * $::pitch}
+}
+puts "resamp: [llength $terminals(bottom)] bottom and [llength $terminals(top)] top terminals,\
+      $count(bottom) + $count(top) tracks, [llength $bridges] bridges"
+
+# Draw the devices
+set dry 0
+draw_row bottom
+draw_row top
+
+# Ring of substrate taps around the NMOS row, with the VSS rail below
+ring psd psc {*}$nring
+lassign $nring x1 y1 x2 y2
+rect m1 $x1 $y1 $x2 [expr {$y1 + 0.34}]
+rect mcon [expr {$x1 + 0.6}] [expr {$y1 + 0.085}] [expr {$x2 - 0.6}] [expr {$y1 + 0.255}]
+foreach x [list [expr {$x1 + 0.17}] [expr {$x2 - 0.17}]] {
+    set y [expr {$y2 - 0.17}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Wells of the top row, each with its own tap ring
+foreach well $wells {
+    lassign $well body x1 x2
+    set ring_box [list [expr {$x1 - $ring_out}] [expr {$row_top - $height(top) - $ring_out}] \
+                      [expr {$x2 + $ring_out}] [expr {$row_top + 0.13 + $ring_out}]]
+    lassign $ring_box a b c d
+    rect nwell [expr {$a - 0.18}] [expr {$b - 0.18}] [expr {$c + 0.18}] [expr {$d + 0.18}]
+    ring nsd nsc {*}$ring_box
+    set x [expr {$a + 0.17}]
+    set y [expr {$b + 0.17}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Stubs from every terminal to its track, in metal 1
+foreach row {bottom top} {
+    foreach t $terminals($row) {
+        lassign $t net x v
+        set ty [track_y $row $net]
+        set y0 [place_y $row $v]
+        if {$row eq "bottom"} {
+            rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$ty + $track_w}]
+        } else {
+            rect m1 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] $y0
+        }
+        rect via1 [expr {$x - 0.13}] [expr {$ty + 0.04}] [expr {$x + 0.13}] [expr {$ty + 0.30}]
+    }
+}
+
+# Tracks in metal 2
+foreach row {bottom top} {
+    foreach item $span($row) {
+        lassign $item net x1 x2
+        set ty [track_y $row $net]
+        rect m2 $x1 $ty $x2 [expr {$ty + $track_w}]
+    }
+}
+
+# Bridges between the channels in metal 3
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y + 0.03}] [expr {$x + 0.14}] [expr {$y + 0.31}]
+}
+foreach b $bridges {
+    lassign $b net x
+    set y1 [track_y bottom $net]
+    set y2 [track_y top $net]
+    rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.02}] [expr {$x + 0.2}] [expr {$y2 + $track_w + 0.02}]
+    via2 $x $y1
+    via2 $x $y2
+}
+
+# MIM units: bottom plate in metal 3, top plate contacted through metal 4
+proc mim {x y w l} {
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
+    rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $w - 0.195}] [expr {$y + $l - 0.195}]
+}
+proc mirrored {layer side x1 y1 x2 y2} {
+    set y1 [expr {$::mim_base + $y1}]
+    set y2 [expr {$::mim_base + $y2}]
+    rect $layer [expr {$side * $x1}] $y1 [expr {$side * $x2}] $y2
+}
+
+# MIM array
+# A MIM unit must clear every metal 3 but its own bottom plate by 1.34 um
+# (capm.11), which sets the gaps between plates and straps below.
+foreach side {-1 1} {
+    foreach {name w l x y} $mims {
+        set xm [expr {$side < 0 ? $x : -$x - $w}]
+        mim $xm [expr {$mim_base + $y}] $w $l
+    }
+
+    # Shared bottom plate of Cf and the CMFB unit (VOUT)
+    mirrored m3 $side -10.3 -0.2 -0.7 10.5
+
+    # Bottom plate of C_AZ (TOP), reaching down for the Cf top plates
+    mirrored m3 $side -12.1 11.7 -0.7 23.6
+    mirrored m4 $side -9.9 10.0 -1.1 12.15
+    foreach x {-9.5 -7.5 -5.5 -3.5 -1.6} {
+        mirrored via3 $side $x 11.75 [expr {$x + 0.32}] 12.07
+    }
+
+    # Top plate of C_AZ (G1) out to its strap
+    mirrored m4 $side -13.85 16.5 -11.5 17.5
+    mirrored m3 $side -13.8 -6.0 -13.3 17.6
+    mirrored via3 $side -13.71 16.6 -13.39 16.92
+
+    # Straps of TOP and VOUT
+    mirrored m3 $side -12.1 -6.0 -11.6 11.8
+    mirrored m3 $side -9.9 -6.0 -9.4 0.0
+
+    # Dummy units: a strip up each side, one along the top, two along the bottom
+    mim [expr {$side * 16.7 - ($side > 0 ? 1.5 : 0)}] [expr {$mim_base - 3.9}] 1.5 27.9
+    mirrored m3 $side -17.5 -4.1 -15.0 24.2
+    mirrored m4 $side -17.45 10.2 -16.4 10.8
+    mirrored via3 $side -17.36 10.34 -17.04 10.66
+    mirrored m4 $side -16.4 23.7 -15.6 26.1
+    set x [expr {$side < 0 ? -7.9 : 1.7}]
+    mim $x [expr {$mim_base - 3.9}] 6.2 1.5
+    mirrored m3 $side -8.1 -4.6 -1.5 -2.2
+    mirrored m4 $side -5.0 -4.55 -4.5 -3.5
+    mirrored via3 $side -4.91 -4.5 -4.59 -4.18
+    mirrored m4 $side -16.5 -3.7 0.0 -2.6
+}
+mim -16.7 [expr {$mim_base + 25.7}] 33.4 1.5
+mirrored m3 1 -17.5 25.5 17.5 28.1
+mirrored m4 1 -0.3 26.6 0.3 28.0
+mirrored via3 1 -0.16 27.6 0.16 27.92
+
+# CMFB top plates joined across the axis, down to the CMX strap
+mirrored m4 1 -1.9 2.0 1.9 3.5
+mirrored m3 1 -0.25 -6.0 0.25 3.4
+mirrored via3 1 -0.16 2.6 0.16 2.92
+
+# Straps from the array down to their tracks
+foreach landing $landings {
+    lassign $landing net x row
+    set ty [track_y $row $net]
+    rect m3 [expr {$x - 0.25}] [expr {$ty - 0.02}] [expr {$x + 0.25}] [expr {$mim_base - 4.0}]
+    via2 $x $ty
+}
+
+# Ports, labelled on their tracks
+set index 0
+foreach port $ports {
+    incr index
+    set row [expr {[dict exists $track(bottom) $port] ? "bottom" : "top"}]
+    foreach item $span($row) {
+        lassign $item net x1 x2
+        if {$net ne $port} continue
+        set ty [track_y $row $net]
+        box [format %.3fum [expr {$x1 + 0.05}]] [format %.3fum [expr {$ty + 0.05}]] \
+            [format %.3fum [expr {$x1 + 0.29}]] [format %.3fum [expr {$ty + 0.29}]]
+        label $port c metal2
+        port make $index
+    }
+}
+
+# Write the cell
+file mkdir [file dirname $out]
+gds write $out
+save [file rootname $out]
+puts "resamp: wrote $out"
+quit -noprompt
