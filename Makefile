@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
 .PHONY: all xschem rtl stimulus layout packages test check levels signoff clean
 
-all: xschem rtl stimulus
+all: xschem rtl stimulus layout
 
 # Cell netlists
 # xschem exits 1 with no netlist when HOME has no .xschem, so it gets a home of its own.
@@ -40,11 +40,18 @@ build/layout/resamp.gds: layout/resamp.tcl
 	@grep '^resamp:' build/layout/resamp.log
 	@test -s $@
 
-# The drawn stage's schematic: its estimated wire loads (ideal capacitors) go,
-# because the extracted layout carries the real ones
+# The drawn stage's schematic, without the estimated wire loads (ideal
+# capacitors) that the extracted layout replaces
 build/layout/resamp.spice: build/xschem/resamp.spice
 	@mkdir -p build/layout
 	awk 'toupper(substr($$1, 1, 1)) != "C"' $< >$@
+
+# Picture of the layout for the documentation (needs the klayout Python module)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout-png
+layout-png: build/layout/resamp.gds
+	$(KLAYOUT_PYTHON) doc/resamp_layout.py
 
 # Conversion logic for d_cosim
 rtl: build/rtl/jurvo_ctrl.vvp
@@ -84,12 +91,14 @@ levels: all packages
 	signoff sim signoff/jurvo.toml dc16 --corner tt
 
 signoff: all
+	signoff run signoff/resamp.toml
 	signoff run signoff/jurvo.toml
 
 # Everything that CI runs: the build, the tests and the whole sign-off
 check: all packages
 	$(MAKE) test
 	$(MAKE) logic-test
+	signoff run signoff/resamp.toml
 	signoff run signoff/jurvo.toml
 
 clean:

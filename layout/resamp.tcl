@@ -14,41 +14,41 @@ set devices {
     M1NNb nfet_01v8_lvt  4.5  0.5   1 bottom   1  O1N  G1N  TN   VSS
     M1NPb nfet_01v8_lvt  4.5  0.5   1 bottom   2  O1P  G1P  TN   VSS
     DN2   nfet_01v8_lvt  4.5  0.5   1 bottom   3  VSS  VSS  VSS  VSS
-    M1Sa  nfet_01v8      6    0.15  1 bottom  -6  TN   EN   VSS  VSS
-    M1Sb  nfet_01v8      6    0.15  1 bottom   6  TN   EN   VSS  VSS
-    MZP   nfet_01v8_lvt  4    0.15  1 bottom  -7  G1P  AZ   O1P  VSS
-    MZN   nfet_01v8_lvt  4    0.15  1 bottom   7  G1N  AZ   O1N  VSS
-    MZDP  nfet_01v8_lvt  2    0.15  1 bottom  -8  G1P  AZB  G1P  VSS
-    MZDN  nfet_01v8_lvt  2    0.15  1 bottom   8  G1N  AZB  G1N  VSS
-    M2NP  nfet_01v8_lvt  4.5  0.5   1 bottom  -9  BP   O1P  TN2  VSS
-    M2NN  nfet_01v8_lvt  4.5  0.5   1 bottom   9  BN   O1N  TN2  VSS
-    M2Fa  nfet_01v8      3    0.15  1 bottom -10  TN2  AMP  VSS  VSS
-    M2Fb  nfet_01v8      3    0.15  1 bottom  10  TN2  AMP  VSS  VSS
-    M2SP  nfet_01v8      1    0.15  1 bottom -11  BP   AMP  RP   VSS
-    M2SN  nfet_01v8      1    0.15  1 bottom  11  BN   AMP  RN   VSS
-    M2LP  nfet_01v8      1    0.15  1 bottom -12  BP   AMPB VSS  VSS
-    M2LN  nfet_01v8      1    0.15  1 bottom  12  BN   AMPB VSS  VSS
-    M3NP  nfet_01v8      2.5  1     1 bottom -13  VOUTP BP TN3P VSS
-    M3NN  nfet_01v8      2.5  1     1 bottom  13  VOUTN BN TN3N VSS
-    MHNP  nfet_01v8_lvt  4    0.15  1 bottom -14  VOUTP AMPB VCM VSS
-    MHNN  nfet_01v8_lvt  4    0.15  1 bottom  14  VOUTN AMPB VCM VSS
-    MKPP  nfet_01v8_lvt  3    0.5   1 bottom -15  TN3P G1P VSS  VSS
-    MKNN  nfet_01v8_lvt  3    0.5   1 bottom  15  TN3N G1N VSS  VSS
-    MKPN  nfet_01v8_lvt  3    0.5   1 bottom -16  TN3P G1N VSS  VSS
-    MKNP  nfet_01v8_lvt  3    0.5   1 bottom  16  TN3N G1P VSS  VSS
-    MDGP  nfet_01v8_lvt  0.42 0.15  1 bottom -17  G1P  PD   VCM  VSS
-    MDGN  nfet_01v8_lvt  0.42 0.15  1 bottom  17  G1N  PD   VCM  VSS
-    MDTP  nfet_01v8_lvt  0.42 0.15  1 bottom -18  TOPP PD   VCM  VSS
-    MDTN  nfet_01v8_lvt  0.42 0.15  1 bottom  18  TOPN PD   VCM  VSS
-    MDOP  nfet_01v8_lvt  0.42 0.15  1 bottom -19  O1P  PD   VCM  VSS
-    MDON  nfet_01v8_lvt  0.42 0.15  1 bottom  19  O1N  PD   VCM  VSS
-    MCZ   nfet_01v8_lvt  1    0.15  1 bottom -20  CMX  AZ   VCM  VSS
-    MCD   nfet_01v8_lvt  1    0.15  1 bottom  20  CMX  PD   VCM  VSS
-    MI2   nfet_01v8      0.5  0.15  1 bottom -21  AMPB AMP  VSS  VSS
-    MO3   nfet_01v8      0.5  0.15  1 bottom -22  ENB  AMP  VSS  VSS
-    MO4   nfet_01v8      0.5  0.15  1 bottom -23  ENB  AZ   VSS  VSS
-    MO6   nfet_01v8      0.5  0.15  1 bottom  21  EN   ENB  VSS  VSS
-    MI4   nfet_01v8      0.5  0.15  1 bottom  22  AZB  AZ   VSS  VSS
+    M1Sa  nfet_01v8      6    0.15  1 bottom  -11  TN  EN  VSS  VSS
+    M1Sb  nfet_01v8      6    0.15  1 bottom   11  TN  EN  VSS  VSS
+    MZP   nfet_01v8_lvt  4    0.15  1 bottom   -7  G1P  AZ  O1P  VSS
+    MZN   nfet_01v8_lvt  4    0.15  1 bottom    7  G1N  AZ  O1N  VSS
+    MZDP  nfet_01v8_lvt  2    0.15  1 bottom   -10  G1P  AZB  G1P  VSS
+    MZDN  nfet_01v8_lvt  2    0.15  1 bottom    10  G1N  AZB  G1N  VSS
+    M2NP  nfet_01v8_lvt  4.5  0.5   1 bottom  -12  BP  O1P  TN2  VSS
+    M2NN  nfet_01v8_lvt  4.5  0.5   1 bottom   12  BN  O1N  TN2  VSS
+    M2Fa  nfet_01v8      3    0.15  1 bottom  -13  TN2  AMP  VSS  VSS
+    M2Fb  nfet_01v8      3    0.15  1 bottom   13  TN2  AMP  VSS  VSS
+    M2SP  nfet_01v8      1    0.15  1 bottom  -14  BP  AMP  RP  VSS
+    M2SN  nfet_01v8      1    0.15  1 bottom   14  BN  AMP  RN  VSS
+    M2LP  nfet_01v8      1    0.15  1 bottom  -15  BP  AMPB  VSS  VSS
+    M2LN  nfet_01v8      1    0.15  1 bottom   15  BN  AMPB  VSS  VSS
+    M3NP  nfet_01v8      2.5  1     1 bottom  -16  VOUTP  BP  TN3P  VSS
+    M3NN  nfet_01v8      2.5  1     1 bottom   16  VOUTN  BN  TN3N  VSS
+    MHNP  nfet_01v8_lvt  4    0.15  1 bottom  -19  VOUTP  AMPB  VCM  VSS
+    MHNN  nfet_01v8_lvt  4    0.15  1 bottom   19  VOUTN  AMPB  VCM  VSS
+    MKPP  nfet_01v8_lvt  3    0.5   1 bottom   -6  TN3P  G1P  VSS  VSS
+    MKNN  nfet_01v8_lvt  3    0.5   1 bottom    6  TN3N  G1N  VSS  VSS
+    MKPN  nfet_01v8_lvt  3    0.5   1 bottom   -5  TN3P  G1N  VSS  VSS
+    MKNP  nfet_01v8_lvt  3    0.5   1 bottom    5  TN3N  G1P  VSS  VSS
+    MDGP  nfet_01v8_lvt  0.42 0.15  1 bottom   -8  G1P  PD  VCM  VSS
+    MDGN  nfet_01v8_lvt  0.42 0.15  1 bottom    8  G1N  PD  VCM  VSS
+    MDTP  nfet_01v8_lvt  0.42 0.15  1 bottom  -4  TOPP  PD  VCM  VSS
+    MDTN  nfet_01v8_lvt  0.42 0.15  1 bottom   4  TOPN  PD  VCM  VSS
+    MDOP  nfet_01v8_lvt  0.42 0.15  1 bottom   -9  O1P  PD  VCM  VSS
+    MDON  nfet_01v8_lvt  0.42 0.15  1 bottom    9  O1N  PD  VCM  VSS
+    MCZ   nfet_01v8_lvt  1    0.15  1 bottom  -20  CMX  AZ  VCM  VSS
+    MCD   nfet_01v8_lvt  1    0.15  1 bottom   20  CMX  PD  VCM  VSS
+    MI2   nfet_01v8      0.5  0.15  1 bottom  -21  AMPB  AMP  VSS  VSS
+    MO3   nfet_01v8      0.5  0.15  1 bottom  -22  ENB  AMP  VSS  VSS
+    MO4   nfet_01v8      0.5  0.15  1 bottom  -23  ENB  AZ  VSS  VSS
+    MO6   nfet_01v8      0.5  0.15  1 bottom   21  EN  ENB  VSS  VSS
+    MI4   nfet_01v8      0.5  0.15  1 bottom   22  AZB  AZ  VSS  VSS
 
     DP1   pfet_01v8      12   0.15  2 top     -3  TP   TP   TP   TP
     M1PPa pfet_01v8      12   0.15  2 top     -2  O1P  G1P  TP   TP
@@ -56,44 +56,44 @@ set devices {
     M1PNb pfet_01v8      12   0.15  2 top      1  O1N  G1N  TP   TP
     M1PPb pfet_01v8      12   0.15  2 top      2  O1P  G1P  TP   TP
     DP2   pfet_01v8      12   0.15  2 top      3  TP   TP   TP   TP
-    M1T1  pfet_01v8      12   0.15  2 top     -4  TP   O1P  VH   VDD
-    M1T2  pfet_01v8      12   0.15  2 top      4  TP   O1N  VH   VDD
-    M1Ha  pfet_01v8      12   0.15  2 top     -5  VH   ENB  VDD  VDD
-    M1Hb  pfet_01v8      12   0.15  2 top      5  VH   ENB  VDD  VDD
-    M1Ca  pfet_01v8      3    0.15  1 top     -6  TP   CMX  VH   VDD
-    M1Cb  pfet_01v8      3    0.15  1 top      6  TP   CMX  VH   VDD
-    M2Ha  pfet_01v8      6    0.15  1 top     -7  VH2  AMPB VDD  VDD
-    M2Hb  pfet_01v8      6    0.15  1 top      7  VH2  AMPB VDD  VDD
-    M2T1  pfet_01v8      6    0.15  1 top     -8  TP2  O1P  VH2  VDD
-    M2T2  pfet_01v8      6    0.15  1 top      8  TP2  O1N  VH2  VDD
-    M2PP  pfet_01v8      12   0.15  2 top     -9  AP   O1P  TP2  TP2
-    M2PN  pfet_01v8      12   0.15  2 top      9  AN   O1N  TP2  TP2
-    M2KP  pfet_01v8      1    0.15  1 top    -10  AP   AMP  VDD  VDD
-    M2KN  pfet_01v8      1    0.15  1 top     10  AN   AMP  VDD  VDD
-    M2QP  pfet_01v8      2    0.15  1 top    -11  BP   AMPB RP   VDD
-    M2QN  pfet_01v8      2    0.15  1 top     11  BN   AMPB RN   VDD
-    M3PP  pfet_01v8_hvt  8    0.5   2 top    -12  VOUTP AP  TP3P VDD
-    M3PN  pfet_01v8_hvt  8    0.5   2 top     12  VOUTN AN  TP3N VDD
-    MHPP  pfet_01v8      4    0.15  1 top    -13  VOUTP AMP VCM  VDD
-    MHPN  pfet_01v8      4    0.15  1 top     13  VOUTN AMP VCM  VDD
-    MLPP  pfet_01v8      3    0.15  1 top    -14  TP3P G1P VDD  VDD
-    MLNN  pfet_01v8      3    0.15  1 top     14  TP3N G1N VDD  VDD
-    MLPN  pfet_01v8      3    0.15  1 top    -15  TP3P G1N VDD  VDD
-    MLNP  pfet_01v8      3    0.15  1 top     15  TP3N G1P VDD  VDD
-    MI1   pfet_01v8      1    0.15  1 top    -16  AMPB AMP  VDD  VDD
-    MO1   pfet_01v8      1    0.15  1 top    -17  ORX  AMP  VDD  VDD
-    MO2   pfet_01v8      1    0.15  1 top    -18  ENB  AZ   ORX  VDD
-    MO5   pfet_01v8      1    0.15  1 top     16  EN   ENB  VDD  VDD
-    MI3   pfet_01v8      1    0.15  1 top     17  AZB  AZ   VDD  VDD
+    M1T1  pfet_01v8      12   0.15  2 top      -4  TP  O1P  VH  VDD
+    M1T2  pfet_01v8      12   0.15  2 top       4  TP  O1N  VH  VDD
+    M1Ha  pfet_01v8      12   0.15  2 top      -7  VH  ENB  VDD  VDD
+    M1Hb  pfet_01v8      12   0.15  2 top       7  VH  ENB  VDD  VDD
+    M1Ca  pfet_01v8      3    0.15  1 top      -8  TP  CMX  VH  VDD
+    M1Cb  pfet_01v8      3    0.15  1 top       8  TP  CMX  VH  VDD
+    M2Ha  pfet_01v8      6    0.15  1 top     -10  VH2  AMPB  VDD  VDD
+    M2Hb  pfet_01v8      6    0.15  1 top      10  VH2  AMPB  VDD  VDD
+    M2T1  pfet_01v8      6    0.15  1 top      -9  TP2  O1P  VH2  VDD
+    M2T2  pfet_01v8      6    0.15  1 top       9  TP2  O1N  VH2  VDD
+    M2PP  pfet_01v8      12   0.15  2 top     -11  AP  O1P  TP2  TP2
+    M2PN  pfet_01v8      12   0.15  2 top      11  AN  O1N  TP2  TP2
+    M2KP  pfet_01v8      1    0.15  1 top     -12  AP  AMP  VDD  VDD
+    M2KN  pfet_01v8      1    0.15  1 top      12  AN  AMP  VDD  VDD
+    M2QP  pfet_01v8      2    0.15  1 top     -14  BP  AMPB  RP  VDD
+    M2QN  pfet_01v8      2    0.15  1 top      14  BN  AMPB  RN  VDD
+    M3PP  pfet_01v8_hvt  8    0.5   2 top     -13  VOUTP  AP  TP3P  VDD
+    M3PN  pfet_01v8_hvt  8    0.5   2 top      13  VOUTN  AN  TP3N  VDD
+    MHPP  pfet_01v8      4    0.15  1 top     -15  VOUTP  AMP  VCM  VDD
+    MHPN  pfet_01v8      4    0.15  1 top      15  VOUTN  AMP  VCM  VDD
+    MLPP  pfet_01v8      3    0.15  1 top      -6  TP3P  G1P  VDD  VDD
+    MLNN  pfet_01v8      3    0.15  1 top       6  TP3N  G1N  VDD  VDD
+    MLPN  pfet_01v8      3    0.15  1 top      -5  TP3P  G1N  VDD  VDD
+    MLNP  pfet_01v8      3    0.15  1 top       5  TP3N  G1P  VDD  VDD
+    MI1   pfet_01v8      1    0.15  1 top     -16  AMPB  AMP  VDD  VDD
+    MO1   pfet_01v8      1    0.15  1 top     -17  ORX  AMP  VDD  VDD
+    MO2   pfet_01v8      1    0.15  1 top     -18  ENB  AZ  ORX  VDD
+    MO5   pfet_01v8      1    0.15  1 top      16  EN  ENB  VDD  VDD
+    MI3   pfet_01v8      1    0.15  1 top      17  AZB  AZ  VDD  VDD
 }
 
 # Bias resistors R_B in the bottom row, with a dummy outside each
 #   name  W  L  row  slot  ends
 set resistors {
-    RDP  0.35 1.5 bottom -5  VSS VSS
-    RBP  0.35 1.5 bottom -4  RP  AP
-    RBN  0.35 1.5 bottom  4  RN  AN
-    RDN  0.35 1.5 bottom  5  VSS VSS
+    RDP  0.35 1.5 bottom -18  VSS VSS
+    RBP  0.35 1.5 bottom -17  RP AP
+    RBN  0.35 1.5 bottom  17  RN AN
+    RDN  0.35 1.5 bottom  18  VSS VSS
 }
 
 # MIM array, P half left of the axis and mirrored; x and y give the lower
@@ -389,16 +389,7 @@ set xs(top) {}
 foreach t $terminals(bottom) {lassign $t net x; dict lappend xs(bottom) $net $x}
 foreach t $terminals(top) {lassign $t net x; dict lappend xs(top) $net $x}
 
-# Land each strap in the top channel when its net runs there
-set landings {}
-foreach s $straps {
-    lassign $s net x
-    set row [expr {$net in $nets(top) ? "top" : "bottom"}]
-    dict lappend xs($row) $net $x
-    lappend landings [list $net $x $row]
-}
-
-# Bridge each net that runs in both channels with a vertical in metal 3
+# Find a free metal 3 column near x
 proc free_x {x} {
     for {set step 0} {$step < 400} {incr step} {
         foreach candidate [list [expr {$x + $step * 0.1}] [expr {$x - $step * 0.1}]] {
@@ -411,6 +402,34 @@ proc free_x {x} {
     }
     error "no free metal 3 column near $x"
 }
+
+# Take the VOUT straps over in metal 4 to above the output devices, away
+# from TOP, because their coupling adds to Cf and so moves the gain
+set jogs {}
+foreach suffix {P N} {
+    set list [lmap t [concat $terminals(bottom) $terminals(top)] {
+        if {[lindex $t 0] ne "VOUT$suffix"} continue
+        lindex $t 1
+    }]
+    set mean [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$list]] / [llength $list]}]
+    set index [lsearch -index 0 $straps VOUT$suffix]
+    set from [lindex $straps $index 1]
+    set to [free_x $mean]
+    lappend m3_used $to
+    lset straps $index 1 $to
+    lappend jogs [list $from $to]
+}
+
+# Land each strap in the top channel when its net runs there
+set landings {}
+foreach s $straps {
+    lassign $s net x
+    set row [expr {$net in $nets(top) ? "top" : "bottom"}]
+    dict lappend xs($row) $net $x
+    lappend landings [list $net $x $row]
+}
+
+# Bridge each net that runs in both channels with a vertical in metal 3
 set bridges {}
 foreach net $nets(bottom) {
     if {$net ni $nets(top)} continue
@@ -464,6 +483,9 @@ set mim_base [expr {$row_top + $ring_out + 0.18 + 6.5}]
 proc track_y {row net} {
     expr {$::channel($row) + [dict get $::track($row) $net] * $::pitch}
 }
+if {[info exists env(RESAMP_DEBUG)]} {
+    foreach name [lsort [array names placed]] {puts "place $name $placed($name)"}
+}
 puts "resamp: [llength $terminals(bottom)] bottom and [llength $terminals(top)] top terminals,\
       $count(bottom) + $count(top) tracks, [llength $bridges] bridges"
 
@@ -495,17 +517,17 @@ foreach well $wells {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# Stubs from every terminal to its track, in metal 1
+# Stubs from every terminal to its track, in metal 1, kept narrow between
+# the pads at their ends to keep their coupling down
 foreach row {bottom top} {
     foreach t $terminals($row) {
         lassign $t net x v
         set ty [track_y $row $net]
         set y0 [place_y $row $v]
-        if {$row eq "bottom"} {
-            rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$ty + $track_w}]
-        } else {
-            rect m1 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] $y0
-        }
+        set y1 [expr {$row eq "bottom" ? $y0 + 0.4 : $y0 - 0.4}]
+        rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
+        rect m1 [expr {$x - 0.07}] $y0 [expr {$x + 0.07}] [expr {$ty + $track_w / 2}]
+        rect m1 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] [expr {$ty + $track_w}]
         rect via1 [expr {$x - 0.13}] [expr {$ty + 0.04}] [expr {$x + 0.13}] [expr {$ty + 0.30}]
     }
 }
@@ -558,7 +580,9 @@ foreach side {-1 1} {
 
     # Bottom plate of C_AZ (TOP), reaching down for the Cf top plates
     mirrored m3 $side -12.1 11.7 -0.7 23.6
-    mirrored m4 $side -9.9 10.0 -1.1 12.15
+    mirrored m4 $side -8.4 10.0 -7.9 12.15
+    mirrored m4 $side -3.1 10.0 -2.6 12.15
+    mirrored m4 $side -9.9 11.6 -1.1 12.15
     foreach x {-9.5 -7.5 -5.5 -3.5 -1.6} {
         mirrored via3 $side $x 11.75 [expr {$x + 0.32}] 12.07
     }
@@ -599,8 +623,17 @@ mirrored via3 1 -0.16 2.6 0.16 2.92
 foreach landing $landings {
     lassign $landing net x row
     set ty [track_y $row $net]
-    rect m3 [expr {$x - 0.25}] [expr {$ty - 0.02}] [expr {$x + 0.25}] [expr {$mim_base - 4.0}]
+    set top [expr {[string match VOUT* $net] ? $mim_base - 5.0 : $mim_base - 4.0}]
+    rect m3 [expr {$x - 0.25}] [expr {$ty - 0.02}] [expr {$x + 0.25}] $top
     via2 $x $ty
+}
+foreach jog $jogs {
+    lassign $jog from to
+    set y [expr {$mim_base - 5.5}]
+    rect m4 [expr {min($from, $to) - 0.25}] $y [expr {max($from, $to) + 0.25}] [expr {$y + 0.5}]
+    foreach x [list $from $to] {
+        rect via3 [expr {$x - 0.16}] [expr {$y + 0.09}] [expr {$x + 0.16}] [expr {$y + 0.41}]
+    }
 }
 
 # Ports, labelled on their tracks
