@@ -1,0 +1,101 @@
+Residue stage layout
+====================
+
+The ring amplifier ``resamp`` is drawn in Magic by ``layout/resamp.tcl``, a
+script that paints every device and wire of the one cell from three tables at
+its top: the transistors, the R_B resistors and the MIM units. Everything else
+(CDACs, comparators, switches and logic) stays a schematic.
+
+.. image:: resamp_layout.png
+   :width: 600
+
+Floorplan
+---------
+
+The cell is mirrored about one vertical axis. Side P of the amplifier lies left
+of the axis and side N right of it, and every right-hand device is drawn as the
+mirror image of its partner. From the bottom up the cell contains:
+
+- the NMOS row, with R_B and its dummies, inside one ring of substrate taps
+  whose lower side is the VSS rail;
+- a channel of horizontal metal 2 tracks for the nets of the NMOS row;
+- a channel of tracks for the nets of the PMOS row;
+- the PMOS row, in one n-well for each run of devices with the same body (VDD,
+  TP or TP2), each well inside its own ring of n-taps;
+- the MIM array.
+
+Each source, drain and gate reaches its net's track through its own vertical
+metal 1 stub. Nets that run in both channels are joined by vertical metal 3
+bridges, and the MIM array reaches its tracks through metal 3 straps that pass
+over the PMOS row. Tracks share a height wherever their spans leave room, so a
+channel is as tall as its busiest column.
+
+Matching
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Devices
+     - Arrangement
+   * - first-stage NMOS and PMOS pairs
+     - each device is split into two parallel halves, placed A B B A about
+       the axis with a dummy of the same size at each end
+   * - tails and shared heads (M1S, M1H, M1C, M2H, M2F)
+     - split into two halves, one on each side of the axis
+   * - every other P and N pair
+     - the same distance from the axis, mirrored
+   * - R_B
+     - two resistors mirrored about the axis, each with a dummy outside it
+   * - C_AZ, Cf and the CMFB units
+     - one array, mirrored about the axis, with dummy units up each side,
+       along the top and along the bottom between the straps
+
+Dummy transistors and resistors have every terminal on their own supply or
+body net, and dummy MIM units have both plates on VSS, so LVS drops them. The
+VOUT straps cross over to the output devices in metal 4, which keeps them away
+from the TOP straps, because any coupling between TOP and VOUT adds to Cf.
+
+Ports are labelled on their metal 2 tracks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+   * - TOPP TOPN VOUTP VOUTN AMP AZ PD VCM VDD VSS
+     - metal 2 tracks (VSS also on the metal 1 rail)
+
+Building and checking
+---------------------
+
+``make layout`` writes ``build/layout/resamp.gds`` and
+``build/layout/resamp.spice``. The latter is the schematic netlist without its
+estimated wire loads, because the extracted layout carries the real ones, and
+it is the netlist that LVS compares the layout with. ``make layout-png``
+redraws ``doc/resamp_layout.png`` with the klayout Python module.
+
+The drawn stage is signed off by ``signoff run signoff/resamp.toml``: DRC with
+the kit's KLayout deck and Magic's full rules, LVS with Netgen, and
+residue_step on the extracted netlist with the other blocks of the bench as
+schematics. In ``signoff/jurvo.toml`` the stage's ``layout`` key makes every
+converter bench simulate the same extraction (capacitance only).
+
+When the schematic changes, you edit the device table. Each row gives the
+device's model, W, L and fingers as in the schematic, its row, its slot and its
+drain, gate, source and body nets. Slots count outward from the axis, negative
+on side P, so a device and its mirror have slots of opposite sign. A device
+that the schematic has once may be drawn as two halves with the same nets,
+because netgen merges parallel devices. A finger must be at least 0.42 um wide
+for the low-threshold NMOS and a ``pfet_01v8_lvt`` at least 0.35 um long, or
+ngspice finds no model for the extracted device.
+
+Parasitics
+----------
+
+Magic extracts about 1.4 fF between the plates of each 3.9 um MIM unit on top
+of the kit's model, so the extracted Cf is about 4 % larger than the
+schematic's. The same unit drawn in cdac1 would carry the same share, which
+keeps the gain ratio. Until cdac1 is drawn, the converter benches with the
+extracted stage see a residue gain about 4 % low.
