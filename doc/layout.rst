@@ -27,8 +27,20 @@ mirror image of its partner. From the bottom up the cell contains:
 Each source, drain and gate reaches its net's track through its own vertical
 metal 1 stub. Nets that run in both channels are joined by vertical metal 3
 bridges, and the MIM array reaches its tracks through metal 3 straps that pass
-over the PMOS row. Tracks share a height wherever their spans leave room, so a
-channel is as tall as its busiest column.
+over the PMOS row.
+
+The channels are mirror-symmetric where an offset could arise. The sensitive
+pairs (G1, O1, TOP, A and B) lie nearest their rows, each between two shield
+tracks of the channel's supply (VSS below, VDD above). A pair whose halves do
+not meet shares one track, P left and N right, and a pair that crosses the axis
+(G1 and O1, which the A B B A groups and the limiters spread over both halves)
+takes two. Their bridges sit at mirrored columns, and the single bridges of
+clocked nets are kept at the far ends of their tracks. A clocked net therefore
+couples the same charge into both halves of every sensitive pair. Without
+this, the first layout coupled 1.8 fF more of AZB and 2.2 fF more of EN into
+G1P than into G1N, which left 13.6 mV of differential offset on TOP. Other
+nets are packed onto shared tracks, and the tracks with the most stubs lie
+nearest their row.
 
 Matching
 --------

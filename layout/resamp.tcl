@@ -106,6 +106,11 @@ set mims {
     CS   5.5 5.5  -7.2   0
 }
 
+# Mirrored net pairs, and the P halves of the pairs whose channel tracks are
+# shielded from clocked nets
+set pairs {G1P G1N O1P O1N TOPP TOPN VOUTP VOUTN AP AN BP BN RP RN TP3P TP3N TN3P TN3N}
+set sensitive {G1P O1P TOPP AP BP}
+
 set ports {TOPP TOPN VOUTP VOUTN AMP AZ PD VCM VDD VSS}
 set out [lindex $argv end]
 
@@ -362,19 +367,16 @@ foreach x [list [expr {[lindex $nring 0] + 0.17}] [expr {[lindex $nring 2] - 0.1
 set wells [wells]
 foreach well $wells {
     lassign $well body x1 x2
-    lappend terminals(top) [list $body [expr {$x1 - $ring_out + 0.17}] [expr {$height(top) + $ring_in}]]
+    set x [expr {$x1 + $x2 < 0 ? $x1 - $ring_out + 0.17 : $x2 + $ring_out - 0.17}]
+    lappend terminals(top) [list $body $x [expr {$height(top) + $ring_in}]]
 }
 
 # MIM straps, as {net x}: P half, N half and the shared CMFB node
 set straps {}
 foreach {net x} {G1 -13.55 TOP -11.85 VOUT -9.65 DUMMY -17.05} {
     foreach side {-1 1} suffix {P N} {
-        if {$net eq "DUMMY"} {
-            if {$side > 0} continue
-            lappend straps [list VSS [expr {$side * -$x}]]
-        } else {
-            lappend straps [list $net$suffix [expr {$side * -$x}]]
-        }
+        set name [expr {$net eq "DUMMY" ? "VSS" : "$net$suffix"}]
+        lappend straps [list $name [expr {$side * -$x}]]
     }
 }
 lappend straps {CMX 0}
@@ -389,13 +391,17 @@ set xs(top) {}
 foreach t $terminals(bottom) {lassign $t net x; dict lappend xs(bottom) $net $x}
 foreach t $terminals(top) {lassign $t net x; dict lappend xs(top) $net $x}
 
-# Find a free metal 3 column near x
+# Find a free metal 3 column near x, kept clear of the sensitive columns
 proc free_x {x} {
-    for {set step 0} {$step < 400} {incr step} {
+    set x [expr {round($x * 20) / 20.0}]
+    for {set step 0} {$step < 800} {incr step} {
         foreach candidate [list [expr {$x + $step * 0.1}] [expr {$x - $step * 0.1}]] {
             set clear 1
             foreach used $::m3_used {
                 if {abs($candidate - $used) < 0.9} {set clear 0; break}
+            }
+            foreach used $::m3_sensitive {
+                if {abs($candidate - $used) < 3.0} {set clear 0; break}
             }
             if {$clear} {return $candidate}
         }
@@ -403,21 +409,40 @@ proc free_x {x} {
     error "no free metal 3 column near $x"
 }
 
+# Mirror of a net, and a pair of free metal 3 columns mirrored about the axis
+proc mirror {net} {
+    set index [lsearch -exact $::pairs $net]
+    if {$index < 0} {return $net}
+    lindex $::pairs [expr {$index ^ 1}]
+}
+proc free_pair {x} {
+    set x [expr {round($x * 20) / 20.0}]
+    for {set step 0} {$step < 400} {incr step} {
+        foreach candidate [list [expr {$x + $step * 0.1}] [expr {$x - $step * 0.1}]] {
+            set clear 1
+            foreach used $::m3_used {
+                if {abs($candidate - $used) < 0.9 || abs(-$candidate - $used) < 0.9} {set clear 0; break}
+            }
+            if {$clear && abs($candidate) > 0.5} {return $candidate}
+        }
+    }
+    error "no free pair of metal 3 columns near $x"
+}
+
 # Take the VOUT straps over in metal 4 to above the output devices, away
 # from TOP, because their coupling adds to Cf and so moves the gain
+set list [lmap t [concat $terminals(bottom) $terminals(top)] {
+    if {[lindex $t 0] ne "VOUTP"} continue
+    lindex $t 1
+}]
+set mean [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$list]] / [llength $list]}]
+set to [free_pair $mean]
+lappend m3_used $to [expr {-$to}]
 set jogs {}
-foreach suffix {P N} {
-    set list [lmap t [concat $terminals(bottom) $terminals(top)] {
-        if {[lindex $t 0] ne "VOUT$suffix"} continue
-        lindex $t 1
-    }]
-    set mean [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$list]] / [llength $list]}]
-    set index [lsearch -index 0 $straps VOUT$suffix]
-    set from [lindex $straps $index 1]
-    set to [free_x $mean]
-    lappend m3_used $to
-    lset straps $index 1 $to
-    lappend jogs [list $from $to]
+foreach net {VOUTP VOUTN} sign {1 -1} {
+    set index [lsearch -index 0 $straps $net]
+    lappend jogs [list [lindex $straps $index 1] [expr {$sign * $to}]]
+    lset straps $index 1 [expr {$sign * $to}]
 }
 
 # Land each strap in the top channel when its net runs there
@@ -429,49 +454,159 @@ foreach s $straps {
     lappend landings [list $net $x $row]
 }
 
-# Bridge each net that runs in both channels with a vertical in metal 3
+# Bridge each net that runs in both channels with a vertical in metal 3,
+# mirrored pairs at mirrored columns
+set m3_sensitive [lmap s $straps {
+    if {[mirror [lindex $s 0]] eq [lindex $s 0]} continue
+    lindex $s 1
+}]
 set bridges {}
-foreach net $nets(bottom) {
-    if {$net ni $nets(top)} continue
+set order [concat [lmap net $nets(bottom) {expr {[mirror $net] ne $net ? $net : [continue]}}] \
+               [lmap net $nets(bottom) {expr {[mirror $net] eq $net ? $net : [continue]}}]]
+foreach net $order {
+    if {$net ni $nets(top) || [lsearch -index 0 $bridges $net] >= 0} continue
     set below [dict get $xs(bottom) $net]
     set above [dict get $xs(top) $net]
     set lo [expr {max([tcl::mathfunc::min {*}$below], [tcl::mathfunc::min {*}$above])}]
     set hi [expr {min([tcl::mathfunc::max {*}$below], [tcl::mathfunc::max {*}$above])}]
-    set x [free_x [expr {$lo < $hi ? ($lo + $hi) / 2 : [lindex $below 0]}]]
-    lappend m3_used $x
-    lappend bridges [list $net $x]
-    dict lappend xs(bottom) $net $x
-    dict lappend xs(top) $net $x
+    set x [expr {$lo < $hi ? ($lo + $hi) / 2 : [lindex $below 0]}]
+    set other [mirror $net]
+    if {$other ne $net} {
+        set x [free_pair $x]
+        lappend bridges [list $net $x] [list $other [expr {-$x}]]
+        lappend m3_used $x [expr {-$x}]
+        lappend m3_sensitive $x [expr {-$x}]
+        foreach row {bottom top} {
+            dict lappend xs($row) $net $x
+            dict lappend xs($row) $other [expr {-$x}]
+        }
+    } else {
+        # keep a clocked net's single bridge out at the end of its tracks
+        set x [free_x [expr {$lo < $hi ? $lo + 1.0 : $x}]]
+        lappend bridges [list $net $x]
+        lappend m3_used $x
+        foreach row {bottom top} {dict lappend xs($row) $net $x}
+    }
 }
 
-# Pack each channel's nets onto tracks, left edge first
-proc pack {spans} {
-    set tracks {}
-    set assigned {}
-    foreach item [lsort -real -index 1 $spans] {
-        lassign $item net x1 x2
-        set index 0
-        foreach end $tracks {
-            if {$end + 0.6 < $x1} break
-            incr index
+# Channel tracks
+# Every channel is mirror-symmetric where it matters: a sensitive pair shares
+# one track when its halves do not meet, or takes two, and each sensitive
+# track lies between two shields of the channel's supply. Clocked nets then
+# couple equally into both halves, which would otherwise inject an offset
+# onto G1 and TOP. Other nets are packed left edge first.
+proc overlaps {intervals others} {
+    foreach a $intervals {
+        lassign $a x1 x2
+        foreach b $others {
+            lassign $b y1 y2
+            if {$x1 < $y2 + 0.6 && $y1 < $x2 + 0.6} {return 1}
         }
-        if {$index == [llength $tracks]} {
-            lappend tracks $x2
-        } else {
-            lset tracks $index $x2
-        }
-        dict set assigned $net $index
     }
-    return [list [llength $tracks] $assigned]
+    return 0
 }
+set wires(bottom) {}
+set wires(top) {}
+set main(bottom) {}
+set main(top) {}
 foreach row {bottom top} {
-    set spans {}
+    set shield [expr {$row eq "bottom" ? "VSS" : "VDD"}]
+    set extent {}
     dict for {net list} $xs($row) {
-        lappend spans [list $net [expr {[tcl::mathfunc::min {*}$list] - 0.3}] \
-                           [expr {[tcl::mathfunc::max {*}$list] + 0.3}]]
+        dict set extent $net [list [expr {[tcl::mathfunc::min {*}$list] - 0.3}] \
+                                   [expr {[tcl::mathfunc::max {*}$list] + 0.3}]]
     }
-    set span($row) $spans
-    lassign [pack $spans] count($row) track($row)
+
+    # Sensitive pairs, each on one track or two
+    set block {}
+    set done {}
+    foreach net $sensitive {
+        if {![dict exists $extent $net] || $net in $done} continue
+        set other [mirror $net]
+        lappend done $net $other
+        set mine [dict get $extent $net]
+        set theirs [dict get $extent $other]
+        if {[overlaps [list $mine] [list $theirs]]} {
+            lappend block [list [list $net {*}$mine]] [list [list $other {*}$theirs]]
+        } else {
+            lappend block [list [list $net {*}$mine] [list $other {*}$theirs]]
+        }
+    }
+    set low 1e9
+    set high -1e9
+    foreach track $block {
+        foreach wire $track {
+            lassign $wire net x1 x2
+            set low [expr {min($low, $x1)}]
+            set high [expr {max($high, $x2)}]
+        }
+    }
+    set tracks {}
+    if {[llength $block]} {
+        lappend tracks [list [list $shield $low $high shield]]
+        foreach track $block {
+            lappend tracks $track [list [list $shield $low $high shield]]
+        }
+    }
+    set shields [list $low $high]
+
+    # Other nets, nearest the row when they have the most stubs
+    set others {}
+    dict for {net interval} $extent {
+        if {$net in $done} continue
+        lappend others [list $net {*}$interval]
+    }
+    set packed {}
+    foreach wire [lsort -real -index 1 $others] {
+        set placed_on -1
+        for {set i 0} {$i < [llength $packed]} {incr i} {
+            set taken [lmap w [lindex $packed $i] {lrange $w 1 2}]
+            if {![overlaps [list [lrange $wire 1 2]] $taken]} {set placed_on $i; break}
+        }
+        if {$placed_on < 0} {
+            lappend packed [list $wire]
+        } else {
+            lset packed $placed_on [concat [lindex $packed $placed_on] [list $wire]]
+        }
+    }
+    set weights {}
+    foreach track $packed {
+        set weight 0
+        foreach wire $track {
+            set net [lindex $wire 0]
+            foreach t $terminals($row) {
+                if {[lindex $t 0] eq $net} {incr weight}
+            }
+        }
+        lappend weights $weight
+    }
+    foreach index [lsort -integer -decreasing -indices $weights] {
+        lappend tracks [lindex $packed $index]
+    }
+
+    # Count tracks outward from the row
+    if {$row eq "top"} {set tracks [lreverse $tracks]}
+    set count($row) [llength $tracks]
+    set index 0
+    foreach track $tracks {
+        foreach wire $track {
+            lassign $wire net x1 x2 kind
+            lappend wires($row) [list $net $index $x1 $x2]
+            if {$kind ne "shield"} {dict set main($row) $net $index}
+        }
+        incr index
+    }
+    set shield_span($row) $shields
+}
+
+# Tie the shields to their supply track at two mirrored columns
+set shield_ties {}
+foreach row {bottom top} {
+    lassign $shield_span($row) low high
+    if {$low > $high} continue
+    set x [free_pair [expr {-($high - $low) / 4}]]
+    lappend m3_used $x [expr {-$x}]
+    lappend shield_ties [list $row $x] [list $row [expr {-$x}]]
 }
 
 # Vertical plan
@@ -481,7 +616,7 @@ set channel_end [expr {$channel(top) + ($count(top) - 1) * $pitch + $track_w}]
 set row_top [expr {$channel_end + 0.6 + $ring_out + $height(top)}]
 set mim_base [expr {$row_top + $ring_out + 0.18 + 6.5}]
 proc track_y {row net} {
-    expr {$::channel($row) + [dict get $::track($row) $net] * $::pitch}
+    expr {$::channel($row) + [dict get $::main($row) $net] * $::pitch}
 }
 if {[info exists env(RESAMP_DEBUG)]} {
     foreach name [lsort [array names placed]] {puts "place $name $placed($name)"}
@@ -512,7 +647,7 @@ foreach well $wells {
     lassign $ring_box a b c d
     rect nwell [expr {$a - 0.18}] [expr {$b - 0.18}] [expr {$c + 0.18}] [expr {$d + 0.18}]
     ring nsd nsc {*}$ring_box
-    set x [expr {$a + 0.17}]
+    set x [expr {$x1 + $x2 < 0 ? $a + 0.17 : $c - 0.17}]
     set y [expr {$b + 0.17}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
@@ -534,9 +669,9 @@ foreach row {bottom top} {
 
 # Tracks in metal 2
 foreach row {bottom top} {
-    foreach item $span($row) {
-        lassign $item net x1 x2
-        set ty [track_y $row $net]
+    foreach wire $wires($row) {
+        lassign $wire net index x1 x2
+        set ty [expr {$channel($row) + $index * $pitch}]
         rect m2 $x1 $ty $x2 [expr {$ty + $track_w}]
     }
 }
@@ -552,6 +687,20 @@ foreach b $bridges {
     rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.02}] [expr {$x + 0.2}] [expr {$y2 + $track_w + 0.02}]
     via2 $x $y1
     via2 $x $y2
+}
+
+# Shield ties in metal 3
+foreach tie $shield_ties {
+    lassign $tie row x
+    set shield [expr {$row eq "bottom" ? "VSS" : "VDD"}]
+    set ys [lmap w $wires($row) {
+        if {[lindex $w 0] ne $shield} continue
+        expr {$channel($row) + [lindex $w 1] * $pitch}
+    }]
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.02}] [expr {$x + 0.2}] [expr {$y2 + $track_w + 0.02}]
+    foreach y $ys {via2 $x $y}
 }
 
 # MIM units: bottom plate in metal 3, top plate contacted through metal 4
@@ -636,19 +785,21 @@ foreach jog $jogs {
     }
 }
 
-# Ports, labelled on their tracks
-set index 0
-foreach port $ports {
-    incr index
-    set row [expr {[dict exists $track(bottom) $port] ? "bottom" : "top"}]
-    foreach item $span($row) {
-        lassign $item net x1 x2
-        if {$net ne $port} continue
+# Net names on their main tracks, the ports among them numbered
+foreach row {bottom top} {
+    dict for {net index} $main($row) {
+        if {$row eq "top" && [dict exists $main(bottom) $net]} continue
         set ty [track_y $row $net]
+        set x1 [lindex [lsearch -inline -index 0 [lmap w $wires($row) {
+            if {[lindex $w 1] != $index} continue
+            set w
+        }] $net] 2]
         box [format %.3fum [expr {$x1 + 0.05}]] [format %.3fum [expr {$ty + 0.05}]] \
             [format %.3fum [expr {$x1 + 0.29}]] [format %.3fum [expr {$ty + 0.29}]]
-        label $port c metal2
-        port make $index
+        label $net c metal2
+        if {$net in $ports} {
+            port make [expr {[lsearch -exact $ports $net] + 1}]
+        }
     }
 }
 
