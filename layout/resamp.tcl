@@ -97,13 +97,14 @@ set resistors {
 }
 
 # MIM array, P half left of the axis and mirrored; x and y give the lower
-# left corner of the P unit, in um from the axis and the array's base
-#   name  W  L  x  y
+# left corner of the P unit, in um from the axis and the array's base, and
+# edge the side along which its top plate is contacted
+#   name  W  L  x  y  edge
 set mims {
-    CAZ  11  11  -11.9  12.4
-    CF2  3.9 3.9  -4.8   6.4
-    CF1  3.9 3.9 -10.1   6.4
-    CS   5.5 5.5  -7.2   0
+    CAZ  11  11  -11.9  12.4  left
+    CF2  3.9 3.9  -4.8   6.4  top
+    CF1  3.9 3.9 -10.1   6.4  top
+    CS   5.5 5.5  -7.2   0    right
 }
 
 # Mirrored net pairs, and the P halves of the pairs whose channel tracks are
@@ -423,11 +424,19 @@ proc free_pair {x} {
             foreach used $::m3_used {
                 if {abs($candidate - $used) < 0.9 || abs(-$candidate - $used) < 0.9} {set clear 0; break}
             }
+            foreach used $::m3_sensitive {
+                if {abs($candidate - $used) < 3.0 || abs(-$candidate - $used) < 3.0} {set clear 0; break}
+            }
             if {$clear && abs($candidate) > 0.5} {return $candidate}
         }
     }
     error "no free pair of metal 3 columns near $x"
 }
+
+set m3_sensitive [lmap s $straps {
+    if {[mirror [lindex $s 0]] eq [lindex $s 0]} continue
+    lindex $s 1
+}]
 
 # Take the VOUT straps over in metal 4 to above the output devices, away
 # from TOP, because their coupling adds to Cf and so moves the gain
@@ -456,10 +465,6 @@ foreach s $straps {
 
 # Bridge each net that runs in both channels with a vertical in metal 3,
 # mirrored pairs at mirrored columns
-set m3_sensitive [lmap s $straps {
-    if {[mirror [lindex $s 0]] eq [lindex $s 0]} continue
-    lindex $s 1
-}]
 set bridges {}
 set order [concat [lmap net $nets(bottom) {expr {[mirror $net] ne $net ? $net : [continue]}}] \
                [lmap net $nets(bottom) {expr {[mirror $net] eq $net ? $net : [continue]}}]]
@@ -541,12 +546,19 @@ foreach row {bottom top} {
             set high [expr {max($high, $x2)}]
         }
     }
+    # A pair split over one track is its own mirror image, so such pairs may
+    # lie side by side; the pairs on two tracks each need shields of their own
     set tracks {}
     if {[llength $block]} {
-        lappend tracks [list [list $shield $low $high shield]]
+        set wall [list [list $shield $low $high shield]]
+        lappend tracks $wall
         foreach track $block {
-            lappend tracks $track [list [list $shield $low $high shield]]
+            if {[llength $track] == 1} {lappend tracks $track $wall}
         }
+        foreach track $block {
+            if {[llength $track] == 2} {lappend tracks $track}
+        }
+        if {[llength [lindex $tracks end]] == 2} {lappend tracks $wall}
     }
     set shields [list $low $high]
 
@@ -703,11 +715,23 @@ foreach tie $shield_ties {
     foreach y $ys {via2 $x $y}
 }
 
-# MIM units: bottom plate in metal 3, top plate contacted through metal 4
-proc mim {x y w l} {
+# MIM units: bottom plate in metal 3, top plate contacted through metal 4,
+# over the whole unit or along one edge only. Magic counts metal 4 over a unit
+# as coupling to the bottom plate, though the top plate lies between them, so
+# a signal unit takes a contact strip 0.5 um wide.
+proc mim {x y w l {edge all}} {
+    set x1 [expr {$x + 0.2}]
+    set y1 [expr {$y + 0.2}]
+    set x2 [expr {$x + $w - 0.2}]
+    set y2 [expr {$y + $l - 0.2}]
+    switch $edge {
+        top   {set y1 [expr {$y2 - 0.5}]}
+        left  {set x2 [expr {$x1 + 0.5}]}
+        right {set x1 [expr {$x2 - 0.5}]}
+    }
     rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
-    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $l - 0.2}]
-    rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $w - 0.195}] [expr {$y + $l - 0.195}]
+    rect mimcc $x1 $y1 $x2 $y2
+    rect m4 [expr {$x1 - 0.005}] [expr {$y1 - 0.005}] [expr {$x2 + 0.005}] [expr {$y2 + 0.005}]
 }
 proc mirrored {layer side x1 y1 x2 y2} {
     set y1 [expr {$::mim_base + $y1}]
@@ -719,9 +743,12 @@ proc mirrored {layer side x1 y1 x2 y2} {
 # A MIM unit must clear every metal 3 but its own bottom plate by 1.34 um
 # (capm.11), which sets the gaps between plates and straps below.
 foreach side {-1 1} {
-    foreach {name w l x y} $mims {
+    foreach {name w l x y edge} $mims {
         set xm [expr {$side < 0 ? $x : -$x - $w}]
-        mim $xm [expr {$mim_base + $y}] $w $l
+        if {$side > 0 && $edge ne "top"} {
+            set edge [expr {$edge eq "left" ? "right" : "left"}]
+        }
+        mim $xm [expr {$mim_base + $y}] $w $l $edge
     }
 
     # Shared bottom plate of Cf and the CMFB unit (VOUT)
@@ -731,8 +758,8 @@ foreach side {-1 1} {
     mirrored m3 $side -12.1 11.7 -0.7 23.6
     mirrored m4 $side -8.4 10.0 -7.9 12.15
     mirrored m4 $side -3.1 10.0 -2.6 12.15
-    mirrored m4 $side -9.9 11.6 -1.1 12.15
-    foreach x {-9.5 -7.5 -5.5 -3.5 -1.6} {
+    mirrored m4 $side -8.4 11.6 -2.6 12.15
+    foreach x {-8.31 -5.66 -3.01} {
         mirrored via3 $side $x 11.75 [expr {$x + 0.32}] 12.07
     }
 
@@ -764,7 +791,7 @@ mirrored m4 1 -0.3 26.6 0.3 28.0
 mirrored via3 1 -0.16 27.6 0.16 27.92
 
 # CMFB top plates joined across the axis, down to the CMX strap
-mirrored m4 1 -1.9 2.0 1.9 3.5
+mirrored m4 1 -2.0 2.0 2.0 3.5
 mirrored m3 1 -0.25 -6.0 0.25 3.4
 mirrored via3 1 -0.16 2.6 0.16 2.92
 
