@@ -105,3 +105,44 @@ named are scratch runs of one cell at one corner unless a bench is named.
      - None yet. Stronger limiters brought the limit cycle back, and a
        smaller output stage slowed tt and ff. The row stands in
        signoff/pending.
+   * - resamp layout
+     - LVS refused the schematic netlist, because its estimated wire loads
+       are ideal capacitors, which can't be drawn.
+     - ``make layout`` writes the schematic without them, and the layout is
+       compared with that netlist. The extraction carries the real loads.
+   * - resamp layout
+     - Magic's rule capm.11 wants 1.34 um from a MIM unit to any metal 3 but
+       its own bottom plate, and the first array had 0.4 to 1.0 um between
+       units of different plates and beside the straps (246 errors).
+     - The array was spread out, and the straps and the CMFB node's island
+       keep 1.35 um or more from every foreign unit.
+   * - resamp layout
+     - KLayout's rule capm.2b (1.2 um between MIM bottom plates) flagged the
+       inner corners of the U-shaped dummy plate, which was drawn as three
+       overlapping rectangles.
+     - The top dummy unit has a plate of its own, 1.3 um from the side
+       plates, and the dummy top plates are joined in metal 4.
+   * - resamp layout
+     - The first extraction rang at 16 ns and never settled (residue_step
+       43.3 to 43.8 ns at tt and ss). G1 carried 84 fF and O1 45 fF of
+       wiring against the schematic's 2 fF, because the limiter and reset
+       devices sat at the ends of the rows and their tracks spanned the cell.
+     - Limiter and reset devices sit next to the first-stage pairs, TOPP's
+       reset switch under its strap, stubs are narrow between their pads, and
+       the busiest tracks lie nearest their row. tt at 27 C then settled in
+       23.6 ns.
+   * - resamp layout
+     - The extracted stage amplified a 50 mV residue to 465 mV instead of
+       799 mV. AZB and EN coupled 1.8 and 2.2 fF more into G1P than into
+       G1N, because the tracks next to G1P and G1N differed, and their
+       switching left 13.6 mV of differential offset on TOP.
+     - Mirror-symmetric channels: sensitive pairs share a track or lie on
+       adjacent tracks between supply shields, their bridges are mirrored,
+       and clocked nets bridge at the ends of their tracks. The offset on TOP
+       fell to 0.4 mV.
+   * - resamp layout
+     - TOPP coupled 4.7 fF into VOUTP (7 % of Cf) and 2.8 fF into O1P. Magic
+       counts metal 4 over a MIM unit as coupling to its bottom plate, and
+       the O1P bridge ran 1 um from the TOP strap.
+     - MIM signal units are contacted along one edge, and sensitive bridges
+       keep 3 um from the straps: 2.5 fF to VOUTP and none to O1P.

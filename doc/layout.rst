@@ -106,8 +106,16 @@ ngspice finds no model for the extracted device.
 Parasitics
 ----------
 
-Magic extracts about 1.4 fF between the plates of each 3.9 um MIM unit on top
-of the kit's model, so the extracted Cf is about 4 % larger than the
-schematic's. The same unit drawn in cdac1 would carry the same share, which
-keeps the gain ratio. Until cdac1 is drawn, the converter benches with the
-extracted stage see a residue gain about 4 % low.
+Magic counts the metal 4 over a MIM unit as coupling to the unit's bottom
+plate, although the top plate lies between the two. A unit contacted over its
+whole area gains about 1.4 fF per 15 um2 that way, which on Cf alone is 4 %.
+The signal units are therefore contacted along one edge through a strip 0.5 um
+wide (C_AZ along its outer side, Cf along its top, the CMFB units along the
+axis), which leaves about 0.55 fF on each Cf unit. The dummies keep full
+contacts, because their plates are both on VSS.
+
+The remaining coupling from TOPP to VOUTP is 2.5 fF, from the Cf units, their
+risers, the edge of the C_AZ plate and the TOP strap. It adds 3.7 % to Cf, so
+the extracted stage's gain is about 3.5 % lower than the schematic's. A cdac1
+drawn with the same unit carries the same share in its own units, which
+restores the ratio only in part.

@@ -416,7 +416,7 @@ proc mirror {net} {
     if {$index < 0} {return $net}
     lindex $::pairs [expr {$index ^ 1}]
 }
-proc free_pair {x} {
+proc free_pair {x {quiet 0}} {
     set x [expr {round($x * 20) / 20.0}]
     for {set step 0} {$step < 400} {incr step} {
         foreach candidate [list [expr {$x + $step * 0.1}] [expr {$x - $step * 0.1}]] {
@@ -424,7 +424,7 @@ proc free_pair {x} {
             foreach used $::m3_used {
                 if {abs($candidate - $used) < 0.9 || abs(-$candidate - $used) < 0.9} {set clear 0; break}
             }
-            foreach used $::m3_sensitive {
+            foreach used [expr {$quiet ? {} : $::m3_sensitive}] {
                 if {abs($candidate - $used) < 3.0 || abs(-$candidate - $used) < 3.0} {set clear 0; break}
             }
             if {$clear && abs($candidate) > 0.5} {return $candidate}
@@ -616,7 +616,8 @@ set shield_ties {}
 foreach row {bottom top} {
     lassign $shield_span($row) low high
     if {$low > $high} continue
-    set x [free_pair [expr {-($high - $low) / 4}]]
+    set x [free_pair [expr {-($high - $low) / 4}] 1]
+    if {$x < $low + 0.5 || -$x > $high - 0.5} {error "no room to tie the $row shields"}
     lappend m3_used $x [expr {-$x}]
     lappend shield_ties [list $row $x] [list $row [expr {-$x}]]
 }
