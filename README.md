@@ -50,9 +50,28 @@ fixed seeds.
 | vcm_step_sign (project) | -1 to -0.75 | -0.85 | -0.83 | -0.83 | met |
 
 A row marked pending stands in `signoff/pending` with its reason. The
-specification's settling row is for the extracted residue stage; the figure
-above is the schematic's, and the extracted row stays open until the stage is
-drawn.
+figures above are the schematic's.
+
+### Drawn residue stage
+
+The ring amplifier with C_AZ, Cf and the CMFB capacitors is drawn by
+`layout/resamp.tcl` (see `doc/layout.rst`) and signed off on its extracted
+netlist by `signoff run signoff/resamp.toml`, with the other blocks of the
+bench as schematics. The figures below are from that run on the schematic
+transistors of commit beb8693.
+
+| Check or row | Limit | Result |
+|---|---|---|
+| DRC, KLayout deck and Magic's full rules | 0 | 0, pass |
+| LVS against the schematic without its wire loads | match | match |
+| layout fault (narrow_input_half) | LVS fails | fails, caught |
+| area | | 11,332 um2 |
+| residue_settling at tt (-40, 27, 85 C) | 30 ns | 33.0, 23.2, 25.2 |
+| residue_settling at ss (-40, 27, 85 C) | 30 ns | 43.3, 40.0, 34.6 |
+| residue_settling at ff (-40, 27, 85 C) | 30 ns | 25.2, 26.5, 27.8 |
+
+The row stands in `signoff/pending`. `signoff/jurvo.toml` simulates the same
+extracted stage in every converter bench.
 
 ## Ports
 
@@ -75,8 +94,8 @@ on the rise that follows a sampling edge.
 
 ## Using the project
 
-You need the tools of the `chip` machine on PATH (xschem, ngspice 45 with
-d_cosim, Icarus Verilog, tclsh, Python 3 with numpy and pytest) and the
+You need the tools of the `chip` machine on PATH (xschem, Magic, ngspice 45
+with d_cosim, Icarus Verilog, tclsh, Python 3 with numpy and pytest) and the
 project's sign-off tool, `signoff`. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
 stands in `signoff/pending`.
@@ -89,19 +108,23 @@ Build everything and run the tests and the whole sign-off, as CI does:
 
     make check
 
-Both commands build what they need from source (xschem netlists, the compiled
-logic for d_cosim and the bench stimulus). CI runs `.ci/run`, which installs the
-packages that the tests import and then runs `make check`.
+Both commands build what they need from source (xschem netlists, the residue
+stage's layout, the compiled logic for d_cosim and the bench stimulus).
+`make layout` draws the residue stage alone, and `make layout-png` redraws
+its picture in `doc/`, which needs the klayout Python module. CI runs
+`.ci/run`, which installs the packages that the tests import and then runs
+`make check`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | the nine leaf cells, with gates/ and parts/ below them |
+| layout/ | the Magic script that draws the residue stage |
 | spice/ | the converter netlist |
 | rtl/ | the conversion logic and its d_cosim wrapper |
 | benches/ | ngspice decks, their shared fixture and the stimulus script |
 | measure/ | Python measurement, run by signoff after each deck |
-| signoff/ | jurvo.toml, the locked limits and the pending list |
+| signoff/ | jurvo.toml, resamp.toml (the drawn residue stage), the locked limits and the pending list |
 | tests/ | measurement tests, the logic testbench, cases/ and faults/ |
-| doc/ | cells, design review, failures |
+| doc/ | cells, residue stage layout, design review, failures |
