@@ -91,8 +91,9 @@ redraws ``doc/resamp_layout.png`` with the klayout Python module.
 The drawn stage is signed off by ``signoff run signoff/resamp.toml``: DRC with
 the kit's KLayout deck and Magic's full rules, LVS with Netgen, and
 residue_step on the extracted netlist with the other blocks of the bench as
-schematics. In ``signoff/jurvo.toml`` the stage's ``layout`` key makes every
-converter bench simulate the same extraction (capacitance only).
+schematics. The converter benches in ``signoff/jurvo.toml`` still simulate
+the schematic; a ``[[cell]]`` entry for ``resamp`` with this layout, the
+schematic above and ``parasitics = "c"`` makes them simulate the extraction.
 
 When the schematic changes, you edit the device table. Each row gives the
 device's model, W, L and fingers as in the schematic, its row, its slot and its

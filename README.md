@@ -70,8 +70,11 @@ transistors of commit beb8693.
 | residue_settling at ss (-40, 27, 85 C) | 30 ns | 43.3, 40.0, 34.6 |
 | residue_settling at ff (-40, 27, 85 C) | 30 ns | 25.2, 26.5, 27.8 |
 
-The row stands in `signoff/pending`. `signoff/jurvo.toml` simulates the same
-extracted stage in every converter bench.
+The row stands in `signoff/pending`. The converter benches in
+`signoff/jurvo.toml` still simulate the schematic: with the extracted stage,
+residue_loop gives 1.33 mV (limit 0.8 mV) and residue_start 20.2 ns (limit
+20 ns) at ss and -40 C, so the stage's layout key waits for a stage with more
+margin there.
 
 ## Ports
 
