@@ -107,6 +107,49 @@ ngspice finds no model for the extracted device.
 Parasitics
 ----------
 
+The extraction (capacitance only, ``signoff extract signoff/resamp.toml``)
+puts far more wiring on the internal nodes than the schematic's estimated
+loads. The totals below count every extracted capacitor on the net, coupling
+included, for the P half (the N half is within 2 fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Schematic estimate (fF)
+     - Extracted (fF)
+   * - G1P
+     - 2
+     - 40
+   * - O1P
+     - 2
+     - 40
+   * - AP
+     - 2
+     - 17
+   * - BP
+     - 2
+     - 22
+   * - TOPP
+     - 4
+     - 20
+   * - VOUTP
+     - 6
+     - 32
+   * - CMX
+     - 1
+     - 45
+   * - TP
+     - 1
+     - 71
+   * - TN
+     - 1
+     - 30
+   * - TP3P, TN3P
+     - 1
+     - 18, 14
+
+
 Magic counts the metal 4 over a MIM unit as coupling to the unit's bottom
 plate, although the top plate lies between the two. A unit contacted over its
 whole area gains about 1.4 fF per 15 um2 that way, which on Cf alone is 4 %.
