@@ -324,6 +324,9 @@ units internal
 snap internal
 cellname create resamp
 load resamp
+
+# Plan in a pass that paints nothing, because the top row's height depends on
+# the channels below it
 set dry 1
 set row_top 0
 
