@@ -69,7 +69,9 @@ body net, and dummy MIM units have both plates on VSS, so LVS drops them. The
 VOUT straps cross over to the output devices in metal 4, which keeps them away
 from the TOP straps, because any coupling between TOP and VOUT adds to Cf.
 
-Ports are labelled on their metal 2 tracks.
+Every net is labelled on its main metal 2 track, so inner nets keep their
+schematic names in the extraction (``v(xres.g1p)`` probes G1P). The ports
+among them are numbered in the schematic's order.
 
 .. list-table::
    :header-rows: 1
