@@ -161,7 +161,8 @@ axis), which leaves about 0.55 fF on each Cf unit. The dummies keep full
 contacts, because their plates are both on VSS.
 
 The remaining coupling from TOPP to VOUTP is 2.5 fF, from the Cf units, their
-risers, the edge of the C_AZ plate and the TOP strap. It adds 3.7 % to Cf, so
-the extracted stage's gain is about 3.5 % lower than the schematic's. A cdac1
-drawn with the same unit carries the same share in its own units, which
-restores the ratio only in part.
+risers, the edge of the C_AZ plate and the TOP strap. It adds 3.7 % to Cf. In
+residue_step at tt and 27 C the extracted stage turns the 50 mV residue into
+763 mV, against 799 mV on the schematic (4.6 % low). A cdac1 drawn with the
+same unit carries the same share in its own units, which restores the ratio
+only in part.
