@@ -8,92 +8,88 @@
 # parallel halves; netgen merges them again.
 #   name  model  W  L  fingers  row  slot  drain gate source body
 set devices {
-    DN1   nfet_01v8_lvt  4.5  0.5   1 bottom  -3  VSS  VSS  VSS  VSS
-    M1NPa nfet_01v8_lvt  4.5  0.5   1 bottom  -2  O1P  G1P  TN   VSS
-    M1NNa nfet_01v8_lvt  4.5  0.5   1 bottom  -1  O1N  G1N  TN   VSS
-    M1NNb nfet_01v8_lvt  4.5  0.5   1 bottom   1  O1N  G1N  TN   VSS
-    M1NPb nfet_01v8_lvt  4.5  0.5   1 bottom   2  O1P  G1P  TN   VSS
-    DN2   nfet_01v8_lvt  4.5  0.5   1 bottom   3  VSS  VSS  VSS  VSS
-    M1Sa  nfet_01v8      6    0.15  1 bottom  -11  TN  EN  VSS  VSS
-    M1Sb  nfet_01v8      6    0.15  1 bottom   11  TN  EN  VSS  VSS
-    MZP   nfet_01v8_lvt  4    0.15  1 bottom   -7  G1P  AZ  O1P  VSS
-    MZN   nfet_01v8_lvt  4    0.15  1 bottom    7  G1N  AZ  O1N  VSS
-    MZDP  nfet_01v8_lvt  2    0.15  1 bottom   -10  G1P  AZB  G1P  VSS
-    MZDN  nfet_01v8_lvt  2    0.15  1 bottom    10  G1N  AZB  G1N  VSS
-    M2NP  nfet_01v8_lvt  4.5  0.5   1 bottom  -12  BP  O1P  TN2  VSS
-    M2NN  nfet_01v8_lvt  4.5  0.5   1 bottom   12  BN  O1N  TN2  VSS
-    M2Fa  nfet_01v8      3    0.15  1 bottom  -13  TN2  AMP  VSS  VSS
-    M2Fb  nfet_01v8      3    0.15  1 bottom   13  TN2  AMP  VSS  VSS
-    M2SP  nfet_01v8      1    0.15  1 bottom  -14  BP  AMP  RP  VSS
-    M2SN  nfet_01v8      1    0.15  1 bottom   14  BN  AMP  RN  VSS
-    M2LP  nfet_01v8      1    0.15  1 bottom  -15  BP  AMPB  VSS  VSS
-    M2LN  nfet_01v8      1    0.15  1 bottom   15  BN  AMPB  VSS  VSS
-    M3NP  nfet_01v8      2.5  1     1 bottom  -16  VOUTP  BP  TN3P  VSS
-    M3NN  nfet_01v8      2.5  1     1 bottom   16  VOUTN  BN  TN3N  VSS
-    MHNP  nfet_01v8_lvt  4    0.15  1 bottom  -19  VOUTP  AMPB  VCM  VSS
-    MHNN  nfet_01v8_lvt  4    0.15  1 bottom   19  VOUTN  AMPB  VCM  VSS
-    MKPP  nfet_01v8_lvt  3    0.5   1 bottom   -6  TN3P  G1P  VSS  VSS
-    MKNN  nfet_01v8_lvt  3    0.5   1 bottom    6  TN3N  G1N  VSS  VSS
-    MKPN  nfet_01v8_lvt  3    0.5   1 bottom   -5  TN3P  G1N  VSS  VSS
-    MKNP  nfet_01v8_lvt  3    0.5   1 bottom    5  TN3N  G1P  VSS  VSS
-    MDGP  nfet_01v8_lvt  0.42 0.15  1 bottom   -8  G1P  PD  VCM  VSS
-    MDGN  nfet_01v8_lvt  0.42 0.15  1 bottom    8  G1N  PD  VCM  VSS
-    MDTP  nfet_01v8_lvt  0.42 0.15  1 bottom  -4  TOPP  PD  VCM  VSS
-    MDTN  nfet_01v8_lvt  0.42 0.15  1 bottom   4  TOPN  PD  VCM  VSS
-    MDOP  nfet_01v8_lvt  0.42 0.15  1 bottom   -9  O1P  PD  VCM  VSS
-    MDON  nfet_01v8_lvt  0.42 0.15  1 bottom    9  O1N  PD  VCM  VSS
-    MCZ   nfet_01v8_lvt  1    0.15  1 bottom  -20  CMX  AZ  VCM  VSS
-    MCD   nfet_01v8_lvt  1    0.15  1 bottom   20  CMX  PD  VCM  VSS
-    MI2   nfet_01v8      0.5  0.15  1 bottom  -21  AMPB  AMP  VSS  VSS
-    MO3   nfet_01v8      0.5  0.15  1 bottom  -22  ENB  AMP  VSS  VSS
-    MO4   nfet_01v8      0.5  0.15  1 bottom  -23  ENB  AZ  VSS  VSS
-    MO6   nfet_01v8      0.5  0.15  1 bottom   21  EN  ENB  VSS  VSS
-    MI4   nfet_01v8      0.5  0.15  1 bottom   22  AZB  AZ  VSS  VSS
+    DN1    nfet_01v8_lvt  3     0.5   1 bottom   -3  VSS    VSS    VSS    VSS
+    M1NPa  nfet_01v8_lvt  3     0.5   1 bottom   -2  O1P    G1P    TN     VSS
+    M1NNa  nfet_01v8_lvt  3     0.5   1 bottom   -1  O1N    G1N    TN     VSS
+    M1NNb  nfet_01v8_lvt  3     0.5   1 bottom    1  O1N    G1N    TN     VSS
+    M1NPb  nfet_01v8_lvt  3     0.5   1 bottom    2  O1P    G1P    TN     VSS
+    DN2    nfet_01v8_lvt  3     0.5   1 bottom    3  VSS    VSS    VSS    VSS
+    MDTP   nfet_01v8_lvt  0.42  0.15  1 bottom   -4  TOPP   PD     VCM    VSS
+    MDTN   nfet_01v8_lvt  0.42  0.15  1 bottom    4  TOPN   PD     VCM    VSS
+    MKPN   nfet_01v8_lvt  1     0.5   1 bottom   -5  TN3P   G1N    VSS    VSS
+    MKNP   nfet_01v8_lvt  1     0.5   1 bottom    5  TN3N   G1P    VSS    VSS
+    MKPP   nfet_01v8_lvt  1     0.5   1 bottom   -6  TN3P   G1P    VSS    VSS
+    MKNN   nfet_01v8_lvt  1     0.5   1 bottom    6  TN3N   G1N    VSS    VSS
+    MZP    nfet_01v8_lvt  4     0.15  1 bottom   -7  G1P    AZ     O1P    VSS
+    MZN    nfet_01v8_lvt  4     0.15  1 bottom    7  G1N    AZ     O1N    VSS
+    MDGP   nfet_01v8_lvt  0.42  0.15  1 bottom   -8  G1P    PD     VCM    VSS
+    MDGN   nfet_01v8_lvt  0.42  0.15  1 bottom    8  G1N    PD     VCM    VSS
+    MZDP   nfet_01v8_lvt  2     0.15  1 bottom   -9  G1P    AZB    G1P    VSS
+    MZDN   nfet_01v8_lvt  2     0.15  1 bottom    9  G1N    AZB    G1N    VSS
+    M1Sa   nfet_01v8      6     0.15  1 bottom  -10  TN     EN     VSS    VSS
+    M1Sb   nfet_01v8      6     0.15  1 bottom   10  TN     EN     VSS    VSS
+    M2NP   nfet_01v8_lvt  2.25  0.5   1 bottom  -11  BP     O1P    TN2    VSS
+    M2NN   nfet_01v8_lvt  2.25  0.5   1 bottom   11  BN     O1N    TN2    VSS
+    M2Fa   nfet_01v8      3     0.15  1 bottom  -12  TN2    AMP    VSS    VSS
+    M2Fb   nfet_01v8      3     0.15  1 bottom   12  TN2    AMP    VSS    VSS
+    M2SP   nfet_01v8      1     0.15  1 bottom  -13  BP     AMP    RP     VSS
+    M2SN   nfet_01v8      1     0.15  1 bottom   13  BN     AMP    RN     VSS
+    M2LP   nfet_01v8      1     0.15  1 bottom  -14  BP     AMPB   VSS    VSS
+    M2LN   nfet_01v8      1     0.15  1 bottom   14  BN     AMPB   VSS    VSS
+    M3NP   nfet_01v8_lvt  2.5   1     1 bottom  -15  VOUTP  BP     TN3P   VSS
+    M3NN   nfet_01v8_lvt  2.5   1     1 bottom   15  VOUTN  BN     TN3N   VSS
+    MHNP   nfet_01v8_lvt  4     0.15  1 bottom  -18  VOUTP  AMPB   VCM    VSS
+    MHNN   nfet_01v8_lvt  4     0.15  1 bottom   18  VOUTN  AMPB   VCM    VSS
+    MCZ    nfet_01v8_lvt  1     0.15  1 bottom  -19  CMX    AZ     VCM    VSS
+    MCD    nfet_01v8_lvt  1     0.15  1 bottom   19  CMX    PD     VCM    VSS
+    MI2    nfet_01v8      0.5   0.3   1 bottom  -20  AMPB   AMP    VSS    VSS
+    MO3    nfet_01v8      0.5   0.3   1 bottom  -21  ENB    AMP    VSS    VSS
+    MO4    nfet_01v8      0.5   0.3   1 bottom  -22  ENB    AZ     VSS    VSS
+    MO6    nfet_01v8      0.5   0.15  1 bottom   20  EN     ENB    VSS    VSS
+    MI4    nfet_01v8      0.5   0.3   1 bottom   21  AZB    AZ     VSS    VSS
 
-    DP1   pfet_01v8      12   0.15  2 top     -3  TP   TP   TP   TP
-    M1PPa pfet_01v8      12   0.15  2 top     -2  O1P  G1P  TP   TP
-    M1PNa pfet_01v8      12   0.15  2 top     -1  O1N  G1N  TP   TP
-    M1PNb pfet_01v8      12   0.15  2 top      1  O1N  G1N  TP   TP
-    M1PPb pfet_01v8      12   0.15  2 top      2  O1P  G1P  TP   TP
-    DP2   pfet_01v8      12   0.15  2 top      3  TP   TP   TP   TP
-    M1T1  pfet_01v8      12   0.15  2 top      -4  TP  O1P  VH  VDD
-    M1T2  pfet_01v8      12   0.15  2 top       4  TP  O1N  VH  VDD
-    M1Ha  pfet_01v8      12   0.15  2 top      -7  VH  ENB  VDD  VDD
-    M1Hb  pfet_01v8      12   0.15  2 top       7  VH  ENB  VDD  VDD
-    M1Ca  pfet_01v8      3    0.15  1 top      -8  TP  CMX  VH  VDD
-    M1Cb  pfet_01v8      3    0.15  1 top       8  TP  CMX  VH  VDD
-    M2Ha  pfet_01v8      6    0.15  1 top     -10  VH2  AMPB  VDD  VDD
-    M2Hb  pfet_01v8      6    0.15  1 top      10  VH2  AMPB  VDD  VDD
-    M2T1  pfet_01v8      6    0.15  1 top      -9  TP2  O1P  VH2  VDD
-    M2T2  pfet_01v8      6    0.15  1 top       9  TP2  O1N  VH2  VDD
-    M2PP  pfet_01v8      12   0.15  2 top     -11  AP  O1P  TP2  TP2
-    M2PN  pfet_01v8      12   0.15  2 top      11  AN  O1N  TP2  TP2
-    M2KP  pfet_01v8      1    0.15  1 top     -12  AP  AMP  VDD  VDD
-    M2KN  pfet_01v8      1    0.15  1 top      12  AN  AMP  VDD  VDD
-    M2QP  pfet_01v8      2    0.15  1 top     -14  BP  AMPB  RP  VDD
-    M2QN  pfet_01v8      2    0.15  1 top      14  BN  AMPB  RN  VDD
-    M3PP  pfet_01v8_hvt  8    0.5   2 top     -13  VOUTP  AP  TP3P  VDD
-    M3PN  pfet_01v8_hvt  8    0.5   2 top      13  VOUTN  AN  TP3N  VDD
-    MHPP  pfet_01v8      4    0.15  1 top     -15  VOUTP  AMP  VCM  VDD
-    MHPN  pfet_01v8      4    0.15  1 top      15  VOUTN  AMP  VCM  VDD
-    MLPP  pfet_01v8      3    0.15  1 top      -6  TP3P  G1P  VDD  VDD
-    MLNN  pfet_01v8      3    0.15  1 top       6  TP3N  G1N  VDD  VDD
-    MLPN  pfet_01v8      3    0.15  1 top      -5  TP3P  G1N  VDD  VDD
-    MLNP  pfet_01v8      3    0.15  1 top       5  TP3N  G1P  VDD  VDD
-    MI1   pfet_01v8      1    0.15  1 top     -16  AMPB  AMP  VDD  VDD
-    MO1   pfet_01v8      1    0.15  1 top     -17  ORX  AMP  VDD  VDD
-    MO2   pfet_01v8      1    0.15  1 top     -18  ENB  AZ  ORX  VDD
-    MO5   pfet_01v8      1    0.15  1 top      16  EN  ENB  VDD  VDD
-    MI3   pfet_01v8      1    0.15  1 top      17  AZB  AZ  VDD  VDD
+    DP1    pfet_01v8_lvt  8     0.35  2 top      -3  TP     TP     TP     TP
+    M1PPa  pfet_01v8_lvt  8     0.35  2 top      -2  O1P    G1P    TP     TP
+    M1PNa  pfet_01v8_lvt  8     0.35  2 top      -1  O1N    G1N    TP     TP
+    M1PNb  pfet_01v8_lvt  8     0.35  2 top       1  O1N    G1N    TP     TP
+    M1PPb  pfet_01v8_lvt  8     0.35  2 top       2  O1P    G1P    TP     TP
+    DP2    pfet_01v8_lvt  8     0.35  2 top       3  TP     TP     TP     TP
+    M1T1   pfet_01v8_lvt  8     0.35  2 top      -4  TP     O1P    VDD    VDD
+    M1T2   pfet_01v8_lvt  8     0.35  2 top       4  TP     O1N    VDD    VDD
+    MLPN   pfet_01v8_lvt  1     0.35  1 top      -5  TP3P   G1N    VDD    VDD
+    MLNP   pfet_01v8_lvt  1     0.35  1 top       5  TP3N   G1P    VDD    VDD
+    MLPP   pfet_01v8_lvt  1     0.35  1 top      -6  TP3P   G1P    VDD    VDD
+    MLNN   pfet_01v8_lvt  1     0.35  1 top       6  TP3N   G1N    VDD    VDD
+    M1Ca   pfet_01v8_lvt  2     0.35  1 top      -7  TP     CMX    VDD    VDD
+    M1Cb   pfet_01v8_lvt  2     0.35  1 top       7  TP     CMX    VDD    VDD
+    M2T1   pfet_01v8_lvt  3     0.35  1 top      -8  TP2    O1P    VDD    VDD
+    M2T2   pfet_01v8_lvt  3     0.35  1 top       8  TP2    O1N    VDD    VDD
+    MUOP   pfet_01v8      0.42  0.15  1 top      -9  O1P    EN     VDD    VDD
+    MUON   pfet_01v8      0.42  0.15  1 top       9  O1N    EN     VDD    VDD
+    M2PP   pfet_01v8_lvt  6     0.35  1 top     -10  AP     O1P    TP2    TP2
+    M2PN   pfet_01v8_lvt  6     0.35  1 top      10  AN     O1N    TP2    TP2
+    M2KP   pfet_01v8      1     0.15  1 top     -11  AP     AMP    VDD    VDD
+    M2KN   pfet_01v8      1     0.15  1 top      11  AN     AMP    VDD    VDD
+    M3PP   pfet_01v8_lvt  8     0.5   2 top     -12  VOUTP  AP     TP3P   VDD
+    M3PN   pfet_01v8_lvt  8     0.5   2 top      12  VOUTN  AN     TP3N   VDD
+    M2QP   pfet_01v8      2     0.15  1 top     -13  BP     AMPB   RP     VDD
+    M2QN   pfet_01v8      2     0.15  1 top      13  BN     AMPB   RN     VDD
+    MHPP   pfet_01v8      4     0.15  1 top     -14  VOUTP  AMP    VCM    VDD
+    MHPN   pfet_01v8      4     0.15  1 top      14  VOUTN  AMP    VCM    VDD
+    MI1    pfet_01v8      1     0.15  1 top     -15  AMPB   AMP    VDD    VDD
+    MO1    pfet_01v8      1     0.15  1 top     -16  ORX    AMP    VDD    VDD
+    MO2    pfet_01v8      1     0.15  1 top     -17  ENB    AZ     ORX    VDD
+    MO5    pfet_01v8      1     0.3   1 top      15  EN     ENB    VDD    VDD
+    MI3    pfet_01v8      1     0.15  1 top      16  AZB    AZ     VDD    VDD
 }
 
 # Bias resistors R_B in the bottom row, with a dummy outside each
 #   name  W  L  row  slot  ends
 set resistors {
-    RDP  0.35 1.5 bottom -18  VSS VSS
-    RBP  0.35 1.5 bottom -17  RP AP
-    RBN  0.35 1.5 bottom  17  RN AN
-    RDN  0.35 1.5 bottom  18  VSS VSS
+    RBP  0.35  6    bottom  -16  RP    AP
+    RBN  0.35  6    bottom   16  RN    AN
+    RDP  0.35  6    bottom  -17  VSS   VSS
+    RDN  0.35  6    bottom   17  VSS   VSS
 }
 
 # MIM array, P half left of the axis and mirrored; x and y give the lower
