@@ -50,8 +50,11 @@ Cell ports
    * - sartimer
      - EN HOLD READY CLKC VDD VSS
      - CLKC is low while EN or HOLD is low, falls at once when READY rises, and
-       rises a settle delay after HOLD rises or READY falls. The delay is a
-       replica of the CDAC's switch and unit RC.
+       rises a settle delay after READY falls. The delay comes from a poly
+       resistor and a MIM capacitor and is close to 2 ns at every corner,
+       because the CDAC's steps settle in nearly the same time at every
+       corner. After HOLD rises the delay is about 1 ns longer at ss, so that
+       the first decision also waits for the VCM step.
    * - resamp
      - TOPP TOPN VOUTP VOUTN AMP AZ PD VCM VDD VSS
      - Ring amplifier with C_AZ, Cf, SC CMFB and switches. TOPP and TOPN are
@@ -169,5 +172,15 @@ netlist: the gates in ``xschem/gates/`` (``inverter``, ``nand2``, ``nand3``
 and ``nor2``, sized by their instance parameters) and the CDAC bit slice in
 ``xschem/parts/dacslice``. A slice decodes one bit's UP and DN requests with
 HOLD and drives the three bottom-plate switches of both sides. Its VCM gate
-opens before either reference switch closes. Only the nine cells above are
-listed to the sign-off; the sub-schematics reach it inside their netlists.
+opens before either reference switch closes.
+
+Every switch that passes VCM in the CDACs (the bottom-plate VCM switches of
+each slice and the top-plate switches of cdac1) is a low-threshold NMOS whose
+gate is driven by ``xschem/parts/vcmboost``. The booster charges its capacitor
+to VDD while its enable is low and stacks it on VCM while the enable is high,
+so the gate sits near VCM + VDD and every oxide sees at most VDD. A gate at VDD
+would leave these switches near threshold at ss and -40 C (32 kohm um at VCM
+against about 1 kohm um boosted).
+
+Only the nine cells above are listed to the sign-off; the sub-schematics reach
+it inside their netlists.

@@ -49,6 +49,46 @@ named are scratch runs of one cell at one corner unless a bench is named.
        had about 2 kohm there.
      - The VREFP switches grew 2.7 times and the VREFN switches twice, with
        stronger decoder gates in front of them.
+   * - cdac1
+     - At ss and -40 C the top plates still carried 33 to 56 mV of the
+       previous conversion at the sampling edge, falling by about 4 mV a
+       nanosecond (dc16, mismatch sample 1: -54.4 mV 0.3 ns before the edge
+       for -0.676 V after +0.78 V). The top-plate switches to VCM, a
+       low-threshold transmission gate with its gates at VDD and VSS, have
+       32 kohm um (NMOS) and 56 kohm um (PMOS) at VCM there, so the top plates
+       settled with a time constant near 9 ns in 24 ns of tracking.
+     - The PMOS halves were removed and each top plate has a 4 um
+       low-threshold NMOS whose gate is boosted to about VCM + VDD by the
+       vcmboost part (about 1 kohm um at every corner). The sampling error
+       after a full-scale step is now a few microvolts (sample_error bench).
+   * - cdac1, sartimer
+     - At ss the top plates still moved 5 to 25 mV in the 0.5 ns before each
+       stage-1 comparator clock (dc16, mismatch sample 1). A bottom-plate
+       group that holds at VCM is kicked by every step and relaxed through
+       the same weak mid-supply gate, with about 1 ns, and the settle delay
+       starts when READY falls, which is also when the DAC request arrives,
+       so a step had 1 to 1.6 ns before the next clock.
+     - Every slice's VCM switch is now a boosted low-threshold NMOS. A 16-unit
+       step then settles to 0.3 mV in 2 ns at ss (scratch run of stage 1 with
+       a forced request).
+   * - sartimer
+     - With the boosted CDAC and the settle-delay resistor lengthened from 18
+       to 40 um, ss passed (0.31 mV, dac_settle bench) but tt and ff failed
+       with 4.4 and 13.5 mV. The boosted CDAC settles in about 2 ns at every
+       corner, while the delay still changed 2.3 times from ss to ff. Most of
+       that came from the NMOS replica switch and from the detecting
+       inverter, whose regular PMOS puts the trip point near 0.5 V at ss and
+       -40 C.
+     - The replica switches grew to 4 um, so the res_high_po resistor (17 %
+       from ss to ff) sets the discharge into a 60 fF MIM capacitor, and the
+       detecting inverter has a low-threshold PMOS. The delay after READY is
+       now about 3.0 ns at ss and 1.9 ns at ff.
+   * - sartimer
+     - The first clock of each search saw 0.5 to 0.9 mV of movement at ss.
+       The VCM step kicks the residue stage's outputs, whose reset to VCM is
+       slow at ss, and their recovery reaches the top plates through Cf.
+     - HOLD passes two long-channel inverters inside the sartimer, so the
+       first clock comes about 1 ns later at ss and 0.3 ns later at ff.
    * - converter
      - A first converter run locked up after one conversion: the logic
        registered an unknown from a comparator output that sat between the

@@ -74,8 +74,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -150 -400 0 0 {name=C0N model=cap_mim_m3_1 W=3
 C {lab_pin.sym} -150 -430 0 0 {name=l54 lab=TOPN}
 C {lab_pin.sym} -150 -370 0 0 {name=l55 lab=B0N}
 T {bottom-plate switches, scaled with the group for one RC} -900 -300 0 0 0.2 0.2 {}
-T {16 units: 1 mV of a 0.4 V step in 1.7 ns at ss. The VREFP PMOS has only 1.2 V of gate drive, so it is four times the NMOS, and the mid-supply VCM gate is wider still, because every plate moves at once in the VCM step} -900 -270 0 0 0.2 0.2 {}
-C {parts/dacslice.sym} -800 -100 0 0 {name=x16 WN=4 WP=16 WCN=6 WCP=12}
+T {16 units: 1 mV of a 0.4 V step in 1.7 ns at ss. The VREFP PMOS has only 1.2 V of gate drive, so it is four times the NMOS, and the VCM switches have boosted gates, because a gate at VDD leaves them near threshold at VCM at ss} -900 -270 0 0 0.2 0.2 {}
+C {parts/dacslice.sym} -800 -100 0 0 {name=x16 WN=4 WP=16 WCN=6 WB=9}
 C {lab_pin.sym} -860 -160 0 0 {name=l56 lab=UP4}
 C {lab_pin.sym} -860 -140 0 0 {name=l57 lab=DN4}
 C {lab_pin.sym} -860 -120 0 0 {name=l58 lab=HOLD}
@@ -86,7 +86,7 @@ C {lab_pin.sym} -860 -40 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} -860 -20 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} -740 -160 0 1 {name=l64 lab=B16P}
 C {lab_pin.sym} -740 -140 0 1 {name=l65 lab=B16N}
-C {parts/dacslice.sym} -550 -100 0 0 {name=x8 WN=2 WP=8 WCN=3 WCP=6}
+C {parts/dacslice.sym} -550 -100 0 0 {name=x8 WN=2 WP=8 WCN=3 WB=7}
 C {lab_pin.sym} -610 -160 0 0 {name=l66 lab=UP3}
 C {lab_pin.sym} -610 -140 0 0 {name=l67 lab=DN3}
 C {lab_pin.sym} -610 -120 0 0 {name=l68 lab=HOLD}
@@ -97,7 +97,7 @@ C {lab_pin.sym} -610 -40 0 0 {name=l72 lab=VDD}
 C {lab_pin.sym} -610 -20 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} -490 -160 0 1 {name=l74 lab=B8P}
 C {lab_pin.sym} -490 -140 0 1 {name=l75 lab=B8N}
-C {parts/dacslice.sym} -300 -100 0 0 {name=x4 WN=1 WP=4 WCN=1.5 WCP=3}
+C {parts/dacslice.sym} -300 -100 0 0 {name=x4 WN=1 WP=4 WCN=1.5 WB=6}
 C {lab_pin.sym} -360 -160 0 0 {name=l76 lab=UP2}
 C {lab_pin.sym} -360 -140 0 0 {name=l77 lab=DN2}
 C {lab_pin.sym} -360 -120 0 0 {name=l78 lab=HOLD}
@@ -108,7 +108,7 @@ C {lab_pin.sym} -360 -40 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} -360 -20 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} -240 -160 0 1 {name=l84 lab=B4P}
 C {lab_pin.sym} -240 -140 0 1 {name=l85 lab=B4N}
-C {parts/dacslice.sym} -800 150 0 0 {name=x2 WN=0.5 WP=2 WCN=0.75 WCP=1.5}
+C {parts/dacslice.sym} -800 150 0 0 {name=x2 WN=0.5 WP=2 WCN=0.75 WB=6}
 C {lab_pin.sym} -860 90 0 0 {name=l86 lab=UP1}
 C {lab_pin.sym} -860 110 0 0 {name=l87 lab=DN1}
 C {lab_pin.sym} -860 130 0 0 {name=l88 lab=HOLD}
@@ -119,7 +119,7 @@ C {lab_pin.sym} -860 210 0 0 {name=l92 lab=VDD}
 C {lab_pin.sym} -860 230 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} -740 90 0 1 {name=l94 lab=B2P}
 C {lab_pin.sym} -740 110 0 1 {name=l95 lab=B2N}
-C {parts/dacslice.sym} -550 150 0 0 {name=x1 WN=0.42 WP=1 WCN=0.42 WCP=0.84}
+C {parts/dacslice.sym} -550 150 0 0 {name=x1 WN=0.42 WP=1 WCN=0.42 WB=6}
 C {lab_pin.sym} -610 90 0 0 {name=l96 lab=UP0}
 C {lab_pin.sym} -610 110 0 0 {name=l97 lab=DN0}
 C {lab_pin.sym} -610 130 0 0 {name=l98 lab=HOLD}
@@ -131,7 +131,7 @@ C {lab_pin.sym} -610 230 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} -490 90 0 1 {name=l104 lab=B1P}
 C {lab_pin.sym} -490 110 0 1 {name=l105 lab=B1N}
 T {dummy unit, VCM whenever HOLD is high} -300 80 0 0 0.2 0.2 {}
-C {parts/dacslice.sym} -300 150 0 0 {name=x0 WN=0.42 WP=0.42 WCN=0.42 WCP=0.84}
+C {parts/dacslice.sym} -300 150 0 0 {name=x0 WN=0.42 WP=0.42 WCN=0.42 WB=6}
 C {lab_pin.sym} -360 90 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} -360 110 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} -360 130 0 0 {name=l108 lab=HOLD}
@@ -143,33 +143,24 @@ C {lab_pin.sym} -360 230 0 0 {name=l113 lab=VSS}
 C {lab_pin.sym} -240 90 0 1 {name=l114 lab=B0P}
 C {lab_pin.sym} -240 110 0 1 {name=l115 lab=B0N}
 T {top-plate switches, opened first at the sampling edge} 0 -300 0 0 0.2 0.2 {}
-T {they carry the whole input current while tracking, 0.3 ns with 1 pF} 0 -270 0 0 0.2 0.2 {}
-C {gates/inverter.sym} 0 -150 0 0 {name=x20 WN=0.84 WP=1.68 L=0.15}
-C {lab_pin.sym} -40 -150 0 0 {name=l116 lab=TOP}
-C {lab_pin.sym} 40 -150 0 1 {name=l117 lab=TOPB}
-C {lab_pin.sym} 0 -190 0 0 {name=l118 lab=VDD}
-C {lab_pin.sym} 0 -110 0 0 {name=l119 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -150 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {they carry the whole input current while tracking, 0.5 ns with 1 pF} 0 -270 0 0 0.2 0.2 {}
+C {parts/vcmboost.sym} 0 -150 0 0 {name=x20 WB=8}
+C {lab_pin.sym} -60 -190 0 0 {name=l116 lab=TOP}
+C {lab_pin.sym} -60 -170 0 0 {name=l117 lab=VCM}
+C {lab_pin.sym} -60 -150 0 0 {name=l118 lab=VDD}
+C {lab_pin.sym} -60 -130 0 0 {name=l119 lab=VSS}
+C {lab_pin.sym} 60 -190 0 1 {name=l124 lab=TOPG}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -150 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -180 0 1 {name=l120 lab=TOPP}
 C {lab_pin.sym} 220 -120 0 1 {name=l121 lab=VCM}
-C {lab_pin.sym} 180 -150 0 0 {name=l122 lab=TOP}
+C {lab_pin.sym} 180 -150 0 0 {name=l122 lab=TOPG}
 C {lab_pin.sym} 220 -150 0 1 {name=l123 lab=VSS}
-T {low threshold, mid-supply at ss} 260 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M2 W=4 L=0.35 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 30 0 1 {name=l124 lab=TOPP}
-C {lab_pin.sym} 220 -30 0 1 {name=l125 lab=VCM}
-C {lab_pin.sym} 180 0 0 0 {name=l126 lab=TOPB}
-C {lab_pin.sym} 220 0 0 1 {name=l127 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -150 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {boosted gate, 250 ohm at VCM} 260 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -150 0 0 {name=M3 W=4 L=0.15 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -180 0 1 {name=l128 lab=TOPN}
 C {lab_pin.sym} 520 -120 0 1 {name=l129 lab=VCM}
-C {lab_pin.sym} 480 -150 0 0 {name=l130 lab=TOP}
+C {lab_pin.sym} 480 -150 0 0 {name=l130 lab=TOPG}
 C {lab_pin.sym} 520 -150 0 1 {name=l131 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=M4 W=4 L=0.35 nf=1 mult=1 ad="'4*0.29'" pd="'2*(4+0.29)'" as="'4*0.29'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 30 0 1 {name=l132 lab=TOPN}
-C {lab_pin.sym} 520 -30 0 1 {name=l133 lab=VCM}
-C {lab_pin.sym} 480 0 0 0 {name=l134 lab=TOPB}
-C {lab_pin.sym} 520 0 0 1 {name=l135 lab=VDD}
 T {wire loads: top plates cross the array to the comparator and the amplifier} 0 200 0 0 0.2 0.2 {}
 C {parax_cap.sym} 0 250 0 0 {name=C1 gnd=VSS value=40f m=1}
 C {lab_pin.sym} 0 240 0 0 {name=l136 lab=TOPP}

@@ -65,7 +65,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -150 -400 0 0 {name=C0N model=cap_mim_m3_1 W=2
 C {lab_pin.sym} -150 -430 0 0 {name=l45 lab=TOPN}
 C {lab_pin.sym} -150 -370 0 0 {name=l46 lab=B0N}
 T {bottom-plate switches, scaled for one RC with a quarter of cdac1's units} -900 -300 0 0 0.2 0.2 {}
-C {parts/dacslice.sym} -800 -100 0 0 {name=x16 WN=1 WP=4 WCN=1 WCP=2}
+C {parts/dacslice.sym} -800 -100 0 0 {name=x16 WN=1 WP=4 WCN=1 WB=5}
 C {lab_pin.sym} -860 -160 0 0 {name=l47 lab=UP4}
 C {lab_pin.sym} -860 -140 0 0 {name=l48 lab=DN4}
 C {lab_pin.sym} -860 -120 0 0 {name=l49 lab=HOLD}
@@ -76,7 +76,7 @@ C {lab_pin.sym} -860 -40 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} -860 -20 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} -740 -160 0 1 {name=l55 lab=B16P}
 C {lab_pin.sym} -740 -140 0 1 {name=l56 lab=B16N}
-C {parts/dacslice.sym} -550 -100 0 0 {name=x8 WN=0.5 WP=2 WCN=0.5 WCP=1}
+C {parts/dacslice.sym} -550 -100 0 0 {name=x8 WN=0.5 WP=2 WCN=0.5 WB=5}
 C {lab_pin.sym} -610 -160 0 0 {name=l57 lab=UP3}
 C {lab_pin.sym} -610 -140 0 0 {name=l58 lab=DN3}
 C {lab_pin.sym} -610 -120 0 0 {name=l59 lab=HOLD}
@@ -87,7 +87,7 @@ C {lab_pin.sym} -610 -40 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} -610 -20 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} -490 -160 0 1 {name=l65 lab=B8P}
 C {lab_pin.sym} -490 -140 0 1 {name=l66 lab=B8N}
-C {parts/dacslice.sym} -300 -100 0 0 {name=x4 WN=0.42 WP=1 WCN=0.42 WCP=0.5}
+C {parts/dacslice.sym} -300 -100 0 0 {name=x4 WN=0.42 WP=1 WCN=0.42 WB=5}
 C {lab_pin.sym} -360 -160 0 0 {name=l67 lab=UP2}
 C {lab_pin.sym} -360 -140 0 0 {name=l68 lab=DN2}
 C {lab_pin.sym} -360 -120 0 0 {name=l69 lab=HOLD}
@@ -98,7 +98,7 @@ C {lab_pin.sym} -360 -40 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} -360 -20 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} -240 -160 0 1 {name=l75 lab=B4P}
 C {lab_pin.sym} -240 -140 0 1 {name=l76 lab=B4N}
-C {parts/dacslice.sym} -800 150 0 0 {name=x2 WN=0.42 WP=0.5 WCN=0.42 WCP=0.42}
+C {parts/dacslice.sym} -800 150 0 0 {name=x2 WN=0.42 WP=0.5 WCN=0.42 WB=5}
 C {lab_pin.sym} -860 90 0 0 {name=l77 lab=UP1}
 C {lab_pin.sym} -860 110 0 0 {name=l78 lab=DN1}
 C {lab_pin.sym} -860 130 0 0 {name=l79 lab=HOLD}
@@ -109,7 +109,7 @@ C {lab_pin.sym} -860 210 0 0 {name=l83 lab=VDD}
 C {lab_pin.sym} -860 230 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} -740 90 0 1 {name=l85 lab=B2P}
 C {lab_pin.sym} -740 110 0 1 {name=l86 lab=B2N}
-C {parts/dacslice.sym} -550 150 0 0 {name=x1 WN=0.42 WP=0.42 WCN=0.42 WCP=0.42}
+C {parts/dacslice.sym} -550 150 0 0 {name=x1 WN=0.42 WP=0.42 WCN=0.42 WB=5}
 C {lab_pin.sym} -610 90 0 0 {name=l87 lab=UP0}
 C {lab_pin.sym} -610 110 0 0 {name=l88 lab=DN0}
 C {lab_pin.sym} -610 130 0 0 {name=l89 lab=HOLD}
@@ -121,7 +121,7 @@ C {lab_pin.sym} -610 230 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} -490 90 0 1 {name=l95 lab=B1P}
 C {lab_pin.sym} -490 110 0 1 {name=l96 lab=B1N}
 T {dummy unit} -300 80 0 0 0.2 0.2 {}
-C {parts/dacslice.sym} -300 150 0 0 {name=x0 WN=0.42 WP=0.42 WCN=0.42 WCP=0.42}
+C {parts/dacslice.sym} -300 150 0 0 {name=x0 WN=0.42 WP=0.42 WCN=0.42 WB=5}
 C {lab_pin.sym} -360 90 0 0 {name=l97 lab=VSS}
 C {lab_pin.sym} -360 110 0 0 {name=l98 lab=VSS}
 C {lab_pin.sym} -360 130 0 0 {name=l99 lab=HOLD}

@@ -38,6 +38,13 @@ C {lab_pin.sym} -210 -150 0 1 {name=l26 lab=DNH}
 C {lab_pin.sym} -250 -190 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} -250 -110 0 0 {name=l28 lab=VSS}
 T {VCM stays on only while neither request is held} -400 -40 0 0 0.2 0.2 {}
+T {gate of the VCM switches boosted to VCM + VDD} -400 80 0 0 0.2 0.2 {}
+C {parts/vcmboost.sym} -250 130 0 0 {name=x11 WB=WB}
+C {lab_pin.sym} -310 90 0 0 {name=l93 lab=CM}
+C {lab_pin.sym} -310 110 0 0 {name=l94 lab=VCM}
+C {lab_pin.sym} -310 130 0 0 {name=l95 lab=VDD}
+C {lab_pin.sym} -310 150 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} -190 90 0 1 {name=l97 lab=CMG}
 C {gates/nand3.sym} -400 0 0 0 {name=x5 WN=3.78 WP=3.36}
 C {lab_pin.sym} -440 -20 0 0 {name=l29 lab=HOLD}
 C {lab_pin.sym} -440 0 0 0 {name=l30 lab=UPQ}
@@ -45,7 +52,7 @@ C {lab_pin.sym} -440 20 0 0 {name=l31 lab=DNQ}
 C {lab_pin.sym} -360 0 0 1 {name=l32 lab=CMB}
 C {lab_pin.sym} -400 -40 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} -400 40 0 0 {name=l34 lab=VSS}
-C {gates/inverter.sym} -250 0 0 0 {name=x6 WN=2.52 WP=5.04 L=0.15}
+C {gates/inverter.sym} -250 0 0 0 {name=x6 WN=0.42 WP=0.84 L=0.15}
 C {lab_pin.sym} -290 0 0 0 {name=l35 lab=CMB}
 C {lab_pin.sym} -210 0 0 1 {name=l36 lab=CM}
 C {lab_pin.sym} -250 -40 0 0 {name=l37 lab=VDD}
@@ -89,14 +96,9 @@ T {VDD - 0.4 V of gate drive} 360 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M3 W=WCN L=0.15 nf=1 mult=1 ad="'WCN*0.29'" pd="'2*(WCN+0.29)'" as="'WCN*0.29'" ps="'2*(WCN+0.29)'" nrd="'0.29/WCN'" nrs="'0.29/WCN'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l65 lab=BP}
 C {lab_pin.sym} 320 30 0 1 {name=l66 lab=VCM}
-C {lab_pin.sym} 280 0 0 0 {name=l67 lab=CM}
+C {lab_pin.sym} 280 0 0 0 {name=l67 lab=CMG}
 C {lab_pin.sym} 320 0 0 1 {name=l68 lab=VSS}
-T {mid-supply transmission gate, low threshold for ss} 360 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 150 0 0 {name=M4 W=WCP L=0.35 nf=1 mult=1 ad="'WCP*0.29'" pd="'2*(WCP+0.29)'" as="'WCP*0.29'" ps="'2*(WCP+0.29)'" nrd="'0.29/WCP'" nrs="'0.29/WCP'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 180 0 1 {name=l69 lab=BP}
-C {lab_pin.sym} 320 120 0 1 {name=l70 lab=VCM}
-C {lab_pin.sym} 280 150 0 0 {name=l71 lab=CMB}
-C {lab_pin.sym} 320 150 0 1 {name=l72 lab=VDD}
+T {boosted gate: about 1 kohm um at VCM on every corner, against 32 kohm um from VDD at ss} 360 -10 0 0 0.2 0.2 {}
 T {side N bottom-plate switches, mirrored} 800 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=M5 W=WP L=0.35 nf=1 mult=1 ad="'WP*0.29'" pd="'2*(WP+0.29)'" as="'WP*0.29'" ps="'2*(WP+0.29)'" nrd="'0.29/WP'" nrs="'0.29/WP'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -270 0 1 {name=l73 lab=BN}
@@ -111,13 +113,8 @@ C {lab_pin.sym} 820 -150 0 1 {name=l80 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M7 W=WCN L=0.15 nf=1 mult=1 ad="'WCN*0.29'" pd="'2*(WCN+0.29)'" as="'WCN*0.29'" ps="'2*(WCN+0.29)'" nrd="'0.29/WCN'" nrs="'0.29/WCN'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l81 lab=BN}
 C {lab_pin.sym} 820 30 0 1 {name=l82 lab=VCM}
-C {lab_pin.sym} 780 0 0 0 {name=l83 lab=CM}
+C {lab_pin.sym} 780 0 0 0 {name=l83 lab=CMG}
 C {lab_pin.sym} 820 0 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 150 0 0 {name=M8 W=WCP L=0.35 nf=1 mult=1 ad="'WCP*0.29'" pd="'2*(WCP+0.29)'" as="'WCP*0.29'" ps="'2*(WCP+0.29)'" nrd="'0.29/WCP'" nrs="'0.29/WCP'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 180 0 1 {name=l85 lab=BN}
-C {lab_pin.sym} 820 120 0 1 {name=l86 lab=VCM}
-C {lab_pin.sym} 780 150 0 0 {name=l87 lab=CMB}
-C {lab_pin.sym} 820 150 0 1 {name=l88 lab=VDD}
 T {decoder wiring, about 1 um of metal 1 a gate} -400 200 0 0 0.2 0.2 {}
 C {parax_cap.sym} -400 250 0 0 {name=C1 gnd=VSS value=3f m=1}
 C {lab_pin.sym} -400 240 0 0 {name=l89 lab=PGP}
@@ -127,3 +124,5 @@ C {parax_cap.sym} -200 250 0 0 {name=C3 gnd=VSS value=4f m=1}
 C {lab_pin.sym} -200 240 0 0 {name=l91 lab=CMB}
 C {parax_cap.sym} -100 250 0 0 {name=C4 gnd=VSS value=2f m=1}
 C {lab_pin.sym} -100 240 0 0 {name=l92 lab=CM}
+C {parax_cap.sym} 0 250 0 0 {name=C5 gnd=VSS value=3f m=1}
+C {lab_pin.sym} 0 240 0 0 {name=l98 lab=CMG}

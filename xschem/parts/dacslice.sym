@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname WN=@WN WP=@WP WCN=@WCN WCP=@WCP"
-template="name=x1 WN=0.42 WP=0.84 WCN=0.42 WCP=0.84"
+format="@name @pinlist @symname WN=@WN WP=@WP WCN=@WCN WB=@WB"
+template="name=x1 WN=0.42 WP=0.84 WCN=0.42 WB=6"
 }
 V {}
 S {}

@@ -1,0 +1,25 @@
+Jurvo dac_settle: stage-1 top plates before each comparator clock
+.include $ROOT/benches/converter.spice
+
+* +0.78 V for the first conversion, then -0.676 V, so every step of the second search is large
+vsrcp srcp 0 pwl(0 {vcm + 0.39} 262.5n {vcm + 0.39} 263.5n {vcm - 0.338})
+vsrcn srcn 0 pwl(0 {vcm - 0.39} 262.5n {vcm - 0.39} 263.5n {vcm + 0.338})
+
+* 20 MHz clock with 0.2 ns edges
+vclk clk_src 0 pulse(0 {vdd} 50n 0.2n 0.2n 24.8n 50n)
+
+* power-down raised after time 0, so the logic sees an edge, and released at 22 ns
+vpd pd_src 0 pwl(0 0 2n 0 2.2n {vdd} 22n {vdd} 22.2n 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xadc.sump xadc.sumn xadc.clkc1 xadc.top1 vdd
+tran 0.05n 330n
+let top = v(xadc.sump) - v(xadc.sumn)
+let clkc1 = v(xadc.clkc1)
+let top1 = v(xadc.top1)
+wrdata dac_settle.dat top clkc1 top1 vdd
+.endc
+.end
