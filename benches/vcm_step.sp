@@ -24,9 +24,10 @@ rclk clk_src clk 50
 vsp sp_src 0 pwl(0 0 50.35n 0 50.45n {vdd} 100.35n {vdd} 100.45n 0)
 rsp sp_src sp 100
 
-* GO1 from the sampling edge, after the logic's delay, for one decision only,
-* so that no later kickback moves the plates; no DAC request
-vgo go_src 0 pwl(0 0 100.35n 0 100.45n {vdd} 105.35n {vdd} 105.45n 0)
+* GO1 from the sampling edge, after the logic's delay, to 115 ns, with no DAC
+* request; the comparator then stops well before the second reading at 20 ns
+* after the first clock, so its kickback has settled there
+vgo go_src 0 pwl(0 0 100.35n 0 100.45n {vdd} 115n {vdd} 115.1n 0)
 rgo go_src go1 100
 vlow low_src 0 0
 rlow low_src low 100
