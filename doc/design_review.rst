@@ -125,3 +125,51 @@ Second review
        searches and checks the conversions that follow. A random power-up
        state is not simulated, because Icarus starts every register unknown
        and the testbench raises PD first.
+
+Review of the first converter
+-----------------------------
+
+The first converter was run whole, and the dc16 deck was rerun at ss with
+mismatch sample 1 and the stage-1 nodes saved (top plates, CLKC1, TOP1, BOOT,
+HOLD1). That rerun gave 23.7 LSB of INL, with the code of -0.676 V at 112
+against 79 at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - dc16 at ss, sample 1: at the second to fifth stage-1 clocks of every
+       conversion the top-plate difference still moved 2 to 25 mV in the
+       last 0.5 ns (25.1 mV at the second clock of -0.78 V, 24.5 mV for
+       -0.676 V after +0.78 V), and 4 to 6 mV at the first clock. The
+       bottom-plate VCM switches, with gates at VDD, are near threshold at
+       VCM at ss, so every step relaxed with about 1 ns, and the settle delay
+       gave a step 1 to 1.6 ns.
+     - serious
+     - The VCM switches of every CDAC slice are low-threshold NMOS with
+       gates boosted to about VCM + VDD. The settle delay comes from a poly
+       resistor and a MIM capacitor with a low-threshold detector, about
+       2 ns at every corner, and the first clock waits about 1 ns more at ss.
+     - dac_settle (largest movement before a stage-1 clock, 1 mV) at every
+       corner, vcm_step, and linearity at ss.
+   * - F2
+     - dc16 at ss, sample 1: at each sampling edge the top-plate difference
+       was 33 to 56 mV and still falling (-134 mV 10 ns before the edge,
+       -63.5 mV 2 ns before, -54.4 mV 0.3 ns before, for -0.676 V after
+       +0.78 V). The top-plate switches to VCM, a transmission gate with
+       gates at VDD and VSS, have 32 and 56 kohm um at VCM there, so the top
+       plates settled with about 9 ns in 24 ns of tracking.
+     - serious
+     - Each top plate has a 4 um low-threshold NMOS to VCM with its gate
+       boosted to about VCM + VDD (about 250 ohm at every corner). The top
+       plates now settle in about 10 ns, and the top switch still opens
+       0.3 to 0.6 ns before the input switches.
+     - sample_error (top plates after a full-scale step against a settled
+       input, 0.78 mV referred to the input) at every corner, and linearity
+       at ss.

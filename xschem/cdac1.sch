@@ -74,7 +74,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -150 -400 0 0 {name=C0N model=cap_mim_m3_1 W=3
 C {lab_pin.sym} -150 -430 0 0 {name=l54 lab=TOPN}
 C {lab_pin.sym} -150 -370 0 0 {name=l55 lab=B0N}
 T {bottom-plate switches, scaled with the group for one RC} -900 -300 0 0 0.2 0.2 {}
-T {16 units: 1 mV of a 0.4 V step in 1.7 ns at ss. The VREFP PMOS has only 1.2 V of gate drive, so it is four times the NMOS, and the VCM switches have boosted gates, because a gate at VDD leaves them near threshold at VCM at ss} -900 -270 0 0 0.2 0.2 {}
+T {16 units: 0.3 mV of a 0.4 V step in 2 ns at ss. The VREFP PMOS has only 1.2 V of gate drive, so it is four times the NMOS, and the VCM switches have boosted gates, because a gate at VDD leaves them near threshold at VCM at ss} -900 -270 0 0 0.2 0.2 {}
 C {parts/dacslice.sym} -800 -100 0 0 {name=x16 WN=4 WP=16 WCN=6 WB=9}
 C {lab_pin.sym} -860 -160 0 0 {name=l56 lab=UP4}
 C {lab_pin.sym} -860 -140 0 0 {name=l57 lab=DN4}

@@ -15,7 +15,7 @@ C {lab_pin.sym} -540 -650 0 0 {name=l1 lab=EN}
 C {lab_pin.sym} -460 -650 0 1 {name=l2 lab=ENB}
 C {lab_pin.sym} -500 -690 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -500 -610 0 0 {name=l4 lab=VSS}
-T {boost capacitor, about five times the load on VG} -800 -550 0 0 0.2 0.2 {}
+T {boost capacitor, three to five times the load on VG, set by the instance} -800 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -800 -450 0 0 {name=CB model=cap_mim_m3_1 W=WB L=WB MF=1 spiceprefix=X}
 C {lab_pin.sym} -800 -480 0 0 {name=l25 lab=CBP}
 C {lab_pin.sym} -800 -420 0 0 {name=l26 lab=CBN}
