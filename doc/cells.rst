@@ -159,8 +159,8 @@ Devices
 -------
 
 Every device is the kit's: ``nfet_01v8``, ``pfet_01v8``, ``nfet_01v8_lvt``,
-``pfet_01v8_hvt``, ``cap_mim_m3_1`` and ``res_high_po``. Each MOS gives its
-junction areas and perimeters (``ad as pd ps``). Matched units are separate
+``pfet_01v8_lvt``, ``pfet_01v8_hvt``, ``cap_mim_m3_1`` and ``res_high_po``.
+Each MOS gives its junction areas and perimeters (``ad as pd ps``). Matched units are separate
 instances, because copies made with ``m`` share one mismatch draw. Each
 schematic carries its estimated wire loads as ``parax_cap`` instances.
 

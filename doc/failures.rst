@@ -89,6 +89,20 @@ named are scratch runs of one cell at one corner unless a bench is named.
        slow at ss, and their recovery reaches the top plates through Cf.
      - HOLD passes two long-channel inverters inside the sartimer, so the
        first clock comes about 1 ns later at ss and 0.3 ns later at ff.
+   * - sartimer
+     - Still open: at two crossed corners, run once with the short benches,
+       the top plates move more than 1 mV before a clock: 3.3 mV at ff,
+       1.62 V and 85 C, 2.4 mV at fs, 1.62 V and -40 C (at the fifth clock),
+       and 1.3 mV at ss with low R and C. The DAC request
+       arrives a logic delay after READY rises (0.6 ns whenever VDD is below
+       1.7 V in the converter netlist), while the settle delay counts from
+       READY's fall and is short there. At ss the residue stage's slow output
+       reset adds a tail to every step. The poly and MIM delay follows
+       neither the logic nor the PMOS reference switches, which are slow
+       at fs.
+     - None yet. Starting the settle delay from the DAC request itself would
+       remove the dependence on the logic delay; the fs case is not
+       analysed yet.
    * - converter
      - A first converter run locked up after one conversion: the logic
        registered an unknown from a comparator output that sat between the

@@ -32,7 +32,7 @@ fixed seeds.
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | linearity_typ (INL, nominal devices) | 2 LSB | 0.50 |  |  | met |
-| linearity (INL, two mismatch samples) | 2 LSB | 0.72, 0.50 | 23.5, 24.4 | 0.50, 0.47 | pending at ss |
+| linearity (INL, two mismatch samples) | 2 LSB | 0.72, 0.50 | 23.5, 24.4 | 0.50, 0.47 | met at ss since, see below |
 | gain_error | reported | 0.016 % |  |  | reported |
 | offset_error | reported | 0 LSB |  |  | reported |
 | residue_settling (schematic; -40, 27, 85 C) | 30 ns | 21.2, 22.6, 25.7 | 42.9, 29.6, 32.8 | 26.6, 24.1, 23.7 | pending at ss; extracted row open |
@@ -46,13 +46,40 @@ fixed seeds.
 | model_agreement | 1 LSB |  |  |  | pending: no model yet |
 | logic rows (bench, reset, slack, route) | 0 / 0 / 0 ns |  |  |  | pending: no bench around the model or flow yet |
 | tie_code_low, tie_code_high (project) | 511 to 512 | 512, 512 |  |  | met |
-| vcm_step_settled (project) | 1 mV | 0.76 | 2.46 | 0.34 | pending at ss |
+| vcm_step_settled (project) | 1 mV | 0.76 | 2.46 | 0.34 | met since, see below |
 | vcm_step_sign (project) | -1 to -0.75 | -0.85 | -0.83 | -0.83 | met |
 
 A row marked pending stands in `signoff/pending` with its reason. The
 specification's settling row is for the extracted residue stage; the figure
 above is the schematic's, and the extracted row stays open until the stage is
 drawn.
+
+### Stage-1 timing
+
+After that run the CDACs' VCM switches got boosted gates and the settle delay
+was redrawn (see `doc/design_review.rst`, F1 and F2). The figures below come
+from single-bench runs of `signoff sim signoff/jurvo.toml BENCH --corner C`
+on the schematic after that change (dc16 at ss with `--samples 2`, at tt and
+ff with nominal devices). The other rows above were not rerun.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| dac_settle_movement (project) | 1 mV | 0.26 | 0.17 | 0.43 |
+| sample_error_step (project) | 0.78 mV | 0.0044 | 0.0087 | 0.0050 |
+| vcm_step_settled (project) | 1 mV | 0.20 | 0.11 | 0.18 |
+| vcm_step_sign (project) | -1 to -0.75 | -0.85 | -0.87 | -0.83 |
+| linearity (INL) | 2 LSB | 0.50 (nominal) | 0.94, 0.93 (samples 1, 2; nominal 0.43) | FFINL |
+| longest search, shortest amplification (dc16) | 45 ns of amplification | 20.1 ns, 55.2 ns | 27.3 ns, 48.1 ns | FFWIN |
+
+The short benches were also run once at crossed corners from a scratch
+configuration. vcm_step_settled gives 0.014 to 0.40 mV at ff (1.62 V, 85 C),
+ss (1.98 V, -40 C), ss with low R and C, ff with high R and C, and sf and fs
+(1.62 V, -40 C). dac_settle_movement gives 0.15 to 0.21 mV at ss (1.98 V),
+ff with high R and C and sf, but 3.3 mV at ff (1.62 V, 85 C), 2.4 mV at fs
+and 1.3 mV at ss with low R and C; that failure is listed in
+`doc/failures.rst`.
+sample_error_step gives 0.008 to 0.015 mV at ff (1.62 V), ss (1.98 V) and ss
+with low R and C, and was not run at the other three.
 
 ## Ports
 
