@@ -90,7 +90,13 @@ named are scratch runs of one cell at one corner unless a bench is named.
      - HOLD passes two long-channel inverters inside the sartimer, so the
        first clock comes about 1 ns later at ss and 0.3 ns later at ff.
    * - sartimer
-     - Still open: at two crossed corners, run once with the short benches,
+     - The low-threshold PMOS of the detecting inverter leaked in
+       power-down, where its gate and source both sit at VDD: the
+       powerdown bench at ff and 85 C rose from 9.76 to 10.88 uA.
+     - A regular PMOS header, on only while EN and HOLD are high, feeds it.
+       The bench now gives 9.64 uA, below the figure before the change.
+   * - sartimer
+     - Still open: at three crossed corners, run once with the short benches,
        the top plates move more than 1 mV before a clock: 3.3 mV at ff,
        1.62 V and 85 C, 2.4 mV at fs, 1.62 V and -40 C (at the fifth clock),
        and 1.3 mV at ss with low R and C. The DAC request

@@ -93,7 +93,7 @@ C {lab_pin.sym} 440 640 0 1 {name=l53 lab=VSS}
 T {wide, so it adds little to R1} 480 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 640 0 0 {name=M13 W=1.68 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 670 0 1 {name=l54 lab=YB}
-C {lab_pin.sym} 860 610 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 860 610 0 1 {name=l55 lab=YP}
 C {lab_pin.sym} 820 640 0 0 {name=l56 lab=Y}
 C {lab_pin.sym} 860 640 0 1 {name=l57 lab=VDD}
 T {low threshold, so the trip point stays near mid-supply at ss and -40 C} 900 560 0 0 0.2 0.2 {}
@@ -168,3 +168,9 @@ C {lab_pin.sym} 160 1300 0 0 {name=l101 lab=HOLDB}
 C {lab_pin.sym} 240 1300 0 1 {name=l102 lab=HOLDD}
 C {lab_pin.sym} 200 1260 0 0 {name=l103 lab=VDD}
 C {lab_pin.sym} 200 1340 0 0 {name=l104 lab=VSS}
+T {header: cuts the low-threshold leakage of M13 outside a search} 400 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1300 0 0 {name=M23 W=3.36 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 1330 0 1 {name=l105 lab=YP}
+C {lab_pin.sym} 440 1270 0 1 {name=l106 lab=VDD}
+C {lab_pin.sym} 400 1300 0 0 {name=l107 lab=EHB}
+C {lab_pin.sym} 440 1300 0 1 {name=l108 lab=VDD}

@@ -32,7 +32,7 @@ fixed seeds.
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | linearity_typ (INL, nominal devices) | 2 LSB | 0.50 |  |  | met |
-| linearity (INL, two mismatch samples) | 2 LSB | 0.72, 0.50 | 23.5, 24.4 | 0.50, 0.47 | met at ss since, see below |
+| linearity (INL, two mismatch samples) | 2 LSB | 0.72, 0.50 | 23.5, 24.4 | 0.50, 0.47 | met at ss since (see below); tt and ff samples not rerun |
 | gain_error | reported | 0.016 % |  |  | reported |
 | offset_error | reported | 0 LSB |  |  | reported |
 | residue_settling (schematic; -40, 27, 85 C) | 30 ns | 21.2, 22.6, 25.7 | 42.9, 29.6, 32.8 | 26.6, 24.1, 23.7 | pending at ss; extracted row open |
@@ -40,8 +40,8 @@ fixed seeds.
 | residue_startup (-40, 27, 85 C) | 20 ns | 4.4, 4.4, 6.2 | 19.5, 12.5, 14.0 | 1.6, 1.8, 3.6 | met |
 | wakeup_time | 1000 ns | 379 | 379 | 378 | met |
 | wakeup_error | 2 LSB | 0 | 0 | 0 | met |
-| powerdown_current (85 C) | 2 uA |  |  | 9.76 | pending |
-| active_power | 1.0 mW | 0.66 |  |  | met |
+| powerdown_current (85 C) | 2 uA |  |  | 9.76 | pending (9.64 after the stage-1 change) |
+| active_power | 1.0 mW | 0.66 |  |  | met (0.655 after the stage-1 change) |
 | sndr, sfdr, sndr_20msps (model) | 55, 65, 50 dB |  |  |  | pending: no model yet |
 | model_agreement | 1 LSB |  |  |  | pending: no model yet |
 | logic rows (bench, reset, slack, route) | 0 / 0 / 0 ns |  |  |  | pending: no bench around the model or flow yet |
@@ -60,16 +60,19 @@ After that run the CDACs' VCM switches got boosted gates and the settle delay
 was redrawn (see `doc/design_review.rst`, F1 and F2). The figures below come
 from single-bench runs of `signoff sim signoff/jurvo.toml BENCH --corner C`
 on the schematic after that change (dc16 at ss with `--samples 2`, at tt and
-ff with nominal devices). The other rows above were not rerun.
+ff with nominal devices). The sartimer's PMOS header (M23) was added last;
+dac_settle and vcm_step were rerun with it, while dc16, sample_error and the
+crossed corners below ran just before it. The other rows above were not
+rerun.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| dac_settle_movement (project) | 1 mV | 0.26 | 0.17 | 0.43 |
+| dac_settle_movement (project) | 1 mV | TTDS | 0.17 | 0.33 |
 | sample_error_step (project) | 0.78 mV | 0.0044 | 0.0087 | 0.0050 |
-| vcm_step_settled (project) | 1 mV | 0.20 | 0.11 | 0.18 |
+| vcm_step_settled (project) | 1 mV | 0.20 | 0.12 | 0.20 |
 | vcm_step_sign (project) | -1 to -0.75 | -0.85 | -0.87 | -0.83 |
-| linearity (INL) | 2 LSB | 0.50 (nominal) | 0.94, 0.93 (samples 1, 2; nominal 0.43) | FFINL |
-| longest search, shortest amplification (dc16) | 45 ns of amplification | 20.1 ns, 55.2 ns | 27.3 ns, 48.1 ns | FFWIN |
+| linearity (INL) | 2 LSB | 0.50 (nominal) | 0.94, 0.93 (samples 1, 2; nominal 0.43) | 0.50 (nominal) |
+| longest search, shortest amplification (dc16) | 45 ns of amplification | 20.1 ns, 55.2 ns | 27.3 ns, 48.1 ns | 16.2 ns, 59.0 ns |
 
 The short benches were also run once at crossed corners from a scratch
 configuration. vcm_step_settled gives 0.014 to 0.40 mV at ff (1.62 V, 85 C),
