@@ -82,7 +82,8 @@ named are scratch runs of one cell at one corner unless a bench is named.
      - The replica switches grew to 4 um, so the res_high_po resistor (17 %
        from ss to ff) sets the discharge into a 60 fF MIM capacitor, and the
        detecting inverter has a low-threshold PMOS. The delay after READY is
-       now about 3.0 ns at ss and 1.9 ns at ff.
+       now about 3.0 ns at ss and 1.9 ns at ff, and dac_settle gives 0.19,
+       0.17 and 0.33 mV at tt, ss and ff.
    * - sartimer
      - The first clock of each search saw 0.5 to 0.9 mV of movement at ss.
        The VCM step kicks the residue stage's outputs, whose reset to VCM is

@@ -67,7 +67,7 @@ rerun.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| dac_settle_movement (project) | 1 mV | TTDS | 0.17 | 0.33 |
+| dac_settle_movement (project) | 1 mV | 0.19 | 0.17 | 0.33 |
 | sample_error_step (project) | 0.78 mV | 0.0044 | 0.0087 | 0.0050 |
 | vcm_step_settled (project) | 1 mV | 0.20 | 0.12 | 0.20 |
 | vcm_step_sign (project) | -1 to -0.75 | -0.85 | -0.87 | -0.83 |
