@@ -92,12 +92,16 @@ levels: all packages
 
 # Whole sign-off of every configuration, with its CPU time
 # GNU time counts the simulations too, because signoff waits for each of them.
+# Half the cores run at once (two at least): a converter run took 9 minutes of
+# CPU on a quiet machine and 16 with every core busy, so a full machine costs
+# far more CPU for little gain in time.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n / 2 > 2 ? n / 2 : 2 )))
 
 signoff: all
 	@rm -f build/signoff_cpu.txt; status=0; \
 	for config in $(CONFIGS); do \
-	  /usr/bin/time -a -o build/signoff_cpu.txt -f "$$config %U %S" signoff run $$config || status=1; \
+	  /usr/bin/time -a -o build/signoff_cpu.txt -f "$$config %U %S" signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	awk '{ printf "sign-off CPU time of %s: %.1f core-minutes\n", $$1, ($$2 + $$3) / 60; total += $$2 + $$3 } \
 	  END { printf "sign-off CPU time in all: %.1f core-minutes (budget 200)\n", total / 60 }' build/signoff_cpu.txt; \

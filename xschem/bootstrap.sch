@@ -37,7 +37,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -800 -450 0 0 {name=CB model=cap_mim_m3_1 W=16
 C {lab_pin.sym} -800 -480 0 0 {name=l25 lab=CBP}
 C {lab_pin.sym} -800 -420 0 0 {name=l26 lab=CBN}
 T {charge CB to VDD while the switch is off} -600 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -450 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -450 0 0 {name=M1 W=1 L=0.18 nf=1 mult=1 ad="'1*0.29'" pd="'2*(1+0.29)'" as="'1*0.29'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 -420 0 1 {name=l27 lab=CBP}
 C {lab_pin.sym} -480 -480 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} -520 -450 0 0 {name=l29 lab=VG}
@@ -50,7 +50,7 @@ C {lab_pin.sym} -220 -450 0 0 {name=l33 lab=ENB}
 C {lab_pin.sym} -180 -450 0 1 {name=l34 lab=VSS}
 T {discharges the bottom plate} -140 -460 0 0 0.2 0.2 {}
 T {apply CB across the switch gate while tracking} -600 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -200 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -200 0 0 {name=M3 W=2 L=0.18 nf=1 mult=1 ad="'2*0.29'" pd="'2*(2+0.29)'" as="'2*0.29'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 -170 0 1 {name=l35 lab=VG}
 C {lab_pin.sym} -480 -230 0 1 {name=l36 lab=CBP}
 C {lab_pin.sym} -520 -200 0 0 {name=l37 lab=X}
@@ -62,7 +62,7 @@ C {lab_pin.sym} -180 -170 0 1 {name=l40 lab=VIN}
 C {lab_pin.sym} -220 -200 0 0 {name=l41 lab=VG}
 C {lab_pin.sym} -180 -200 0 1 {name=l42 lab=VSS}
 T {bottom plate to the input} -140 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=M5 W=0.42 L=0.15 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=M5 W=0.42 L=0.18 nf=1 mult=1 ad="'0.42*0.29'" pd="'2*(0.42+0.29)'" as="'0.42*0.29'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -170 0 1 {name=l43 lab=X}
 C {lab_pin.sym} 120 -230 0 1 {name=l44 lab=VDD}
 C {lab_pin.sym} 80 -200 0 0 {name=l45 lab=EN}
@@ -132,3 +132,4 @@ C {parax_cap.sym} 0 350 0 0 {name=C3 gnd=VSS value=5f m=1}
 C {lab_pin.sym} 0 340 0 0 {name=l89 lab=CBN}
 C {parax_cap.sym} 100 350 0 0 {name=C4 gnd=VSS value=10f m=1}
 C {lab_pin.sym} 100 340 0 0 {name=l90 lab=VIN}
+T {every PMOS at 0.18 um or longer, because the kit's 0.15 um PMOS leaks 57 nA/um at ff and 85 C in power-down} 0 -200 0 0 0.3 0.3 {}

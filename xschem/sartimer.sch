@@ -10,7 +10,7 @@ C {ipin.sym} -400 280 0 0 {name=p3 lab=READY}
 C {opin.sym} -400 320 0 0 {name=p4 lab=CLKC}
 C {iopin.sym} -400 360 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 400 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M1 W=4 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l1 lab=READYB}
 C {lab_pin.sym} 20 170 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l3 lab=READY}
@@ -22,13 +22,13 @@ C {lab_pin.sym} 440 230 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 400 200 0 0 {name=l7 lab=READY}
 C {lab_pin.sym} 440 200 0 1 {name=l8 lab=VSS}
 T {drives the refill and the discharge switch} 480 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=M3 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=M3 W=0.84 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 230 0 1 {name=l9 lab=EHB}
 C {lab_pin.sym} 860 170 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 820 200 0 0 {name=l11 lab=EN}
 C {lab_pin.sym} 860 200 0 1 {name=l12 lab=VDD}
 T {nand} 900 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 200 0 0 {name=M4 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 200 0 0 {name=M4 W=0.84 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 1 {name=l13 lab=EHB}
 C {lab_pin.sym} 1280 170 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 1240 200 0 0 {name=l15 lab=HOLDD}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 2120 230 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 2080 200 0 0 {name=l23 lab=HOLDD}
 C {lab_pin.sym} 2120 200 0 1 {name=l24 lab=VSS}
 T {nand} 2160 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=M7 W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=M7 W=1.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l25 lab=EH}
 C {lab_pin.sym} 20 390 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} -20 420 0 0 {name=l27 lab=EHB}
@@ -58,13 +58,13 @@ C {lab_pin.sym} 440 450 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 400 420 0 0 {name=l31 lab=EHB}
 C {lab_pin.sym} 440 420 0 1 {name=l32 lab=VSS}
 T {inverter} 480 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 420 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 420 0 0 {name=M9 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 450 0 1 {name=l33 lab=Y}
 C {lab_pin.sym} 860 390 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 820 420 0 0 {name=l35 lab=EH}
 C {lab_pin.sym} 860 420 0 1 {name=l36 lab=VDD}
 T {holds the unit full while EN or HOLD is low} 900 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 420 0 0 {name=M10 W=3 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 420 0 0 {name=M10 W=3 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 450 0 1 {name=l37 lab=Y}
 C {lab_pin.sym} 1280 390 0 1 {name=l38 lab=VDD}
 C {lab_pin.sym} 1240 420 0 0 {name=l39 lab=READYB}
@@ -103,13 +103,13 @@ C {lab_pin.sym} 1280 670 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1240 640 0 0 {name=l60 lab=Y}
 C {lab_pin.sym} 1280 640 0 1 {name=l61 lab=VSS}
 T {detects the half-discharged unit} 1320 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 640 0 0 {name=M15 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 640 0 0 {name=M15 W=2 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 670 0 1 {name=l62 lab=Z}
 C {lab_pin.sym} 1700 610 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1660 640 0 0 {name=l64 lab=YB}
 C {lab_pin.sym} 1700 640 0 1 {name=l65 lab=VDD}
 T {nand} 1740 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 640 0 0 {name=M16 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 640 0 0 {name=M16 W=2 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 670 0 1 {name=l66 lab=Z}
 C {lab_pin.sym} 2120 610 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 2080 640 0 0 {name=l68 lab=EH}
@@ -127,13 +127,13 @@ C {lab_pin.sym} 440 890 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 400 860 0 0 {name=l76 lab=EH}
 C {lab_pin.sym} 440 860 0 1 {name=l77 lab=VSS}
 T {nand} 480 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 860 0 0 {name=M19 W=6 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 860 0 0 {name=M19 W=6 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 890 0 1 {name=l78 lab=C1}
 C {lab_pin.sym} 860 830 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 820 860 0 0 {name=l80 lab=READY}
 C {lab_pin.sym} 860 860 0 1 {name=l81 lab=VDD}
 T {drives the comparator clock} 900 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 860 0 0 {name=M20 W=6 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 860 0 0 {name=M20 W=6 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 890 0 1 {name=l82 lab=CLKC}
 C {lab_pin.sym} 1280 830 0 1 {name=l83 lab=C1}
 C {lab_pin.sym} 1240 860 0 0 {name=l84 lab=Z}
@@ -169,8 +169,9 @@ C {lab_pin.sym} 240 1300 0 1 {name=l102 lab=HOLDD}
 C {lab_pin.sym} 200 1260 0 0 {name=l103 lab=VDD}
 C {lab_pin.sym} 200 1340 0 0 {name=l104 lab=VSS}
 T {header: cuts the low-threshold leakage of M13 outside a search} 400 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1300 0 0 {name=M23 W=3.36 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1300 0 0 {name=M23 W=3.36 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1330 0 1 {name=l105 lab=YP}
 C {lab_pin.sym} 440 1270 0 1 {name=l106 lab=VDD}
 C {lab_pin.sym} 400 1300 0 0 {name=l107 lab=EHB}
 C {lab_pin.sym} 440 1300 0 1 {name=l108 lab=VDD}
+T {every PMOS at 0.18 um or longer, because the kit's 0.15 um PMOS leaks 57 nA/um at ff and 85 C in power-down} 0 -200 0 0 0.3 0.3 {}
