@@ -43,37 +43,37 @@ C {lab_pin.sym} 1700 230 0 1 {name=l18 lab=DN}
 C {lab_pin.sym} 1660 200 0 0 {name=l19 lab=XP}
 C {lab_pin.sym} 1700 200 0 1 {name=l20 lab=VSS}
 T {latch} 1740 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=M7 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 200 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 230 0 1 {name=l21 lab=XP}
 C {lab_pin.sym} 2120 170 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 2080 200 0 0 {name=l23 lab=XN}
 C {lab_pin.sym} 2120 200 0 1 {name=l24 lab=VDD}
 T {latch} 2160 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=M8 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l25 lab=XN}
 C {lab_pin.sym} 20 390 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} -20 420 0 0 {name=l27 lab=XP}
 C {lab_pin.sym} 20 420 0 1 {name=l28 lab=VDD}
 T {latch} 60 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 420 0 0 {name=M9 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 420 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 450 0 1 {name=l29 lab=XP}
 C {lab_pin.sym} 440 390 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 400 420 0 0 {name=l31 lab=CLKC}
 C {lab_pin.sym} 440 420 0 1 {name=l32 lab=VDD}
 T {reset} 480 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 420 0 0 {name=M10 W=1 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 420 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 450 0 1 {name=l33 lab=XN}
 C {lab_pin.sym} 860 390 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 820 420 0 0 {name=l35 lab=CLKC}
 C {lab_pin.sym} 860 420 0 1 {name=l36 lab=VDD}
 T {reset} 900 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 420 0 0 {name=M11 W=0.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 420 0 0 {name=M11 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 450 0 1 {name=l37 lab=DP}
 C {lab_pin.sym} 1280 390 0 1 {name=l38 lab=VDD}
 C {lab_pin.sym} 1240 420 0 0 {name=l39 lab=CLKC}
 C {lab_pin.sym} 1280 420 0 1 {name=l40 lab=VDD}
 T {reset} 1320 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 420 0 0 {name=M12 W=0.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 420 0 0 {name=M12 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 450 0 1 {name=l41 lab=DN}
 C {lab_pin.sym} 1700 390 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 1660 420 0 0 {name=l43 lab=CLKC}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 20 670 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} -20 640 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 640 0 1 {name=l52 lab=VSS}
 T {dummy for M15} 60 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 640 0 0 {name=M17 W=0.6 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 640 0 0 {name=M17 W=0.75 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 670 0 1 {name=l53 lab=OUTP}
 C {lab_pin.sym} 440 610 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 400 640 0 0 {name=l55 lab=XP}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 860 670 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 820 640 0 0 {name=l59 lab=XP}
 C {lab_pin.sym} 860 640 0 1 {name=l60 lab=VSS}
 T {low threshold} 900 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 640 0 0 {name=M19 W=0.6 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 640 0 0 {name=M19 W=0.75 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 670 0 1 {name=l61 lab=OUTN}
 C {lab_pin.sym} 1280 610 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 1240 640 0 0 {name=l63 lab=XN}
@@ -343,13 +343,13 @@ C {lab_pin.sym} 20 2210 0 1 {name=l218 lab=VSS}
 C {lab_pin.sym} -20 2180 0 0 {name=l219 lab=FORCE}
 C {lab_pin.sym} 20 2180 0 1 {name=l220 lab=VSS}
 T {inverter} 60 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2180 0 0 {name=M13 W=1.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2180 0 0 {name=M13 W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 2210 0 1 {name=l221 lab=XP}
 C {lab_pin.sym} 440 2150 0 1 {name=l222 lab=VDD}
 C {lab_pin.sym} 400 2180 0 0 {name=l223 lab=GO}
 C {lab_pin.sym} 440 2180 0 1 {name=l224 lab=VDD}
 T {holds a tie in reset} 480 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2180 0 0 {name=M14 W=1.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2180 0 0 {name=M14 W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 2210 0 1 {name=l225 lab=XN}
 C {lab_pin.sym} 860 2150 0 1 {name=l226 lab=VDD}
 C {lab_pin.sym} 820 2180 0 0 {name=l227 lab=GO}
@@ -369,4 +369,4 @@ C {parax_cap.sym} 840 2400 0 0 {name=C6 gnd=VSS value=1f m=1}
 C {lab_pin.sym} 840 2390 0 0 {name=l234 lab=OUTN}
 C {parax_cap.sym} 1260 2400 0 0 {name=C7 gnd=VSS value=1f m=1}
 C {lab_pin.sym} 1260 2390 0 0 {name=l235 lab=Q}
-T {every PMOS at 0.18 um or longer, because the kit's 0.15 um PMOS leaks 57 nA/um at ff and 85 C in power-down} 0 -200 0 0 0.3 0.3 {}
+T {PMOS at 0.18 um wherever power-down leaves one off across the supply, because the kit's 0.15 um PMOS leaks 57 nA/um at ff and 85 C. The latch, reset and NOR PMOS see no drain voltage in power-down and stay at 0.15 um for speed at ss} 0 -200 0 0 0.3 0.3 {}

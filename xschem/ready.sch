@@ -11,25 +11,25 @@ C {opin.sym} -400 320 0 0 {name=p4 lab=READY}
 C {opin.sym} -400 360 0 0 {name=p5 lab=FORCE}
 C {iopin.sym} -400 400 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 440 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M1 W=1.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M1 W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l1 lab=N1}
 C {lab_pin.sym} 20 170 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l3 lab=OUTP}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=VDD}
 T {nor, first half} 60 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 200 0 0 {name=M2 W=1.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 200 0 0 {name=M2 W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 230 0 1 {name=l5 lab=NDEC}
 C {lab_pin.sym} 440 170 0 1 {name=l6 lab=N1}
 C {lab_pin.sym} 400 200 0 0 {name=l7 lab=OUTN}
 C {lab_pin.sym} 440 200 0 1 {name=l8 lab=VDD}
 T {nor, first half} 480 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=M3 W=1.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=M3 W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 230 0 1 {name=l9 lab=N2}
 C {lab_pin.sym} 860 170 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 820 200 0 0 {name=l11 lab=OUTN}
 C {lab_pin.sym} 860 200 0 1 {name=l12 lab=VDD}
 T {nor, mirrored half} 900 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 200 0 0 {name=M4 W=1.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 200 0 0 {name=M4 W=1.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 230 0 1 {name=l13 lab=NDEC}
 C {lab_pin.sym} 1280 170 0 1 {name=l14 lab=N2}
 C {lab_pin.sym} 1240 200 0 0 {name=l15 lab=OUTP}
@@ -71,13 +71,13 @@ C {lab_pin.sym} 1280 450 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1240 420 0 0 {name=l39 lab=ND1}
 C {lab_pin.sym} 1280 420 0 1 {name=l40 lab=VSS}
 T {Q set-up delay} 1320 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 420 0 0 {name=M7 W=2 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 420 0 0 {name=M7 W=2.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 450 0 1 {name=l41 lab=R1}
 C {lab_pin.sym} 1700 390 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 1660 420 0 0 {name=l43 lab=NDEC}
 C {lab_pin.sym} 1700 420 0 1 {name=l44 lab=VDD}
 T {nor, drives the logic and the timer} 1740 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 420 0 0 {name=M8 W=2 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 420 0 0 {name=M8 W=2.5 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 450 0 1 {name=l45 lab=READY}
 C {lab_pin.sym} 2120 390 0 1 {name=l46 lab=R1}
 C {lab_pin.sym} 2080 420 0 0 {name=l47 lab=ND2}
@@ -172,7 +172,7 @@ C {parax_cap.sym} 1680 1080 0 0 {name=CP3 gnd=VSS value=1f m=1}
 C {lab_pin.sym} 1680 1070 0 0 {name=l104 lab=G}
 C {parax_cap.sym} 2100 1080 0 0 {name=CP4 gnd=VSS value=1f m=1}
 C {lab_pin.sym} 2100 1070 0 0 {name=l105 lab=FORCE}
-T {every PMOS at 0.18 um or longer, because the kit's 0.15 um PMOS leaks 57 nA/um at ff and 85 C in power-down} 0 -200 0 0 0.3 0.3 {}
+T {PMOS at 0.18 um wherever power-down leaves one off across the supply, because the kit's 0.15 um PMOS leaks 57 nA/um at ff and 85 C. The latch, reset and NOR PMOS see no drain voltage in power-down and stay at 0.15 um for speed at ss} 0 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M21 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=lM211 lab=READY}
 C {lab_pin.sym} 20 1330 0 1 {name=lM212 lab=RDN}
