@@ -285,3 +285,15 @@ named are scratch runs of one cell at one corner unless a bench is named.
        the O1P bridge ran 1 um from the TOP strap.
      - MIM signal units are contacted along one edge, and sensitive bridges
        keep 3 um from the straps: 2.5 fF to VOUTP and none to O1P.
+   * - comparator, ready
+     - With every PMOS at 0.18 um a stage-1 decision took 6.1 ns at ss
+       against 4.7 ns (dac_settle at ss: only four comparator clocks fitted
+       in its second search). The latch and reset PMOS of the StrongARM and
+       the ready cell's NOR carry the decision, and at 1.62 V and -40 C a
+       regular PMOS is barely on, so 20 % more length cost 0.9 ns a
+       decision.
+     - Those PMOS see no drain voltage in power-down (the reset holds both
+       latch nodes at VDD), so they went back to 0.15 um. The output
+       inverters' PMOS, which are off across the supply in power-down, stay
+       at 0.18 um and grew from 0.6 to 0.75 um. A decision takes 5.35 ns at
+       ss, and power-down stays at 0.88 uA at ff and 85 C.
