@@ -173,3 +173,118 @@ against 79 at tt.
      - sample_error (top plates after a full-scale step against a settled
        input, 0.78 mV referred to the input) at every corner, and linearity
        at ss.
+   * - F3
+     - residue_step at ss: 42.9 ns at -40 C and 32.8 ns at 85 C against
+       30 ns. At 1.62 V and -40 C stage 1's trip point is near 0.6 V, so
+       every regular PMOS with its gate there is barely on, and stages 1
+       and 2 carried a tenth of their tt current. The output slewed at
+       about 25 mV/ns for 40 ns.
+     - serious
+     - Low-threshold PMOS (0.35 um) wherever a gate sits at the trip point,
+       no header in the stage-1 and stage-2 stacks, and a third stage of the
+       stage-2 device types so its dead zone tracks stage 2. Stage currents
+       and slew rate before and after are tabled in ``cells.rst``. The
+       schematic settles in 31.4 ns at ss and -40 C and the extracted stage
+       still misses there (see ``signoff/pending``).
+     - residue_step, residue_loop and residue_start at every corner and
+       temperature, on the extracted stage.
+   * - F4
+     - One CI run took 285 core-minutes (47 minutes on 8 cores). On a
+       2-core machine that is over the 120 minutes CI allows.
+     - serious
+     - The tie, power and wake-up decks end once their figures are taken
+       (0.78, 0.85 and 1.08 us), the residue benches use a 0.1 ns step
+       (the settling figure moved by 0.002 ns at tt), and the sign-off runs
+       on half the cores, because a converter run cost 9 minutes of CPU on a
+       quiet machine and 16 with every core busy.
+     - the CPU time that ``make signoff`` prints after each configuration
+       (budget 200 core-minutes).
+   * - F5
+     - residue_loop gave 0.72 mV against 0.8 mV and residue_start 19.5 ns
+       against 20 ns at ss and -40 C, so a layout parasitic or the second
+       mismatch draw could push either over.
+     - moderate
+     - The redesign of F3. On the extracted stage at ss and -40 C the
+       ripple is 0.008 mV and the start-up 14.2 ns (25 % margin is 0.6 mV
+       and 15 ns).
+     - residue_loop and residue_start on the extracted stage, every corner
+       and temperature.
+
+Review of the changed plan
+--------------------------
+
+The changes made for F1 to F5 (boosted VCM switches, an RC settle delay, a
+latched READY, the ring amplifier's low-threshold PMOS and headers, PMOS of
+at least 0.18 um, the new project rows and the shorter decks) were reviewed
+by reading the specification, the first plan and a summary of the changes,
+and by small kit-device decks. Findings marked open stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At 11 core-minutes per simulated microsecond of converter, seven
+       dc16 runs, the power, wake-up and tie decks and the two new benches
+       come to about 250 core-minutes before the residue runs.
+     - serious
+     - As F4. The CI run at the end of this work gives the real figure.
+     - the CPU time printed by ``make signoff``.
+   * - G2
+     - Stage 1 runs for 80 % of a conversion and stages 2 and 3 for 55 %,
+       so the ring amplifier alone is about 0.62 mW at tt against its
+       0.55 mW share, and the total about 0.94 mW against 1.0 mW. If R_B's
+       lower end rose while the stage is parked, the third stage would draw
+       far more.
+     - moderate
+     - The active_power row on the extracted stage gives the real total,
+       parked third stage included.
+     - active_power at tt.
+   * - G3
+     - A limit on the movement in the last 0.5 ns before a clock admits a
+       settling error of 1 mV / (exp(0.5 / tau) - 1): 1.5 mV for a 1 ns tail
+       and 9.5 mV for a 5 ns reference tail. The boosted switch is also
+       1.55 times slower at ss and 85 C than at ss and -40 C, and neither
+       new row runs there.
+     - moderate
+     - open: measure the error against the settled value, and run both rows
+       at ss and 85 C. The crossed-corner runs cover ff at 1.62 V, sf and
+       fs.
+     - dac_settle and sample_error at the crossed corners (``corners.rst``).
+   * - G4
+     - With a forced decision and the res_high_po delay 6.4 % longer at
+       85 C, the shortest amplification window at ss can fall to about
+       44 ns, under the 45 ns that residue_step assumes.
+     - moderate
+     - open: dc16 prints the shortest window at ss and -40 C only.
+     - dc16 (amp_min_ns) at every corner.
+   * - G5
+     - pfet_01v8_lvt at 0.35 um leaks 205 nA/um at ff and 85 C, more than
+       the 0.15 um PMOS that the leakage rule bans, and the ring amplifier
+       uses it.
+     - moderate
+     - Each low-threshold PMOS in the ring amplifier is either behind a
+       device that is off in power-down or has no drain voltage there. The
+       stage draws 0.45 uA from VDD at ff and 85 C, and the converter
+       0.88 uA.
+     - powerdown at ff and 85 C.
+   * - G6
+     - At ff the boosted gate rises to 2.78 V while a bottom plate is still
+       at 0.4 V, so the gate-drain voltage exceeds 2.05 V for 0.12 to
+       0.29 ns at every turn-on.
+     - minor
+     - open: bound the transient in the cell notes or limit the boost.
+     - none yet (the sign-off does not check voltages across devices).
+   * - G7
+     - The wake-up deck enters power-down from idle only. A power-down
+       asserted in the middle of a search, with READY latched and the
+       booster capacitors charged, is never simulated.
+     - minor
+     - open: a wake-up case that asserts PD during a search.
+     - none yet; the logic testbench covers the logic's side.
