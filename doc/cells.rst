@@ -167,6 +167,66 @@ residue stage is drawn (see ``layout.rst``): the benches simulate its
 extracted layout instead, and LVS compares the layout with the schematic
 without those loads.
 
+Ring amplifier currents
+-----------------------
+
+The table gives each stage's current and the output slew rate, from the
+residue_step deck with the device currents saved, each corner at its own
+temperature (tt 27 C, ss -40 C, ff 85 C), on the schematic. Stage currents
+are the supply current of each stage during amplification, and the slew rate
+is the mean differential slope between 20 % and 80 % of the step. "Before" is
+the first converter's stage, "after" the one with low-threshold PMOS at the
+trip point and no stage headers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Stage 1 (uA)
+     - Stage 2 (uA)
+     - Stage 3 at rest, each side (uA)
+     - Limiter peak (uA)
+     - Slew (mV/ns)
+   * - before, tt
+     - 240
+     - 109
+     - 0.49
+     - 64.5
+     - 312
+   * - before, ss
+     - 19.7
+     - 10.6
+     - 0.04 to 0.08
+     - 11.3
+     - 58
+   * - before, ff
+     - 597
+     - 260
+     - 1.39
+     - 55.5
+     - 138
+   * - after, tt
+     - 349
+     - 104
+     - 8.0
+     - 55.3
+     - 213
+   * - after, ss
+     - 117
+     - 36
+     - 1.3
+     - 30.0
+     - 138
+   * - after, ff
+     - 596
+     - 167
+     - 18.5
+     - 92.9
+     - 156
+
+At ss stages 1 and 2 now keep a third of their tt current instead of a
+twelfth, and the output slews 2.4 times faster.
+
 Sub-schematics
 --------------
 
