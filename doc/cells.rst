@@ -170,9 +170,10 @@ without those loads.
 Ring amplifier currents
 -----------------------
 
-The table gives each stage's current and the output slew rate, from the
-residue_step deck with the device currents saved, each corner at its own
-temperature (tt 27 C, ss -40 C, ff 85 C), on the schematic. Stage currents
+The table gives each stage's current and the output slew rate. It was made by
+scratch runs of the residue_step deck with the device currents saved, each
+corner at its own temperature (tt 27 C, ss -40 C, ff 85 C), on the schematic
+of commit 906af7c (before) and of commit a9e6c96 (after). Stage currents
 are the supply current of each stage during amplification, and the slew rate
 is the mean differential slope between 20 % and 80 % of the step. "Before" is
 the first converter's stage, "after" the one with low-threshold PMOS at the
