@@ -224,3 +224,40 @@ named are scratch runs of one cell at one corner unless a bench is named.
        the O1P bridge ran 1 um from the TOP strap.
      - MIM signal units are contacted along one edge, and sensitive bridges
        keep 3 um from the straps: 2.5 fF to VOUTP and none to O1P.
+   * - resamp layout
+     - A track pitch of 0.6, 0.7, 1.0 and 1.4 um instead of 0.8 um moved
+       the extracted wiring of G1P by at most 1.2 fF (41.6 to 43.0 fF) and
+       of O1P from 38.9 to 43.6 fF, so the side coupling between tracks is
+       a small part of it. The largest shares are to VSS (14.5 fF on G1P)
+       and VDD (7.1 fF), and a wider pitch lengthens every vertical run.
+     - The pitch stays 0.8 um. A shorter floorplan, not a sparser channel,
+       is needed to cut these loads.
+   * - resamp
+     - On the extracted stage at ss and -40 C (residue_step, 43.1 ns) the
+       output rang at about 10 ns and 60 mV after the slew. A probe showed
+       A and B, which the slew drives to the rails, returning to their
+       common mode over 10 to 15 ns, because a few uA of stage-2 current
+       charge about 50 fF on each (the stage-3 gate and 15 to 22 fF of
+       wiring). Stage 1 also woke 3.5 ns after AMP, because EN rose slowly
+       through MO5, and meanwhile A and B went low and lifted the output
+       common mode by 0.26 V.
+     - Still open. At ss and -40 C on the extracted stage: R_B of 10, 14
+       and 20 um gave 43.2, 41.7 and 43.3 ns. Stage-2 tails (M2T, M2F) 1.5
+       times as wide with R_B of 6 and 10 um gave 43.2 and 43.1 ns, and
+       twice as wide with 6, 8, 10, 12 and 14 um gave 42.9, 42.3, 36.8, 41.6
+       and 42.7 ns. Limiters of 0.7 um gave 42.9 ns and a 6 um output PMOS
+       42.8 ns. A 4 um MO5 and a 2 um MO3 raise EN sooner. Alone they gave
+       43.3 ns, and with the doubled tails 39.3, 41.3 and 32.6 ns at R_B of
+       8, 10 and 12 um.
+   * - resamp
+     - The best of these, stage-2 tails twice as wide with R_B of 10 um,
+       settled at tt in 21.4, 19.0 and 25.8 ns (-40, 27, 85 C) but missed at
+       ff and -40 C (30.4 ns) and at ss and 85 C (39.9 ns). The larger dead
+       zone parks the output 5 to 17 mV short at the warm and fast corners,
+       and it then creeps in with a time constant of 6 to 8 ns. With the
+       faster MO5 and R_B of 12 um, tt and ff at 27 C parked 200 mV short
+       (36.5 and 42.3 ns).
+     - Not kept, because it misses at four corners against three for the
+       stage as drawn. The dead zone that damps the ring at ss and -40 C is
+       too large at the other corners, because it scales with the stage-2
+       current.
