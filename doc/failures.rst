@@ -225,6 +225,14 @@ named are scratch runs of one cell at one corner unless a bench is named.
      - MIM signal units are contacted along one edge, and sensitive bridges
        keep 3 um from the straps: 2.5 fF to VOUTP and none to O1P.
    * - resamp layout
+     - The planted third-stage fault changed only the schematic, and the
+       converter benches simulate the extracted layout, which the fault left
+       as it was. residue_loop at ss and -40 C gave 0.0077 mV, the same as
+       the clean stage.
+     - The fault changes the layout's device table as well, and its build
+       redraws the layout (``make xschem layout``). LVS passes on the patched
+       copy, and residue_loop at ss and -40 C gives 1771 mV.
+   * - resamp layout
      - A track pitch of 0.6, 0.7, 1.0 and 1.4 um instead of 0.8 um moved
        the extracted wiring of G1P by at most 1.2 fF (41.6 to 43.0 fF) and
        of O1P from 38.9 to 43.6 fF, so the side coupling between tracks is
