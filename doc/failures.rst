@@ -244,9 +244,9 @@ named are scratch runs of one cell at one corner unless a bench is named.
      - On the extracted stage at ss and -40 C (residue_step, 43.1 ns) the
        output rang at about 10 ns and 60 mV after the slew. A probe showed
        A and B, which the slew drives to the rails, returning to their
-       common mode over 10 to 15 ns, because a few uA of stage-2 current
-       charge about 50 fF on each (the stage-3 gate and 15 to 22 fF of
-       wiring). Stage 1 also woke 3.5 ns after AMP, because EN rose slowly
+       common mode over 10 to 15 ns, because the stage-2 current is small
+       at cold against about 50 fF on each (the stage-3 gate and 15 to 22 fF
+       of wiring). Stage 1 also woke 3.5 ns after AMP, because EN rose slowly
        through MO5, and meanwhile A and B went low and lifted the output
        common mode by 0.26 V.
      - Still open. At ss and -40 C on the extracted stage: R_B of 10, 14
