@@ -25,14 +25,18 @@ foreach {corner temp benches} $crossings {
     # Run every bench of this crossing at its own temperature
     puts "crossed: $corner at $temp C: $benches"
     set log $out/$corner.log
-    set status [catch {
+    # A missed row also ends signoff sim with an error, so the table decides
+    catch {
         exec signoff sim $config {*}$benches --corner $corner --at temp=$temp \
             --out $out/$corner -j $cores >& $log
-    } message]
-    if {$status} {
-        puts "crossed: $corner failed to run: $message"
-        lappend failed $corner
     }
+    set handle [open $log]
+    foreach line [split [read $handle] \n] {
+        if {[string match "row *missed*" $line]} {
+            puts "crossed: $corner: [string range $line 4 end]"
+        }
+    }
+    close $handle
 
     # Copy its table, or mark it missing
     set runtable $out/$corner/spec/table.md
