@@ -62,7 +62,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save az xres.g1p xres.g1n xres.o1p xres.o1n
-tran 0.1n 202n
+tran 0.05n 202n
 let g1p = v(xres.g1p)
 let g1n = v(xres.g1n)
 let o1p = v(xres.o1p)
