@@ -342,3 +342,10 @@ named are scratch runs of one cell at one corner unless a bench is named.
        stage as drawn. The dead zone that damps the ring at ss and -40 C is
        too large at the other corners, because it scales with the stage-2
        current.
+   * - residue_start bench
+     - With its maximum step raised from 0.05 to 0.1 ns to save CPU,
+       residue_start at ss and -40 C read 14.2 ns on the extracted stage,
+       against 7.54 ns at 0.05 ns and 7.56 ns at 0.2 ns. A small numerical
+       wiggle crossed the 1 mV band late.
+     - The start-up deck keeps its 0.05 ns step. residue_step (22.70 against
+       22.70 ns at tt) and residue_loop keep 0.1 ns.
