@@ -228,6 +228,80 @@ trip point and no stage headers.
 At ss stages 1 and 2 now keep a third of their tt current instead of a
 twelfth, and the output slews 2.4 times faster.
 
+Power-down current
+------------------
+
+The table breaks the power-down current down by block and by source at ff,
+1.98 V and 85 C, with the references applied and CLK held low. It was made by
+the powerdown deck with each block's supply and reference pins fed through
+their own 0 V meters, averaged from 200 to 400 ns. "Before" is the first
+converter (commit 009ecf1, 9.76 uA by the powerdown row), "after" the
+converter of commit 369a481 with the ring amplifier of commit a9e6c96 drawn
+and extracted (0.88 uA by the powerdown row). A negative current flows out of
+the block into that supply. Currents under 0.01 uA are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Source
+     - Before (uA)
+     - After (uA)
+   * - clkgen
+     - VDD
+     - 1.47
+     - 0.028
+   * - bootstrap, each side
+     - VDD
+     - 0.22
+     - 
+   * - cdac1
+     - VDD
+     - 3.06
+     - -0.036
+   * - cdac1
+     - VCM
+     - 
+     - -0.026
+   * - cdac2
+     - VDD
+     - 3.00
+     - -0.030
+   * - cdac2
+     - VCM
+     - -0.027
+     - -0.030
+   * - comparator, each
+     - VDD
+     - 0.32
+     - 0.015
+   * - ready, each
+     - VDD
+     - 0.10
+     - 
+   * - sartimer, each
+     - VDD
+     - 0.25
+     - 
+   * - resamp
+     - VDD
+     - 0.33
+     - 0.46
+   * - resamp
+     - VCM
+     - -0.083
+     - -0.26
+   * - refdecap
+     - VCM
+     - 0.033
+     - 0.056
+
+Before, every gate whose output idles low had a 0.15 um PMOS off across the
+supply, and the kit's pfet_01v8 leaks 57 nA/um there. Every such PMOS is now
+0.18 um long or more (1.4 nA/um). The ring amplifier is now the largest term:
+its low-threshold output PMOS and R_B pass gate leak into VCM, which the
+parked output holds.
+
 Sub-schematics
 --------------
 
