@@ -236,7 +236,7 @@ The table breaks the power-down current down by block and by source at ff,
 the powerdown deck with each block's supply and reference pins fed through
 their own 0 V meters, averaged from 200 to 400 ns. "Before" is the first
 converter (commit 009ecf1, 9.76 uA by the powerdown row), "after" the
-converter of commit 369a481 with the ring amplifier of commit a9e6c96 drawn
+converter of commit 1fd85d6, with the ring amplifier drawn
 and extracted (0.88 uA by the powerdown row). A negative current flows out of
 the block into that supply. Currents under 0.01 uA are left out.
 
