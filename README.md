@@ -143,10 +143,14 @@ Build everything and run the tests and the whole sign-off, as CI does:
 
 Both commands build what they need from source (xschem netlists, the residue
 stage's layout, the compiled logic for d_cosim and the bench stimulus).
+`make signoff` runs `signoff run` on every configuration in `signoff/` on
+half the cores and prints the CPU time of each, which must stay under 200
+core-minutes so that a 2-core machine finishes within CI's 120 minutes.
 `make layout` draws the residue stage alone, and `make layout-png` redraws
-its picture in `doc/`, which needs the klayout Python module. CI runs
-`.ci/run`, which installs the packages that the tests import and then runs
-`make check`.
+its picture in `doc/`, which needs the klayout Python module. `make crossed`
+runs each block's shortest benches at the crossed corners of
+`doc/corners.rst`, outside CI. CI runs `.ci/run`, which installs the packages
+and tools that the build uses and then runs `make check`.
 
 ## Repository
 
@@ -156,8 +160,8 @@ its picture in `doc/`, which needs the klayout Python module. CI runs
 | layout/ | the Magic script that draws the residue stage |
 | spice/ | the converter netlist |
 | rtl/ | the conversion logic and its d_cosim wrapper |
-| benches/ | ngspice decks, their shared fixture and the stimulus script |
+| benches/ | ngspice decks, their shared fixture, the stimulus script and the crossed-corner configuration |
 | measure/ | Python measurement, run by signoff after each deck |
 | signoff/ | jurvo.toml, resamp.toml (the drawn residue stage), the locked limits and the pending list |
 | tests/ | measurement tests, the logic testbench, cases/ and faults/ |
-| doc/ | cells, residue stage layout, design review, failures |
+| doc/ | cells, residue stage layout, crossed corners, design review, failures |
