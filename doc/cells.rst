@@ -297,10 +297,10 @@ the block into that supply. Currents under 0.01 uA are left out.
      - 0.056
 
 Before, every gate whose output idles low had a 0.15 um PMOS off across the
-supply, and the kit's pfet_01v8 leaks 57 nA/um there. Every such PMOS is now
-0.18 um long or more (1.4 nA/um). The ring amplifier is now the largest term:
-its low-threshold output PMOS and R_B pass gate leak into VCM, which the
-parked output holds.
+supply, and the kit's pfet_01v8 leaks 57 nA/um there. Outside the ring
+amplifier every such PMOS is now 0.18 um long or more (1.4 nA/um). The ring
+amplifier is now the largest term: its low-threshold output PMOS and R_B pass
+gate leak into VCM, which the parked output holds.
 
 Sub-schematics
 --------------

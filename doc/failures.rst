@@ -228,8 +228,12 @@ named are scratch runs of one cell at one corner unless a bench is named.
        against 1.4 nA/um at 0.18 um and 0.05 nA/um for nfet_01v8 at
        0.15 um, and every gate that idles with its output low has such a
        PMOS off across the full supply.
-     - Every pfet_01v8 is at least 0.18 um long, in the gates and in every
-       cell. The same deck then gave 0.31 uA in all.
+     - The gates and every cell but the ring amplifier have each pfet_01v8
+       at least 0.18 um long wherever power-down leaves it off across the
+       supply (the comparator's latch and reset PMOS, which see no drain
+       voltage there, stay at 0.15 um for speed). The ring amplifier's
+       switch PMOS stay at 0.15 um, and its leakage was held under its
+       0.4 uA share by other means. The powerdown row now gives 0.88 uA.
    * - ready
      - The tie run at tt gave 271 for one code (D1 00111, D2 63) after the
        PMOS were lengthened. At an exact tie the first decision hovers near
