@@ -269,10 +269,10 @@ and by small kit-device decks. Findings marked open stand in
        the 0.15 um PMOS that the leakage rule bans, and the ring amplifier
        uses it.
      - moderate
-     - Each low-threshold PMOS in the ring amplifier is either behind a
-       device that is off in power-down or has no drain voltage there. The
-       stage draws 0.45 uA from VDD at ff and 85 C, and the converter
-       0.88 uA.
+     - Measured rather than changed: at ff and 85 C the ring amplifier
+       draws 0.46 uA from VDD and passes 0.26 uA into VCM (breakdown in
+       ``cells.rst``), above its 0.4 uA budget line, while the converter
+       draws 0.88 uA against the 2 uA limit.
      - powerdown at ff and 85 C.
    * - G6
      - At ff the boosted gate rises to 2.78 V while a bottom plate is still
