@@ -51,8 +51,8 @@ Cell ports
      - EN HOLD READY CLKC VDD VSS
      - CLKC is low while EN or HOLD is low, falls at once when READY rises, and
        rises a settle delay after READY falls. The delay comes from a poly
-       resistor and a MIM capacitor and is close to 2 ns at every corner,
-       because the CDAC's steps settle in nearly the same time at every
+       resistor and a MIM capacitor, about 3.0 ns at ss and 1.9 ns at ff,
+       because the boosted CDAC's steps settle in about 2 ns at every
        corner. After HOLD rises the delay is about 1 ns longer at ss, so that
        the first decision also waits for the VCM step.
    * - resamp

@@ -154,8 +154,9 @@ against 79 at tt.
      - serious
      - The VCM switches of every CDAC slice are low-threshold NMOS with
        gates boosted to about VCM + VDD. The settle delay comes from a poly
-       resistor and a MIM capacitor with a low-threshold detector, about
-       2 ns at every corner, and the first clock waits about 1 ns more at ss.
+       resistor and a MIM capacitor with a low-threshold detector (about
+       3.0 ns at ss and 1.9 ns at ff), and the first clock waits about 1 ns
+       more at ss.
      - dac_settle (largest movement before a stage-1 clock, 1 mV) at every
        corner, vcm_step, and linearity at ss.
    * - F2
