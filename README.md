@@ -21,90 +21,50 @@ within 1 us.
 
 ## Results
 
-Every figure below is from the schematic (estimated wire loads and junction
-areas, no extracted layout) and was made by the sign-off run of 2026-12-20
-00:14 UTC on commit beb8693 (`signoff run signoff/jurvo.toml`, report in
-build/signoff/jurvo/report.json). Corners are tt (1.8 V, 27 C), ss (1.62 V,
--40 C, high R and C) and ff (1.98 V, 85 C, low R and C); the residue benches
-also run at -40, 27 and 85 C at each corner. Mismatch samples use signoff's
-fixed seeds.
+Every figure below was made by the CI run of .ci/run on a clean clone of
+commit 69ca2bb with an empty HOME (started 2026-12-20 08:23 UTC, 8 cores,
+`make signoff` on 4 of them). The converter rows simulate the drawn residue
+stage's extracted netlist (capacitance only) with every other block as its
+schematic (estimated wire loads and junction areas); `signoff` labels them
+"on the schematic" because of those other blocks. The residue stage's own row
+in `signoff/resamp.toml` is judged on the extracted stage. Corners are tt
+(1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R
+and C); the residue benches also run at -40, 27 and 85 C at each corner, and
+mismatch samples use signoff's fixed seeds. The crossed corners are in
+`doc/corners.rst`.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| linearity_typ (INL, nominal devices) | 2 LSB | 0.50 |  |  | met |
-| linearity (INL, two mismatch samples) | 2 LSB | 0.72, 0.50 | 23.5, 24.4 | 0.50, 0.47 | met at ss since (see below); tt and ff samples not rerun |
-| gain_error | reported | 0.016 % |  |  | reported |
-| offset_error | reported | 0 LSB |  |  | reported |
-| residue_settling (schematic; -40, 27, 85 C) | 30 ns | 21.2, 22.6, 25.7 | 42.9, 29.6, 32.8 | 26.6, 24.1, 23.7 | pending at ss; extracted row open |
-| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.0012, 0.0023, 0.038 | 0.72, 0.0016, 0.046 | 0.0009, 0.0031, 0.036 | met |
-| residue_startup (-40, 27, 85 C) | 20 ns | 4.4, 4.4, 6.2 | 19.5, 12.5, 14.0 | 1.6, 1.8, 3.6 | met |
+| linearity_typ (INL, nominal devices) | 2 LSB | 1.09 |  |  | met |
+| linearity (INL, two mismatch samples) | 2 LSB | 1.17, 0.96 | 1.11, 0.96 | 1.29, 1.29 | met |
+| gain_error | reported | 0.029 % |  |  | reported |
+| offset_error | reported | -0.125 LSB |  |  | reported |
+| residue_settling, converter bench (-40, 27, 85 C) | 30 ns | 30.2, 23.8, 16.4 | 43.1, 41.2, 29.0 | 20.5, 15.0, 12.8 | pending: missed at ss (-40 and 27 C) and at tt and -40 C |
+| residue_settling, signoff/resamp.toml (-40, 27, 85 C) | 30 ns | 30.2, 23.8, 16.4 | 43.1, 41.2, 29.0 | 20.5, 15.0, 12.8 | pending: missed at ss (-40 and 27 C) and at tt and -40 C |
+| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.038, 0.052, 0.066 | 0.030, 0.051, 0.064 | 0.043, 0.052, 0.069 | met |
+| residue_startup (-40, 27, 85 C) | 20 ns | 4.33, 4.69, 4.97 | 7.54, 7.21, 7.30 | 3.13, 3.38, 3.75 | met |
 | wakeup_time | 1000 ns | 379 | 379 | 378 | met |
 | wakeup_error | 2 LSB | 0 | 0 | 0 | met |
-| powerdown_current (85 C) | 2 uA |  |  | 9.76 | pending (9.64 after the stage-1 change) |
-| active_power | 1.0 mW | 0.66 |  |  | met (0.655 after the stage-1 change) |
+| powerdown_current (85 C) | 2 uA |  |  | 0.88 | met |
+| active_power | 1.0 mW | 0.82 |  |  | met |
 | sndr, sfdr, sndr_20msps (model) | 55, 65, 50 dB |  |  |  | pending: no model yet |
 | model_agreement | 1 LSB |  |  |  | pending: no model yet |
 | logic rows (bench, reset, slack, route) | 0 / 0 / 0 ns |  |  |  | pending: no bench around the model or flow yet |
-| tie_code_low, tie_code_high (project) | 511 to 512 | 512, 512 |  |  | met |
-| vcm_step_settled (project) | 1 mV | 0.76 | 2.46 | 0.34 | met since, see below |
-| vcm_step_sign (project) | -1 to -0.75 | -0.85 | -0.83 | -0.83 | met |
+| tie_code_low, tie_code_high (project) | 511 to 512 | 511, 511 |  |  | met |
+| vcm_step_settled (project) | 1 mV | 0.57 | 1.36 | 0.58 | pending at ss |
+| vcm_step_sign (project) | -1 to -0.75 | -0.83 | -0.85 | -0.81 | met |
+| dac_settle_movement (project) | 1 mV | 0.26 | 0.92 | 0.35 | met |
+| sample_error_step (project) | 0.78 mV | 0.0042 | 0.0071 | 0.039 | met |
 
-A row marked pending stands in `signoff/pending` with its reason. The
-figures above are the schematic's.
-
-### Drawn residue stage
-
-The ring amplifier with C_AZ, Cf and the CMFB capacitors is drawn by
-`layout/resamp.tcl` (see `doc/layout.rst`) and signed off on its extracted
-netlist by `signoff run signoff/resamp.toml`, with the other blocks of the
-bench as schematics. The figures below are from that run on the schematic
-transistors of commit beb8693.
-
-| Check or row | Limit | Result |
-|---|---|---|
-| DRC, KLayout deck and Magic's full rules | 0 | 0, pass |
-| LVS against the schematic without its wire loads | match | match |
-| layout fault (narrow_input_half) | LVS fails | fails, caught |
-| area | | 11,332 um2 |
-| residue_settling at tt (-40, 27, 85 C) | 30 ns | 33.0, 23.2, 25.2 |
-| residue_settling at ss (-40, 27, 85 C) | 30 ns | 43.3, 40.0, 34.6 |
-| residue_settling at ff (-40, 27, 85 C) | 30 ns | 25.2, 26.5, 27.8 |
-
-The row stands in `signoff/pending`. The converter benches in
-`signoff/jurvo.toml` still simulate the schematic: with the extracted stage,
-residue_loop gives 1.33 mV (limit 0.8 mV) and residue_start 20.2 ns (limit
-20 ns) at ss and -40 C, so the stage's layout key waits for a stage with more
-margin there.
-
-### Stage-1 timing
-
-After that run the CDACs' VCM switches got boosted gates and the settle delay
-was redrawn (see `doc/design_review.rst`, F1 and F2). The figures below come
-from single-bench runs of `signoff sim signoff/jurvo.toml BENCH --corner C`
-on the schematic after that change (dc16 at ss with `--samples 2`, at tt and
-ff with nominal devices). The sartimer's PMOS header (M23) was added last;
-dac_settle and vcm_step were rerun with it, while dc16, sample_error and the
-crossed corners below ran just before it. The other rows above were not
-rerun.
-
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| dac_settle_movement (project) | 1 mV | 0.19 | 0.17 | 0.33 |
-| sample_error_step (project) | 0.78 mV | 0.0044 | 0.0087 | 0.0050 |
-| vcm_step_settled (project) | 1 mV | 0.20 | 0.12 | 0.20 |
-| vcm_step_sign (project) | -1 to -0.75 | -0.85 | -0.87 | -0.83 |
-| linearity (INL) | 2 LSB | 0.50 (nominal) | 0.94, 0.93 (samples 1, 2; nominal 0.43) | 0.50 (nominal) |
-| longest search, shortest amplification (dc16) | 45 ns of amplification | 20.1 ns, 55.2 ns | 27.3 ns, 48.1 ns | 16.2 ns, 59.0 ns |
-
-The short benches were also run once at crossed corners from a scratch
-configuration. vcm_step_settled gives 0.014 to 0.40 mV at ff (1.62 V, 85 C),
-ss (1.98 V, -40 C), ss with low R and C, ff with high R and C, and sf and fs
-(1.62 V, -40 C). dac_settle_movement gives 0.15 to 0.21 mV at ss (1.98 V),
-ff with high R and C and sf, but 3.3 mV at ff (1.62 V, 85 C), 2.4 mV at fs
-and 1.3 mV at ss with low R and C; that failure is listed in
-`doc/failures.rst`.
-sample_error_step gives 0.008 to 0.015 mV at ff (1.62 V), ss (1.98 V) and ss
-with low R and C, and was not run at the other three.
+The drawn residue stage passes DRC in KLayout's deck and Magic's full rules
+with no error and matches its schematic in LVS (signoff/resamp.toml, same
+run); its area is 12,475 um2, and its planted layout fault fails LVS as it
+must. The planted third-stage fault in signoff/jurvo.toml fails
+residue_stability as it must. The sign-off's CPU time in that run was 221.1
+core-minutes for signoff/jurvo.toml and 15.8 for signoff/resamp.toml,
+236.9 in all, over the 200 core-minute budget (listed in `signoff/pending`);
+the run took 62 minutes on 8 cores. A row marked pending
+stands in `signoff/pending` with its reason.
 
 ## Ports
 
