@@ -235,7 +235,9 @@ and by small kit-device decks. Findings marked open stand in
        dc16 runs, the power, wake-up and tie decks and the two new benches
        come to about 250 core-minutes before the residue runs.
      - serious
-     - As F4. The CI run at the end of this work gives the real figure.
+     - As F4. Still open: the CI run of commit 69ca2bb took 236.9
+       core-minutes (62 minutes on 8 cores), listed as ci_cpu_time in
+       ``signoff/pending``.
      - the CPU time printed by ``make signoff``.
    * - G2
      - Stage 1 runs for 80 % of a conversion and stages 2 and 3 for 55 %,
