@@ -9,6 +9,8 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
+.DELETE_ON_ERROR:
+
 .PHONY: all xschem rtl stimulus layout packages test check levels signoff crossed clean
 
 all: xschem rtl stimulus layout
@@ -16,13 +18,15 @@ all: xschem rtl stimulus layout
 # Cell netlists
 # xschem exits 1 with no netlist when HOME has no .xschem, so it gets a home of its own.
 # Its exit code is not reliable (10 on complete netlists), so the netlist itself is checked.
+# Runs at once race for xschem's TCP port and then misread symbol pins, so a
+# lock lets one run at a time.
 xschem: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/gates/*.s?? xschem/parts/*.s??)
 	@mkdir -p build/xschem build/xschem_home/.xschem
 	@echo "netlist $*"
 	@rm -f $@
-	@cd xschem && HOME=$(abspath build/xschem_home) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	@cd xschem && HOME=$(abspath build/xschem_home) flock ../build/xschem/.lock xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/xschem $*.sch >../build/xschem/$*.log 2>&1 || true
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ && ! grep -qi 'error' build/xschem/$*.log \
 	  || { echo "xschem gave no complete netlist for $*"; cat build/xschem/$*.log; exit 1; }

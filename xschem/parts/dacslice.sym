@@ -11,13 +11,13 @@ L 4 -50 -70 50 -70 {}
 L 4 50 -70 50 100 {}
 L 4 50 100 -50 100 {}
 L 4 -50 100 -50 -70 {}
-B 5 -62.5 -62.5 -57.5 -57.5 {name=UP dir=inout}
+B 5 -62.5 -62.5 -57.5 -57.5 {name=UP dir=in}
 L 4 -60 -60 -50 -60 {}
 T {UP} -45 -66 0 0 0.12 0.12 {}
-B 5 -62.5 -42.5 -57.5 -37.5 {name=DN dir=inout}
+B 5 -62.5 -42.5 -57.5 -37.5 {name=DN dir=in}
 L 4 -60 -40 -50 -40 {}
 T {DN} -45 -46 0 0 0.12 0.12 {}
-B 5 -62.5 -22.5 -57.5 -17.5 {name=HOLD dir=inout}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=HOLD dir=in}
 L 4 -60 -20 -50 -20 {}
 T {HOLD} -45 -26 0 0 0.12 0.12 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=VREFP dir=inout}
