@@ -64,8 +64,8 @@ set devices {
     M1Cb   pfet_01v8_lvt  2     0.35  1 top       7  TP     CMX    VDD    VDD
     M2T1   pfet_01v8_lvt  3     0.35  1 top      -8  TP2    O1P    VDD    VDD
     M2T2   pfet_01v8_lvt  3     0.35  1 top       8  TP2    O1N    VDD    VDD
-    MUOP   pfet_01v8      0.42  0.15  1 top      -9  O1P    EN     VDD    VDD
-    MUON   pfet_01v8      0.42  0.15  1 top       9  O1N    EN     VDD    VDD
+    MUOP   pfet_01v8      1     0.15  1 top      -9  O1P    EN     VDD    VDD
+    MUON   pfet_01v8      1     0.15  1 top       9  O1N    EN     VDD    VDD
     M2PP   pfet_01v8_lvt  6     0.35  1 top     -10  AP     O1P    TP2    TP2
     M2PN   pfet_01v8_lvt  6     0.35  1 top      10  AN     O1N    TP2    TP2
     M2KP   pfet_01v8      1     0.15  1 top     -11  AP     AMP    VDD    VDD

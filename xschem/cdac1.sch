@@ -191,3 +191,28 @@ C {parax_cap.sym} 600 350 0 0 {name=CN1 gnd=VSS value=3f m=1}
 C {lab_pin.sym} 600 340 0 0 {name=l148 lab=B1N}
 C {parax_cap.sym} 660 350 0 0 {name=CN0 gnd=VSS value=3f m=1}
 C {lab_pin.sym} 660 340 0 0 {name=l149 lab=B0N}
+T {unit edge fringe: top plate to bottom plate, 1.23 fF a unit as Magic extracts it on the drawn Cf units; it keeps Ctot1/Cf at 16 beside the extracted amplifier} 0 420 0 0 0.2 0.2 {}
+C {parax_cap.sym} 0 470 0 0 {name=CE16P gnd=TOPP value=19.68f m=1}
+C {lab_pin.sym} 0 460 0 0 {name=le0 lab=B16P}
+C {parax_cap.sym} 60 470 0 0 {name=CE8P gnd=TOPP value=9.84f m=1}
+C {lab_pin.sym} 60 460 0 0 {name=le1 lab=B8P}
+C {parax_cap.sym} 120 470 0 0 {name=CE4P gnd=TOPP value=4.92f m=1}
+C {lab_pin.sym} 120 460 0 0 {name=le2 lab=B4P}
+C {parax_cap.sym} 180 470 0 0 {name=CE2P gnd=TOPP value=2.46f m=1}
+C {lab_pin.sym} 180 460 0 0 {name=le3 lab=B2P}
+C {parax_cap.sym} 240 470 0 0 {name=CE1P gnd=TOPP value=1.23f m=1}
+C {lab_pin.sym} 240 460 0 0 {name=le4 lab=B1P}
+C {parax_cap.sym} 300 470 0 0 {name=CE0P gnd=TOPP value=1.23f m=1}
+C {lab_pin.sym} 300 460 0 0 {name=le5 lab=B0P}
+C {parax_cap.sym} 360 470 0 0 {name=CE16N gnd=TOPN value=19.68f m=1}
+C {lab_pin.sym} 360 460 0 0 {name=le6 lab=B16N}
+C {parax_cap.sym} 420 470 0 0 {name=CE8N gnd=TOPN value=9.84f m=1}
+C {lab_pin.sym} 420 460 0 0 {name=le7 lab=B8N}
+C {parax_cap.sym} 480 470 0 0 {name=CE4N gnd=TOPN value=4.92f m=1}
+C {lab_pin.sym} 480 460 0 0 {name=le8 lab=B4N}
+C {parax_cap.sym} 540 470 0 0 {name=CE2N gnd=TOPN value=2.46f m=1}
+C {lab_pin.sym} 540 460 0 0 {name=le9 lab=B2N}
+C {parax_cap.sym} 600 470 0 0 {name=CE1N gnd=TOPN value=1.23f m=1}
+C {lab_pin.sym} 600 460 0 0 {name=le10 lab=B1N}
+C {parax_cap.sym} 660 470 0 0 {name=CE0N gnd=TOPN value=1.23f m=1}
+C {lab_pin.sym} 660 460 0 0 {name=le11 lab=B0N}

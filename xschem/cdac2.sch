@@ -320,3 +320,28 @@ C {parax_cap.sym} 1000 450 0 0 {name=CN1 gnd=VSS value=2f m=1}
 C {lab_pin.sym} 1000 440 0 0 {name=l241 lab=B1N}
 C {parax_cap.sym} 1060 450 0 0 {name=CN0 gnd=VSS value=2f m=1}
 C {lab_pin.sym} 1060 440 0 0 {name=l242 lab=B0N}
+T {unit edge fringe: top plate to bottom plate, 0.63 fF a 2 um unit, scaled by perimeter from the 1.23 fF that Magic extracts on each drawn 3.9 um Cf unit} 0 520 0 0 0.2 0.2 {}
+C {parax_cap.sym} 0 570 0 0 {name=CE16P gnd=TOPP value=10.08f m=1}
+C {lab_pin.sym} 0 560 0 0 {name=le0 lab=B16P}
+C {parax_cap.sym} 60 570 0 0 {name=CE8P gnd=TOPP value=5.04f m=1}
+C {lab_pin.sym} 60 560 0 0 {name=le1 lab=B8P}
+C {parax_cap.sym} 120 570 0 0 {name=CE4P gnd=TOPP value=2.52f m=1}
+C {lab_pin.sym} 120 560 0 0 {name=le2 lab=B4P}
+C {parax_cap.sym} 180 570 0 0 {name=CE2P gnd=TOPP value=1.26f m=1}
+C {lab_pin.sym} 180 560 0 0 {name=le3 lab=B2P}
+C {parax_cap.sym} 240 570 0 0 {name=CE1P gnd=TOPP value=0.63f m=1}
+C {lab_pin.sym} 240 560 0 0 {name=le4 lab=B1P}
+C {parax_cap.sym} 300 570 0 0 {name=CE0P gnd=TOPP value=0.63f m=1}
+C {lab_pin.sym} 300 560 0 0 {name=le5 lab=B0P}
+C {parax_cap.sym} 360 570 0 0 {name=CE16N gnd=TOPN value=10.08f m=1}
+C {lab_pin.sym} 360 560 0 0 {name=le6 lab=B16N}
+C {parax_cap.sym} 420 570 0 0 {name=CE8N gnd=TOPN value=5.04f m=1}
+C {lab_pin.sym} 420 560 0 0 {name=le7 lab=B8N}
+C {parax_cap.sym} 480 570 0 0 {name=CE4N gnd=TOPN value=2.52f m=1}
+C {lab_pin.sym} 480 560 0 0 {name=le8 lab=B4N}
+C {parax_cap.sym} 540 570 0 0 {name=CE2N gnd=TOPN value=1.26f m=1}
+C {lab_pin.sym} 540 560 0 0 {name=le9 lab=B2N}
+C {parax_cap.sym} 600 570 0 0 {name=CE1N gnd=TOPN value=0.63f m=1}
+C {lab_pin.sym} 600 560 0 0 {name=le10 lab=B1N}
+C {parax_cap.sym} 660 570 0 0 {name=CE0N gnd=TOPN value=0.63f m=1}
+C {lab_pin.sym} 660 560 0 0 {name=le11 lab=B0N}

@@ -269,12 +269,12 @@ C {lab_pin.sym} 1820 1030 0 1 {name=l171 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1780 1000 0 0 {name=l172 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1820 1000 0 1 {name=l173 sig_type=std_logic lab=VSS}
 T {power-down reset, minimum} 1860 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=MUOP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=MUOP W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 970 0 1 {name=l174 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 1030 0 1 {name=l175 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 2080 1000 0 0 {name=l176 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 2120 1000 0 1 {name=l177 sig_type=std_logic lab=VDD}
-T {parks O1 at VDD while stage 1 is off, so the tails are off too} 2160 940 0 0 0.2 0.2 {}
+T {parks O1 at VDD while stage 1 is off, so the tails are off too; 1 um holds O1 through the VCM step (0.42 um left 1.4 mV on the top plates at ss)} 2160 940 0 0 0.2 0.2 {}
 C {parax_cap.sym} 0 1200 0 0 {name=CW1P gnd=VSS value=2f m=1}
 C {lab_pin.sym} 0 1190 0 0 {name=l178 sig_type=std_logic lab=O1P}
 C {parax_cap.sym} 300 1200 0 0 {name=CW2P gnd=VSS value=2f m=1}
@@ -368,12 +368,12 @@ C {lab_pin.sym} 920 1630 0 1 {name=l234 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 880 1600 0 0 {name=l235 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 920 1600 0 1 {name=l236 sig_type=std_logic lab=VSS}
 T {power-down reset, minimum} 960 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MUON W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MUON W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l237 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 1630 0 1 {name=l238 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 1180 1600 0 0 {name=l239 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1220 1600 0 1 {name=l240 sig_type=std_logic lab=VDD}
-T {parks O1 at VDD while stage 1 is off, so the tails are off too} 1260 1540 0 0 0.2 0.2 {}
+T {parks O1 at VDD while stage 1 is off, so the tails are off too; 1 um holds O1 through the VCM step (0.42 um left 1.4 mV on the top plates at ss)} 1260 1540 0 0 0.2 0.2 {}
 C {parax_cap.sym} 1500 1600 0 0 {name=CW1N gnd=VSS value=2f m=1}
 C {lab_pin.sym} 1500 1590 0 0 {name=l241 sig_type=std_logic lab=O1N}
 C {parax_cap.sym} 1800 1600 0 0 {name=CW2N gnd=VSS value=2f m=1}
