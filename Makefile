@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all xschem rtl stimulus layout packages test check levels signoff crossed clean
+.PHONY: all xschem rtl stimulus layout packages test check levels model model-params signoff crossed clean
 
 all: xschem rtl stimulus layout
 
@@ -93,6 +93,14 @@ test: packages
 # The 16 levels at tt, codes and INL
 levels: all packages
 	signoff sim signoff/jurvo.toml dc16 --corner tt
+
+# Real-number model at ss with the test parameter file, both sample rates
+model: packages
+	tclsh model/run.tcl tests/cases/model_params_ss.txt build/model
+
+# Test parameter files of the model, drawn with fixed seeds
+model-params:
+	tclsh tests/cases/model_params.tcl
 
 # Whole sign-off of every configuration, with its CPU time
 # GNU time counts the simulations too, because signoff waits for each of them.

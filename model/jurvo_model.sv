@@ -1,0 +1,774 @@
+// Jurvo real-number model
+
+`timescale 1ns/1ps
+
+module jurvo_model #(
+    parameter bit NOISE = 1'b1
+) (
+    input  real        VINP,
+    input  real        VINN,
+    input  logic       CLK,
+    input  logic       PD,
+    output logic [9:0] DOUT,
+    output logic       DVALID
+);
+
+    localparam real ns = 1e-9;
+    localparam int UNITS = 32;
+    localparam int DUMMY = 5;
+
+    // Named seeds of the random draws
+    localparam int SAMPLING_SEED = 52_301;
+    localparam int COMPARATOR1_SEED = 52_302;
+    localparam int COMPARATOR2_SEED = 52_303;
+
+    // Gate delays of clkgen, ready and sartimer at tt, in ns
+    // They follow the supply as the converter netlist's logic delay does.
+    localparam real PHASE_BUFFER = 0.10;
+    localparam real TRACK_DELAY = 0.60;
+    localparam real NONOVERLAP = 0.25;
+    localparam real HOLD_EXTRA = 0.55;
+    localparam real READY_DELAY = 0.12;
+    localparam real CLOCK_FALL = 0.06;
+    localparam real READY_CLEAR = 0.18;
+    localparam real LOGIC_DELAY_TT = 0.35;
+
+    // Parameter file
+    real vdd, vrefp, vrefn, vcm;
+    real cdac1_p [0:UNITS-1];
+    real cdac1_n [0:UNITS-1];
+    real cdac2_p [0:UNITS-1];
+    real cdac2_n [0:UNITS-1];
+    real cdac1_top_parasitic, cdac2_top_parasitic;
+    real sample_tau;
+    real sample_noise;    // from .noise: an estimate for a clocked circuit
+    real comp_offset1, comp_offset2;
+    real comp_noise;      // from .noise or a transient: an estimate for a clocked circuit
+    real comp_delay, comp_regeneration_tau, settle_delay, guard_delay;
+    real res_gain, res_offset, res_slew, res_tau, res_delay, res_swing;
+    real ref_tau, ref_kick;
+    string corner, sample;
+    bit loaded = 1'b0;
+
+    // Derived figures
+    real group1_p [0:5];
+    real group1_n [0:5];
+    real group2_p [0:5];
+    real group2_n [0:5];
+    real total1_p, total1_n, total2_p, total2_n;
+    real unit_ratio;
+    real logic_delay, gate_scale;
+
+
+    // Statistics for the bench
+    real shortest_amplification = 1.0;
+    real longest_search = 0.0;
+    int forced_decisions [1:2];
+    int clipped_residues = 0;
+    int conversions = 0;
+    int missed_amplifications = 0;
+    int unfinished_searches = 0;
+
+    // ------------------------------------------------------------------
+    // Parameter file reader
+
+    localparam int MAX_ENTRIES = 400;
+    string entry_name [0:MAX_ENTRIES-1];
+    string entry_text [0:MAX_ENTRIES-1];
+    int entry_line [0:MAX_ENTRIES-1];
+    bit entry_used [0:MAX_ENTRIES-1];
+    int entry_count = 0;
+    string parameter_path;
+
+    // Icarus reads "\r" as a plain r, so white space is matched by code
+    function automatic bit is_space(input byte character);
+        return character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
+    endfunction
+
+    function automatic string trimmed(input string text);
+        int first, last;
+        first = 0;
+        last = text.len() - 1;
+        while (first <= last && is_space(text[first]))
+            first++;
+        while (last >= first && is_space(text[last]))
+            last--;
+        if (last < first)
+            return "";
+        return text.substr(first, last);
+    endfunction
+
+    function automatic bit is_number(input string text);
+        int index, digits;
+        index = 0;
+        digits = 0;
+        if (index < text.len() && (text[index] == "+" || text[index] == "-"))
+            index++;
+        while (index < text.len() && text[index] >= "0" && text[index] <= "9") begin
+            index++;
+            digits++;
+        end
+        if (index < text.len() && text[index] == ".") begin
+            index++;
+            while (index < text.len() && text[index] >= "0" && text[index] <= "9") begin
+                index++;
+                digits++;
+            end
+        end
+        if (digits == 0)
+            return 1'b0;
+        if (index < text.len() && (text[index] == "e" || text[index] == "E")) begin
+            index++;
+            if (index < text.len() && (text[index] == "+" || text[index] == "-"))
+                index++;
+            digits = 0;
+            while (index < text.len() && text[index] >= "0" && text[index] <= "9") begin
+                index++;
+                digits++;
+            end
+            if (digits == 0)
+                return 1'b0;
+        end
+        return index == text.len();
+    endfunction
+
+    task automatic read_entries(input string path);
+        int handle, length, line_number, split, index;
+        string line, name, text;
+        handle = $fopen(path, "r");
+        if (handle == 0)
+            $fatal(1, "model parameters: cannot open %s", path);
+        line_number = 0;
+        while (!$feof(handle)) begin
+            line = "";
+            length = $fgets(line, handle);
+            if (length == 0)
+                break;
+            line_number++;
+
+            // Strip the comment
+            for (index = 0; index < line.len(); index++)
+                if (line[index] == "#") begin
+                    if (index == 0)
+                        line = "";
+                    else
+                        line = line.substr(0, index - 1);
+                    break;
+                end
+            line = trimmed(line);
+            if (line.len() == 0)
+                continue;
+
+            // Split at the equals sign
+            split = -1;
+            for (index = 0; index < line.len(); index++)
+                if (line[index] == "=") begin
+                    split = index;
+                    break;
+                end
+            if (split <= 0 || split == line.len() - 1)
+                $fatal(1, "model parameters: %s line %0d is not 'name = value': %s", path, line_number, line);
+            name = trimmed(line.substr(0, split - 1));
+            text = trimmed(line.substr(split + 1, line.len() - 1));
+            if (name.len() == 0 || text.len() == 0)
+                $fatal(1, "model parameters: %s line %0d is not 'name = value': %s", path, line_number, line);
+            for (index = 0; index < text.len(); index++)
+                if (is_space(text[index]) || text[index] == "=")
+                    $fatal(1, "model parameters: %s line %0d: %s has more than one value: %s", path, line_number, name, text);
+
+            // Keep the entry, once
+            for (index = 0; index < entry_count; index++)
+                if (entry_name[index] == name)
+                    $fatal(1, "model parameters: %s line %0d repeats %s (first on line %0d)", path, line_number, name, entry_line[index]);
+            if (entry_count == MAX_ENTRIES)
+                $fatal(1, "model parameters: %s has more than %0d entries", path, MAX_ENTRIES);
+            entry_name[entry_count] = name;
+            entry_text[entry_count] = text;
+            entry_line[entry_count] = line_number;
+            entry_used[entry_count] = 1'b0;
+            entry_count++;
+        end
+        $fclose(handle);
+    endtask
+
+    function automatic string text_of(input string name);
+        for (int index = 0; index < entry_count; index++)
+            if (entry_name[index] == name) begin
+                entry_used[index] = 1'b1;
+                return entry_text[index];
+            end
+        $fatal(1, "model parameters: %s is missing from %s", name, parameter_path);
+        return "";
+    endfunction
+
+    function automatic real number(input string name);
+        string text;
+        text = text_of(name);
+        if (!is_number(text))
+            $fatal(1, "model parameters: %s = %s is not a number", name, text);
+        return text.atoreal();
+    endfunction
+
+    function automatic real positive(input string name);
+        real value;
+        value = number(name);
+        if (!(value > 0.0))
+            $fatal(1, "model parameters: %s = %g must be positive", name, value);
+        return value;
+    endfunction
+
+    function automatic real not_negative(input string name);
+        real value;
+        value = number(name);
+        if (!(value >= 0.0))
+            $fatal(1, "model parameters: %s = %g must not be negative", name, value);
+        return value;
+    endfunction
+
+    // Group of a unit: 0 to 4 for bits 0 to 4, DUMMY for the dummy
+    function automatic int group_of(input int unit);
+        if (unit < 16) return 4;
+        if (unit < 24) return 3;
+        if (unit < 28) return 2;
+        if (unit < 30) return 1;
+        if (unit < 31) return 0;
+        return DUMMY;
+    endfunction
+
+    task automatic load_parameters(input string path);
+        parameter_path = path;
+        read_entries(path);
+
+        corner = text_of("corner");
+        sample = text_of("sample");
+        vdd = positive("vdd");
+        vrefp = number("vrefp");
+        vrefn = number("vrefn");
+        vcm = number("vcm");
+        for (int unit = 0; unit < UNITS; unit++) begin
+            cdac1_p[unit] = positive($sformatf("cdac1_p_%02d", unit));
+            cdac1_n[unit] = positive($sformatf("cdac1_n_%02d", unit));
+        end
+        cdac1_top_parasitic = not_negative("cdac1_top_parasitic");
+        for (int unit = 0; unit < UNITS; unit++) begin
+            cdac2_p[unit] = positive($sformatf("cdac2_p_%02d", unit));
+            cdac2_n[unit] = positive($sformatf("cdac2_n_%02d", unit));
+        end
+        cdac2_top_parasitic = not_negative("cdac2_top_parasitic");
+        sample_tau = not_negative("sample_tau");
+        sample_noise = not_negative("sample_noise");
+        comp_offset1 = number("comp_offset1");
+        comp_offset2 = number("comp_offset2");
+        comp_noise = not_negative("comp_noise");
+        comp_delay = positive("comp_delay");
+        comp_regeneration_tau = not_negative("comp_regeneration_tau");
+        settle_delay = positive("settle_delay");
+        guard_delay = positive("guard_delay");
+        res_gain = positive("res_gain");
+        res_offset = number("res_offset");
+        res_slew = positive("res_slew");
+        res_tau = not_negative("res_tau");
+        res_delay = not_negative("res_delay");
+        res_swing = positive("res_swing");
+        ref_tau = not_negative("ref_tau");
+        ref_kick = not_negative("ref_kick");
+
+        for (int index = 0; index < entry_count; index++)
+            if (!entry_used[index])
+                $fatal(1, "model parameters: %s line %0d: unknown name %s", path, entry_line[index], entry_name[index]);
+        if (!(vrefp > vcm && vcm > vrefn))
+            $fatal(1, "model parameters: vrefp, vcm and vrefn must fall in that order");
+
+        // Group capacitances
+        for (int group = 0; group <= DUMMY; group++) begin
+            group1_p[group] = 0.0;
+            group1_n[group] = 0.0;
+            group2_p[group] = 0.0;
+            group2_n[group] = 0.0;
+        end
+        for (int unit = 0; unit < UNITS; unit++) begin
+            group1_p[group_of(unit)] += cdac1_p[unit];
+            group1_n[group_of(unit)] += cdac1_n[unit];
+            group2_p[group_of(unit)] += cdac2_p[unit];
+            group2_n[group_of(unit)] += cdac2_n[unit];
+        end
+        total1_p = 0.0;
+        total1_n = 0.0;
+        total2_p = 0.0;
+        total2_n = 0.0;
+        for (int group = 0; group <= DUMMY; group++) begin
+            total1_p += group1_p[group];
+            total1_n += group1_n[group];
+            total2_p += group2_p[group];
+            total2_n += group2_n[group];
+        end
+        unit_ratio = (total2_p + total2_n) / (total1_p + total1_n);
+
+        // Logic delay as the converter netlist sets it from the supply
+        logic_delay = vdd < 1.7 ? 0.6 : (vdd > 1.9 ? 0.25 : LOGIC_DELAY_TT);
+        gate_scale = logic_delay / LOGIC_DELAY_TT;
+        loaded = 1'b1;
+    endtask
+
+    initial begin
+        if (!$value$plusargs("params=%s", parameter_path))
+            $fatal(1, "model parameters: give the parameter file as +params=FILE");
+        load_parameters(parameter_path);
+        if (NOISE)
+            $display("model: %s, corner %s, sample %s, noise on", parameter_path, corner, sample);
+        else
+            $display("model: %s, corner %s, sample %s, noise off", parameter_path, corner, sample);
+    end
+
+    // ------------------------------------------------------------------
+    // Random draws
+
+    integer sampling_seed = SAMPLING_SEED;
+    integer comparator1_seed = COMPARATOR1_SEED;
+    integer comparator2_seed = COMPARATOR2_SEED;
+
+    function automatic real gaussian(input int stream);
+        integer first, second;
+        real u1, u2;
+        case (stream)
+            0: begin first = $random(sampling_seed); second = $random(sampling_seed); end
+            1: begin first = $random(comparator1_seed); second = $random(comparator1_seed); end
+            default: begin first = $random(comparator2_seed); second = $random(comparator2_seed); end
+        endcase
+        u1 = ($unsigned(first) + 0.5) / 4294967296.0;
+        u2 = ($unsigned(second) + 0.5) / 4294967296.0;
+        return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.141592653589793 * u2);
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Conversion logic, with the netlist's logic delay on every output
+
+    logic       ready1, ready2;
+    logic       q1 = 1'b0, q2 = 1'b0;
+    logic       sp_logic, ampreq_logic, go1_logic, go2_logic, dvalid_logic;
+    logic [4:0] up1_logic, dn1_logic, up2_logic, dn2_logic;
+    logic [9:0] dout_logic;
+    logic       sp, ampreq, go1, go2;
+    logic [4:0] up1, dn1, up2, dn2;
+
+    jurvo_ctrl ctrl (
+        .PD     (PD),
+        .CLKI   (CLK),
+        .READY1 (ready1),
+        .Q1     (q1),
+        .READY2 (ready2),
+        .Q2     (q2),
+        .SP     (sp_logic),
+        .AMPREQ (ampreq_logic),
+        .GO1    (go1_logic),
+        .GO2    (go2_logic),
+        .UP1    (up1_logic),
+        .DN1    (dn1_logic),
+        .UP2    (up2_logic),
+        .DN2    (dn2_logic),
+        .DOUT   (dout_logic),
+        .DVALID (dvalid_logic)
+    );
+
+    always @(sp_logic) sp <= #(logic_delay) sp_logic;
+    always @(ampreq_logic) ampreq <= #(logic_delay) ampreq_logic;
+    always @(go1_logic) go1 <= #(logic_delay) go1_logic;
+    always @(go2_logic) go2 <= #(logic_delay) go2_logic;
+    always @(up1_logic) up1 <= #(logic_delay) up1_logic;
+    always @(dn1_logic) dn1 <= #(logic_delay) dn1_logic;
+    always @(up2_logic) up2 <= #(logic_delay) up2_logic;
+    always @(dn2_logic) dn2 <= #(logic_delay) dn2_logic;
+    always @(dout_logic) DOUT <= #(logic_delay) dout_logic;
+    always @(dvalid_logic) DVALID <= #(logic_delay) dvalid_logic;
+
+    // ------------------------------------------------------------------
+    // Clock generator phases
+    // Each delayed copy is a transport delay, so a phase is an AND or OR of
+    // a signal and its delayed copy, as the schematic builds it.
+
+    logic track_raw, track, boot_pre, hold_pre, amp_raw, amp_held, track2_pre, hold2_pre;
+    logic track_late = 1'b0, track_held = 1'b0, boot_late = 1'b0, hold_late_phase = 1'b0;
+    logic amp_held_late = 1'b0, track2_late = 1'b0, hold2_late_phase = 1'b0;
+    logic top1 = 1'b0, boot = 1'b0, hold1 = 1'b0, top2 = 1'b0, amp = 1'b0, hold2 = 1'b0;
+
+    assign track_raw = sp & ~CLK & ~PD;
+    always @(track_raw) track_late <= #(TRACK_DELAY * gate_scale) track_raw;
+    assign track = track_raw & track_late;
+    always @(track) top1 <= #(PHASE_BUFFER * gate_scale) track;
+
+    // Stage-1 bottom plates: BOOT and HOLD1 never overlap
+    always @(track) track_held <= #(NONOVERLAP * gate_scale) track;
+    assign boot_pre = (track | track_held) & ~hold_late_phase;
+    assign hold_pre = ~(track | track_held) & ~boot_late;
+    always @(boot_pre) boot_late <= #(NONOVERLAP * gate_scale) boot_pre;
+    always @(hold_pre) hold_late_phase <= #(NONOVERLAP * gate_scale) hold_pre;
+    always @(boot_pre) boot <= #(PHASE_BUFFER * gate_scale) boot_pre;
+    always @(hold_pre or PD) hold1 <= #(PHASE_BUFFER * gate_scale) hold_pre & ~PD;
+
+    // Amplification from AMPREQ to the CLK fall
+    assign amp_raw = ampreq & ~track_raw & ~PD;
+    always @(amp_raw) top2 <= #(PHASE_BUFFER * gate_scale) amp_raw;
+    always @(amp_raw) amp_held_late <= #(NONOVERLAP * gate_scale) amp_raw;
+    assign amp_held = amp_raw | amp_held_late;
+    assign track2_pre = amp_held & ~hold2_late_phase;
+    assign hold2_pre = ~amp_held & ~track2_late;
+    always @(track2_pre) track2_late <= #(NONOVERLAP * gate_scale) track2_pre;
+    always @(hold2_pre) hold2_late_phase <= #(NONOVERLAP * gate_scale) hold2_pre;
+    always @(track2_pre) amp <= #(PHASE_BUFFER * gate_scale) track2_pre;
+    always @(hold2_pre or PD) hold2 <= #(PHASE_BUFFER * gate_scale) hold2_pre & ~PD;
+
+    // ------------------------------------------------------------------
+    // References
+    // Each unit switched onto VREFP or VREFN pulls that reference towards VCM
+    // by ref_kick, and the disturbance decays with ref_tau.
+
+    real vrefp_error = 0.0, vrefn_error = 0.0, kick_time = 0.0;
+    real vrefp_now, vrefn_now;
+
+    function automatic void update_references();
+        real now, fraction;
+        now = $realtime * ns;
+        fraction = ref_tau > 0.0 ? $exp(-(now - kick_time) / ref_tau) : 0.0;
+        vrefp_error *= fraction;
+        vrefn_error *= fraction;
+        kick_time = now;
+        vrefp_now = vrefp + vrefp_error;
+        vrefn_now = vrefn + vrefn_error;
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Capacitor DACs with merged-capacitor switching from VCM
+    // While HOLD is high, group k of side P sits on VREFP for UP[k], on VREFN
+    // for DN[k] and on VCM otherwise; side N is mirrored. Each side is kept as
+    // its capacitance on VREFP (high) and on VREFN (low).
+
+    real high1_p = 0.0, low1_p = 0.0, high1_n = 0.0, low1_n = 0.0;
+    real high2_p = 0.0, low2_p = 0.0, high2_n = 0.0, low2_n = 0.0;
+    logic [4:0] up1_seen = 5'b0, dn1_seen = 5'b0, up2_seen = 5'b0, dn2_seen = 5'b0;
+
+    // A newly set group of bit k moves 2^k units of each side, one side onto each reference
+    always @(up1 or dn1) begin
+        logic [4:0] switched;
+        update_references();
+        switched = ((up1 & ~up1_seen) | (dn1 & ~dn1_seen)) & {5{hold1 === 1'b1}};
+        vrefp_error -= ref_kick * real'(switched);
+        vrefn_error += ref_kick * real'(switched);
+        up1_seen = up1;
+        dn1_seen = dn1;
+        high1_p = 0.0;
+        low1_p = 0.0;
+        high1_n = 0.0;
+        low1_n = 0.0;
+        for (int group = 0; group < DUMMY; group++) begin
+            if (up1[group] === 1'b1) begin
+                high1_p += group1_p[group];
+                low1_n += group1_n[group];
+            end else if (dn1[group] === 1'b1) begin
+                low1_p += group1_p[group];
+                high1_n += group1_n[group];
+            end
+        end
+    end
+
+    // cdac2's units draw charge in proportion to their size
+    always @(up2 or dn2) begin
+        logic [4:0] switched;
+        update_references();
+        switched = ((up2 & ~up2_seen) | (dn2 & ~dn2_seen)) & {5{hold2 === 1'b1}};
+        vrefp_error -= ref_kick * unit_ratio * real'(switched);
+        vrefn_error += ref_kick * unit_ratio * real'(switched);
+        up2_seen = up2;
+        dn2_seen = dn2;
+        high2_p = 0.0;
+        low2_p = 0.0;
+        high2_n = 0.0;
+        low2_n = 0.0;
+        for (int group = 0; group < DUMMY; group++) begin
+            if (up2[group] === 1'b1) begin
+                high2_p += group2_p[group];
+                low2_n += group2_n[group];
+            end else if (dn2[group] === 1'b1) begin
+                low2_p += group2_p[group];
+                high2_n += group2_n[group];
+            end
+        end
+    end
+
+    // Top plates from their charge, as sum(C (Vtop - Vbottom)) + Cp Vtop
+    real charge1_p = 0.0, charge1_n = 0.0, charge2_p = 0.0, charge2_n = 0.0;
+    real top1_p, top1_n, top2_p, top2_n;
+
+    function automatic void update_top_plates1();
+        update_references();
+        top1_p = (charge1_p + high1_p * vrefp_now + low1_p * vrefn_now + (total1_p - high1_p - low1_p) * vcm)
+                 / (total1_p + cdac1_top_parasitic);
+        top1_n = (charge1_n + high1_n * vrefp_now + low1_n * vrefn_now + (total1_n - high1_n - low1_n) * vcm)
+                 / (total1_n + cdac1_top_parasitic);
+    endfunction
+
+    function automatic void update_top_plates2();
+        update_references();
+        top2_p = (charge2_p + high2_p * vrefp_now + low2_p * vrefn_now + (total2_p - high2_p - low2_p) * vcm)
+                 / (total2_p + cdac2_top_parasitic);
+        top2_n = (charge2_n + high2_n * vrefp_now + low2_n * vrefn_now + (total2_n - high2_n - low2_n) * vcm)
+                 / (total2_n + cdac2_top_parasitic);
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Bottom-plate sampling
+    // Each unit's voltage settles from its state before tracking towards the
+    // input with sample_tau. The input-driven part is the same for every unit
+    // of a side, so one first-order state a side carries it, and the units'
+    // starting voltages enter only as their charge.
+
+    real track_p = 0.0, track_n = 0.0;
+    real input_p = 0.0, input_n = 0.0;
+    real track_update = 0.0, track_start = 0.0;
+    real memory_p = 0.0, memory_n = 0.0;
+    bit tracking = 1'b0;
+
+    function automatic void advance_tracking();
+        real now, fraction;
+        now = $realtime * ns;
+        fraction = sample_tau > 0.0 ? $exp(-(now - track_update) / sample_tau) : 0.0;
+        track_p = input_p + (track_p - input_p) * fraction;
+        track_n = input_n + (track_n - input_n) * fraction;
+        track_update = now;
+    endfunction
+
+    // Charge the bottom plates hold against VCM when HOLD1 falls
+    always @(negedge hold1)
+        if (loaded) begin
+            update_references();
+            memory_p = high1_p * (vrefp_now - vcm) + low1_p * (vrefn_now - vcm);
+            memory_n = high1_n * (vrefp_now - vcm) + low1_n * (vrefn_now - vcm);
+        end
+
+    // Track from BOOT's rise, with the top plates already at VCM
+    always @(posedge boot) begin
+        tracking = 1'b1;
+        track_start = $realtime * ns;
+        track_update = track_start;
+        track_p = 0.0;
+        track_n = 0.0;
+        input_p = VINP - vcm;
+        input_n = VINN - vcm;
+    end
+
+    always @(negedge boot)
+        tracking = 1'b0;
+
+    always @(VINP or VINN)
+        if (tracking) begin
+            advance_tracking();
+            input_p = VINP - vcm;
+            input_n = VINN - vcm;
+        end
+
+    // Sampling edge: the top plates open and freeze their charge
+    real sampling_time = 0.0;
+
+    always @(negedge top1)
+        if (tracking) begin
+            real memory, noise_p, noise_n;
+            advance_tracking();
+            memory = sample_tau > 0.0 ? $exp(-($realtime * ns - track_start) / sample_tau) : 0.0;
+
+            // kT/C and the other sampled noise, input-referred
+            // sample_noise comes from .noise, an estimate for a clocked circuit.
+            noise_p = 0.0;
+            noise_n = 0.0;
+            if (NOISE) begin
+                noise_p = gaussian(0) * sample_noise / $sqrt(2.0);
+                noise_n = gaussian(0) * sample_noise / $sqrt(2.0);
+            end
+            charge1_p = cdac1_top_parasitic * vcm - total1_p * (track_p + noise_p) - memory * memory_p;
+            charge1_n = cdac1_top_parasitic * vcm - total1_n * (track_n + noise_n) - memory * memory_n;
+            sampling_time = $realtime * ns;
+            conversions++;
+        end
+
+    // ------------------------------------------------------------------
+    // Residue stage
+    // The summing-node charge that Cf takes, over Ctot, is the residue
+    // Vin - Vdac of each side. The output starts from VCM, waits res_delay,
+    // slews, and then settles exponentially.
+
+    real amplification_start = 0.0;
+    bit amplifying = 1'b0;
+    real residue_output = 0.0;
+
+    function automatic real residue();
+        real sum_p, sum_n;
+        update_references();
+        sum_p = cdac1_top_parasitic * vcm - charge1_p + high1_p * (vcm - vrefp_now) + low1_p * (vcm - vrefn_now);
+        sum_n = cdac1_top_parasitic * vcm - charge1_n + high1_n * (vcm - vrefp_now) + low1_n * (vcm - vrefn_now);
+        return sum_p / total1_p - sum_n / total1_n;
+    endfunction
+
+    function automatic real settled(input real target, input real elapsed);
+        real magnitude, direction, knee, slewing;
+        if (elapsed <= res_delay)
+            return 0.0;
+        elapsed -= res_delay;
+        magnitude = target < 0.0 ? -target : target;
+        direction = target < 0.0 ? -1.0 : 1.0;
+
+        // The tail starts where its slope equals the slew rate
+        knee = res_slew * res_tau;
+        if (magnitude <= knee)
+            return target * (1.0 - $exp(-elapsed / res_tau));
+        slewing = (magnitude - knee) / res_slew;
+        if (elapsed <= slewing)
+            return direction * res_slew * elapsed;
+        if (res_tau <= 0.0)
+            return target;
+        return direction * (magnitude - knee * $exp(-(elapsed - slewing) / res_tau));
+    endfunction
+
+    // Count conversions that got no amplification, and stage-2 searches
+    // that had not made their sixth decision when the logic took the code
+    bit amplified = 1'b0;
+
+    always @(posedge top1) begin
+        if (conversions > 0 && !amplified)
+            missed_amplifications++;
+        amplified = 1'b0;
+    end
+
+    always @(negedge CLK)
+        if (sp_logic === 1'b0 && conversions > 2 && ctrl.done2 !== 1'b1)
+            unfinished_searches++;
+
+    always @(posedge amp) begin
+        amplification_start = $realtime * ns;
+        amplifying = 1'b1;
+        amplified = 1'b1;
+        if (amplification_start - sampling_time > longest_search)
+            longest_search = amplification_start - sampling_time;
+    end
+
+    always @(negedge amp)
+        if ($realtime * ns - amplification_start < shortest_amplification)
+            shortest_amplification = $realtime * ns - amplification_start;
+
+    // Stage-2 sampling edge: cdac2's top plates open on the settled output
+    always @(negedge top2) begin
+        real target, output_p, output_n;
+        residue_output = 0.0;
+        if (amplifying) begin
+            target = res_gain * (residue() + res_offset);
+            if (target > res_swing || target < -res_swing) begin
+                clipped_residues++;
+                target = target > 0.0 ? res_swing : -res_swing;
+            end
+            residue_output = settled(target, $realtime * ns - amplification_start);
+        end
+        amplifying = 1'b0;
+        output_p = vcm + residue_output / 2.0;
+        output_n = vcm - residue_output / 2.0;
+        charge2_p = cdac2_top_parasitic * vcm + total2_p * (vcm - output_p);
+        charge2_n = cdac2_top_parasitic * vcm + total2_n * (vcm - output_n);
+    end
+
+    // ------------------------------------------------------------------
+    // Comparators, ready cells and sartimers
+    // A decision takes comp_delay at 1 mV and comp_regeneration_tau longer per
+    // e-fold drop of the input; the guard forces OUTN (Q low) at guard_delay.
+    // The sartimer clocks the comparator settle_delay after READY falls, and
+    // settle_delay plus the HOLD inverters' delay after HOLD rises.
+
+    logic [1:2] clock_enable, hold_seen, ready, comparator_clock;
+    int disables [1:2];
+
+    assign clock_enable = {go1 === 1'b1, go2 === 1'b1};
+    always @(hold1) hold_seen[1] <= #(HOLD_EXTRA * gate_scale) hold1;
+    always @(hold2) hold_seen[2] <= #(HOLD_EXTRA * gate_scale) hold2;
+    assign ready1 = ready[1];
+    assign ready2 = ready[2];
+
+    function automatic real comparator_input(input int stage);
+        real difference;
+        // The comparator inputs are crossed: Q is high when Vin lies above the DAC level
+        if (stage == 1) begin
+            update_top_plates1();
+            difference = top1_n - top1_p + comp_offset1;
+            // comp_noise comes from .noise or a transient, an estimate for a clocked circuit
+            if (NOISE)
+                difference += comp_noise * gaussian(1);
+        end else begin
+            update_top_plates2();
+            difference = top2_n - top2_p + comp_offset2;
+            if (NOISE)
+                difference += comp_noise * gaussian(2);
+        end
+        return difference;
+    endfunction
+
+    function automatic real decision_time(input real difference);
+        real magnitude, delay;
+        magnitude = difference < 0.0 ? -difference : difference;
+        if (magnitude == 0.0)
+            return guard_delay;
+        delay = comp_delay + comp_regeneration_tau * $ln(1e-3 / magnitude);
+
+        // A large input cannot make the latch faster than its integration
+        if (delay < comp_delay / 2.0)
+            delay = comp_delay / 2.0;
+        return delay < guard_delay ? delay : guard_delay;
+    endfunction
+
+    initial begin
+        ready = 2'b00;
+        comparator_clock = 2'b00;
+        hold_seen = 2'b00;
+        disables[1] = 0;
+        disables[2] = 0;
+        forced_decisions[1] = 0;
+        forced_decisions[2] = 0;
+    end
+
+    for (genvar stage = 1; stage <= 2; stage++) begin : search
+        always @(negedge clock_enable[stage] or negedge hold_seen[stage])
+            disables[stage]++;
+
+        initial forever begin : timer
+            int mark;
+            real difference, delay;
+            bit forced;
+
+            // Settle delay once the timer is enabled and READY has fallen
+            wait (clock_enable[stage] && hold_seen[stage] && !ready[stage]);
+            mark = disables[stage];
+            #(settle_delay / ns);
+            if (disables[stage] != mark || !(clock_enable[stage] && hold_seen[stage]))
+                continue;
+
+            // Comparator clock and decision
+            comparator_clock[stage] = 1'b1;
+            difference = comparator_input(stage);
+            delay = decision_time(difference);
+            forced = delay >= guard_delay;
+            #(delay / ns);
+            if (disables[stage] != mark) begin
+                comparator_clock[stage] = 1'b0;
+                continue;
+            end
+            if (forced)
+                forced_decisions[stage]++;
+            if (stage == 1)
+                q1 = !forced && difference > 0.0;
+            else
+                q2 = !forced && difference > 0.0;
+
+            // READY, then the comparator's reset
+            #(READY_DELAY * gate_scale);
+            ready[stage] = 1'b1;
+            #(CLOCK_FALL * gate_scale);
+            comparator_clock[stage] = 1'b0;
+            #(READY_CLEAR * gate_scale);
+            ready[stage] = 1'b0;
+        end
+    end
+
+endmodule
