@@ -59,17 +59,16 @@ module jurvo_model #(
     real unit_ratio;
     real logic_delay, gate_scale;
 
-
     // Statistics for the bench
     real shortest_amplification = 1.0;
     real longest_search = 0.0;
+    real longest_search2 = 0.0;
     int forced_decisions [1:2];
     int clipped_residues = 0;
     int conversions = 0;
     int missed_amplifications = 0;
     int unfinished_searches = 0;
 
-    // ------------------------------------------------------------------
     // Parameter file reader
 
     localparam int MAX_ENTRIES = 400;
@@ -320,7 +319,6 @@ module jurvo_model #(
             $display("model: %s, corner %s, sample %s, noise off", parameter_path, corner, sample);
     end
 
-    // ------------------------------------------------------------------
     // Random draws
 
     integer sampling_seed = SAMPLING_SEED;
@@ -340,7 +338,6 @@ module jurvo_model #(
         return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.141592653589793 * u2);
     endfunction
 
-    // ------------------------------------------------------------------
     // Conversion logic, with the netlist's logic delay on every output
 
     logic       ready1, ready2;
@@ -381,7 +378,6 @@ module jurvo_model #(
     always @(dout_logic) DOUT <= #(logic_delay) dout_logic;
     always @(dvalid_logic) DVALID <= #(logic_delay) dvalid_logic;
 
-    // ------------------------------------------------------------------
     // Clock generator phases
     // Each delayed copy is a transport delay, so a phase is an AND or OR of
     // a signal and its delayed copy, as the schematic builds it.
@@ -417,7 +413,6 @@ module jurvo_model #(
     always @(track2_pre) amp <= #(PHASE_BUFFER * gate_scale) track2_pre;
     always @(hold2_pre or PD) hold2 <= #(PHASE_BUFFER * gate_scale) hold2_pre & ~PD;
 
-    // ------------------------------------------------------------------
     // References
     // Each unit switched onto VREFP or VREFN pulls that reference towards VCM
     // by ref_kick, and the disturbance decays with ref_tau.
@@ -436,7 +431,6 @@ module jurvo_model #(
         vrefn_now = vrefn + vrefn_error;
     endfunction
 
-    // ------------------------------------------------------------------
     // Capacitor DACs with merged-capacitor switching from VCM
     // While HOLD is high, group k of side P sits on VREFP for UP[k], on VREFN
     // for DN[k] and on VCM otherwise; side N is mirrored. Each side is kept as
@@ -514,7 +508,6 @@ module jurvo_model #(
                  / (total2_n + cdac2_top_parasitic);
     endfunction
 
-    // ------------------------------------------------------------------
     // Bottom-plate sampling
     // Each unit's voltage settles from its state before tracking towards the
     // input with sample_tau. The input-driven part is the same for every unit
@@ -588,7 +581,6 @@ module jurvo_model #(
             conversions++;
         end
 
-    // ------------------------------------------------------------------
     // Residue stage
     // The summing-node charge that Cf takes, over Ctot, is the residue
     // Vin - Vdac of each side. The output starts from VCM, waits res_delay,
@@ -640,6 +632,12 @@ module jurvo_model #(
         if (sp_logic === 1'b0 && conversions > 2 && ctrl.done2 !== 1'b1)
             unfinished_searches++;
 
+    real stage2_start = 0.0;
+
+    always @(posedge ctrl.done2)
+        if ($realtime * ns - stage2_start > longest_search2)
+            longest_search2 = $realtime * ns - stage2_start;
+
     always @(posedge amp) begin
         amplification_start = $realtime * ns;
         amplifying = 1'b1;
@@ -665,13 +663,13 @@ module jurvo_model #(
             residue_output = settled(target, $realtime * ns - amplification_start);
         end
         amplifying = 1'b0;
+        stage2_start = $realtime * ns;
         output_p = vcm + residue_output / 2.0;
         output_n = vcm - residue_output / 2.0;
         charge2_p = cdac2_top_parasitic * vcm + total2_p * (vcm - output_p);
         charge2_n = cdac2_top_parasitic * vcm + total2_n * (vcm - output_n);
     end
 
-    // ------------------------------------------------------------------
     // Comparators, ready cells and sartimers
     // A decision takes comp_delay at 1 mV and comp_regeneration_tau longer per
     // e-fold drop of the input; the guard forces OUTN (Q low) at guard_delay.
@@ -712,7 +710,8 @@ module jurvo_model #(
             return guard_delay;
         delay = comp_delay + comp_regeneration_tau * $ln(1e-3 / magnitude);
 
-        // A large input cannot make the latch faster than its integration
+        // Floor the log law at half of comp_delay, which stands in for the
+        // latch's integration time on a large input
         if (delay < comp_delay / 2.0)
             delay = comp_delay / 2.0;
         return delay < guard_delay ? delay : guard_delay;

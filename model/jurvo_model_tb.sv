@@ -217,8 +217,8 @@ module jurvo_model_tb;
     task automatic finish();
         $fclose(record_handle);
         $display("testbench: %0d codes written to %s", taken, record_path);
-        $display("model: shortest amplification %.2f ns, longest search %.2f ns", dut.shortest_amplification * 1e9,
-                 dut.longest_search * 1e9);
+        $display("model: shortest amplification %.2f ns, longest search %.2f ns, longest stage-2 search %.2f ns",
+                 dut.shortest_amplification * 1e9, dut.longest_search * 1e9, dut.longest_search2 * 1e9);
         $display("model: %0d conversions, %0d forced stage-1 and %0d forced stage-2 decisions, %0d clipped residues",
                  dut.conversions, dut.forced_decisions[1], dut.forced_decisions[2], dut.clipped_residues);
         $display("model: %0d conversions without amplification, %0d codes taken before stage 2 finished",

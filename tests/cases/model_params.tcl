@@ -1,11 +1,6 @@
 #!/usr/bin/env tclsh
 # Model parameter files for testing
 
-# Writes tests/cases/model_params_<corner>.txt (mismatch sample 1) and
-# model_params_ss_2.txt (sample 2) from the figures below, and
-# model_params_ideal.txt, an ideal converter. Run from anywhere:
-#   tclsh tests/cases/model_params.tcl
-
 set folder [file dirname [file normalize [info script]]]
 
 # Named seeds of the mismatch draws, one a sample
