@@ -323,7 +323,7 @@ Results
 
 The figures below were printed by ``tclsh model/run.tcl FILE OUTDIR`` (noise
 on) and ``tclsh model/run.tcl -nonoise FILE OUTDIR`` (noise off) with the test
-parameter files of ``tests/cases/`` on commit FIGURES_COMMIT. They come from the model
+parameter files of ``tests/cases/`` on commit a1e3559. They come from the model
 with test inputs, not from characterised parameters, so they do not judge
 the sndr rows. The shortest amplification window is that of the 10 MS/s run.
 
@@ -393,7 +393,7 @@ the sndr rows. The shortest amplification window is that of the 10 MS/s run.
 
 With these test inputs the model misses 55 dB at ss for sample 1 (bold) and
 meets it for sample 2. Two terms of nearly equal size set the figure. Runs of
-``model_params_ss.txt`` with noise off, changed in one place each, gave:
+``model_params_ss.txt`` with noise off, changed as the table says, gave:
 
 .. list-table::
    :header-rows: 1
@@ -425,10 +425,11 @@ decayed to about 4e-4 in the shortest window.
 
 At 20 MS/s the ss runs fail for another reason. The logic takes each code at
 the CLK fall one period after stage 2 starts, which is 25 ns at 40 MHz, while
-stage 2 at ss needs 32.4 ns for its six decisions, so every code is taken
-before stage 2 has finished (4100 of 4100). The amplification window there is
-9.4 ns against a 5.8 ns tail. At tt and ff stage 2 finishes in 22.7 and
-17.4 ns.
+stage 2 at ss needs up to 32.6 ns for its six decisions, so every code is
+taken before stage 2 has finished (4100 of 4100). The amplification window
+there is 9.4 ns against a 5.8 ns tail. With ``res_gain = 16`` and equal units
+the ss figure at 20 MS/s stays at 26.8 dB. At tt and ff stage 2 finishes
+within 22.9 and 17.5 ns.
 
 The model's shortest amplification window at ss, 46.9 ns, is longer than the
 44.2 ns that the transistor converter's dc16 run gave, because the model's

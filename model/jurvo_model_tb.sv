@@ -45,7 +45,6 @@ module jurvo_model_tb;
     task automatic read_levels(input string path);
         int handle, length, line_number, index;
         string line;
-        real value;
         handle = $fopen(path, "r");
         if (handle == 0)
             $fatal(1, "testbench: cannot open the level file %s", path);

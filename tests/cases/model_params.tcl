@@ -142,7 +142,7 @@ proc write_corner {name sample} {
     puts $handle "# - comp_noise: budget figure 0.5 mV, an estimate for a clocked circuit"
     if {$name eq "ss"} {
         puts $handle "# - comp_delay: the converter run's 5.35 ns stage-1 decision at ss, less the"
-        puts $handle "#   3.0 ns settle delay and 0.6 ns of ready and comparator reset (budget)"
+        puts $handle "#   3.0 ns settle delay and the model's 0.6 ns of ready, clock fall and reset"
     } else {
         puts $handle "# - comp_delay: the ss figure scaled by the netlist's logic delay (estimate)"
     }
@@ -158,6 +158,9 @@ proc write_corner {name sample} {
     puts $handle "# - res_slew: the ring amplifier current table of the cell notes"
     puts $handle "# - res_delay: estimate; res_tau: solved so that a 0.8 V step settles to 0.1 % in"
     puts $handle "#   [format %.1f [expr {[dict get $figures settle_time] * 1e9}]] ns, the extracted stage's residue_step figure at 27 C"
+    if {$name eq "ss"} {
+        puts $handle "#   (the sign-off's ss corner is at -40 C, where the stage takes 43.1 ns)"
+    }
     puts $handle "# - res_swing: the architecture's 1.6 Vpp overrange"
     puts $handle "# - ref_tau, ref_kick: the 25 ohm reference source and the refdecap's 10.8 pF"
     puts $handle "#   scaled with the MIM corner; the kick is one unit's charge to 0.4 V"
