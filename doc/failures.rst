@@ -353,3 +353,32 @@ named are scratch runs of one cell at one corner unless a bench is named.
        wiggle crossed the 1 mV band late.
      - The start-up deck keeps its 0.05 ns step. residue_step (22.70 against
        22.70 ns at tt) and residue_loop keep 0.1 ns.
+   * - resamp
+     - At ss the stage-1 top-plate difference moved 1.36 mV between the
+       first comparator clock and 20 ns later (vcm_step, CI run of commit
+       69ca2bb), against 1 mV. A probe of the extracted stage showed the
+       cause. When the VCM step moves the top plates by 0.5 V, the first
+       stage is off and its gates follow through C_AZ. Its outputs, held to
+       VDD only by 0.42 um PMOS, swung 1.5 V apart, and their return over
+       4 ns coupled back through the input pairs' gate-drain capacitance and
+       C_AZ onto the top plates.
+     - The hold PMOS (MUOP, MUON) are 1 um. The outputs now return within
+       2 ns, and the same probe gave 0.36 mV at ss (2 um gave 0.38 mV).
+       residue_step at ss and -40 C on the redrawn stage stays at 43.2 ns.
+   * - cdac1
+     - With the drawn ring amplifier in the converter, its extracted Cf
+       units carried 1.23 fF each of edge fringe from the top plate to the
+       bottom plate, while the schematic DAC units carried none. The
+       residue gain fell 4.6 % below 16 at tt, and the final code then
+       depended on which way a stage-1 decision close to its threshold
+       went. Two dc16 runs at tt with mismatch sample 1 that differed only
+       in the simulator's truncation tolerance disagreed by up to 2 LSB on
+       7 of 16 levels (INL 1.17 against 1.57 LSB).
+     - Every undrawn DAC unit carries the same fringe as an estimated
+       parasitic (1.23 fF on cdac1, 0.63 fF on cdac2 by perimeter), so the
+       ratio of Ctot1 to Cf is that of the drawn units. At tt residue_step
+       now ends at 0.814, 0.787 and 0.813 V against an ideal 0.800 V (-40,
+       27 and 85 C, extracted stage); the 27 C figure is short because the
+       output parks in the dead zone. dc16 at tt with nominal devices gives
+       0.50 LSB, and the two tolerances now agree within 1 LSB on every
+       level.
