@@ -68,3 +68,22 @@ def test_command_line(tmp_path):
     result = run_module("wakeup", tmp_path / "missing.dat")
     assert result.returncode != 0
     assert "no data file" in result.stderr
+
+
+def test_wake_after_interrupted_conversion(tmp_path):
+    # strobes every 100 ns from 700 ns; PD high again from 1250 to 1350 ns
+    codes = [515, 530, 519, 521, 520, 522, 999, 524, 520, 520]
+    path = strobed_codes(tmp_path / "wakeup.dat", codes, [(150 * NS, 300 * NS), (1250 * NS, 1350 * NS)], 700 * NS)
+    result = dict(measure(path))
+    assert result["first_code_ns"] == pytest.approx(400.0, abs=0.01)
+    assert result["first_code_error_lsb"] == pytest.approx(5.5)
+    assert result["search_first_code_ns"] == pytest.approx(50.0, abs=0.01)
+    assert result["search_first_code_error_lsb"] == pytest.approx(3.5)
+
+
+def test_release_without_strobes_is_not_a_wake(tmp_path):
+    codes = [520] * 8
+    path = strobed_codes(tmp_path / "wakeup.dat", codes, [(100 * NS, 200 * NS), (250 * NS, 300 * NS)], 700 * NS)
+    result = dict(measure(path))
+    assert result["first_code_ns"] == pytest.approx(400.0, abs=0.01)
+    assert "search_first_code_ns" not in result
