@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all xschem rtl stimulus layout packages test check levels signoff crossed clean
+.PHONY: all xschem rtl stimulus layout packages test check levels signoff crossed flow clean
 
 all: xschem rtl stimulus layout
 
@@ -74,6 +74,10 @@ logic-test: build/rtl/jurvo_ctrl_tb.vvp
 build/rtl/jurvo_ctrl_tb.vvp: rtl/jurvo_ctrl.sv rtl/jurvo_ctrl_cosim.sv tests/logic/jurvo_ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s jurvo_ctrl_tb -o $@ $^
+
+# Conversion logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	PDK_ROOT=$(PDK_ROOT) tclsh flow/run.tcl
 
 # Bench stimulus
 stimulus: build/stim/dc16.txt
