@@ -1,0 +1,310 @@
+Logic implementation
+====================
+
+The conversion logic (``rtl/jurvo_ctrl.sv``) is placed and routed on
+sky130hd by the stock OpenROAD flow (ORFS) in ``$FLOW_HOME``. You run it with
+``make flow``, which calls ``tclsh flow/run.tcl``. The script runs the flow from
+synthesis to detailed routing in ``build/flow``, times the routed design at the
+slow and the fast corner, and prints the figures that the rows
+``logic_setup_slack``, ``logic_hold_slack`` and ``logic_route`` judge. The same
+script is the ``logic_flow`` bench of ``signoff/jurvo.toml``, which runs it
+once because it sets its own corners. It exits non-zero when a step fails or a
+figure cannot be read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``flow/config.mk``
+     - ORFS design configuration (``DESIGN_CONFIG``)
+   * - ``flow/jurvo_ctrl.sdc``
+     - clocks, analog port timing, crossings and derate
+   * - ``flow/post_cts.tcl``
+     - reads the SDC again on the built tree, then repairs setup and hold
+   * - ``flow/run.tcl``
+     - runs the flow, counts the routing violations and times both corners
+
+Clocks
+------
+
+The logic has three clocks. CLKI is the converter clock after clkgen. READY1
+and READY2 come from the ready cells of the two searches and are timed at the
+fastest period that the transistors give.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Port
+     - Period
+     - Source of the period
+   * - clki
+     - CLKI
+     - 50 ns
+     - CLK at 20 MHz
+   * - ready1
+     - READY1
+     - 3.15 ns
+     - shortest READY1 rise-to-rise time at ff, 3.152 ns
+   * - ready2
+     - READY2
+     - 3.15 ns
+     - READY1's figure; READY2's own shortest was 3.335 ns in the same run
+
+The periods and the analog port timing below come from a copy of the
+``dac_settle`` deck that also saves READY1, Q1, READY2, Q2, CLKC1, CLKC2 and
+the stage-2 top plates. The copy was run outside the repository, on a copy of
+``signoff/jurvo.toml`` whose ``dac_settle`` bench points at it, with
+``signoff sim <copy> dac_settle --corner ff --out <folder> -j 1`` and the same
+at ss. Each run holds two stage-1 searches (ten decisions) and one stage-2
+search (six decisions).
+
+Analog port timing
+------------------
+
+Each corner is timed against the analog cells at the matching transistor
+corner (slow Liberty against ss, fast Liberty against ff). Times are counted
+from the READY rise at the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+     - Use in the SDC
+   * - Q settled before READY rises, shortest over both stages
+     - 0.735 ns
+     - 0.135 ns
+     - Q1 and Q2 input delay, max
+   * - next comparator clock, shortest over both stages
+     - 3.622 ns
+     - 2.111 ns
+     - Q1 and Q2 input delay, min (Q cannot change before it); GO1, GO2 and
+       AMPREQ must arrive by then
+   * - latest UP1 or DN1 edge
+     - 1.55 ns
+     - 0.635 ns
+     - UP1 and DN1 output delay
+   * - latest UP2 or DN2 edge
+     - 1.985 ns
+     - 1.01 ns
+     - UP2 and DN2 output delay
+
+The latest UP or DN edge is found by delaying the simulated top-plate waveform
+after each decision until its movement over the 0.5 ns before the next
+comparator clock reaches 1 mV on stage 1 (the limit of ``dac_settle_movement``)
+or 16 mV on stage 2 (the same error at the converter input, after the gain of
+16). The shortest delay over the decisions is added to the switching time that
+the run itself used (the netlist's logic delay plus half the bridge's 80 ps
+edge). The comparator clock does not depend on the logic, because the sartimer
+starts its settle delay when READY falls.
+
+Every input is driven as by an ``inv_2``, which is about the strength of the
+ready, comparator and clkgen output stages, and every output is loaded with
+5 fF (one decoder, sartimer or clkgen gate). CLKI-launched outputs (SP, GO1,
+GO2, DOUT, DVALID) must settle within the half CLK period in which they were
+launched.
+
+Crossings and exceptions
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Paths
+     - Constraint
+     - Reason
+   * - CLKI registers to the search registers (clear1, clear2)
+     - 2 ns, clock latency ignored, no hold
+     - a clear is released at a CLKI edge, and the first READY after it comes
+       4.2 ns (stage 1) or 5.9 ns (stage 2) later at ff
+   * - search registers to the CLKI registers (d1_held, code)
+     - 10 ns, clock latency ignored, no hold
+     - the codes are taken 50 ns after the CLKI edge that starts the search,
+       and the last decision came 29.0 ns (stage 1) and 35.0 ns (stage 2)
+       after it at ss
+   * - done2 to UP2 and DN2
+     - 10 ns
+     - the return of cdac2 to VCM after the sixth decision is followed by no
+       comparator clock, and the next amplification starts 13.9 ns later at ff
+   * - GO1 and GO2 between CLKI and the ready clocks
+     - false path
+     - each output only combines a CLKI state with a search state, so it is
+       timed from each clock alone
+   * - PD
+     - false path
+     - PD sets the synchroniser and reaches the other registers through the
+       reset, which pd_sync holds for two CLKI edges after PD falls
+
+Corners and derate
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - Analog figures
+   * - slow
+     - ``sky130_fd_sc_hd__ss_n40C_1v60``
+     - ss
+   * - fast
+     - ``sky130_fd_sc_hd__ff_n40C_1v95``
+     - ff
+
+Each is the slower or faster of the kit's two files at that process and
+supply (a ``dfrtp_1`` gives 0.739 ns clock to Q at ss and -40 C against
+0.725 ns at 100 C, and 0.221 ns at ff and -40 C against 0.233 ns at 100 C).
+The SDC sets a 5 % derate, early and late, on cells and nets, so the flow's
+repairs see it too. ``run.tcl`` extracts the routed wiring with OpenRCX and
+times each corner in its own OpenROAD session with that corner's analog
+figures. The platform has one OpenRCX rule set, so both corners use nominal R
+and C. The flow's own session holds both corners and takes the tighter figure
+of each, which over-constrains the slow corner during repair.
+
+Flow settings
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``SYNTH_HDL_FRONTEND``
+     - slang
+     - SystemVerilog source
+   * - ``CORNERS``
+     - slow fast, with ``SLOW_LIB_FILES`` and ``FAST_LIB_FILES``
+     - the flow repairs both corners
+   * - ``HOLD_SLACK_MARGIN``
+     - 0.1 ns
+     - hold is repaired with some margin
+   * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
+     - 1, ``flow/post_cts.tcl``
+     - the SDC is read again on the built tree before repair; its path goes
+       under ``JURVO_SDC`` because ``SDC_FILE`` is unset by then
+   * - ``BUFFER_PORTS_ARGS``
+     - ``-inputs``
+     - an output buffer would add its delay to each decision
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 30 %, 0.55
+     - 198 cells after synthesis on a die of 89.5 um by 89.5 um
+   * - ``NUM_CORES``
+     - 1
+     - one thread
+
+The flow stops at the ``route`` target. Its finish stage (metal fill, final
+report, GDS) is not run, because the final report saves pictures through the
+GUI.
+
+Results
+-------
+
+The figures below were printed by
+``signoff sim signoff/jurvo.toml logic_flow --out <folder> -j 1`` on
+commit f292c32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - slow
+     - fast
+     - Printed
+     - Status
+   * - logic_setup_slack
+     - at least 0 ns
+     - -0.008 ns
+     - -0.047 ns
+     - -0.047 ns
+     - missed
+   * - logic_hold_slack
+     - at least 0 ns
+     - 0.562 ns
+     - 0.217 ns
+     - 0.217 ns
+     - met
+   * - logic_route
+     - 0
+     -
+     -
+     - 0
+     - met
+
+The setup row is missed on the decision inputs. At ff, Q2 settles 0.135 ns
+before READY2, and READY2 reaches the registers 0.20 ns after the pin, while
+the input buffers, the enable gate and the register's setup take 0.38 ns. At
+ss, Q2 reaches ``last2`` through a ``mux2_4`` of 0.66 ns and misses by 8 ps.
+A READY edge that comes later after Q, or a faster enable path, is needed.
+The run took 260 s of CPU (248.7 s user, 11.6 s sys, GNU time around
+``signoff sim``). Pin access (61 s in global routing, and again inside
+detailed routing's 90 s) and timing repair (36 s) take most of it.
+
+The routed logic loads the analog cells as follows (pin and wire
+capacitance at the slow corner): Q1 31 to 34 fF (two input buffers), Q2 5 fF,
+READY1 and READY2 13 to 14 fF, CLKI 16 to 17 fF, PD 3 fF.
+
+Clock to output
+---------------
+
+``run.tcl`` prints the longest delay at the slow corner
+(``clock_to_output_slow_ns``) and the shortest at the fast corner
+(``clock_to_output_fast_ns``) from the launching clock edge at the pin to the
+analog outputs, with the derate. The same run gave these delays by output
+group, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - From
+     - slow
+     - fast
+   * - UP1, DN1
+     - READY1 rise
+     - 1.26 to 1.51
+     - 0.42 to 0.50
+   * - UP2, DN2
+     - READY2 rise
+     - 1.51 to 1.97
+     - 0.49 to 0.64
+   * - AMPREQ
+     - READY1 rise
+     - 1.82 to 2.51
+     - 0.60 to 0.77
+   * - GO1
+     - READY1 rise
+     - 1.73 to 2.49
+     - 0.57 to 0.77
+   * - GO2
+     - READY2 rise
+     - 1.65 to 1.98
+     - 0.53 to 0.65
+   * - SP
+     - CLKI rise
+     - 1.98 to 2.33
+     - 0.66 to 0.78
+   * - GO1, GO2
+     - CLKI rise or fall
+     - 2.17 to 3.17
+     - 0.71 to 0.97
+
+The printed extremes are 3.171 ns (GO2 from the CLKI rise, slow) and 0.417 ns
+(DN1 from READY1, fast).
+
+What is not done
+----------------
+
+- The converter netlist still uses its Liberty estimate of the logic delay
+  (0.6, 0.35 and 0.25 ns for every output). The delays above, and the pin
+  loads, are not in the transistor runs yet, so the analog port timing was
+  measured with an unloaded Q and READY and the simulated logic delay.
+- The analog figures come from one deck at ss and ff, with three or four Q
+  changes for each stage. No crossed corner and no temperature other than the
+  corner's own was timed.
+- Both corners use nominal R and C.
+- No GDS is written, and the layout is not checked by DRC or LVS.
