@@ -292,5 +292,10 @@ and by small kit-device decks. Findings marked open stand in
        asserted in the middle of a search, with READY latched and the
        booster capacitors charged, is never simulated.
      - minor
-     - open: a wake-up case that asserts PD during a search.
-     - none yet; the logic testbench covers the logic's side.
+     - The wakeup deck powers down a second time 10 ns after a sampling
+       edge, in the middle of the stage-1 search, for 100 ns. The first
+       code after that release must meet the wake-up limits (project rows
+       wakeup_after_search_time and wakeup_after_search_error). At ss it
+       came 390.9 ns after the release, 1 LSB from the settled code
+       (signoff sim of the wakeup bench at ss).
+     - wakeup at every corner.
