@@ -123,6 +123,14 @@ signoff: all
 	  END { printf "sign-off CPU time in all: %.1f core-minutes (budget 200)\n", total / 60 }' build/signoff_cpu.txt; \
 	exit $$status
 
+# Datasheet curves from a finished sign-off and a model record (needs matplotlib)
+PLOT_RUNS ?= build/signoff
+MODEL_RECORD ?= build/model/sine_10msps.txt
+
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots.py $(PLOT_RUNS)/jurvo/spec $(PLOT_RUNS)/resamp/spec $(MODEL_RECORD)
+
 # Crossed corners, outside CI: each block's shortest benches
 crossed: all packages
 	tclsh benches/crossed.tcl
