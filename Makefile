@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all xschem rtl stimulus layout packages test check levels model model-params signoff crossed clean
+.PHONY: all xschem rtl stimulus layout packages test check levels model model-params logic-bench signoff crossed clean
 
 all: xschem rtl stimulus layout
 
@@ -74,6 +74,10 @@ logic-test: build/rtl/jurvo_ctrl_tb.vvp
 build/rtl/jurvo_ctrl_tb.vvp: rtl/jurvo_ctrl.sv rtl/jurvo_ctrl_cosim.sv tests/logic/jurvo_ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s jurvo_ctrl_tb -o $@ $^
+
+# Logic bench on the real-number model, with ideal blocks
+logic-bench:
+	tclsh tests/logic/run_model_bench.tcl build/logic_bench
 
 # Bench stimulus
 stimulus: build/stim/dc16.txt
