@@ -186,4 +186,179 @@ falls in power-down and in wake-up, so the bench does not print it.
 Results
 -------
 
-RESULTS
+The runs below were made on commit 5aea3dc. The fault run used a copy of
+that commit with ``tests/faults/correction_offset_15.patch`` applied. CPU time
+is user and system time of the whole command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 42 8 8 8
+
+   * - Run
+     - Command
+     - failures
+     - unknown_outputs
+     - CPU (s)
+   * - clean
+     - ``make logic-bench``
+     - 0
+     - 0
+     - 12.7
+   * - sign-off bench alone
+     - ``signoff sim signoff/jurvo.toml logic_bench --out OUT -j 1``
+     - 0
+     - 0
+     - 9.4
+   * - planted fault
+     - ``tclsh tests/logic/run_model_bench.tcl OUT`` in the patched copy
+     - 2748
+     - 0
+     - 12.4
+
+The sign-off run judged both rows, logic_bench and logic_reset, as met. The
+clean run converted 2819 samples, with 92 stage-1 decisions forced by the
+guard (five in each of the 16 conversions of case 8, and the first decision
+of each of the 12 ties) and 64 stage-2 decisions (four in each of the 16
+conversions of case 9). Every case failed under the planted fault, which
+turns each code between the clips one LSB high. The sign-off's own fault
+check (``signoff run --only faults``) was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 58 12 12 12
+
+   * - Case
+     - Name
+     - Codes checked
+     - Failures
+     - Failures with the fault
+   * - 1
+     - power-up, PD rises at 2 ns with CLK stopped, 20 MHz
+     - 19
+     - 0
+     - 19
+   * - 2
+     - every code at its centre, 20 MHz
+     - 1027
+     - 0
+     - 1026
+   * - 3
+     - stage-1 thresholds 1 mV either side, 20 MHz
+     - 65
+     - 0
+     - 65
+   * - 4
+     - code boundaries 0.05 LSB either side, 20 MHz
+     - 131
+     - 0
+     - 131
+   * - 5
+     - range ends and beyond them, 20 MHz
+     - 23
+     - 0
+     - 10
+   * - 6
+     - exact 0 V tie, 20 MHz
+     - 17
+     - 0
+     - 9
+   * - 7
+     - late decisions, comparator 0.2 ns inside the guard, 20 MHz
+     - 81
+     - 0
+     - 81
+   * - 8
+     - stage-1 comparator never answers, 20 MHz
+     - 35
+     - 0
+     - 35
+   * - 9
+     - stage-2 comparator never answers, 20 MHz
+     - 34
+     - 0
+     - 33
+   * - 10
+     - PD in a stage-1 search with CLK running, 20 MHz
+     - 17
+     - 0
+     - 17
+   * - 11
+     - PD in a stage-2 search with CLK running, 20 MHz
+     - 18
+     - 0
+     - 18
+   * - 12
+     - PD in a stage-1 search with CLK stopped high, 20 MHz
+     - 17
+     - 0
+     - 17
+   * - 13
+     - PD in a stage-2 search with CLK stopped low, 20 MHz
+     - 18
+     - 0
+     - 18
+   * - 14
+     - PD released 20 ps before a CLK rise, 20 MHz
+     - 18
+     - 0
+     - 18
+   * - 15
+     - PD released on a CLK rise, 20 MHz
+     - 18
+     - 0
+     - 18
+   * - 16
+     - PD released 20 ps after a CLK rise, 20 MHz
+     - 18
+     - 0
+     - 18
+   * - 17
+     - PD released 20 ps before a CLK fall, 20 MHz
+     - 18
+     - 0
+     - 18
+   * - 18
+     - PD released on a CLK fall, 20 MHz
+     - 18
+     - 0
+     - 18
+   * - 19
+     - PD released 20 ps after a CLK fall, 20 MHz
+     - 18
+     - 0
+     - 18
+   * - 20
+     - CLK changed to 40 MHz in power-down
+     - 19
+     - 0
+     - 19
+   * - 21
+     - every code at its centre, 40 MHz
+     - 1027
+     - 0
+     - 1026
+   * - 22
+     - stage-1 thresholds 1 mV either side, 40 MHz
+     - 65
+     - 0
+     - 65
+   * - 23
+     - range ends and beyond them, 40 MHz
+     - 23
+     - 0
+     - 11
+   * - 24
+     - exact 0 V tie, 40 MHz
+     - 10
+     - 0
+     - 6
+   * - 25
+     - PD in a stage-1 search with CLK running, 40 MHz
+     - 17
+     - 0
+     - 17
+   * - 26
+     - PD in a stage-2 search with CLK running, 40 MHz
+     - 17
+     - 0
+     - 17
