@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all xschem rtl stimulus layout packages test check levels model model-params signoff crossed flow clean
+.PHONY: all xschem rtl stimulus layout packages test check levels model model-params logic-bench signoff crossed flow clean
 
 all: xschem rtl stimulus layout
 
@@ -78,6 +78,10 @@ build/rtl/jurvo_ctrl_tb.vvp: rtl/jurvo_ctrl.sv rtl/jurvo_ctrl_cosim.sv tests/log
 # Conversion logic through the stock OpenROAD flow, timed at the slow and fast corners
 flow:
 	PDK_ROOT=$(PDK_ROOT) tclsh flow/run.tcl
+
+# Logic bench on the real-number model, with ideal blocks
+logic-bench:
+	tclsh tests/logic/run_model_bench.tcl build/logic_bench
 
 # Bench stimulus
 stimulus: build/stim/dc16.txt
