@@ -1,0 +1,358 @@
+Model parameters
+================
+
+The real-number model of Jurvo takes every analog figure from block
+simulations at the corner and mismatch sample of its run. The ``model`` bench
+of ``signoff/jurvo.toml`` runs ``model/bench.tcl``, which first runs
+``model/characterise.tcl`` and then the model on the parameter file that it
+writes. The characterisation simulates four decks from ``benches/model/``, each
+with the sign-off's device models (``$SIGNOFF_HEADER``) and cell netlists
+(``$SIGNOFF_NETLIST``), so the residue stage is its extracted layout and every
+other block is its schematic with estimated wire loads. Nothing is kept from
+one run to the next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Deck
+     - Circuit
+   * - residue
+     - The converter's stage-1 path as in ``residue_step``: clkgen, both
+       bootstrap switches, cdac1 with the stage-1 comparator on its top
+       plates, the residue stage, cdac2 with the stage-2 comparator, and the
+       references through 25 ohm and 1 nH onto refdecap. The input steps from
+       -0.5 V to +75 mV 4 ns into tracking, the search sets Vdac = +25 mV, and
+       the stage then amplifies for 220 ns while three requests are released
+       in turn (residues of +50, +25, -25 and -225 mV, 60, 60, 60 and 40 ns).
+   * - comparator
+     - Two decision loops (comparator, ready, sartimer) as in the converter,
+       the inputs fed through 10 kohm and loaded with 1.3 pF (stage 1) and
+       0.35 pF (stage 2), as the top plates load them.
+   * - guard
+     - A comparator held in reset, its ready cell and a sartimer, so that no
+       decision comes and the guard acts.
+   * - comparator_noise
+     - One comparator with its clock held high and both inputs at VCM, solved
+       with the sparse solver because KLU breaks ``.noise``.
+
+Running the characterisation
+----------------------------
+
+You run it through the sign-off, at one corner::
+
+    signoff sim signoff/jurvo.toml model --corner ss -j 1
+
+Each run writes ``params.txt``, the decks, their logs and the CPU time of each
+deck into its folder, ``spec/model/<corner>_sample_<n>/`` under the output
+folder (``spec/model/<corner>/`` with ``--samples 0``). The script stops with
+a non-zero exit and names the parameter when a deck fails, prints an ngspice
+error (a failed measure included), or gives a figure that is missing,
+repeated or out of range. Until ``model/run.tcl`` exists the bench fails after
+the characterisation, with a message that names the missing model.
+
+Parameters
+----------
+
+The file holds one ``name = value`` a line in SI units. Comment lines give the
+two sides of each top-plate parasitic, the split of the settle delay and how
+far the +50 mV window lies from the fitted gain and offset. The residue that
+``res_gain`` and ``res_offset`` refer to is the input less the DAC level of
+this sample, Vdac = sum(C_Pk (V_BPk - VCM)) / C_P - sum(C_Nk (V_BNk - VCM)) /
+C_N, where C_Pk and V_BPk are the units and bottom-plate voltage of group k
+and C_P is the sum of all 32 units of side P.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Parameter
+     - Deck
+     - Method
+   * - corner, sample
+     - none
+     - SIGNOFF_CORNER, and SIGNOFF_SEED (0 with nominal devices)
+   * - vdd, vrefp, vrefn, vcm
+     - none
+     - The corner's supply and reference parameters
+   * - cdac1_p_00 to cdac2_n_31
+     - residue
+     - Capacitance of each MIM unit instance in this run (``show c``), so each
+       unit carries its own mismatch draw. Units 00 to 15 are the bit-4 group
+       in instance order, then bit 3, bit 2, bit 1, bit 0 and the dummy
+   * - cdac1_top_parasitic
+     - residue
+     - Charge conservation across the bit-4 switch of the search:
+       sum(C_k dV_Bk) / dV_top less the 32 units, mean of the two sides. It
+       holds the wiring, the top-plate switches, the comparator's inputs in
+       reset and the residue stage switched off (Cf to its held outputs)
+   * - cdac2_top_parasitic
+     - residue
+     - The same across a bit-4 request while stage 2 holds
+   * - sample_tau
+     - residue
+     - Voltage across the bit-4 units while tracking the input step through
+       50 ohm; time between the last crossings of 10 % and 1 % of the step,
+       over ln 10
+   * - sample_noise
+     - none
+     - kT/C estimate: sqrt(sum over sides of kT (C + C_top) / C^2), with C the
+       side's 32 units and C_top cdac1_top_parasitic, at the corner's
+       temperature
+   * - comp_offset1, comp_offset2
+     - comparator
+     - Bisection in 15 steps from +-100 mV of the first decision after
+       enable; the value is V(INP) - V(INN) at which Q changes. In the
+       converter the stage-1 comparator's INP is the N top plate
+   * - comp_delay
+     - comparator
+     - CLKC rise to the first output rise, 1 mV either side of each trip
+       point, mean of both signs and both comparators
+   * - comp_regeneration_tau
+     - comparator
+     - Decision time at 0.1 mV less that at 1 mV (same means), over ln 10
+   * - settle_delay
+     - comparator
+     - Output rise to the loop's next CLKC rise at 1 mV: ready detector,
+       clock fall, reset and the sartimer's own delay, so that a decision
+       cycle is comp_delay plus settle_delay
+   * - guard_delay
+     - guard
+     - CLKC rise to FORCE rise
+   * - comp_noise
+     - comparator_noise
+     - ``.noise``, input-referred, from 1 kHz to 1/(2 comp_delay), at the
+       balanced operating point with the clock high
+   * - res_gain
+     - residue
+     - Output change over residue change between the +25 mV and -25 mV
+       windows, each output averaged over the last 20 ns of its window
+   * - res_offset
+     - residue
+     - Mean over those windows of output / res_gain less the residue
+   * - res_slew
+     - residue
+     - 60 % of the +50 mV step over the time from its 20 % to its 80 % crossing
+   * - res_delay
+     - residue
+     - AMP rise to the start of the slew, the 20 % crossing extrapolated back
+       along the slew to the starting output
+   * - res_tau
+     - residue
+     - Last exit from the 10 % band less the last exit from the 1 % band of the
+       +50 mV step, over ln 10
+   * - res_swing
+     - residue
+     - Magnitude of the output 40 ns after the residue jumps to -225 mV, which
+       asks for -3.6 V
+   * - ref_tau
+     - residue
+     - VREFP - VREFN after the bit-4 switch: last crossings of 50 % and 10 % of
+       its dip, over ln 5
+   * - ref_kick
+     - residue
+     - The dip of VREFP - VREFN over the 16 units switched on each side
+
+Results
+-------
+
+The table gives the values of ``signoff sim signoff/jurvo.toml model --corner
+C -j 1`` for C = tt, ss and ff, and of the same command at tt with
+``--samples 0`` (nominal devices), on commit 2b223ce. Each corner ran its two
+mismatch samples, shown as sample 1 / sample 2. The unit figures are the mean
+of the 32 units of side P, and the spread the standard deviation of all 64
+units over their mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 20 20 20
+
+   * - Parameter
+     - tt, nominal
+     - tt
+     - ss
+     - ff
+   * - cdac1 unit (fF)
+     - 32.81
+     - 32.80 / 32.81
+     - 38.31 / 38.32
+     - 27.84 / 27.85
+   * - cdac1 unit spread (%)
+     - 0
+     - 0.105 / 0.107
+     - 0.103 / 0.104
+     - 0.108 / 0.109
+   * - cdac2 unit (fF)
+     - 9.245
+     - 9.248 / 9.237
+     - 11.24 / 11.23
+     - 7.519 / 7.511
+   * - cdac2 unit spread (%)
+     - 0
+     - 0.226 / 0.243
+     - 0.217 / 0.232
+     - 0.237 / 0.254
+   * - cdac1_top_parasitic (fF)
+     - 219.3
+     - 219.2 / 219.2
+     - 235.6 / 236.1
+     - 205.5 / 205.5
+   * - cdac2_top_parasitic (fF)
+     - 31.14
+     - 31.13 / 31.15
+     - 31.54 / 31.55
+     - 31.84 / 31.89
+   * - sample_tau (ns)
+     - 0.535
+     - 0.537 / 0.550
+     - 0.631 / 0.628
+     - 0.442 / 0.455
+   * - sample_noise (uV rms), estimate
+     - 97.7
+     - 97.7 / 97.7
+     - 79.1 / 79.1
+     - 116.9 / 116.9
+   * - comp_offset1 (mV)
+     - 0.003
+     - -5.57 / 1.96
+     - -5.35 / 2.14
+     - -5.34 / 1.30
+   * - comp_offset2 (mV)
+     - 0.003
+     - -6.13 / -1.53
+     - -5.84 / -1.75
+     - -6.03 / -1.58
+   * - comp_noise (mV rms), estimate
+     - 0.302
+     - 0.301 / 0.302
+     - 0.221 / 0.221
+     - 0.399 / 0.400
+   * - comp_delay (ns)
+     - 0.681
+     - 0.681 / 0.680
+     - 0.950 / 0.948
+     - 0.549 / 0.548
+   * - comp_regeneration_tau (ps)
+     - 53.1
+     - 57.3 / 52.5
+     - 222.0 / 207.2
+     - 36.8 / 36.1
+   * - settle_delay (ns)
+     - 3.44
+     - 3.40 / 3.47
+     - 4.61 / 4.73
+     - 2.76 / 2.81
+   * - guard_delay (ns)
+     - 3.23
+     - 3.18 / 3.13
+     - 5.07 / 5.00
+     - 2.42 / 2.39
+   * - res_gain
+     - 15.157
+     - 15.170 / 15.156
+     - 15.321 / 15.313
+     - 14.841 / 14.836
+   * - res_offset (mV)
+     - -0.09
+     - 0.55 / -0.38
+     - 0.32 / -0.24
+     - 0.94 / 0.10
+   * - res_slew (V/ns)
+     - 0.188
+     - 0.189 / 0.183
+     - 0.077 / 0.067
+     - 0.162 / 0.157
+   * - res_delay (ns)
+     - 3.36
+     - 3.29 / 3.37
+     - 4.79 / 4.72
+     - 2.45 / 2.50
+   * - res_tau (ns)
+     - 1.46
+     - 1.41 / 1.62
+     - 10.3 / 14.0
+     - 1.12 / 1.20
+   * - res_swing (V)
+     - 1.800
+     - 1.800 / 1.800
+     - 1.584 / 1.585
+     - 1.953 / 1.953
+   * - ref_tau (ns)
+     - 0.293
+     - 0.294 / 0.294
+     - 0.361 / 0.361
+     - 0.250 / 0.250
+   * - ref_kick (mV a unit)
+     - 0.928
+     - 0.947 / 0.939
+     - 0.785 / 0.790
+     - 1.080 / 1.068
+   * - CPU time (s)
+     - 103
+     - 104 / 109
+     - 101 / 112
+     - 115 / 129
+
+The residue deck takes 70 to 80 s of CPU, the comparator deck 29 to 47 s, the
+guard deck about 2 s and the noise deck under 1 s. Two runs shared the
+machine at a time, so these times are on the high side. A whole
+characterisation stays under 3 core-minutes at ss. The sndr rows run the
+``model`` bench on two samples at ss, which adds about 4 core-minutes to the
+sign-off.
+
+Several figures miss the block budgets of the Jurvo architecture, sections
+Blocks and Budgets. They are given as the blocks produce them.
+
+- ``res_gain`` is 15.16 at tt, 15.32 at ss and 14.84 at ff, 4 to 7 % under
+  16 against a gain error budget of 1 %. The extracted stage has 2.45 fF
+  from each top plate to its output beside Cf, which alone costs 3.1 % at ss,
+  3.6 % at tt and 4.2 % at ff. The remaining 1.2 to 3.2 %, largest at ff, was
+  not traced further.
+- At ss the output still rings by 5 to 7 mV at a period of about 10 ns 50 ns
+  after a step, so ``res_tau`` there is the decay of that ringing (10 to
+  14 ns against 1.1 to 1.6 ns at tt and ff). The averaged outputs that give
+  ``res_gain`` still hold part of this ringing, by an amount that was not
+  measured.
+- A decision cycle (``comp_delay`` plus ``settle_delay``) is 5.6 to 5.7 ns at
+  ss against 4.3 ns in the budget. The comparator itself meets its 1.2 ns,
+  but the ready detector takes 0.94 ns against 0.2 ns.
+- The guard forces 5.0 to 5.1 ns after the clock at ss, about 3.2 ns after a
+  1 mV decision reaches READY, where the budget asks for 2 ns.
+
+Estimates and limits
+--------------------
+
+``comp_noise`` and ``sample_noise`` are estimates. The comparator's figure
+comes from ``.noise`` at a DC operating point (clock high, both sides of the
+latch near 1.4 V) that stands in for its evaluation phase, integrated over the
+bandwidth of one decision. ``sample_noise`` is a kT/C figure from the
+capacitances of the run, not from ``.noise``. The bootstrap capacitor and the
+top-plate switch's booster hold no charge in a DC operating point. In a trial
+deck at ss the top-plate switch had 0.55 V of gate drive there, and ``.noise``
+put 99 % of the held charge's noise power below 1 MHz, which a tracking
+switch never shows.
+
+The top-plate parasitic is not linear. At ss the bit-4 step gives 182 fF on
+the side whose top plate rises and 290 fF on the side that falls (tt 208 and
+230 fF, ff 201 and 210 fF). The parameter is the mean of the two.
+
+``ref_kick`` is taken at the bit-4 switch. A smaller group draws more charge
+for each unit, because its own top-plate step is smaller, so the bit-3 switch
+dips the reference by about 1.1 mV a unit at ss.
+
+``res_swing`` at ss is still rising by about 3 mV/ns when it is read, so it is
+a lower bound there.
+
+The amplification windows of the residue deck last 60 ns, longer than the
+converter's 45 ns, so that ``res_gain`` and ``res_offset`` are close to
+settled figures (apart from the ringing at ss) and the settling within the
+converter's window is left to ``res_delay``, ``res_slew`` and ``res_tau``.
+
+ngspice draws the mismatch of each instance in netlist order, so a sample of
+these decks does not hold the same draws as the converter benches with the
+same seed.
+
+The parameter file has no figure for the residue stage's own noise, the
+auto-zero kT/C, the comparator's kickback or the first decision's longer
+settle delay after HOLD rises, so the model cannot take these from the
+characterisation.
