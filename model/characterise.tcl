@@ -233,7 +233,7 @@ if {[regexp -nocase {\.param\s+MC_MM_SWITCH\s*=\s*0\M} $header_text]} {
 }
 
 # Run the residue stage in the converter's loads
-purpose {cdac1 and cdac2 units and parasitics, sample_tau, ref_kick, ref_tau, res_*}
+purpose {cdac1_* cdac2_* sample_tau ref_kick ref_tau res_*}
 set residue [run_deck residue]
 set log [lindex $residue 1]
 
