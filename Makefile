@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all xschem rtl stimulus layout packages test check levels model model-params logic-bench signoff crossed flow clean
+.PHONY: all xschem rtl stimulus layout packages test check levels model model-params logic-bench signoff agreement crossed flow clean
 
 all: xschem rtl stimulus layout
 
@@ -134,6 +134,12 @@ MODEL_RECORD ?= build/model/sine_10msps.txt
 .PHONY: plots
 plots:
 	$(PYTHON) doc/plots.py $(PLOT_RUNS)/jurvo/spec $(PLOT_RUNS)/resamp/spec $(MODEL_RECORD)
+
+# Model against transistors on the 16 levels at tt, ss and ff, outside CI
+agreement: all packages
+	@status=0; for corner in tt ss ff; do \
+	  signoff sim benches/agreement.toml agreement --corner $$corner --out build/agreement/$$corner -j 1 || status=1; \
+	done; exit $$status
 
 # Crossed corners, outside CI: each block's shortest benches
 crossed: all packages

@@ -435,3 +435,33 @@ The model's shortest amplification window at ss, 46.9 ns, is longer than the
 44.2 ns that the transistor converter's dc16 run gave, because the model's
 decisions on large inputs are faster than the 5.35 ns decision from which
 ``comp_delay`` was taken.
+
+Agreement with the transistors
+------------------------------
+
+``model/agreement.tcl`` characterises the blocks at a corner with nominal
+devices, converts the 16 levels of ``tests/cases/dc16_levels.txt`` on the
+transistor converter (the dc16 deck, with the drawn residue stage extracted)
+and in the model with its noise off, and prints the largest difference as
+``max_error_lsb``. ``make agreement`` runs it at tt, ss and ff through
+``benches/agreement.toml``. It is not part of the sign-off yet, because its
+three converter runs would take the sign-off over its CPU budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - max_error_lsb
+     - Where the two differ most
+   * - tt
+     - 1
+     - 1 LSB on five levels
+   * - ss
+     - 4
+     - -0.78 V: 16 on transistors, 12 in the model
+   * - ff
+     - 2
+     - 2 LSB at -0.68 V and +0.57 V
+
+These figures come from ``signoff sim benches/agreement.toml agreement`` at
+each corner on commit edc1cd3 (the specification's limit is 1 LSB).
