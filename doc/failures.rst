@@ -382,3 +382,10 @@ named are scratch runs of one cell at one corner unless a bench is named.
        output parks in the dead zone. dc16 at tt with nominal devices gives
        0.50 LSB, and the two tolerances now agree within 1 LSB on every
        level.
+   * - cdac1, cdac2 build
+     - With make -j, xschem stopped on the DAC slice with "Unmatched
+       subcircuit schematic pin direction" for UP, DN and HOLD, and the
+       failed netlist stayed behind for the next make. The symbol declared
+       the three inputs as inout while the schematic has input pins.
+     - The symbol's pins are inputs, xschem runs one schematic at a time
+       under a lock, and make deletes a target whose recipe fails.
