@@ -57,6 +57,25 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-png: build/layout/resamp.gds
 	$(KLAYOUT_PYTHON) doc/resamp_layout.py
 
+# Schematic pictures for the documentation
+# xschem draws only on a display, so it runs under xvfb-run (apt package xvfb).
+SCHEMATIC_PNGS := doc/resamp_schematic.png doc/comparator_schematic.png
+PNG_SIZE_resamp := 3200 2400
+PNG_SIZE_comparator := 3200 2100
+
+.PHONY: schematic-png
+schematic-png: $(SCHEMATIC_PNGS)
+
+doc/%_schematic.png: xschem/%.sch
+	@mkdir -p build/xschem build/xschem_home/.xschem
+	@echo "picture $*"
+	@rm -f $@
+	@cd xschem && HOME=$(abspath build/xschem_home) flock ../build/xschem/.lock xvfb-run -a xschem \
+	  --rcfile $(XSCHEMRC) -q --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print png $(abspath $@) $(PNG_SIZE_$*); exit' \
+	  $*.sch >../build/xschem/$*_png.log 2>&1 || true
+	@test -s $@ || { echo "xschem drew no picture of $*"; cat build/xschem/$*_png.log; exit 1; }
+
 # Conversion logic for d_cosim
 rtl: build/rtl/jurvo_ctrl.vvp
 

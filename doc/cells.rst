@@ -73,6 +73,29 @@ Cell ports
      - VREFP VREFN VCM VSS
      - MIM decoupling of the three references.
 
+Schematics
+----------
+
+The ring amplifier and the comparator are drawn with the signal flowing from
+left to right, real wires along the signal path, and the supply labels at the
+top and bottom of each stack. The text beside a device gives the reason for
+its size. The ring amplifier is drawn as two halves, P above N, with the
+devices that both halves share (the CMFB tail, the tail switches and the CMFB
+switches) in the P half. Its enable logic and its estimated wire loads are
+drawn below.
+
+.. image:: resamp_schematic.png
+
+.. image:: comparator_schematic.png
+
+Both files are written by ``xschem/draw_schematics.py``, which holds every
+device's size and connections and the reason for its size. To change either
+cell, you edit the script and run ``python3 xschem/draw_schematics.py``,
+because an edit made in xschem is overwritten by the next run. The script
+stops if a pin or a wire end touches a wire of another net. ``make
+schematic-png`` redraws the two pictures and needs ``xvfb-run`` (apt package
+xvfb).
+
 Conversion logic
 ----------------
 

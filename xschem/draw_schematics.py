@@ -38,9 +38,8 @@ def num(value):
 
 
 class Sheet:
-    def __init__(self, cell, title):
+    def __init__(self, cell):
         self.cell = cell
-        self.title = title
         self.devices = {}
         self.order = []
         self.ports = []
@@ -192,7 +191,7 @@ class Sheet:
 # Ring amplifier
 
 def resamp():
-    sheet = Sheet('resamp', 'Ring amplifier')
+    sheet = Sheet('resamp')
     for index, (net, symbol) in enumerate([
             ('TOPP', 'iopin'), ('TOPN', 'iopin'), ('VOUTP', 'opin'), ('VOUTN', 'opin'),
             ('AMP', 'ipin'), ('AZ', 'ipin'), ('PD', 'ipin'), ('VCM', 'iopin'),
@@ -286,12 +285,12 @@ def resamp():
 
     # Estimated wire loads
     loads = [f'CW{i}{s}' for s in 'PN' for i in range(1, 7)] + [f'CW{i}' for i in range(7, 14)]
-    sheet.text('estimated wire loads (removed from the drawn stage)', 2600, 2500, 0.4)
+    sheet.text('estimated wire loads (removed from the drawn stage)', 3000, 2500, 0.4)
     for index, name in enumerate(loads):
-        sheet.place(name, 2640 + 200 * (index % 10), 2620 + 160 * (index // 10))
+        sheet.place(name, 3040 + 200 * (index % 10), 2620 + 160 * (index // 10))
 
     sheet.text('Ring amplifier of the residue stage', 0, -1000, 0.8)
-    sheet.text('Written by xschem/draw_schematics.py: change the drawing there and rerun it.',
+    sheet.text('Written by xschem/draw_schematics.py. Change the drawing there and rerun it.',
                0, -920, 0.35)
     return sheet
 
@@ -456,6 +455,229 @@ def enable_logic(sheet, y0):
         at(name, 220, 300 + 40 * index)
 
 
+def inverter(sheet, pmos, nmos, x, y, source, sink, name_output=True):
+    w = sheet.wire
+    sheet.place(pmos, x, y - 80)
+    sheet.place(nmos, x, y + 80)
+    w(source, (x - 20, y - 80), (x - 20, y), (x - 20, y + 80))
+    w(source, (x - 80, y), (x - 20, y))
+    w(sink, (x + 20, y - 50), (x + 20, y), (x + 20, y + 50))
+    w(sink, (x + 20, y), (x + 100, y))
+    if name_output:
+        sheet.label(sink, x + 100, y)
+
+
+# StrongARM comparator
+
+def comparator():
+    sheet = Sheet('comparator')
+    for index, (net, symbol) in enumerate([
+            ('INP', 'ipin'), ('INN', 'ipin'), ('CLKC', 'ipin'), ('FORCE', 'ipin'),
+            ('OUTP', 'opin'), ('OUTN', 'opin'), ('Q', 'opin'), ('VDD', 'iopin'),
+            ('VSS', 'iopin')], 1):
+        sheet.port(f'p{index}', f'{symbol}.sym', net)
+
+    # Device table, in netlist order
+    for row in [
+            ('M1', 'nfet_01v8', 2, 0.15, 'TAIL', 'CLKC', 'VSS', 'VSS', 'tail switch'),
+            ('M3', 'nfet_01v8_lvt', 7, 0.7, 'DP', 'INP', 'TAIL', 'VSS', 'pair area sets the offset'),
+            ('M4', 'nfet_01v8_lvt', 7, 0.7, 'DN', 'INN', 'TAIL', 'VSS', 'pair area sets the offset'),
+            ('M5', 'nfet_01v8', 1, 0.15, 'XP', 'XN', 'DP', 'VSS', 'latch'),
+            ('M6', 'nfet_01v8', 1, 0.15, 'XN', 'XP', 'DN', 'VSS', 'latch'),
+            ('M7', 'pfet_01v8', 1, 0.15, 'XP', 'XN', 'VDD', 'VDD', 'latch'),
+            ('M8', 'pfet_01v8', 1, 0.15, 'XN', 'XP', 'VDD', 'VDD', 'latch'),
+            ('M9', 'pfet_01v8', 1, 0.15, 'XP', 'CLKC', 'VDD', 'VDD', 'reset'),
+            ('M10', 'pfet_01v8', 1, 0.15, 'XN', 'CLKC', 'VDD', 'VDD', 'reset'),
+            ('M11', 'pfet_01v8', 0.5, 0.15, 'DP', 'CLKC', 'VDD', 'VDD', 'reset'),
+            ('M12', 'pfet_01v8', 0.5, 0.15, 'DN', 'CLKC', 'VDD', 'VDD', 'reset'),
+            ('M15', 'nfet_01v8', 0.42, 0.15, 'XN', 'FORCE', 'VSS', 'VSS', 'ends a tie towards OUTN'),
+            ('M16', 'nfet_01v8', 0.42, 0.15, 'XP', 'VSS', 'VSS', 'VSS', 'dummy for M15'),
+            ('M17', 'pfet_01v8', 0.75, 0.18, 'OUTP', 'XP', 'VDD', 'VDD', 'low threshold'),
+            ('M18', 'nfet_01v8', 1, 0.15, 'OUTP', 'XP', 'VSS', 'VSS', 'low threshold'),
+            ('M19', 'pfet_01v8', 0.75, 0.18, 'OUTN', 'XN', 'VDD', 'VDD', 'low threshold'),
+            ('M20', 'nfet_01v8', 1, 0.15, 'OUTN', 'XN', 'VSS', 'VSS', 'low threshold'),
+            ('M21', 'pfet_01v8', 0.84, 0.18, 'OPB', 'OUTP', 'VDD', 'VDD', 'inverter'),
+            ('M22', 'nfet_01v8', 0.42, 0.15, 'OPB', 'OUTP', 'VSS', 'VSS', 'inverter'),
+            ('M23', 'pfet_01v8', 0.84, 0.18, 'ONB', 'OUTN', 'VDD', 'VDD', 'matches the load of M21 and M22'),
+            ('M24', 'nfet_01v8', 0.42, 0.15, 'ONB', 'OUTN', 'VSS', 'VSS', 'matches the load of M21 and M22'),
+            ('M25', 'pfet_01v8', 2, 0.18, 'Q', 'OPB', 'VDD', 'VDD', 'sets Q'),
+            ('M26', 'nfet_01v8', 1, 0.15, 'Q', 'OUTN', 'VSS', 'VSS', 'clears Q'),
+            ('M53', 'nfet_01v8', 1, 0.15, 'VSS', 'OUTP', 'VSS', 'VSS', 'matches the load of M26'),
+            ('M27', 'pfet_01v8', 0.42, 0.18, 'QK', 'Q', 'VDD', 'VDD', 'keeper'),
+            ('M28', 'nfet_01v8', 0.42, 0.15, 'QK', 'Q', 'VSS', 'VSS', 'keeper'),
+            ('M39', 'pfet_01v8', 0.42, 0.5, 'Q', 'QK', 'VDD', 'VDD', 'weak keeper'),
+            ('M40', 'nfet_01v8', 0.42, 0.5, 'Q', 'QK', 'VSS', 'VSS', 'weak keeper'),
+            ('M29', 'pfet_01v8', 1, 0.18, 'AP', 'XP', 'VDD', 'VDD', 'tie detect, threshold above the tie level'),
+            ('M30', 'nfet_01v8', 0.42, 0.15, 'AP', 'XP', 'AP1', 'VSS', 'tie detect, threshold above the tie level'),
+            ('M47', 'nfet_01v8', 0.42, 0.15, 'AP1', 'XP', 'VSS', 'VSS', 'stacked, so the threshold follows the latch NMOS'),
+            ('M31', 'pfet_01v8', 1, 0.18, 'AN', 'XN', 'VDD', 'VDD', 'tie detect, threshold above the tie level'),
+            ('M32', 'nfet_01v8', 0.42, 0.15, 'AN', 'XN', 'AN1', 'VSS', 'tie detect, threshold above the tie level'),
+            ('M48', 'nfet_01v8', 0.42, 0.15, 'AN1', 'XN', 'VSS', 'VSS', 'stacked, so the threshold follows the latch NMOS'),
+            ('M54', 'pfet_01v8', 0.84, 0.18, 'APB', 'AP', 'VDD', 'VDD', 'gain after the detector'),
+            ('M55', 'nfet_01v8', 0.42, 0.15, 'APB', 'AP', 'VSS', 'VSS', 'gain after the detector'),
+            ('M56', 'pfet_01v8', 0.84, 0.18, 'ANB', 'AN', 'VDD', 'VDD', 'gain after the detector'),
+            ('M57', 'nfet_01v8', 0.42, 0.15, 'ANB', 'AN', 'VSS', 'VSS', 'gain after the detector'),
+            ('M58', 'pfet_01v8', 0.84, 0.18, 'AP2', 'APB', 'VDD', 'VDD', 'gain after the detector'),
+            ('M59', 'nfet_01v8', 0.42, 0.15, 'AP2', 'APB', 'VSS', 'VSS', 'gain after the detector'),
+            ('M60', 'pfet_01v8', 0.84, 0.18, 'AN2', 'ANB', 'VDD', 'VDD', 'gain after the detector'),
+            ('M61', 'nfet_01v8', 0.42, 0.15, 'AN2', 'ANB', 'VSS', 'VSS', 'gain after the detector'),
+            ('M33', 'pfet_01v8', 1, 0.18, 'GO', 'CLKC', 'VDD', 'VDD', 'release in reset'),
+            ('M34', 'pfet_01v8', 1, 0.18, 'GO', 'FORCEB', 'VDD', 'VDD', 'release on FORCE'),
+            ('M35', 'nfet_01v8', 1, 0.15, 'GO', 'AP2', 'R1', 'VSS', 'freeze'),
+            ('M36', 'nfet_01v8', 1, 0.15, 'R1', 'AN2', 'R2', 'VSS', 'freeze'),
+            ('M51', 'nfet_01v8', 1, 0.15, 'GO', 'AN2', 'R3', 'VSS', 'mirror of M35 and M36, so AP and AN see the same load'),
+            ('M52', 'nfet_01v8', 1, 0.15, 'R3', 'AP2', 'R2', 'VSS', 'mirror of M35 and M36, so AP and AN see the same load'),
+            ('M45', 'nfet_01v8', 2, 0.15, 'R2', 'FORCEB', 'VSS', 'VSS', 'freeze'),
+            ('M37', 'pfet_01v8', 0.42, 0.5, 'GO', 'FRZ', 'VDD', 'VDD', 'weak keeper'),
+            ('M38', 'nfet_01v8', 0.42, 0.5, 'GO', 'FRZ', 'VSS', 'VSS', 'weak keeper'),
+            ('M41', 'pfet_01v8', 0.42, 0.18, 'FRZ', 'GO', 'VDD', 'VDD', 'keeper'),
+            ('M42', 'nfet_01v8', 0.42, 0.15, 'FRZ', 'GO', 'VSS', 'VSS', 'keeper'),
+            ('M43', 'pfet_01v8', 0.42, 0.18, 'FORCEB', 'FORCE', 'VDD', 'VDD', 'inverter'),
+            ('M44', 'nfet_01v8', 0.42, 0.15, 'FORCEB', 'FORCE', 'VSS', 'VSS', 'inverter'),
+            ('M13', 'pfet_01v8', 1.5, 0.15, 'XP', 'GO', 'VDD', 'VDD', 'holds a tie in reset'),
+            ('M14', 'pfet_01v8', 1.5, 0.15, 'XN', 'GO', 'VDD', 'VDD', 'holds a tie in reset')]:
+        sheet.mos(*row)
+    for index, (value, net) in enumerate([('0.5f', 'DP'), ('0.5f', 'DN'), ('0.5f', 'XP'),
+                                          ('0.5f', 'XN'), ('1f', 'OUTP'), ('1f', 'OUTN'),
+                                          ('1f', 'Q')], 1):
+        sheet.wirecap(f'C{index}', value, net)
+
+    w = sheet.wire
+    at = sheet.place
+
+    # Input pair, latch and reset switches
+    sheet.text('latch', -700, -440, 0.6)
+    at('M7', 400, -240)
+    at('M5', 400, -80)
+    at('M3', 400, 80)
+    at('M8', 1000, -240, 0, 1)
+    at('M6', 1000, -80, 0, 1)
+    at('M4', 1000, 80, 0, 1)
+    at('M1', 680, 240)
+    at('p1', 300, 80)
+    at('p2', 1100, 80)
+    at('p3', 600, 240)
+    w('INP', (300, 80), (380, 80))
+    w('INN', (1020, 80), (1100, 80))
+    w('CLKC', (600, 240), (660, 240))
+    w('XP', (420, -210), (420, -110))
+    w('XN', (980, -210), (980, -110))
+    w('DP', (420, -50), (420, 0), (420, 50))
+    w('DN', (980, -50), (980, 0), (980, 50))
+    w('TAIL', (420, 110), (420, 160), (700, 160), (980, 160), (980, 110))
+    w('TAIL', (700, 160), (700, 210))
+    w('XN', (380, -240), (380, -140), (380, -80))
+    w('XP', (1020, -240), (1020, -160), (1020, -80))
+    w('XP', (420, -160), (1020, -160))
+    w('XN', (980, -140), (380, -140))
+    at('M9', 100, -240)
+    at('M11', 100, -30)
+    at('M13', -300, -240)
+    at('M16', -300, -80)
+    w('XP', (-280, -210), (-280, -180), (420, -180))
+    w('XP', (120, -210), (120, -180))
+    w('XP', (-280, -110), (-280, -180))
+    w('DP', (120, 0), (420, 0))
+    at('M10', 1300, -240, 0, 1)
+    at('M12', 1300, -30, 0, 1)
+    at('M14', 1800, -240, 0, 1)
+    at('M15', 1800, -80, 0, 1)
+    w('XN', (980, -180), (2000, -180))
+    w('XN', (1280, -210), (1280, -180))
+    w('XN', (1780, -210), (1780, -180))
+    w('XN', (1780, -110), (1780, -180))
+    w('DN', (1280, 0), (980, 0))
+
+    # Output inverters
+    sheet.text('outputs', 2200, -840, 0.6)
+    w('XP', (300, -180), (300, -520), (2220, -520))
+    w('XN', (2000, -180), (2000, 520), (2220, 520))
+    inverter(sheet, 'M17', 'M18', 2300, -520, 'XP', 'OUTP', False)
+    inverter(sheet, 'M19', 'M20', 2300, 520, 'XN', 'OUTN', False)
+    w('OUTP', (2400, -520), (3120, -520))
+    w('OUTN', (2400, 520), (3120, 520))
+    at('p5', 2560, -720)
+    w('OUTP', (2560, -520), (2560, -720))
+    at('p6', 2560, 720)
+    w('OUTN', (2560, 520), (2560, 720))
+    at('M53', 2800, -380)
+    w('OUTP', (2700, -520), (2700, -380), (2780, -380))
+    inverter(sheet, 'M21', 'M22', 3200, -520, 'OUTP', 'OPB', False)
+    inverter(sheet, 'M23', 'M24', 3200, 520, 'OUTN', 'ONB')
+
+    # Output latch and its keeper
+    at('M25', 3800, -80)
+    at('M26', 3800, 80)
+    w('OPB', (3300, -520), (3600, -520), (3600, -80), (3780, -80))
+    w('OUTN', (2800, 520), (2800, 280), (3600, 280), (3600, 80), (3780, 80))
+    w('Q', (3820, -50), (3820, 0), (3820, 50))
+    w('Q', (3820, 0), (4220, 0))
+    inverter(sheet, 'M27', 'M28', 4300, 0, 'Q', 'QK', False)
+    w('QK', (4400, 0), (4620, 0))
+    inverter(sheet, 'M39', 'M40', 4700, 0, 'QK', 'Q', False)
+    w('Q', (4800, 0), (4800, 300), (4000, 300), (4000, 0))
+    at('p7', 4100, -200)
+    w('Q', (4100, 0), (4100, -200))
+
+    # Tie detection and release
+    sheet.text('tie detection', -700, 900, 0.6)
+    for y, source, top, bottom, middle, first, second, final, gains in (
+            (1300, 'XP', 'M29', 'M47', 'M30', 'AP', 'APB', 'AP2', ('M54', 'M55', 'M58', 'M59')),
+            (1900, 'XN', 'M31', 'M48', 'M32', 'AN', 'ANB', 'AN2', ('M56', 'M57', 'M60', 'M61'))):
+        at(top, 700, y - 100)
+        at(middle, 700, y + 60)
+        at(bottom, 700, y + 220)
+        w(source, (680, y - 100), (680, y), (680, y + 60), (680, y + 220))
+        w(source, (620, y), (680, y))
+        sheet.label(source, 620, y, False)
+        w(first, (720, y - 70), (720, y), (720, y + 30))
+        w(first, (720, y), (1220, y))
+        w(first + '1', (720, y + 90), (720, y + 190))
+        inverter(sheet, gains[0], gains[1], 1300, y, first, second, False)
+        w(second, (1400, y), (1820, y))
+        inverter(sheet, gains[2], gains[3], 1900, y, second, final)
+
+    at('M33', 2700, 1360)
+    at('M34', 3060, 1360)
+    at('M35', 2700, 1520)
+    at('M36', 2700, 1680)
+    at('M51', 3060, 1520)
+    at('M52', 3060, 1680)
+    at('M45', 2880, 1840)
+    w('GO', (2720, 1390), (2720, 1420), (3080, 1420), (3080, 1390))
+    w('GO', (2720, 1420), (2720, 1490))
+    w('GO', (3080, 1420), (3080, 1490))
+    w('R1', (2720, 1550), (2720, 1650))
+    w('R3', (3080, 1550), (3080, 1650))
+    w('R2', (2720, 1710), (2720, 1740), (2900, 1740), (3080, 1740), (3080, 1710))
+    w('R2', (2900, 1740), (2900, 1810))
+    w('GO', (3080, 1420), (3500, 1420))
+    inverter(sheet, 'M41', 'M42', 3580, 1420, 'GO', 'FRZ', False)
+    w('FRZ', (3680, 1420), (3900, 1420))
+    inverter(sheet, 'M37', 'M38', 3980, 1420, 'FRZ', 'GO')
+
+    at('p4', 20, 1600)
+    inverter(sheet, 'M43', 'M44', 100, 1600, 'FORCE', 'FORCEB')
+    at('p8', -300, 1900)
+    at('p9', -300, 1940)
+
+    # Estimated wire loads
+    sheet.text('estimated wire loads', 2600, 2100, 0.4)
+    for index in range(7):
+        at(f'C{index + 1}', 2640 + 200 * index, 2240)
+
+    sheet.text(wrap(PMOS_NOTE, 70), -700, -760, 0.3)
+    sheet.text('StrongARM comparator with output latch', -700, -1100, 0.8)
+    sheet.text('Written by xschem/draw_schematics.py. Change the drawing there and rerun it.',
+               -700, -1020, 0.35)
+    return sheet
+
+
+PMOS_NOTE = ("PMOS at 0.18 um wherever power-down leaves one off across the supply, because "
+             "the kit's 0.15 um PMOS leaks 57 nA/um at ff and 85 C. The latch, reset and NOR "
+             "PMOS see no drain voltage in power-down and stay at 0.15 um for speed at ss")
+
+
 if __name__ == '__main__':
-    for build in (resamp,):
+    for build in (resamp, comparator):
         build().write()

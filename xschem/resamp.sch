@@ -145,12 +145,12 @@ off, so the tails are off too; 1
 um holds O1 through the VCM step
 (0.42 um left 1.4 mV on the top
 plates at ss)} 2310 -200 0 0 0.2 0.2 {}
-C {parax_cap.sym} 2640 2620 0 0 {name=CW1P gnd=VSS value=2f m=1}
-C {parax_cap.sym} 2840 2620 0 0 {name=CW2P gnd=VSS value=2f m=1}
-C {parax_cap.sym} 3040 2620 0 0 {name=CW3P gnd=VSS value=2f m=1}
-C {parax_cap.sym} 3240 2620 0 0 {name=CW4P gnd=VSS value=6f m=1}
-C {parax_cap.sym} 3440 2620 0 0 {name=CW5P gnd=VSS value=2f m=1}
-C {parax_cap.sym} 3640 2620 0 0 {name=CW6P gnd=VSS value=4f m=1}
+C {parax_cap.sym} 3040 2620 0 0 {name=CW1P gnd=VSS value=2f m=1}
+C {parax_cap.sym} 3240 2620 0 0 {name=CW2P gnd=VSS value=2f m=1}
+C {parax_cap.sym} 3440 2620 0 0 {name=CW3P gnd=VSS value=2f m=1}
+C {parax_cap.sym} 3640 2620 0 0 {name=CW4P gnd=VSS value=6f m=1}
+C {parax_cap.sym} 3840 2620 0 0 {name=CW5P gnd=VSS value=2f m=1}
+C {parax_cap.sym} 4040 2620 0 0 {name=CW6P gnd=VSS value=4f m=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1420 0 0 {name=M2PN W=6 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {half of the stage-1 PMOS} 2710 1395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2620 1540 0 0 {name=RBN W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
@@ -195,19 +195,19 @@ off, so the tails are off too; 1
 um holds O1 through the VCM step
 (0.42 um left 1.4 mV on the top
 plates at ss)} 2310 1300 0 0 0.2 0.2 {}
-C {parax_cap.sym} 3840 2620 0 0 {name=CW1N gnd=VSS value=2f m=1}
-C {parax_cap.sym} 4040 2620 0 0 {name=CW2N gnd=VSS value=2f m=1}
-C {parax_cap.sym} 4240 2620 0 0 {name=CW3N gnd=VSS value=2f m=1}
-C {parax_cap.sym} 4440 2620 0 0 {name=CW4N gnd=VSS value=6f m=1}
-C {parax_cap.sym} 2640 2780 0 0 {name=CW5N gnd=VSS value=2f m=1}
-C {parax_cap.sym} 2840 2780 0 0 {name=CW6N gnd=VSS value=4f m=1}
+C {parax_cap.sym} 4240 2620 0 0 {name=CW1N gnd=VSS value=2f m=1}
+C {parax_cap.sym} 4440 2620 0 0 {name=CW2N gnd=VSS value=2f m=1}
+C {parax_cap.sym} 4640 2620 0 0 {name=CW3N gnd=VSS value=2f m=1}
+C {parax_cap.sym} 4840 2620 0 0 {name=CW4N gnd=VSS value=6f m=1}
+C {parax_cap.sym} 3040 2780 0 0 {name=CW5N gnd=VSS value=2f m=1}
+C {parax_cap.sym} 3240 2780 0 0 {name=CW6N gnd=VSS value=4f m=1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4380 260 0 0 {name=MCZ W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {CMFB refresh, lvt for 0.8 V at ss} 4490 235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4740 260 0 0 {name=MCD W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {CMFB reset in power-down} 4850 235 0 0 0.2 0.2 {}
-C {parax_cap.sym} 3040 2780 0 0 {name=CW7 gnd=VSS value=1f m=1}
-C {parax_cap.sym} 3240 2780 0 0 {name=CW8 gnd=VSS value=1f m=1}
-C {parax_cap.sym} 3440 2780 0 0 {name=CW9 gnd=VSS value=1f m=1}
+C {parax_cap.sym} 3440 2780 0 0 {name=CW7 gnd=VSS value=1f m=1}
+C {parax_cap.sym} 3640 2780 0 0 {name=CW8 gnd=VSS value=1f m=1}
+C {parax_cap.sym} 3840 2780 0 0 {name=CW9 gnd=VSS value=1f m=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3420 -300 0 0 {name=MLPP W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3420 300 0 0 {name=MKPP W=1 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3760 -300 0 0 {name=MLPN W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -216,10 +216,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 3420 1200 0 0 {name=MLNP W=1 L=0.35 nf=1 mult
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3420 1800 0 0 {name=MKNP W=1 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3760 1200 0 0 {name=MLNN W=1 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3760 1800 0 0 {name=MKNN W=1 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {parax_cap.sym} 3640 2780 0 0 {name=CW10 gnd=VSS value=1f m=1}
-C {parax_cap.sym} 3840 2780 0 0 {name=CW11 gnd=VSS value=1f m=1}
-C {parax_cap.sym} 4040 2780 0 0 {name=CW12 gnd=VSS value=1f m=1}
-C {parax_cap.sym} 4240 2780 0 0 {name=CW13 gnd=VSS value=1f m=1}
+C {parax_cap.sym} 4040 2780 0 0 {name=CW10 gnd=VSS value=1f m=1}
+C {parax_cap.sym} 4240 2780 0 0 {name=CW11 gnd=VSS value=1f m=1}
+C {parax_cap.sym} 4440 2780 0 0 {name=CW12 gnd=VSS value=1f m=1}
+C {parax_cap.sym} 4640 2780 0 0 {name=CW13 gnd=VSS value=1f m=1}
 C {lab_pin.sym} 3480 -220 0 1 {name=l1 sig_type=std_logic lab=TP3P}
 C {lab_pin.sym} 3480 220 0 1 {name=l2 sig_type=std_logic lab=TN3P}
 C {lab_pin.sym} 3480 1280 0 1 {name=l3 sig_type=std_logic lab=TP3N}
@@ -378,25 +378,25 @@ C {lab_pin.sym} 2520 2590 0 1 {name=l155 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2520 2620 0 1 {name=l156 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2520 2810 0 1 {name=l157 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2520 2780 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2640 2610 0 1 {name=l159 sig_type=std_logic lab=O1P}
-C {lab_pin.sym} 2840 2610 0 1 {name=l160 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 3040 2610 0 1 {name=l161 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 3240 2610 0 1 {name=l162 sig_type=std_logic lab=VOUTP}
-C {lab_pin.sym} 3440 2610 0 1 {name=l163 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 3640 2610 0 1 {name=l164 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 3840 2610 0 1 {name=l165 sig_type=std_logic lab=O1N}
-C {lab_pin.sym} 4040 2610 0 1 {name=l166 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 4240 2610 0 1 {name=l167 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 4440 2610 0 1 {name=l168 sig_type=std_logic lab=VOUTN}
-C {lab_pin.sym} 2640 2770 0 1 {name=l169 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 2840 2770 0 1 {name=l170 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 3040 2770 0 1 {name=l171 sig_type=std_logic lab=CMX}
-C {lab_pin.sym} 3240 2770 0 1 {name=l172 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 3440 2770 0 1 {name=l173 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 3640 2770 0 1 {name=l174 sig_type=std_logic lab=TP3P}
-C {lab_pin.sym} 3840 2770 0 1 {name=l175 sig_type=std_logic lab=TN3P}
-C {lab_pin.sym} 4040 2770 0 1 {name=l176 sig_type=std_logic lab=TP3N}
-C {lab_pin.sym} 4240 2770 0 1 {name=l177 sig_type=std_logic lab=TN3N}
+C {lab_pin.sym} 3040 2610 0 1 {name=l159 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 3240 2610 0 1 {name=l160 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 3440 2610 0 1 {name=l161 sig_type=std_logic lab=BP}
+C {lab_pin.sym} 3640 2610 0 1 {name=l162 sig_type=std_logic lab=VOUTP}
+C {lab_pin.sym} 3840 2610 0 1 {name=l163 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 4040 2610 0 1 {name=l164 sig_type=std_logic lab=TOPP}
+C {lab_pin.sym} 4240 2610 0 1 {name=l165 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} 4440 2610 0 1 {name=l166 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 4640 2610 0 1 {name=l167 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 4840 2610 0 1 {name=l168 sig_type=std_logic lab=VOUTN}
+C {lab_pin.sym} 3040 2770 0 1 {name=l169 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 3240 2770 0 1 {name=l170 sig_type=std_logic lab=TOPN}
+C {lab_pin.sym} 3440 2770 0 1 {name=l171 sig_type=std_logic lab=CMX}
+C {lab_pin.sym} 3640 2770 0 1 {name=l172 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 3840 2770 0 1 {name=l173 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 4040 2770 0 1 {name=l174 sig_type=std_logic lab=TP3P}
+C {lab_pin.sym} 4240 2770 0 1 {name=l175 sig_type=std_logic lab=TN3P}
+C {lab_pin.sym} 4440 2770 0 1 {name=l176 sig_type=std_logic lab=TP3N}
+C {lab_pin.sym} 4640 2770 0 1 {name=l177 sig_type=std_logic lab=TN3N}
 C {lab_pin.sym} 450 0 0 1 {name=l178 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 1430 -460 0 1 {name=l179 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 1420 -210 0 1 {name=l180 sig_type=std_logic lab=TP}
@@ -611,6 +611,6 @@ per side, so the cap follows the
 common mode only} 3900 -240 0 0 0.2 0.2 {}
 T {N half} 0 740 0 0 0.6 0.6 {}
 T {enable logic} 0 2300 0 0 0.6 0.6 {}
-T {estimated wire loads (removed from the drawn stage)} 2600 2500 0 0 0.4 0.4 {}
+T {estimated wire loads (removed from the drawn stage)} 3000 2500 0 0 0.4 0.4 {}
 T {Ring amplifier of the residue stage} 0 -1000 0 0 0.8 0.8 {}
-T {Written by xschem/draw_schematics.py: change the drawing there and rerun it.} 0 -920 0 0 0.35 0.35 {}
+T {Written by xschem/draw_schematics.py. Change the drawing there and rerun it.} 0 -920 0 0 0.35 0.35 {}
