@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} 300 80 0 0 {name=p1 lab=INP}
-C {ipin.sym} 1100 80 0 0 {name=p2 lab=INN}
+C {ipin.sym} 1100 80 0 1 {name=p2 lab=INN}
 C {ipin.sym} 600 240 0 0 {name=p3 lab=CLKC}
 C {ipin.sym} 20 1600 0 0 {name=p4 lab=FORCE}
 C {opin.sym} 2560 -720 0 0 {name=p5 lab=OUTP}
