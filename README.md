@@ -87,9 +87,10 @@ on the rise that follows a sampling edge.
 
 ## Using the project
 
-You need the tools of the `chip` machine on PATH (xschem, Magic, ngspice 45
-with d_cosim, Icarus Verilog, tclsh, Python 3 with numpy and pytest) and the
-project's sign-off tool, `signoff`. Only a run whose last line is
+You need the tools of the `chip` machine on PATH (xschem, Magic, Netgen,
+KLayout, ngspice 45 with d_cosim, Icarus Verilog, OpenROAD and Yosys with the
+OpenROAD flow scripts in `$FLOW_HOME`, tclsh, Python 3 with numpy and pytest)
+and the project's sign-off tool, `signoff`. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
 stands in `signoff/pending`.
 
@@ -107,21 +108,30 @@ stage's layout, the compiled logic for d_cosim and the bench stimulus).
 half the cores and prints the CPU time of each, which must stay under 200
 core-minutes so that a 2-core machine finishes within CI's 120 minutes.
 `make layout` draws the residue stage alone, and `make layout-png` redraws
-its picture in `doc/`, which needs the klayout Python module. `make crossed`
-runs each block's shortest benches at the crossed corners of
-`doc/corners.rst`, outside CI. CI runs `.ci/run`, which installs the packages
-and tools that the build uses and then runs `make check`.
+its picture in `doc/`, which needs the klayout Python module.
+`make schematic-png` redraws the pictures of the ring amplifier's and the
+comparator's schematics (it needs xvfb-run). `make model` runs the
+real-number model on a test parameter file, `make logic-bench` runs the
+logic's self-checking bench around the model, and `make flow` takes the logic
+through the stock OpenROAD flow. Outside CI, `make agreement` compares the
+model with the transistors at tt, ss and ff, `make crossed` runs each
+block's shortest benches at the crossed corners of `doc/corners.rst`, and
+`make plots` draws the datasheet's curves from a finished sign-off (it needs
+matplotlib). CI runs `.ci/run`, which installs the packages and tools that
+the build uses and then runs `make check`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | the nine leaf cells, with gates/ and parts/ below them |
+| xschem/ | the nine leaf cells, with gates/ and parts/ below them, and the script that draws the ring amplifier's and the comparator's schematics |
 | layout/ | the Magic script that draws the residue stage |
 | spice/ | the converter netlist |
 | rtl/ | the conversion logic and its d_cosim wrapper |
-| benches/ | ngspice decks, their shared fixture, the stimulus script and the crossed-corner configuration |
+| model/ | the real-number model, its run script, the block characterisation and the agreement script |
+| flow/ | the logic's OpenROAD configuration, constraints and run script |
+| benches/ | ngspice decks, their shared fixture, the model's characterisation decks, the stimulus script and the configurations run outside CI |
 | measure/ | Python measurement, run by signoff after each deck |
 | signoff/ | jurvo.toml, resamp.toml (the drawn residue stage), the locked limits and the pending list |
-| tests/ | measurement tests, the logic testbench, cases/ and faults/ |
-| doc/ | cells, residue stage layout, crossed corners, design review, failures |
+| tests/ | measurement tests, the logic testbenches, cases/ and faults/ |
+| doc/ | datasheet, cells, model and its parameters, logic bench, flow, residue stage layout, crossed corners, design review, failures |
