@@ -197,11 +197,11 @@ against 79 at tt.
        (0.78, 0.85 and 1.08 us), the residue benches use a 0.1 ns step
        (the settling figure moved by 0.002 ns at tt), and the sign-off runs
        on half the cores, because a converter run cost 9 minutes of CPU on a
-       quiet machine and 16 with every core busy. ngspice lowers its
-       truncation tolerance from 7 to 1 in every deck with XSPICE devices;
-       the converter decks set it back to 7 (xtrtol), which cut a dc16 run
-       at tt from 24.5 to 10.5 CPU minutes with codes within 1 LSB of the
-       tighter run (0.78 against 0.50 LSB INL).
+       quiet machine and 16 with every core busy. Restoring ngspice's usual
+       truncation tolerance of 7 in the converter decks cut a dc16 run at tt
+       from 24.5 to 10.5 CPU minutes but moved the INL at ff with mismatch
+       sample 1 from 1.10 to 2.04 LSB, so it was not kept (``failures.rst``).
+       Still open, listed as ci_cpu_time in ``signoff/pending``.
      - the CPU time that ``make signoff`` prints after each configuration
        (budget 200 core-minutes).
    * - F5
@@ -239,8 +239,9 @@ and by small kit-device decks. Findings marked open stand in
        dc16 runs, the power, wake-up and tie decks and the two new benches
        come to about 250 core-minutes before the residue runs.
      - serious
-     - As F4. The CI run of commit 69ca2bb took 236.9 core-minutes
-       (62 minutes on 8 cores); the converter decks then gained xtrtol (F4).
+     - As F4. Still open: the CI run of commit 69ca2bb took 236.9
+       core-minutes (62 minutes on 8 cores), listed as ci_cpu_time in
+       ``signoff/pending``.
      - the CPU time printed by ``make signoff``.
    * - G2
      - Stage 1 runs for 80 % of a conversion and stages 2 and 3 for 55 %,

@@ -464,4 +464,6 @@ three converter runs would take the sign-off over its CPU budget.
      - 2 LSB at -0.68 V and +0.57 V
 
 These figures come from ``signoff sim benches/agreement.toml agreement`` at
-each corner on commit edc1cd3 (the specification's limit is 1 LSB).
+each corner on commit edc1cd3, with the converter deck's truncation tolerance
+at 7 (the sign-off's converter decks keep ngspice's 1, and so does the script
+now); the specification's limit is 1 LSB.

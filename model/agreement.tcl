@@ -83,10 +83,9 @@ write_file [file join $run dc16.sp] "[lindex $lines 0]\n.include $header\n.inclu
 file delete [file join $run jurvo_ctrl.vvp]
 file link -symbolic [file join $run jurvo_ctrl.vvp] $logic
 
-# ngspice lowers the truncation tolerance to 1 with XSPICE devices; the
-# sign-off's converter decks set it back to 7, and so does this one.
+# Same settings as the sign-off's own converter decks
 write_file [file join $run .spiceinit] \
-    "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset xtrtol=7\n"
+    "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 
 puts "agreement: converting the 16 levels on transistors"
 flush stdout
