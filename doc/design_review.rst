@@ -200,7 +200,7 @@ against 79 at tt.
        quiet machine and 16 with every core busy. Restoring ngspice's usual
        truncation tolerance of 7 in the converter decks cut a dc16 run at tt
        from 24.5 to 10.5 CPU minutes but moved the INL at ff with mismatch
-       sample 1 from 1.10 to 2.04 LSB, so it was not kept (``failures.rst``).
+       sample 1 from 0.71 to 2.04 LSB, so it was not kept (``failures.rst``).
        Still open, listed as ci_cpu_time in ``signoff/pending``.
      - the CPU time that ``make signoff`` prints after each configuration
        (budget 200 core-minutes).

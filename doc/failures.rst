@@ -395,10 +395,10 @@ named are scratch runs of one cell at one corner unless a bench is named.
        ngspice lowers to 1 in any deck with XSPICE devices. A dc16 run at tt
        took 10.5 in place of 24.5 CPU minutes, but the codes moved: at tt 4
        of 16 levels by 1 LSB (INL 0.78 against 0.50 LSB), and at ff with
-       mismatch sample 1 the INL read 2.04 LSB against 1.10 LSB at a
-       tolerance of 3 (scratch runs of the dc16 deck). A near-threshold
+       mismatch sample 1 the INL read 2.04 LSB against 0.71 LSB at 1 and
+       1.10 LSB at 3 (scratch runs of the dc16 deck). A near-threshold
        stage-1 decision that goes the other way moves the code by the
        residue gain error, so the figure follows the simulator's step.
      - Not kept: the decks stay at ngspice's tolerance of 1, and the CPU
        budget stays open. The run at a tolerance of 3 took 19 CPU minutes at
-       ff against more than 22 at 1; one point is too little to adopt it.
+       ff against about 24 at 1, and it still moved the INL by 0.4 LSB.
