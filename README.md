@@ -21,49 +21,63 @@ within 1 us.
 
 ## Results
 
-Every figure below was made by the CI run of .ci/run on a clean clone of
-commit 69ca2bb with an empty HOME (started 2026-12-20 08:23 UTC, 8 cores,
-`make signoff` on 4 of them). The converter rows simulate the drawn residue
-stage's extracted netlist (capacitance only) with every other block as its
-schematic (estimated wire loads and junction areas); `signoff` labels them
-"on the schematic" because of those other blocks. The residue stage's own row
-in `signoff/resamp.toml` is judged on the extracted stage. Corners are tt
-(1.8 V, 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R
-and C); the residue benches also run at -40, 27 and 85 C at each corner, and
-mismatch samples use signoff's fixed seeds. The crossed corners are in
-`doc/corners.rst`.
+The last full CI run that finished is that of commit 69ca2bb. The run of
+.ci/run on a clean clone of commit b493196 (started 2026-12-20 15:41 UTC,
+8 cores, `make signoff` on 4) had finished its tests (158 passed), the logic
+testbench (13294 passed, 0 failed) and the benches dc16 and residue_step of
+signoff/jurvo.toml when these figures were taken; the rest of that run was
+still going. Each figure below names its source:
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| linearity_typ (INL, nominal devices) | 2 LSB | 1.09 |  |  | met |
-| linearity (INL, two mismatch samples) | 2 LSB | 1.17, 0.96 | 1.11, 0.96 | 1.29, 1.29 | met |
-| gain_error | reported | 0.029 % |  |  | reported |
-| offset_error | reported | -0.125 LSB |  |  | reported |
-| residue_settling, converter bench (-40, 27, 85 C) | 30 ns | 30.2, 23.8, 16.4 | 43.1, 41.2, 29.0 | 20.5, 15.0, 12.8 | pending: missed at ss (-40 and 27 C) and at tt and -40 C |
-| residue_settling, signoff/resamp.toml (-40, 27, 85 C) | 30 ns | 30.2, 23.8, 16.4 | 43.1, 41.2, 29.0 | 20.5, 15.0, 12.8 | pending: missed at ss (-40 and 27 C) and at tt and -40 C |
-| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.038, 0.052, 0.066 | 0.030, 0.051, 0.064 | 0.043, 0.052, 0.069 | met |
-| residue_startup (-40, 27, 85 C) | 20 ns | 4.33, 4.69, 4.97 | 7.54, 7.21, 7.30 | 3.13, 3.38, 3.75 | met |
-| wakeup_time | 1000 ns | 379 | 379 | 378 | met |
-| wakeup_error | 2 LSB | 0 | 0 | 0 | met |
-| powerdown_current (85 C) | 2 uA |  |  | 0.88 | met |
-| active_power | 1.0 mW | 0.82 |  |  | met |
-| sndr, sfdr, sndr_20msps (model) | 55, 65, 50 dB |  |  |  | pending: no model yet |
-| model_agreement | 1 LSB |  |  |  | pending: no model yet |
-| logic rows (bench, reset, slack, route) | 0 / 0 / 0 ns |  |  |  | pending: no bench around the model or flow yet |
-| tie_code_low, tie_code_high (project) | 511 to 512 | 511, 511 |  |  | met |
-| vcm_step_settled (project) | 1 mV | 0.57 | 1.36 | 0.58 | pending at ss |
-| vcm_step_sign (project) | -1 to -0.75 | -0.83 | -0.85 | -0.81 | met |
-| dac_settle_movement (project) | 1 mV | 0.26 | 0.92 | 0.35 | met |
-| sample_error_step (project) | 0.78 mV | 0.0042 | 0.0071 | 0.039 | met |
+- **CI b493196**: that CI run, benches finished so far;
+- **sim COMMIT**: `signoff sim` of one bench at the named corners, on that commit;
+- **CI 69ca2bb**: the last complete CI run, before this round's changes to
+  the ring amplifier's hold PMOS, the DAC units' edge fringe and the wake-up
+  deck.
 
-The drawn residue stage passes DRC in KLayout's deck and Magic's full rules
-with no error and matches its schematic in LVS (signoff/resamp.toml, same
-run); its area is 12,475 um2, and its planted layout fault fails LVS as it
-must. The planted third-stage fault in signoff/jurvo.toml fails
-residue_stability as it must. The sign-off's CPU time in that run was 221.1
-core-minutes for signoff/jurvo.toml and 15.8 for signoff/resamp.toml,
-236.9 in all, over the 200 core-minute budget (listed in `signoff/pending`);
-the run took 62 minutes on 8 cores. A row marked pending
+The converter rows simulate the drawn residue stage's extracted netlist
+(capacitance only) with every other block as its schematic (estimated wire
+loads and junction areas); `signoff` labels them "on the schematic" because of
+those other blocks. The residue stage's own row in `signoff/resamp.toml` is
+judged on the extracted stage. The model rows are model figures with
+parameters from block runs at the same corner and seed. Corners are tt (1.8 V,
+27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C);
+the residue benches also run at -40, 27 and 85 C at each corner.
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| linearity_typ (INL, nominal devices) | 2 LSB | 0.50 |  |  | CI b493196 | met |
+| linearity (INL, two mismatch samples) | 2 LSB | 0.46, 0.48 | 0.76, 0.48 | 0.71, 0.74 | CI b493196 | met |
+| gain_error, offset_error | reported | 0.038 %, -0.125 LSB |  |  | CI b493196 | reported |
+| residue_settling, converter benches (-40, 27, 85 C) | 30 ns | 30.6, 20.5, 14.2 | 41.5, 41.1, 29.5 | 18.4, 15.4, 15.1 | CI b493196 | pending: missed at ss (-40, 27 C) and tt -40 C |
+| residue_settling, signoff/resamp.toml | 30 ns | 30.6, 23.9, 14.2 | 43.2 at -40 C |  | tt: sim 4c7f779; ss: sim before the DAC units' fringe | pending, as above |
+| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.037, 0.051, 0.065 | 0.031 at -40 C |  | CI b493196 | met (ss 27, 85 C and ff in CI 69ca2bb: 0.051 to 0.069) |
+| residue_startup (-40, 27, 85 C) | 20 ns | 4.33, 4.69, 4.97 | 7.54, 7.21, 7.30 | 3.13, 3.38, 3.75 | CI 69ca2bb | met |
+| wakeup_time | 1000 ns | 379 | 379 | 378 | ss: sim f07dcda, truncation tolerance 7; tt, ff: CI 69ca2bb | met |
+| wakeup_error | 2 LSB | 0 | 0 | 0 | as above | met |
+| wakeup_after_search_time (project) | 1000 ns |  | 391 |  | sim f07dcda, truncation tolerance 7 | met at ss; tt and ff not run outside CI |
+| wakeup_after_search_error (project) | 2 LSB |  | 1 |  | sim f07dcda, truncation tolerance 7 | met at ss |
+| powerdown_current (85 C) | 2 uA |  |  | 0.88 | CI 69ca2bb | met |
+| active_power | 1.0 mW | 0.82 |  |  | CI 69ca2bb | met |
+| sndr (model, samples 1 and 2) | 55 dB |  | 60.0, 53.3 |  | sim edc1cd3 | pending: missed with sample 2 |
+| sfdr (model, stretch) | 65 dB |  | 79.3, 66.7 |  | sim edc1cd3 | met |
+| sndr_20msps (model, stretch) | 50 dB |  | 26.0, 24.5 |  | sim edc1cd3 | missed (stretch) |
+| model_agreement | 1 LSB | 1 | 4 | 2 | make agreement on edc1cd3, truncation tolerance 7 | pending: not in the sign-off yet |
+| logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | sim 5aea3dc | met |
+| logic_setup_slack (slow and fast) | 0 ns | -0.047 |  |  | sim f292c32 | pending |
+| logic_hold_slack, logic_route | 0 ns, 0 | 0.217, 0 |  |  | sim f292c32 | met |
+| tie_code_low, tie_code_high (project) | 511 to 512 | 511, 511 |  |  | CI 69ca2bb | met |
+| vcm_step_settled (project) | 1 mV | 0.57 | 0.42 | 0.58 | ss: sim c2366e8; tt, ff: CI 69ca2bb | met |
+| vcm_step_sign (project) | -1 to -0.75 | -0.83 | -0.85 | -0.81 | ss: sim c2366e8; tt, ff: CI 69ca2bb | met |
+| dac_settle_movement (project) | 1 mV | 0.26 | 0.84 | 0.35 | ss: sim f7af0ab; tt, ff: CI 69ca2bb | met |
+| sample_error_step (project) | 0.78 mV | 0.0042 | 0.0071 | 0.039 | CI 69ca2bb | met |
+
+The drawn residue stage passed DRC in KLayout's deck and Magic's full rules
+with no error and matched its schematic in LVS in CI 69ca2bb, and its
+redrawn schematic matches the layout in LVS (`signoff run
+signoff/resamp.toml --only lvs` on commit 6caabd5). The sign-off's CPU time
+in CI 69ca2bb was 236.9 core-minutes; on this machine each dc16 run of the
+b493196 run took 25 to 28 CPU minutes, so the whole sign-off is well over the
+200 core-minute budget (listed in `signoff/pending`). A row marked pending
 stands in `signoff/pending` with its reason.
 
 ## Ports
