@@ -227,6 +227,9 @@ temperatures and the mismatch samples that each row runs.
 Curves
 ------
 
+``doc/plots.py`` (``make plots``) draws these curves from the run folders
+named below.
+
 DC transfer and INL on the 16 levels at tt, ss and ff (nominal devices at tt,
 both mismatch samples at every corner), from the dc16 runs of CI b493196:
 
