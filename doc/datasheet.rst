@@ -93,7 +93,8 @@ transistor circuit with the drawn ring amplifier extracted (capacitance only)
 and every other block as its schematic with estimated wire loads; the model's
 from the real-number model with parameters from block runs at the same corner
 and mismatch seed. "CI b493196" is the CI run of that commit as far as it had
-run (dc16 at every corner and sample, residue_step and part of residue_loop),
+run (dc16 at every corner and sample, the three residue benches and
+powerdown),
 "CI 69ca2bb" the last complete CI run, and "sim COMMIT" a single bench run of
 ``signoff sim`` on that commit. The README's table gives every row at each
 corner. Minimum and maximum are over tt, ss and ff, the residue stage's three
@@ -143,14 +144,14 @@ temperatures and the mismatch samples that each row runs.
      - 0.8 mV
      - 0.031
      - 0.051 (27 C)
-     - 0.069
-     - extracted; CI b493196 and CI 69ca2bb
+     - 0.067
+     - extracted; CI b493196
    * - residue start-up
      - 20 ns
-     - 3.13
-     - 4.69 (27 C)
-     - 7.54
-     - extracted; CI 69ca2bb
+     - 3.16
+     - 4.74 (27 C)
+     - 7.59
+     - extracted; CI b493196
    * - wake-up to the first valid code
      - 1000 ns
      - 378
@@ -173,8 +174,8 @@ temperatures and the mismatch samples that each row runs.
      - 2 uA
      - 
      - 
-     - 0.88 uA
-     - CI 69ca2bb
+     - 0.91 uA
+     - CI b493196
    * - active power (tt, 10 MS/s)
      - 1.0 mW
      - 

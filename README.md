@@ -24,8 +24,9 @@ within 1 us.
 The last full CI run that finished is that of commit 69ca2bb. The run of
 .ci/run on a clean clone of commit b493196 (started 2026-12-20 15:41 UTC,
 8 cores, `make signoff` on 4) had finished its tests (158 passed), the logic
-testbench (13294 passed, 0 failed) and the benches dc16 and residue_step of
-signoff/jurvo.toml when these figures were taken; the rest of that run was
+testbench (13294 passed, 0 failed) and the benches dc16, residue_step,
+residue_loop, residue_start and powerdown of signoff/jurvo.toml when these
+figures were taken; the rest of that run was
 still going. Each figure below names its source:
 
 - **CI b493196**: that CI run, benches finished so far;
@@ -50,13 +51,13 @@ the residue benches also run at -40, 27 and 85 C at each corner.
 | gain_error, offset_error | reported | 0.038 %, -0.125 LSB |  |  | CI b493196 | reported |
 | residue_settling, converter benches (-40, 27, 85 C) | 30 ns | 30.6, 20.5, 14.2 | 41.5, 41.1, 29.5 | 18.4, 15.4, 15.1 | CI b493196 | pending: missed at ss (-40, 27 C) and tt -40 C |
 | residue_settling, signoff/resamp.toml | 30 ns | 30.6, 23.9, 14.2 | 43.2 at -40 C |  | tt: sim 4c7f779; ss: sim before the DAC units' fringe | pending, as above |
-| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.037, 0.051, 0.065 | 0.031 at -40 C |  | CI b493196 | met (ss 27, 85 C and ff in CI 69ca2bb: 0.051 to 0.069) |
-| residue_startup (-40, 27, 85 C) | 20 ns | 4.33, 4.69, 4.97 | 7.54, 7.21, 7.30 | 3.13, 3.38, 3.75 | CI 69ca2bb | met |
+| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.037, 0.051, 0.065 | 0.031, 0.050, 0.063 | 0.042, 0.051, 0.067 | CI b493196 | met |
+| residue_startup (-40, 27, 85 C) | 20 ns | 4.37, 4.74, 5.03 | 7.59, 7.27, 7.37 | 3.16, 3.43, 3.81 | CI b493196 | met |
 | wakeup_time | 1000 ns | 379 | 379 | 378 | ss: sim f07dcda, truncation tolerance 7; tt, ff: CI 69ca2bb | met |
 | wakeup_error | 2 LSB | 0 | 0 | 0 | as above | met |
 | wakeup_after_search_time (project) | 1000 ns |  | 391 |  | sim f07dcda, truncation tolerance 7 | met at ss; tt and ff not run outside CI |
 | wakeup_after_search_error (project) | 2 LSB |  | 1 |  | sim f07dcda, truncation tolerance 7 | met at ss |
-| powerdown_current (85 C) | 2 uA |  |  | 0.88 | CI 69ca2bb | met |
+| powerdown_current (85 C) | 2 uA |  |  | 0.91 | CI b493196 | met |
 | active_power | 1.0 mW | 0.82 |  |  | CI 69ca2bb | met |
 | sndr (model, samples 1 and 2) | 55 dB |  | 60.0, 53.3 |  | sim edc1cd3 | pending: missed with sample 2 |
 | sfdr (model, stretch) | 65 dB |  | 79.3, 66.7 |  | sim edc1cd3 | met |
