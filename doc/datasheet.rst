@@ -93,8 +93,8 @@ transistor circuit with the drawn ring amplifier extracted (capacitance only)
 and every other block as its schematic with estimated wire loads; the model's
 from the real-number model with parameters from block runs at the same corner
 and mismatch seed. "CI b493196" is the CI run of that commit as far as it had
-run (dc16 at every corner and sample, the three residue benches and
-powerdown),
+run (dc16 at every corner and sample, the three residue benches,
+powerdown and power),
 "CI 69ca2bb" the last complete CI run, and "sim COMMIT" a single bench run of
 ``signoff sim`` on that commit. The README's table gives every row at each
 corner. Minimum and maximum are over tt, ss and ff, the residue stage's three
@@ -181,7 +181,7 @@ temperatures and the mismatch samples that each row runs.
      - 
      - 0.82 mW
      - 
-     - CI 69ca2bb
+     - CI b493196
    * - SNDR near Nyquist (ss, samples 1 and 2)
      - 55 dB
      - 53.3

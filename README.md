@@ -25,8 +25,8 @@ The last full CI run that finished is that of commit 69ca2bb. The run of
 .ci/run on a clean clone of commit b493196 (started 2026-12-20 15:41 UTC,
 8 cores, `make signoff` on 4) had finished its tests (158 passed), the logic
 testbench (13294 passed, 0 failed) and the benches dc16, residue_step,
-residue_loop, residue_start and powerdown of signoff/jurvo.toml when these
-figures were taken; the rest of that run was
+residue_loop, residue_start, powerdown and power of signoff/jurvo.toml when
+these figures were taken; the rest of that run was
 still going. Each figure below names its source:
 
 - **CI b493196**: that CI run, benches finished so far;
@@ -58,7 +58,7 @@ the residue benches also run at -40, 27 and 85 C at each corner.
 | wakeup_after_search_time (project) | 1000 ns |  | 391 |  | sim f07dcda, truncation tolerance 7 | met at ss; tt and ff not run outside CI |
 | wakeup_after_search_error (project) | 2 LSB |  | 1 |  | sim f07dcda, truncation tolerance 7 | met at ss |
 | powerdown_current (85 C) | 2 uA |  |  | 0.91 | CI b493196 | met |
-| active_power | 1.0 mW | 0.82 |  |  | CI 69ca2bb | met |
+| active_power | 1.0 mW | 0.82 |  |  | CI b493196 | met |
 | sndr (model, samples 1 and 2) | 55 dB |  | 60.0, 53.3 |  | sim edc1cd3 | pending: missed with sample 2 |
 | sfdr (model, stretch) | 65 dB |  | 79.3, 66.7 |  | sim edc1cd3 | met |
 | sndr_20msps (model, stretch) | 50 dB |  | 26.0, 24.5 |  | sim edc1cd3 | missed (stretch) |
