@@ -25,8 +25,9 @@ The last full CI run that finished is that of commit 69ca2bb. The run of
 .ci/run on a clean clone of commit b493196 (started 2026-12-20 15:41 UTC,
 8 cores, `make signoff` on 4) had finished its tests (158 passed), the logic
 testbench (13294 passed, 0 failed) and the benches dc16, residue_step,
-residue_loop, residue_start, powerdown and power of signoff/jurvo.toml when
-these figures were taken; the rest of that run was
+residue_loop, residue_start, powerdown, power, wakeup, vcm_step, model,
+logic_bench and logic_flow of signoff/jurvo.toml when these figures were
+taken; the rest of that run was
 still going. Each figure below names its source:
 
 - **CI b493196**: that CI run, benches finished so far;
@@ -53,22 +54,22 @@ the residue benches also run at -40, 27 and 85 C at each corner.
 | residue_settling, signoff/resamp.toml | 30 ns | 30.6, 23.9, 14.2 | 43.2 at -40 C |  | tt: sim 4c7f779; ss: sim before the DAC units' fringe | pending, as above |
 | residue_stability (-40, 27, 85 C) | 0.8 mV | 0.037, 0.051, 0.065 | 0.031, 0.050, 0.063 | 0.042, 0.051, 0.067 | CI b493196 | met |
 | residue_startup (-40, 27, 85 C) | 20 ns | 4.37, 4.74, 5.03 | 7.59, 7.27, 7.37 | 3.16, 3.43, 3.81 | CI b493196 | met |
-| wakeup_time | 1000 ns | 379 | 379 | 378 | ss: sim f07dcda, truncation tolerance 7; tt, ff: CI 69ca2bb | met |
-| wakeup_error | 2 LSB | 0 | 0 | 0 | as above | met |
-| wakeup_after_search_time (project) | 1000 ns |  | 391 |  | sim f07dcda, truncation tolerance 7 | met at ss; tt and ff not run outside CI |
-| wakeup_after_search_error (project) | 2 LSB |  | 1 |  | sim f07dcda, truncation tolerance 7 | met at ss |
+| wakeup_time | 1000 ns | 379 | 379 | 378 | CI b493196 | met |
+| wakeup_error | 2 LSB | 0 | 0 | 1 | CI b493196 | met |
+| wakeup_after_search_time (project) | 1000 ns | 391 | 391 | 390 | CI b493196 | met |
+| wakeup_after_search_error (project) | 2 LSB | 0 | 0 | 1 | CI b493196 | met |
 | powerdown_current (85 C) | 2 uA |  |  | 0.91 | CI b493196 | met |
 | active_power | 1.0 mW | 0.82 |  |  | CI b493196 | met |
-| sndr (model, samples 1 and 2) | 55 dB |  | 60.0, 53.3 |  | sim edc1cd3 | pending: missed with sample 2 |
-| sfdr (model, stretch) | 65 dB |  | 79.3, 66.7 |  | sim edc1cd3 | met |
-| sndr_20msps (model, stretch) | 50 dB |  | 26.0, 24.5 |  | sim edc1cd3 | missed (stretch) |
+| sndr (model, samples 1 and 2) | 55 dB |  | 60.0, 53.3 |  | CI b493196 | pending: missed with sample 2 |
+| sfdr (model, stretch) | 65 dB |  | 79.3, 66.7 |  | CI b493196 | met |
+| sndr_20msps (model, stretch) | 50 dB |  | 26.0, 24.5 |  | CI b493196 | missed (stretch) |
 | model_agreement | 1 LSB | 1 | 4 | 2 | make agreement on edc1cd3, truncation tolerance 7 | pending: not in the sign-off yet |
-| logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | sim 5aea3dc | met |
-| logic_setup_slack (slow and fast) | 0 ns | -0.047 |  |  | sim f292c32 | pending |
-| logic_hold_slack, logic_route | 0 ns, 0 | 0.217, 0 |  |  | sim f292c32 | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | CI b493196 | met |
+| logic_setup_slack (slow and fast) | 0 ns | -0.047 |  |  | CI b493196 | pending |
+| logic_hold_slack, logic_route | 0 ns, 0 | 0.217, 0 |  |  | CI b493196 | met |
 | tie_code_low, tie_code_high (project) | 511 to 512 | 511, 511 |  |  | CI 69ca2bb | met |
-| vcm_step_settled (project) | 1 mV | 0.57 | 0.42 | 0.58 | ss: sim c2366e8; tt, ff: CI 69ca2bb | met |
-| vcm_step_sign (project) | -1 to -0.75 | -0.83 | -0.85 | -0.81 | ss: sim c2366e8; tt, ff: CI 69ca2bb | met |
+| vcm_step_settled (project) | 1 mV | 0.56 | 0.42 | 0.55 | CI b493196 | met |
+| vcm_step_sign (project) | -1 to -0.75 | -0.83 | -0.85 | -0.82 | CI b493196 | met |
 | dac_settle_movement (project) | 1 mV | 0.26 | 0.84 | 0.35 | ss: sim f7af0ab; tt, ff: CI 69ca2bb | met |
 | sample_error_step (project) | 0.78 mV | 0.0042 | 0.0071 | 0.039 | CI 69ca2bb | met |
 
