@@ -93,8 +93,7 @@ transistor circuit with the drawn ring amplifier extracted (capacitance only)
 and every other block as its schematic with estimated wire loads; the model's
 from the real-number model with parameters from block runs at the same corner
 and mismatch seed. "CI b493196" is the CI run of that commit as far as it had
-run (dc16 at every corner and sample, the three residue benches,
-powerdown and power),
+run (every bench of signoff/jurvo.toml but tie and the stage-1 benches),
 "CI 69ca2bb" the last complete CI run, and "sim COMMIT" a single bench run of
 ``signoff sim`` on that commit. The README's table gives every row at each
 corner. Minimum and maximum are over tt, ss and ff, the residue stage's three
@@ -157,19 +156,19 @@ temperatures and the mismatch samples that each row runs.
      - 378
      - 379
      - 379
-     - schematic, extracted ring amplifier; CI 69ca2bb and sim f07dcda
+     - schematic, extracted ring amplifier; CI b493196
    * - first code error after wake-up
      - 2 LSB
      - 0
      - 0
-     - 0
+     - 1
      - as above
    * - wake-up after a power-down in a search (project)
      - 1000 ns, 2 LSB
      - 
      - 
-     - 391 ns, 1 LSB (ss)
-     - sim f07dcda
+     - 391 ns, 1 LSB
+     - CI b493196
    * - power-down current (ff, 85 C)
      - 2 uA
      - 
@@ -187,19 +186,19 @@ temperatures and the mismatch samples that each row runs.
      - 53.3
      - 
      - 60.0
-     - model; sim edc1cd3; missed with sample 2
+     - model; CI b493196; missed with sample 2
    * - SFDR (stretch)
      - 65 dB
      - 66.7
      - 
      - 79.3
-     - model; sim edc1cd3
+     - model; CI b493196
    * - SNDR at 20 MS/s (stretch)
      - 50 dB
      - 24.5
      - 
      - 26.0
-     - model; sim edc1cd3; missed
+     - model; CI b493196; missed
    * - model against transistors
      - 1 LSB
      - 1 (tt)
@@ -211,19 +210,19 @@ temperatures and the mismatch samples that each row runs.
      - 
      - 0, 0
      - 
-     - logic in the model; sim 5aea3dc
+     - logic in the model; CI b493196
    * - logic setup slack (slow, fast, 5 % derate)
      - 0 ns
      - -0.047
      - 
      - -0.008
-     - routed logic; sim f292c32; missed
+     - routed logic; CI b493196; missed
    * - logic hold slack, route violations
      - 0 ns, 0
      - 0.217
      - 
      - 0.562
-     - routed logic; sim f292c32
+     - routed logic; CI b493196
 
 Curves
 ------
