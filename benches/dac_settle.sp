@@ -16,7 +16,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xadc.sump xadc.sumn xadc.clkc1 xadc.top1 vdd
-tran 0.05n 330n
+* allow larger steps where the circuit is quiet; the truncation error still
+* sets the step, where the print step alone would cap it
+tran 0.05n 330n 0 0.2n
 let top = v(xadc.sump) - v(xadc.sumn)
 let clkc1 = v(xadc.clkc1)
 let top1 = v(xadc.top1)

@@ -62,7 +62,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save az xres.g1p xres.g1n xres.o1p xres.o1n
-tran 0.05n 202n
+* allow 0.5 ns steps where the circuit is quiet; the print step alone would cap
+* every step at its own size, and the truncation error still sets the step
+tran 0.05n 202n 0 0.5n
 let g1p = v(xres.g1p)
 let g1n = v(xres.g1n)
 let o1p = v(xres.o1p)

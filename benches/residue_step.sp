@@ -73,7 +73,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save amp voutp voutn
-tran 0.1n 380n
+* allow 0.2 ns steps where the circuit is quiet; the print step alone would cap
+* every step at its own size, and the truncation error still sets the step
+tran 0.1n 380n 0 0.2n
 
 wrdata residue_step.dat amp voutp voutn
 .endc

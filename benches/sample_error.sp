@@ -17,7 +17,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save srcp srcn xadc.sump xadc.sumn xadc.clkc1 xadc.top1 vdd
-tran 0.1n 410n
+* allow larger steps where the circuit is quiet; the truncation error still
+* sets the step, where the print step alone would cap it
+tran 0.1n 410n 0 0.5n
 let vsrc = v(srcp) - v(srcn)
 let top = v(xadc.sump) - v(xadc.sumn)
 let clkc1 = v(xadc.clkc1)
