@@ -351,8 +351,10 @@ named are scratch runs of one cell at one corner unless a bench is named.
        residue_start at ss and -40 C read 14.2 ns on the extracted stage,
        against 7.54 ns at 0.05 ns and 7.56 ns at 0.2 ns. A small numerical
        wiggle crossed the 1 mV band late.
-     - The start-up deck keeps its 0.05 ns step. residue_step (22.70 against
-       22.70 ns at tt) and residue_loop keep 0.1 ns.
+     - The start-up deck kept its 0.05 ns step then. It was later given a
+       0.5 ns largest step, which the truncation error limits, in place of a
+       print step that capped every step (see the residue decks' CPU time
+       below).
    * - resamp
      - At ss the stage-1 top-plate difference moved 1.36 mV between the
        first comparator clock and 20 ns later (vcm_step, CI run of commit
@@ -402,3 +404,32 @@ named are scratch runs of one cell at one corner unless a bench is named.
      - Not kept: the decks stay at ngspice's tolerance of 1, and the CPU
        budget stays open. The run at a tolerance of 3 took 19 CPU minutes at
        ff against about 24 at 1, and it still moved the INL by 0.4 LSB.
+   * - residue and converter decks
+     - The sign-off was over its CPU budget. A scratch copy of the dc16
+       deck over 400 ns at tt showed 76 % of the analysis time in device
+       evaluation, and the residue decks spent most of their steps at the
+       0.1 ns or 0.05 ns cap that their print step set. ngspice's device
+       bypass (option bypass=1) cut the device evaluation by 21 %, but a
+       full dc16 run with it at ff with mismatch sample 1 read 1.24 LSB
+       against 0.71 LSB (codes up to 2 LSB apart) and at ss with sample 2
+       read 0.74 against 0.48 LSB. Those two scratch runs also lacked the
+       sign-off's ngspice start-up file, so part of the difference may come
+       from that.
+     - Bypass is not used. The residue decks and the dac_settle and
+       sample_error decks now give ngspice a largest step (0.5 ns for
+       residue_loop, residue_start and sample_error, 0.2 ns for residue_step
+       and dac_settle) above their print step, so the truncation error sets
+       the step. At tt and 27 C residue_step went from 101 to 58 s of
+       analysis at 0.5 ns with 20.64 against 20.54 ns settling. At ss,
+       residue_step read 41.50, 42.01 and 41.85 ns at -40 C with a largest
+       step of 0.1, 0.2 and 0.5 ns, and 29.52, 29.55 and 29.62 ns at 85 C (the
+       0.1 ns figures from the CI run of commit b493196, the others from
+       signoff sim). residue_loop moved by under 1 %, and residue_start read
+       7.73, 7.38 and 7.49 ns at -40, 27 and 85 C against 7.59, 7.27 and
+       7.37 ns in that CI run. dac_settle at ss read 0.835 against
+       0.836 mV in 166 against 249 s, and sample_error 0.0002 against
+       0.0068 mV (both microvolts) in 209 against 253 s. vcm_step keeps its
+       0.05 ns step, because a 0.2 ns largest step moved its figure at ss
+       from 0.424 to 0.475 mV. The converter decks with XSPICE devices keep
+       their 0.5 ns print step as the largest step.
+
