@@ -30,6 +30,12 @@ export PLACE_DENSITY = 0.55
 # and the analog gates at the pins load the outputs with a few fF.
 export BUFFER_PORTS_ARGS = -inputs
 
+# Clock tree on CLKI alone
+# READY1 and READY2 each drive their searches' clock gates, and each gate two
+# registers at most, so the pins and the gates drive them directly. A tree of
+# its own on each gated net put four clkbuf_16 stages in front of UP and DN.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets CLKI
+
 # Timing repair
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1

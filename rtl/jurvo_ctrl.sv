@@ -31,11 +31,14 @@ module jurvo_ctrl (
     logic       clear2;
     logic [4:0] decided1;
     logic [4:0] next1;
+    logic [4:0] ready1_bit;
     logic       done1;
     logic [4:0] up2;
     logic [4:0] dn2;
     logic [4:0] decided2;
     logic [4:0] next2;
+    logic [4:0] ready2_bit;
+    logic       ready2_last;
     logic       last2;
     logic       done2;
     logic [4:0] d1_held;
@@ -101,21 +104,24 @@ module jurvo_ctrl (
     assign clear2 = reset | ~armed2 | (SP & ~sp_delayed);
 
     // Stage-1 search
+    // Each decision register is clocked only at its own READY1 rise, through a
+    // clock gate, so Q1 reaches its D pin without an enable multiplexer.
     assign decided1 = UP1 | DN1;
     assign next1    = ~decided1 & {1'b1, decided1[4:1]};
     assign done1    = decided1[0];
 
-    always_ff @(posedge READY1 or posedge clear1)
-        if (clear1) begin
-            UP1 <= 5'b00000;
-            DN1 <= 5'b00000;
-        end else begin
-            for (int k = 0; k < 5; k++)
-                if (next1[k]) begin
-                    UP1[k] <= Q1;
-                    DN1[k] <= ~Q1;
-                end
-        end
+    for (genvar k = 0; k < 5; k++) begin : stage1_bit
+        jurvo_clock_gate gate (.clock(READY1), .enable(next1[k]), .gated(ready1_bit[k]));
+
+        always_ff @(posedge ready1_bit[k] or posedge clear1)
+            if (clear1) begin
+                UP1[k] <= 1'b0;
+                DN1[k] <= 1'b0;
+            end else begin
+                UP1[k] <= Q1;
+                DN1[k] <= ~Q1;
+            end
+    end
 
     assign GO1    = ~clear1 & ~done1;
     assign AMPREQ = done1;
@@ -124,22 +130,29 @@ module jurvo_ctrl (
     assign decided2 = up2 | dn2;
     assign next2    = ~decided2 & {1'b1, decided2[4:1]};
 
-    always_ff @(posedge READY2 or posedge clear2)
+    for (genvar k = 0; k < 5; k++) begin : stage2_bit
+        jurvo_clock_gate gate (.clock(READY2), .enable(next2[k]), .gated(ready2_bit[k]));
+
+        always_ff @(posedge ready2_bit[k] or posedge clear2)
+            if (clear2) begin
+                up2[k] <= 1'b0;
+                dn2[k] <= 1'b0;
+            end else begin
+                up2[k] <= Q2;
+                dn2[k] <= ~Q2;
+            end
+    end
+
+    // Sixth decision
+    jurvo_clock_gate gate_last2 (.clock(READY2), .enable(decided2[0] & ~done2), .gated(ready2_last));
+
+    always_ff @(posedge ready2_last or posedge clear2)
         if (clear2) begin
-            up2   <= 5'b00000;
-            dn2   <= 5'b00000;
             last2 <= 1'b0;
             done2 <= 1'b0;
         end else begin
-            for (int k = 0; k < 5; k++)
-                if (next2[k]) begin
-                    up2[k] <= Q2;
-                    dn2[k] <= ~Q2;
-                end
-            if (decided2[0] && !done2) begin
-                last2 <= Q2;
-                done2 <= 1'b1;
-            end
+            last2 <= Q2;
+            done2 <= 1'b1;
         end
 
     // Return cdac2 to VCM after the sixth decision
@@ -178,5 +191,29 @@ module jurvo_ctrl (
         end else begin
             DVALID <= 1'b0;
         end
+
+endmodule
+
+
+// Clock gate
+// Synthesis takes the kit's integrated gate, whose latch holds the enable while
+// the clock is high, so an enable that changes after a rise cannot clip the pulse.
+module jurvo_clock_gate (
+    input  logic clock,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clock), .GATE(enable), .GCLK(gated));
+`else
+    logic enable_held;
+
+    always_latch
+        if (!clock)
+            enable_held = enable;
+
+    assign gated = clock & enable_held;
+`endif
 
 endmodule
