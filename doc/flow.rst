@@ -60,6 +60,21 @@ the stage-2 top plates. The copy was run outside the repository, on a copy of
 at ss. Each run holds two stage-1 searches (ten decisions) and one stage-2
 search (six decisions).
 
+Decision registers
+------------------
+
+Each decision register of the two searches (UP1, DN1, up2, dn2, and last2
+with done2) is clocked through a clock gate of its own, the kit's
+``sky130_fd_sc_hd__dlclkp_1``. The gate passes the READY rise only at that
+register's decision, so the register takes Q at every rise it sees and Q
+reaches its D pin through the input buffers alone (and an inverter for DN).
+The gate's latch holds the enable while READY is high, so an enable that
+changes just after a decision, or when a clear arrives, cannot shorten a
+clock pulse. The enable is timed as the gate's own setup and hold against
+READY. In simulation (``make rtl``, the testbenches and the model) the gate is
+a latch and an AND gate, and every output changes at the same READY or CLKI
+edge as with an enable in front of each register.
+
 Analog port timing
 ------------------
 
@@ -189,9 +204,15 @@ Flow settings
    * - ``BUFFER_PORTS_ARGS``
      - ``-inputs``
      - an output buffer would add its delay to each decision
+   * - ``CTS_ARGS``
+     - ``-sink_clustering_enable -repair_clock_nets -clk_nets CLKI``
+     - READY1 and READY2 drive the clock gates directly, and each gate drives
+       two registers at most. A tree on every gated net put four
+       ``clkbuf_16`` in front of UP1 and gave 1.44 ns of clock latency at the
+       slow corner.
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
      - 30 %, 0.55
-     - 198 cells after synthesis on a die of 89.5 um by 89.5 um
+     - 188 cells after synthesis on a die of 89.2 um by 89.2 um
    * - ``NUM_CORES``
      - 1
      - one thread
@@ -205,7 +226,7 @@ Results
 
 The figures below were printed by
 ``signoff sim signoff/jurvo.toml logic_flow --out <folder> -j 1`` on
-commit f292c32.
+commit 6f9ba12.
 
 .. list-table::
    :header-rows: 1
@@ -218,15 +239,15 @@ commit f292c32.
      - Status
    * - logic_setup_slack
      - at least 0 ns
-     - -0.008 ns
-     - -0.047 ns
-     - -0.047 ns
-     - missed
+     - 0.133 ns
+     - 0.090 ns
+     - 0.090 ns
+     - met
    * - logic_hold_slack
      - at least 0 ns
-     - 0.562 ns
-     - 0.217 ns
-     - 0.217 ns
+     - 0.476 ns
+     - 0.192 ns
+     - 0.192 ns
      - met
    * - logic_route
      - 0
@@ -235,18 +256,21 @@ commit f292c32.
      - 0
      - met
 
-The setup row is missed on the decision inputs. At ff, Q2 settles 0.135 ns
-before READY2, and READY2 reaches the registers 0.20 ns after the pin, while
-the input buffers, the enable gate and the register's setup take 0.38 ns. At
-ss, Q2 reaches ``last2`` through a ``mux2_4`` of 0.66 ns and misses by 8 ps.
-A READY edge that comes later after Q, or a faster enable path, is needed.
-The run took 260 s of CPU (248.7 s user, 11.6 s sys, GNU time around
-``signoff sim``). Pin access (61 s in global routing, and again inside
-detailed routing's 90 s) and timing repair (36 s) take most of it.
+The tightest setup paths at the fast corner run from Q2 and Q1 to the
+decision registers. Q2 settles 0.135 ns before READY2, and passes two
+``buf_6`` (0.15 ns) to ``last2``, whose setup is 0.07 ns, while READY2 reaches
+the register through its clock gate 0.18 ns after the pin. At the slow corner
+the tightest paths are UP1 and DN1 against their 1.55 ns budget, with 0.50 ns
+of clock latency and 0.92 ns from clock to Q. Before the clock gates, an
+enable multiplexer of up to 0.66 ns at ss stood between Q and each register,
+and setup slack was -0.047 ns (fast) and -0.008 ns (slow).
+The run took 245 s of CPU (232.6 s user, 12.8 s sys, GNU time around
+``signoff sim``).
 
 The routed logic loads the analog cells as follows (pin and wire
-capacitance at the slow corner): Q1 31 to 34 fF (two input buffers), Q2 5 fF,
-READY1 and READY2 13 to 14 fF, CLKI 16 to 17 fF, PD 3 fF.
+capacitance at the slow corner): Q1 6 to 7 fF (one input buffer), Q2 5 fF,
+READY1 21 fF (five clock gates), READY2 27 fF (six clock gates), CLKI 15 to
+16 fF, PD 3 fF.
 
 Clock to output
 ---------------
@@ -266,35 +290,35 @@ group, in ns.
      - fast
    * - UP1, DN1
      - READY1 rise
-     - 1.26 to 1.51
-     - 0.42 to 0.50
+     - 1.19 to 1.42
+     - 0.38 to 0.45
    * - UP2, DN2
      - READY2 rise
-     - 1.51 to 1.97
-     - 0.49 to 0.64
+     - 1.53 to 1.78
+     - 0.48 to 0.56
    * - AMPREQ
      - READY1 rise
-     - 1.82 to 2.51
-     - 0.60 to 0.77
+     - 1.69 to 2.39
+     - 0.55 to 0.71
    * - GO1
      - READY1 rise
-     - 1.73 to 2.49
-     - 0.57 to 0.77
+     - 1.59 to 2.36
+     - 0.51 to 0.70
    * - GO2
      - READY2 rise
-     - 1.65 to 1.98
-     - 0.53 to 0.65
+     - 1.36 to 1.78
+     - 0.43 to 0.56
    * - SP
      - CLKI rise
-     - 1.98 to 2.33
-     - 0.66 to 0.78
+     - 2.02 to 2.40
+     - 0.68 to 0.79
    * - GO1, GO2
      - CLKI rise or fall
-     - 2.17 to 3.17
-     - 0.71 to 0.97
+     - 2.30 to 3.25
+     - 0.73 to 1.03
 
-The printed extremes are 3.171 ns (GO2 from the CLKI rise, slow) and 0.417 ns
-(DN1 from READY1, fast).
+The printed extremes are 3.248 ns (GO2 from the CLKI rise, slow) and 0.382 ns
+(UP1 from READY1, fast).
 
 What is not done
 ----------------

@@ -223,6 +223,11 @@ conversions of case 9). Every case failed under the planted fault, which
 turns each code between the clips one LSB high. The sign-off's own fault
 check (``signoff run --only faults``) was not run.
 
+On commit 6f9ba12, which clocks each decision register through a clock gate,
+``make logic-bench`` checked the same number of codes in every case as the
+table below, with 0 failures and 0 unknown outputs (11.5 s of CPU). The
+sign-off bench and the fault run were not repeated on that commit.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 58 12 12 12
