@@ -105,11 +105,42 @@ named are scratch runs of one cell at one corner unless a bench is named.
        1.7 V in the converter netlist), while the settle delay counts from
        READY's fall and is short there. At ss the residue stage's slow output
        reset adds a tail to every step. The poly and MIM delay follows
-       neither the logic nor the PMOS reference switches, which are slow
-       at fs.
+       neither the logic nor the reference switches (at fs the narrow VREFN
+       NMOS, as the next row shows).
      - None yet. Starting the settle delay from the DAC request itself would
        remove the dependence on the logic delay; the fs case is not
        analysed yet.
+   * - sartimer, cdac1 (sf and fs, 1.62 V, -40 C)
+     - The 23.9 mV of the crossed-corner run of commit 4de3962 came back
+       exactly when that commit was run again at sf, with 13 comparator
+       clocks where 10 are expected: the third or fourth decision of a
+       search took 4 to 4.5 ns, the metastability guard forced some, and a
+       DAC step fell inside the 0.5 ns before a clock. On commit 7d3af9e,
+       after the residue stage's 1 um hold PMOS and the DAC units' edge
+       fringe, every decision takes 0.45 to 0.63 ns and the bench gives
+       1.16 mV with 10 clocks (which of the two changes removed the slow
+       decisions was not isolated). The 1.16 mV is at the first clock of a
+       search. The VCM step drives the residue stage's first-stage output
+       O1N to about 20 mV while the stage is still enabled; EN falls 1.8 ns
+       after HOLD1, and the hold PMOS then takes O1N back to VDD slowly with
+       slow PMOS at -40 C (1.49 V at the first clock, 3.9 ns). Through the
+       input pair's gate-drain capacitance and C_AZ this lifts TOPN by
+       11 mV, still moving 2 to 3 mV/ns at the clock, which the fast NMOS
+       bring 0.4 ns sooner than at ss. At fs (1.39 mV) the miss is at the
+       fifth clock instead: the 2-unit group's 0.5 um VREFN switch leaves its
+       bottom plate 19 mV short, because a narrow NMOS carries 0.56 of the
+       current per um of a 4 um one at fs and -40 C. Probe runs of copies of
+       the dac_settle deck through benches/crossed.toml.
+     - Tried on a branch and not kept: the sartimer's second HOLD inverter
+       at L=2 in place of 1 (the first clock 1.0 ns later at sf and ss, 0.7
+       at tt, 0.6 at ff) and the 4, 2 and 1-unit groups' VREFN switches at
+       1.5, 1 and 0.6 um. dac_settle then gave 0.26 mV at sf, 0.50 mV at fs
+       and 0.22, 0.19 and 0.28 mV at tt, ss and ff, and vcm_step 0.34 mV at
+       ss, but every search at ss ended 1.05 ns later (HOLD to first clock
+       5.36 against 4.30 ns), and the amplification window at ss is already
+       under the 45 ns that residue_step assumes. The tail belongs to the
+       residue stage, whose hold PMOS should act sooner or be stronger, and
+       that stage is drawn; the row stays listed.
    * - converter
      - A first converter run locked up after one conversion: the logic
        registered an unknown from a comparator output that sat between the
@@ -432,4 +463,29 @@ named are scratch runs of one cell at one corner unless a bench is named.
        0.05 ns step, because a 0.2 ns largest step moved its figure at ss
        from 0.424 to 0.475 mV. The converter decks with XSPICE devices keep
        their 0.5 ns print step as the largest step.
-
+   * - cdac1, cdac2 (DAC slice)
+     - To cut the converter's simulation time, the slice lost the gates that
+       only repeated HOLD (its PMOS switch drivers became inverters fed by
+       the VREFN drivers, 24 in place of 32 logic transistors), and the dummy
+       unit of each CDAC got a cell of its own with only its VCM switches
+       and booster (13 in place of 49 transistors). A 150 ns scratch run of
+       the converter showed 15 % less device evaluation and half the netlist
+       expansion time. With the slice's NAND3 also made small, dac_settle at
+       ss read 1.21 mV against 0.835 mV, all of it at the first comparator
+       clock of each search: HOLD's gate load had fallen from about 63 to
+       29 um a CDAC, so HOLD rose sooner and the first clock came 0.20 ns
+       earlier into the tail that the residue stage's output reset leaves
+       on the top plates. With the NAND3 at its old size and the sartimer's
+       second HOLD inverter at L=1.1, dac_settle read 0.797, 0.246 and
+       0.329 mV at ss, tt and ff, vcm_step 0.414, 0.543 and 0.546 mV,
+       sample_error 0.0048 mV at ss and tie 511 to 511 at tt, and dc16 at
+       tt gave the same 16 codes as before. But dc16 at ff with mismatch
+       sample 1 read 2.11 LSB (0.71 LSB before): the level at -0.468 V gave
+       209 where every other level rose by 2 or 3 codes, so its stage-1
+       decision went the other way (signoff sim of each bench at one corner).
+     - Not kept: the slice, the dummy units and the sartimer are as before.
+       The change itself is sound, but it showed that linearity at ff with
+       sample 1 rests on which way one near-threshold stage-1 decision
+       goes. A flip costs about 2 LSB there, because the residue gain at ff
+       is 15.47, 3.3 % low against the 1 % budget (listed in
+       signoff/pending).
