@@ -92,10 +92,9 @@ Every figure is taken without trim. The converter's figures come from the
 transistor circuit with the drawn ring amplifier extracted (capacitance only)
 and every other block as its schematic with estimated wire loads; the model's
 from the real-number model with parameters from block runs at the same corner
-and mismatch seed. "CI b493196" is the CI run of that commit as far as it had
-run (every bench of signoff/jurvo.toml but tie and the stage-1 benches),
-"CI 69ca2bb" the last complete CI run, and "sim COMMIT" a single bench run of
-``signoff sim`` on that commit. The README's table gives every row at each
+and mismatch seed. "CI 1737f4a" is the run of ``.ci/run`` on a clean clone
+of that commit, and "sim COMMIT" a single bench run of ``signoff sim`` on
+that commit. The README's table gives every row at each
 corner. Minimum and maximum are over tt, ss and ff, the residue stage's three
 temperatures and the mismatch samples that each row runs.
 
@@ -114,49 +113,49 @@ temperatures and the mismatch samples that each row runs.
      - 
      - 0.50
      - 
-     - schematic, extracted ring amplifier; CI b493196
+     - schematic, extracted ring amplifier; CI 1737f4a
    * - linearity (INL, two mismatch samples)
      - 2 LSB
      - 0.46
      - 0.46, 0.48
      - 0.76
-     - schematic, extracted ring amplifier; CI b493196
+     - schematic, extracted ring amplifier; CI 1737f4a
    * - gain error
      - reported
      - 
      - 0.038 %
      - 
-     - CI b493196
+     - CI 1737f4a
    * - offset error
      - reported
      - 
      - -0.125 LSB
      - 
-     - CI b493196
+     - CI 1737f4a
    * - residue settling to 0.1 % (-40 to 85 C)
      - 30 ns
      - 14.2
-     - 20.5 (27 C)
-     - 41.5 (ss, -40 C)
-     - extracted; CI b493196; missed at ss and tt -40 C
+     - 20.6 (27 C)
+     - 42.0 (ss, -40 C)
+     - extracted; CI 1737f4a; missed at ss and tt -40 C
    * - residue ripple in a long hold
      - 0.8 mV
-     - 0.031
+     - 0.032
      - 0.051 (27 C)
      - 0.067
-     - extracted; CI b493196
+     - extracted; CI 1737f4a
    * - residue start-up
      - 20 ns
-     - 3.16
-     - 4.74 (27 C)
-     - 7.59
-     - extracted; CI b493196
+     - 3.23
+     - 4.76 (27 C)
+     - 7.73
+     - extracted; CI 1737f4a
    * - wake-up to the first valid code
      - 1000 ns
      - 378
      - 379
      - 379
-     - schematic, extracted ring amplifier; CI b493196
+     - schematic, extracted ring amplifier; CI 1737f4a
    * - first code error after wake-up
      - 2 LSB
      - 0
@@ -168,37 +167,37 @@ temperatures and the mismatch samples that each row runs.
      - 
      - 
      - 391 ns, 1 LSB
-     - CI b493196
+     - CI 1737f4a
    * - power-down current (ff, 85 C)
      - 2 uA
      - 
      - 
      - 0.91 uA
-     - CI b493196
+     - CI 1737f4a
    * - active power (tt, 10 MS/s)
      - 1.0 mW
      - 
      - 0.82 mW
      - 
-     - CI b493196
+     - CI 1737f4a
    * - SNDR near Nyquist (ss, samples 1 and 2)
      - 55 dB
      - 53.3
      - 
      - 60.0
-     - model; CI b493196; missed with sample 2
+     - model; CI 1737f4a; missed with sample 2
    * - SFDR (stretch)
      - 65 dB
      - 66.7
      - 
      - 79.3
-     - model; CI b493196
+     - model; CI 1737f4a
    * - SNDR at 20 MS/s (stretch)
      - 50 dB
      - 24.5
      - 
      - 26.0
-     - model; CI b493196; missed
+     - model; CI 1737f4a; missed
    * - model against transistors
      - 1 LSB
      - 1 (tt)
@@ -210,19 +209,19 @@ temperatures and the mismatch samples that each row runs.
      - 
      - 0, 0
      - 
-     - logic in the model; CI b493196
+     - logic in the model; CI 1737f4a
    * - logic setup slack (slow, fast, 5 % derate)
      - 0 ns
-     - -0.047
+     - 0.090
      - 
-     - -0.008
-     - routed logic; CI b493196; missed
+     - 0.133
+     - routed logic; CI 1737f4a
    * - logic hold slack, route violations
      - 0 ns, 0
-     - 0.217
+     - 0.192
      - 
-     - 0.562
-     - routed logic; CI b493196
+     - 0.476
+     - routed logic; CI 1737f4a
 
 Curves
 ------
@@ -231,20 +230,20 @@ Curves
 named below.
 
 DC transfer and INL on the 16 levels at tt, ss and ff (nominal devices at tt,
-both mismatch samples at every corner), from the dc16 runs of CI b493196:
+both mismatch samples at every corner), from the dc16 runs of CI 1737f4a:
 
 .. image:: transfer_inl.png
    :width: 560
 
 Residue settling of the extracted ring amplifier after a 0.8 V step at 27 C,
-at tt, ss and ff, from the residue_step runs of CI b493196; the
+at tt, ss and ff, from the residue_step runs of CI 1737f4a; the
 specification asks for 0.1 % within 30 ns (the grey line):
 
 .. image:: residue_settling.png
    :width: 560
 
 Spectrum of the real-number model at ss with mismatch sample 1, with the
-parameters that the model bench characterised in the same run (sim edc1cd3):
+parameters that the model bench characterised in the same run (CI 1737f4a):
 
 .. image:: model_spectrum.png
    :width: 560

@@ -300,11 +300,19 @@ characterisation stays under 3 core-minutes at ss. The sndr rows run the
 ``model`` bench on two samples at ss, which adds about 4 core-minutes to the
 sign-off.
 
+Since commit 2b223ce the undrawn DAC units carry their edge fringe, which
+raised the residue gain. The table above was not run again in full; the
+model bench gave ``res_gain`` 15.79 and 15.81 at ss in the CI run of commit
+b493196 and 15.47 and 15.49 at ff with ``signoff sim`` on commit 7b0b5b0
+(samples 1 and 2). The tt column and the other parameters are those of
+2b223ce.
+
 Several figures miss the block budgets of the Jurvo architecture, sections
 Blocks and Budgets. They are given as the blocks produce them.
 
-- ``res_gain`` is 15.16 at tt, 15.32 at ss and 14.84 at ff, 4 to 7 % under
-  16 against a gain error budget of 1 %. The extracted stage has 2.45 fF
+- ``res_gain`` was 15.16 at tt, 15.32 at ss and 14.84 at ff on 2b223ce, 4 to
+  7 % under 16 against a gain error budget of 1 %, and is now 1.2 to 3.3 %
+  under (see above). The extracted stage has 2.45 fF
   from each top plate to its output beside Cf, which alone costs 3.1 % at ss,
   3.6 % at tt and 4.2 % at ff. The remaining 1.2 to 3.2 %, largest at ff, was
   not traced further.

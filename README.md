@@ -21,20 +21,12 @@ within 1 us.
 
 ## Results
 
-The last full CI run that finished is that of commit 69ca2bb. The run of
-.ci/run on a clean clone of commit b493196 (started 2026-12-20 15:41 UTC,
-8 cores, `make signoff` on 4) had finished its tests (158 passed), the logic
-testbench (13294 passed, 0 failed) and the benches dc16, residue_step,
-residue_loop, residue_start, powerdown, power, wakeup, vcm_step, model,
-logic_bench and logic_flow of signoff/jurvo.toml when these figures were
-taken; the rest of that run was
-still going. Each figure below names its source:
-
-- **CI b493196**: that CI run, benches finished so far;
-- **sim COMMIT**: `signoff sim` of one bench at the named corners, on that commit;
-- **CI 69ca2bb**: the last complete CI run, before this round's changes to
-  the ring amplifier's hold PMOS, the DAC units' edge fringe and the wake-up
-  deck.
+Every figure below is from the run of `.ci/run` on a clean clone of commit
+1737f4a with an empty HOME (started 2026-12-20 21:45 UTC, 8 cores, `make
+signoff` on 4), called "CI 1737f4a" below, unless its source says otherwise.
+It ended with SIGNOFF OPEN for both configurations (every failing item stands in `signoff/pending`), all 158 measurement tests passed and the logic testbench gave 13294 passed, 0 failed; `.ci/run` exited 0 after 95 minutes. "sim COMMIT" is `signoff sim` of one bench at the
+named corners on that commit, and "make agreement" the comparison of the
+model with the transistors, which runs outside CI.
 
 The converter rows simulate the drawn residue stage's extracted netlist
 (capacitance only) with every other block as its schematic (estimated wire
@@ -47,40 +39,36 @@ the residue benches also run at -40, 27 and 85 C at each corner.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| linearity_typ (INL, nominal devices) | 2 LSB | 0.50 |  |  | CI b493196 | met |
-| linearity (INL, two mismatch samples) | 2 LSB | 0.46, 0.48 | 0.76, 0.48 | 0.71, 0.74 | CI b493196 | met |
-| gain_error, offset_error | reported | 0.038 %, -0.125 LSB |  |  | CI b493196 | reported |
-| residue_settling, converter benches (-40, 27, 85 C) | 30 ns | 30.6, 20.5, 14.2 | 41.5, 41.1, 29.5 | 18.4, 15.4, 15.1 | CI b493196 | pending: missed at ss (-40, 27 C) and tt -40 C |
-| residue_settling, signoff/resamp.toml | 30 ns | 30.6, 23.9, 14.2 | 43.2 at -40 C |  | tt: sim 4c7f779; ss: sim before the DAC units' fringe | pending, as above |
-| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.037, 0.051, 0.065 | 0.031, 0.050, 0.063 | 0.042, 0.051, 0.067 | CI b493196 | met |
-| residue_startup (-40, 27, 85 C) | 20 ns | 4.37, 4.74, 5.03 | 7.59, 7.27, 7.37 | 3.16, 3.43, 3.81 | CI b493196 | met |
-| wakeup_time | 1000 ns | 379 | 379 | 378 | CI b493196 | met |
-| wakeup_error | 2 LSB | 0 | 0 | 1 | CI b493196 | met |
-| wakeup_after_search_time (project) | 1000 ns | 391 | 391 | 390 | CI b493196 | met |
-| wakeup_after_search_error (project) | 2 LSB | 0 | 0 | 1 | CI b493196 | met |
-| powerdown_current (85 C) | 2 uA |  |  | 0.91 | CI b493196 | met |
-| active_power | 1.0 mW | 0.82 |  |  | CI b493196 | met |
-| sndr (model, samples 1 and 2) | 55 dB |  | 60.0, 53.3 |  | CI b493196 | pending: missed with sample 2 |
-| sfdr (model, stretch) | 65 dB |  | 79.3, 66.7 |  | CI b493196 | met |
-| sndr_20msps (model, stretch) | 50 dB |  | 26.0, 24.5 |  | CI b493196 | missed (stretch) |
+| linearity_typ (INL, nominal devices) | 2 LSB | 0.50 |  |  | CI 1737f4a | met |
+| linearity (INL, two mismatch samples) | 2 LSB | 0.46, 0.48 | 0.76, 0.48 | 0.71, 0.74 | CI 1737f4a | met; ff with sample 1 read 2.11 LSB with an equivalent DAC decoder (see `residue_gain_error` in `signoff/pending`) |
+| gain_error, offset_error | reported | 0.038 %, -0.125 LSB |  |  | CI 1737f4a | reported |
+| residue_settling, converter benches (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI 1737f4a | pending: missed at ss (-40, 27 C) and tt -40 C |
+| residue_settling, signoff/resamp.toml (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI 1737f4a | pending, as above |
+| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.039, 0.051, 0.065 | 0.032, 0.050, 0.063 | 0.045, 0.059, 0.067 | CI 1737f4a | met |
+| residue_startup (-40, 27, 85 C) | 20 ns | 4.40, 4.76, 4.95 | 7.73, 7.38, 7.49 | 3.23, 3.45, 3.80 | CI 1737f4a | met |
+| wakeup_time | 1000 ns | 379 | 379 | 378 | CI 1737f4a | met |
+| wakeup_error | 2 LSB | 0 | 0 | 1 | CI 1737f4a | met |
+| wakeup_after_search_time (project) | 1000 ns | 391 | 391 | 390 | CI 1737f4a | met |
+| wakeup_after_search_error (project) | 2 LSB | 0 | 0 | 1 | CI 1737f4a | met |
+| powerdown_current (85 C) | 2 uA |  |  | 0.91 | CI 1737f4a | met |
+| active_power | 1.0 mW | 0.82 |  |  | CI 1737f4a | met |
+| sndr (model, samples 1 and 2) | 55 dB |  | 60.0, 53.3 |  | CI 1737f4a | pending: missed with sample 2 |
+| sfdr (model, stretch) | 65 dB |  | 79.3, 66.7 |  | CI 1737f4a | met |
+| sndr_20msps (model, stretch) | 50 dB |  | 26.0, 24.5 |  | CI 1737f4a | missed (stretch) |
 | model_agreement | 1 LSB | 1 | 4 | 2 | make agreement on edc1cd3, truncation tolerance 7 | pending: not in the sign-off yet |
-| logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | CI b493196 | met |
-| logic_setup_slack (slow and fast) | 0 ns | -0.047 |  |  | CI b493196 | pending |
-| logic_hold_slack, logic_route | 0 ns, 0 | 0.217, 0 |  |  | CI b493196 | met |
-| tie_code_low, tie_code_high (project) | 511 to 512 | 511, 511 |  |  | CI 69ca2bb | met |
-| vcm_step_settled (project) | 1 mV | 0.56 | 0.42 | 0.55 | CI b493196 | met |
-| vcm_step_sign (project) | -1 to -0.75 | -0.83 | -0.85 | -0.82 | CI b493196 | met |
-| dac_settle_movement (project) | 1 mV | 0.26 | 0.84 | 0.35 | ss: sim f7af0ab; tt, ff: CI 69ca2bb | met |
-| sample_error_step (project) | 0.78 mV | 0.0042 | 0.0071 | 0.039 | CI 69ca2bb | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | CI 1737f4a | met |
+| logic_setup_slack (slow, fast) | 0 ns | 0.133, 0.090 |  |  | CI 1737f4a | met |
+| logic_hold_slack, logic_route | 0 ns, 0 | 0.192, 0 |  |  | CI 1737f4a | met |
+| tie_code_low, tie_code_high (project) | 511 to 512 | 511, 511 |  |  | CI 1737f4a | met |
+| vcm_step_settled (project) | 1 mV | 0.56 | 0.42 | 0.55 | CI 1737f4a | met |
+| vcm_step_sign (project) | -1 to -0.75 | -0.83 | -0.85 | -0.82 | CI 1737f4a | met |
+| dac_settle_movement (project) | 1 mV | 0.25 | 0.84 | 0.34 | CI 1737f4a | met |
+| sample_error_step (project) | 0.78 mV | 0.0027 | 0.0002 | 0.0093 | CI 1737f4a | met |
 
-The drawn residue stage passed DRC in KLayout's deck and Magic's full rules
-with no error and matched its schematic in LVS in CI 69ca2bb, and its
-redrawn schematic matches the layout in LVS (`signoff run
-signoff/resamp.toml --only lvs` on commit 6caabd5). The sign-off's CPU time
-in CI 69ca2bb was 236.9 core-minutes; on this machine each dc16 run of the
-b493196 run took 25 to 28 CPU minutes, so the whole sign-off is well over the
-200 core-minute budget (listed in `signoff/pending`). A row marked pending
-stands in `signoff/pending` with its reason.
+The drawn residue stage passed DRC (KLayout and Magic) with no error, matched its schematic in LVS and was extracted in CI 1737f4a, and both planted faults of `signoff/jurvo.toml` and the layout fault of `signoff/resamp.toml` were caught. The sign-off's CPU time in CI 1737f4a was 343.9 (322.1 for `signoff/jurvo.toml`, of which the seven dc16 runs took about 193, and 21.8 for `signoff/resamp.toml`) core-minutes
+against a budget of 200 (listed in `signoff/pending` while it is over). A row
+marked pending stands in `signoff/pending` with its reason, and the crossed
+corners of `doc/corners.rst` run outside CI with `make crossed`.
 
 ## Ports
 
