@@ -8,8 +8,8 @@ vsrcn srcn 0 pwl(0 {vcm - 0.39} 262.5n {vcm - 0.39} 263.5n {vcm + 0.338})
 * 20 MHz clock with 0.2 ns edges
 vclk clk_src 0 pulse(0 {vdd} 50n 0.2n 0.2n 24.8n 50n)
 
-* power-down raised after time 0, so the logic sees an edge, and released at 22 ns
-vpd pd_src 0 pwl(0 0 2n 0 2.2n {vdd} 22n {vdd} 22.2n 0)
+* power-down high from time 0, as at power-up, and released at 22 ns
+vpd pd_src 0 pwl(0 {vdd} 22n {vdd} 22.2n 0)
 
 .control
 set num_threads=1

@@ -8,8 +8,8 @@ vinn srcn 0 {vcm}
 * clock held low
 vclk clk_src 0 0
 
-* power-down raised after time 0 and held
-vpd pd_src 0 pwl(0 0 2n 0 2.2n {vdd})
+* power-down high from time 0, as at power-up, and held
+vpd pd_src 0 {vdd}
 
 .control
 set num_threads=1

@@ -8,11 +8,11 @@ vinn srcn 0 {vcm - 0.15635}
 * 20 MHz clock with 0.2 ns edges
 vclk clk_src 0 pulse(0 {vdd} 50n 0.2n 0.2n 24.8n 50n)
 
-* power-down from 2 ns, released at 122 ns, between two CLK edges
+* power-down high from time 0, as at power-up, released at 122 ns, between two CLK edges
 * Power-down again 10 ns after the sampling edge at 1000 ns, in the middle
 * of a stage-1 search with READY latched and the boosters charged, released
 * at 1110 ns.
-vpd pd_src 0 pwl(0 0 2n 0 2.2n {vdd} 122n {vdd} 122.2n 0
+vpd pd_src 0 pwl(0 {vdd} 122n {vdd} 122.2n 0
 + 1010n 0 1010.2n {vdd} 1110n {vdd} 1110.2n 0)
 
 .control

@@ -96,6 +96,33 @@ stops if a pin or a wire end touches a wire of another net. ``make
 schematic-png`` redraws the two pictures and needs ``xvfb-run`` (apt package
 xvfb).
 
+Comparator tie freeze
+---------------------
+
+Two tie detectors (M29 to M61) watch the latch nodes XP and XN. When both
+stay below the detectors' threshold, as in an exact tie, the detector
+outputs AP2 and AN2 both rise and pull GO low. GO low holds XP and XN at
+VDD through M13 and M14, so the latch stops regenerating, and the freeze
+latch (the inverter M41 and M42 and the weak keeper M37 and M38) keeps GO
+low. GO is released either by the ready cell's FORCE, which raises GO
+through M34 while M15 pulls XN down, so the tie ends towards OUTN, or by
+the next reset, which raises GO through M33.
+
+The keeper's pull-down M38 reaches ground through M62 (gate CLKC) and M45
+(gate FORCEB), so it conducts only while CLKC is high and FORCE is low.
+Neither release pulls against it. A keeper that stays on would fight both
+releases, and at 1.62 V and -40 C its NMOS has about twice the overdrive
+of the release PMOS, so with some mismatch draws GO would rest below the
+FRZ inverter's threshold and the cell would stop deciding.
+
+The comparator_release bench runs the stage-1 comparator with its ready
+cell and sartimer, free-running on +1 mV, started frozen (GO low and FRZ
+high). Its inputs come through 2 kohm into 1 pF a side, and Q and READY
+carry the routed logic's pin loads (7 fF and 21 fF). It counts the READY
+rises in the 360 ns after EN rises and finds the longest wait for one,
+which at every corner must stay under 9 ns, the loop's period at ss with
+nominal devices plus the guard's 2 ns.
+
 Conversion logic
 ----------------
 

@@ -300,3 +300,23 @@ and by small kit-device decks. Findings marked open stand in
        came 390.9 ns after the release, 1 LSB from the settled code
        (signoff sim of the wakeup bench at ss).
      - wakeup at every corner.
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - At ss and -40 C the comparator's keeper held GO near 0.6 V against
+       reset and FORCE, so after a tie or at power-up the cell stopped
+       deciding.
+     - serious
+     - Keeper off in reset and on FORCE.
+     - the comparator_release rows

@@ -489,3 +489,27 @@ named are scratch runs of one cell at one corner unless a bench is named.
        goes. A flip costs about 2 LSB there, because the residue gain at ff
        is 15.47, 3.3 % low against the 1 % budget (listed in
        signoff/pending).
+   * - comparator
+     - Started frozen (GO low, FRZ high), as the tie detector leaves it, the
+       stage-1 comparator with its ready cell and sartimer waited 23.9 ns
+       for its first decision at ss with mismatch sample 1, and with seeds
+       1 to 10 at ss four loops made only 0, 1, 10 and 46 decisions in
+       360 ns in place of 57 (comparator_release, signoff sim at ss). GO
+       rested at 0.62 V through reset: the reset PMOS M33 and the FORCE
+       PMOS M34 (1 um / 0.18 um) pulled against the keeper NMOS M38
+       (0.42 um / 0.5 um), which has about twice the overdrive of a PMOS
+       at 1.62 V and -40 C, and GO stayed under the FRZ inverter's
+       threshold, so FRZ kept M38 on and M13 and M14 held the latch at VDD.
+       FORCE fired again and again, and its 0.42 um pull-down M15 could
+       not move XN against M14. The tie run is at tt with nominal devices,
+       the model's comparator deck started from a nodeset with GO high, and
+       the converter decks raised PD only after time 0, so no bench started
+       the cell frozen at ss.
+     - M38's source now reaches ground through M62 (gate CLKC) and M45
+       (gate FORCEB), so the keeper conducts only while CLKC is high and
+       FORCE is low, and neither release pulls against it. The loop now
+       makes 53 to 59 decisions at ss with seeds 1 to 30 and waits at most
+       7.6 ns for one, started frozen or from a plain operating point. The
+       comparator_release rows hold it at every corner, the converter decks
+       start with PD high from time 0 as at power-up, and the model's
+       comparator deck needs no nodeset.

@@ -91,7 +91,7 @@ from the READY rise at the pin.
      - Use in the SDC
    * - Q settled before READY rises, shortest over both stages
      - 0.735 ns
-     - 0.135 ns
+     - 0.132 ns
      - Q1 and Q2 input delay, max
    * - next comparator clock, shortest over both stages
      - 3.622 ns
@@ -106,6 +106,14 @@ from the READY rise at the pin.
      - 1.985 ns
      - 1.01 ns
      - UP2 and DN2 output delay
+
+Q's lead is the time from Q's last crossing of half the supply to READY's
+rise through it. It was taken again when the comparator's keeper was gated
+by CLKC (``cells.rst``), from a copy of the same deck at ff and ss with READY,
+Q and the comparators' GO saved, once with the new comparator and once with
+the one before it. The lead at ff fell from 0.136 to 0.132 ns (Q2), and at ss
+it stayed at 0.735 ns. The shortest READY1 period at ff went from 3.152 to
+3.156 ns. The next-clock and DAC-edge figures were not measured again.
 
 The latest UP or DN edge is found by delaying the simulated top-plate waveform
 after each decision until its movement over the 0.5 ns before the next

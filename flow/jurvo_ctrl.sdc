@@ -22,7 +22,7 @@ set clki_period 50.0
 #     0.5 ns before the next comparator clock
 set analog {
     slow {q_lead 0.735 next_clock 3.622 dac1_budget 1.55 dac2_budget 1.985}
-    fast {q_lead 0.135 next_clock 2.111 dac1_budget 0.635 dac2_budget 1.01}
+    fast {q_lead 0.132 next_clock 2.111 dac1_budget 0.635 dac2_budget 1.01}
 }
 if {[info exists ::jurvo_corner]} {
     set timing [dict get $analog $::jurvo_corner]

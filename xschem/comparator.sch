@@ -118,11 +118,15 @@ C {sky130_fd_pr/nfet_01v8.sym} 3060 1680 0 0 {name=M52 W=1 L=0.15 nf=1 mult=1 ad
 T {mirror of M35 and M36, so AP and
 AN see the same load} 3170 1655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2880 1840 0 0 {name=M45 W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {freeze} 2990 1815 0 0 0.2 0.2 {}
+T {freeze, and foot of the keeper,
+off on FORCE} 2990 1815 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3980 1340 0 0 {name=M37 W=0.42 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {weak keeper} 4090 1315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3980 1500 0 0 {name=M38 W=0.42 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {weak keeper} 4090 1475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3980 1660 0 0 {name=M62 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {keeper off in reset, so M33 and
+M34 release GO unopposed} 4090 1635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3580 1340 0 0 {name=M41 W=0.42 L=0.18 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {keeper} 3690 1315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3580 1500 0 0 {name=M42 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -263,37 +267,40 @@ C {lab_pin.sym} 3600 1530 0 1 {name=l118 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3600 1500 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4000 1310 0 1 {name=l120 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4000 1340 0 1 {name=l121 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4000 1530 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4000 1500 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 1490 0 1 {name=l124 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 120 1520 0 1 {name=l125 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 120 1710 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 120 1680 0 1 {name=l127 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2640 2230 0 1 {name=l128 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 2840 2230 0 1 {name=l129 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 3040 2230 0 1 {name=l130 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 3240 2230 0 1 {name=l131 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 3440 2230 0 1 {name=l132 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 3640 2230 0 1 {name=l133 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 3840 2230 0 1 {name=l134 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 420 -210 0 1 {name=l135 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 980 -210 0 1 {name=l136 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 420 -50 0 1 {name=l137 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 980 -50 0 1 {name=l138 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 420 110 0 1 {name=l139 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 3220 -570 0 1 {name=l140 sig_type=std_logic lab=OPB}
-C {lab_pin.sym} 4320 -50 0 1 {name=l141 sig_type=std_logic lab=QK}
-C {lab_pin.sym} 720 1230 0 1 {name=l142 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 720 1390 0 1 {name=l143 sig_type=std_logic lab=AP1}
-C {lab_pin.sym} 1320 1250 0 1 {name=l144 sig_type=std_logic lab=APB}
-C {lab_pin.sym} 720 1830 0 1 {name=l145 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 720 1990 0 1 {name=l146 sig_type=std_logic lab=AN1}
-C {lab_pin.sym} 1320 1850 0 1 {name=l147 sig_type=std_logic lab=ANB}
-C {lab_pin.sym} 2720 1390 0 1 {name=l148 sig_type=std_logic lab=GO}
-C {lab_pin.sym} 2720 1550 0 1 {name=l149 sig_type=std_logic lab=R1}
-C {lab_pin.sym} 3080 1550 0 1 {name=l150 sig_type=std_logic lab=R3}
-C {lab_pin.sym} 2720 1710 0 1 {name=l151 sig_type=std_logic lab=R2}
-C {lab_pin.sym} 3600 1370 0 1 {name=l152 sig_type=std_logic lab=FRZ}
+C {lab_pin.sym} 4000 1500 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3960 1660 0 0 {name=l123 sig_type=std_logic lab=CLKC}
+C {lab_pin.sym} 4000 1690 0 1 {name=l124 sig_type=std_logic lab=R2}
+C {lab_pin.sym} 4000 1660 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 1490 0 1 {name=l126 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 1520 0 1 {name=l127 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 1710 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 1680 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2640 2230 0 1 {name=l130 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 2840 2230 0 1 {name=l131 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 3040 2230 0 1 {name=l132 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 3240 2230 0 1 {name=l133 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 3440 2230 0 1 {name=l134 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 3640 2230 0 1 {name=l135 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 3840 2230 0 1 {name=l136 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 420 -210 0 1 {name=l137 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 980 -210 0 1 {name=l138 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 420 -50 0 1 {name=l139 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 980 -50 0 1 {name=l140 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 420 110 0 1 {name=l141 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 3220 -570 0 1 {name=l142 sig_type=std_logic lab=OPB}
+C {lab_pin.sym} 4320 -50 0 1 {name=l143 sig_type=std_logic lab=QK}
+C {lab_pin.sym} 720 1230 0 1 {name=l144 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 720 1390 0 1 {name=l145 sig_type=std_logic lab=AP1}
+C {lab_pin.sym} 1320 1250 0 1 {name=l146 sig_type=std_logic lab=APB}
+C {lab_pin.sym} 720 1830 0 1 {name=l147 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 720 1990 0 1 {name=l148 sig_type=std_logic lab=AN1}
+C {lab_pin.sym} 1320 1850 0 1 {name=l149 sig_type=std_logic lab=ANB}
+C {lab_pin.sym} 2720 1390 0 1 {name=l150 sig_type=std_logic lab=GO}
+C {lab_pin.sym} 2720 1550 0 1 {name=l151 sig_type=std_logic lab=R1}
+C {lab_pin.sym} 3080 1550 0 1 {name=l152 sig_type=std_logic lab=R3}
+C {lab_pin.sym} 2720 1710 0 1 {name=l153 sig_type=std_logic lab=R2}
+C {lab_pin.sym} 3600 1370 0 1 {name=l154 sig_type=std_logic lab=FRZ}
+C {lab_pin.sym} 4000 1530 0 1 {name=l155 sig_type=std_logic lab=KG}
 N 300 80 380 80 {}
 N 1020 80 1100 80 {}
 N 600 240 660 240 {}
@@ -467,6 +474,7 @@ N 3900 1420 3960 1420 {}
 N 4000 1370 4000 1420 {}
 N 4000 1420 4000 1470 {}
 N 4000 1420 4080 1420 {}
+N 4000 1530 4000 1630 {}
 N 80 1520 80 1600 {}
 N 80 1600 80 1680 {}
 N 20 1600 80 1600 {}

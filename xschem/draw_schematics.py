@@ -527,9 +527,11 @@ def comparator():
             ('M36', 'nfet_01v8', 1, 0.15, 'R1', 'AN2', 'R2', 'VSS', 'freeze'),
             ('M51', 'nfet_01v8', 1, 0.15, 'GO', 'AN2', 'R3', 'VSS', 'mirror of M35 and M36, so AP and AN see the same load'),
             ('M52', 'nfet_01v8', 1, 0.15, 'R3', 'AP2', 'R2', 'VSS', 'mirror of M35 and M36, so AP and AN see the same load'),
-            ('M45', 'nfet_01v8', 2, 0.15, 'R2', 'FORCEB', 'VSS', 'VSS', 'freeze'),
+            ('M45', 'nfet_01v8', 2, 0.15, 'R2', 'FORCEB', 'VSS', 'VSS', 'freeze, and foot of the keeper, off on FORCE'),
             ('M37', 'pfet_01v8', 0.42, 0.5, 'GO', 'FRZ', 'VDD', 'VDD', 'weak keeper'),
-            ('M38', 'nfet_01v8', 0.42, 0.5, 'GO', 'FRZ', 'VSS', 'VSS', 'weak keeper'),
+            ('M38', 'nfet_01v8', 0.42, 0.5, 'GO', 'FRZ', 'KG', 'VSS', 'weak keeper'),
+            ('M62', 'nfet_01v8', 0.42, 0.15, 'KG', 'CLKC', 'R2', 'VSS',
+             'keeper off in reset, so M33 and M34 release GO unopposed'),
             ('M41', 'pfet_01v8', 0.42, 0.18, 'FRZ', 'GO', 'VDD', 'VDD', 'keeper'),
             ('M42', 'nfet_01v8', 0.42, 0.15, 'FRZ', 'GO', 'VSS', 'VSS', 'keeper'),
             ('M43', 'pfet_01v8', 0.42, 0.18, 'FORCEB', 'FORCE', 'VDD', 'VDD', 'inverter'),
@@ -655,6 +657,8 @@ def comparator():
     inverter(sheet, 'M41', 'M42', 3580, 1420, 'GO', 'FRZ', False)
     w('FRZ', (3680, 1420), (3900, 1420))
     inverter(sheet, 'M37', 'M38', 3980, 1420, 'FRZ', 'GO')
+    at('M62', 3980, 1660)
+    w('KG', (4000, 1530), (4000, 1630))
 
     at('p4', 20, 1600)
     inverter(sheet, 'M43', 'M44', 100, 1600, 'FORCE', 'FORCEB')

@@ -31,11 +31,6 @@ xcomp2 in2p in2n clkc2 force2 outp2 outn2 q2 vdd 0 comparator
 xready2 outp2 outn2 clkc2 ready2 force2 vdd 0 ready
 xtimer2 en en ready2 clkc2 vdd 0 sartimer
 
-* Start each run from the reset state, with each comparator's freeze latch open.
-* From an earlier run's end, gmin stepping can settle that latch at mid-supply,
-* where it stays in a noiseless run and blocks the first decision.
-.nodeset v(xcomp1.go)={vdd} v(xcomp1.frz)=0 v(xcomp2.go)={vdd} v(xcomp2.frz)=0
-
 .csparam supply = {vdd}
 .csparam common = {vcm}
 
