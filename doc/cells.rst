@@ -366,7 +366,9 @@ Every switch that passes VCM in the CDACs (the bottom-plate VCM switches of
 each slice and the top-plate switches of cdac1) is a low-threshold NMOS whose
 gate is driven by ``xschem/parts/vcmboost``. The booster charges its capacitor
 to VDD while its enable is low and stacks it on VCM while the enable is high,
-so the gate sits near VCM + VDD and every oxide sees at most VDD. A gate at VDD
+so the gate sits near VCM + VDD. At each turn-on the booster's own devices,
+the boosted switches and the bootstrap cells' switches see more than VDD for a
+fraction of a nanosecond (design review G6). A gate at VDD
 would leave these switches near threshold at ss and -40 C (32 kohm um at VCM
 against about 1 kohm um boosted).
 

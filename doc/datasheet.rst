@@ -137,7 +137,8 @@ temperatures and the mismatch samples that each row runs.
      - 14.2
      - 20.6 (27 C)
      - 42.0 (ss, -40 C)
-     - extracted; CI 1737f4a; missed at ss and tt -40 C
+     - extracted; CI 1737f4a; missed at ss and tt -40 C, and at ss and 85 C on
+       the first amplification after a power-down
    * - residue ripple in a long hold
      - 0.8 mV
      - 0.032

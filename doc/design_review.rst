@@ -284,7 +284,9 @@ and by small kit-device decks. Findings marked open stand in
    * - G6
      - At ff the boosted gate rises to 2.78 V while a bottom plate is still
        at 0.4 V, so the gate-drain voltage exceeds 2.05 V for 0.12 to
-       0.29 ns at every turn-on.
+       0.29 ns at every turn-on. The boosters' own devices and the
+       switches of both bootstrap cells also see more than VDD at each
+       boost.
      - minor
      - open: bound the transient in the cell notes or limit the boost.
      - none yet (the sign-off does not check voltages across devices).

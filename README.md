@@ -42,7 +42,7 @@ the residue benches also run at -40, 27 and 85 C at each corner.
 | linearity_typ (INL, nominal devices) | 2 LSB | 0.50 |  |  | CI 1737f4a | met |
 | linearity (INL, two mismatch samples) | 2 LSB | 0.46, 0.48 | 0.76, 0.48 | 0.71, 0.74 | CI 1737f4a | met; ff with sample 1 read 2.11 LSB with an equivalent DAC decoder (see `residue_gain_error` in `signoff/pending`) |
 | gain_error, offset_error | reported | 0.038 %, -0.125 LSB |  |  | CI 1737f4a | reported |
-| residue_settling, converter benches (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI 1737f4a | pending: missed at ss (-40, 27 C) and tt -40 C |
+| residue_settling, converter benches (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI 1737f4a | pending: missed at ss (-40, 27 C) and tt -40 C, and at ss and 85 C on the first amplification after a power-down (the figures are of the third amplification after a power-down) |
 | residue_settling, signoff/resamp.toml (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI 1737f4a | pending, as above |
 | residue_stability (-40, 27, 85 C) | 0.8 mV | 0.039, 0.051, 0.065 | 0.032, 0.050, 0.063 | 0.045, 0.059, 0.067 | CI 1737f4a | met |
 | residue_startup (-40, 27, 85 C) | 20 ns | 4.40, 4.76, 4.95 | 7.73, 7.38, 7.49 | 3.23, 3.45, 3.80 | CI 1737f4a | met |
