@@ -16,18 +16,12 @@ def record(path, rises, en_rise=20 * NS, end=380 * NS, vdd=1.62, width=1 * NS, e
     return write_dat(path, {"time": time, "ready": ready, "en": en, "vdd": np.full_like(time, vdd)})
 
 
-def test_steady_loop(tmp_path):
-    rises = 24 * NS + 5 * NS * np.arange(72)
+@pytest.mark.parametrize("period_ns, count", [(5.0, 72), (10.0, 36)])
+def test_steady_loop(tmp_path, period_ns, count):
+    rises = 24 * NS + period_ns * NS * np.arange(count)
     result = dict(measure(record(tmp_path / "comparator_release.dat", rises)))
-    assert result["decisions"] == 72
-    assert result["longest_gap_ns"] == pytest.approx(5.0, abs=0.01)
-
-
-def test_half_the_rate(tmp_path):
-    rises = 24 * NS + 10 * NS * np.arange(36)
-    result = dict(measure(record(tmp_path / "comparator_release.dat", rises)))
-    assert result["decisions"] == 36
-    assert result["longest_gap_ns"] == pytest.approx(10.0, abs=0.01)
+    assert result["decisions"] == count
+    assert result["longest_gap_ns"] == pytest.approx(period_ns, abs=0.01)
 
 
 def test_stuck_loop(tmp_path):
