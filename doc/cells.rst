@@ -99,7 +99,8 @@ xvfb).
 Comparator tie freeze
 ---------------------
 
-Two tie detectors (M29 to M61) watch the latch nodes XP and XN. When both
+Two tie detectors (M29 to M32, M47, M48 and M54 to M61) watch the latch nodes
+XP and XN. When both
 stay below the detectors' threshold, as in an exact tie, the detector
 outputs AP2 and AN2 both rise and pull GO low. GO low holds XP and XN at
 VDD through M13 and M14, so the latch stops regenerating, and the freeze
@@ -121,7 +122,24 @@ high). Its inputs come through 2 kohm into 1 pF a side, and Q and READY
 carry the routed logic's pin loads (7 fF and 21 fF). It counts the READY
 rises in the 360 ns after EN rises and finds the longest wait for one,
 which at every corner must stay under 9 ns, the loop's period at ss with
-nominal devices plus the guard's 2 ns.
+nominal devices plus the guard's 2 ns. The figures below are from CI beccf43
+(the README's run), on the schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decisions (nominal; samples 1, 2)
+     - Longest wait in ns (nominal; samples 1, 2)
+   * - tt
+     - 83; 83, 83
+     - 4.67; 4.57, 4.53
+   * - ss
+     - 57; 57, 57
+     - 6.65; 6.45, 6.41
+   * - ff
+     - 101; 105, 104
+     - 3.85; 3.69, 3.80
 
 Conversion logic
 ----------------

@@ -92,7 +92,7 @@ Every figure is taken without trim. The converter's figures come from the
 transistor circuit with the drawn ring amplifier extracted (capacitance only)
 and every other block as its schematic with estimated wire loads; the model's
 from the real-number model with parameters from block runs at the same corner
-and mismatch seed. "CI 1737f4a" is the run of ``.ci/run`` on a clean clone
+and mismatch seed. "CI beccf43" is the run of ``.ci/run`` on a clean clone
 of that commit, and "sim COMMIT" a single bench run of ``signoff sim`` on
 that commit. The README's table gives every row at each
 corner. Minimum and maximum are over tt, ss and ff, the residue stage's three
@@ -113,50 +113,50 @@ temperatures and the mismatch samples that each row runs.
      - 
      - 0.50
      - 
-     - schematic, extracted ring amplifier; CI 1737f4a
+     - schematic, extracted ring amplifier; CI beccf43
    * - linearity (INL, two mismatch samples)
      - 2 LSB
-     - 0.46
-     - 0.46, 0.48
-     - 0.76
-     - schematic, extracted ring amplifier; CI 1737f4a
+     - 0.47
+     - 0.47, 0.48
+     - 1.01
+     - schematic, extracted ring amplifier; CI beccf43
    * - gain error
      - reported
      - 
      - 0.038 %
      - 
-     - CI 1737f4a
+     - CI beccf43
    * - offset error
      - reported
      - 
      - -0.125 LSB
      - 
-     - CI 1737f4a
+     - CI beccf43
    * - residue settling to 0.1 % (-40 to 85 C)
      - 30 ns
      - 14.2
      - 20.6 (27 C)
      - 42.0 (ss, -40 C)
-     - extracted; CI 1737f4a; missed at ss and tt -40 C, and at ss and 85 C on
+     - extracted; CI beccf43; missed at ss and tt -40 C, and at ss and 85 C on
        the first amplification after a power-down
    * - residue ripple in a long hold
      - 0.8 mV
      - 0.032
      - 0.051 (27 C)
      - 0.067
-     - extracted; CI 1737f4a
+     - extracted; CI beccf43
    * - residue start-up
      - 20 ns
      - 3.23
      - 4.76 (27 C)
      - 7.73
-     - extracted; CI 1737f4a
+     - extracted; CI beccf43
    * - wake-up to the first valid code
      - 1000 ns
      - 378
      - 379
      - 379
-     - schematic, extracted ring amplifier; CI 1737f4a
+     - schematic, extracted ring amplifier; CI beccf43
    * - first code error after wake-up
      - 2 LSB
      - 0
@@ -168,37 +168,37 @@ temperatures and the mismatch samples that each row runs.
      - 
      - 
      - 391 ns, 1 LSB
-     - CI 1737f4a
+     - CI beccf43
    * - power-down current (ff, 85 C)
      - 2 uA
      - 
      - 
-     - 0.91 uA
-     - CI 1737f4a
+     - 0.89 uA
+     - CI beccf43
    * - active power (tt, 10 MS/s)
      - 1.0 mW
      - 
      - 0.82 mW
      - 
-     - CI 1737f4a
+     - CI beccf43
    * - SNDR near Nyquist (ss, samples 1 and 2)
      - 55 dB
-     - 53.3
+     - 52.9
      - 
-     - 60.0
-     - model; CI 1737f4a; missed with sample 2
+     - 55.3
+     - model; CI beccf43; missed with sample 1
    * - SFDR (stretch)
      - 65 dB
-     - 66.7
+     - 67.3
      - 
-     - 79.3
-     - model; CI 1737f4a
+     - 69.5
+     - model; CI beccf43
    * - SNDR at 20 MS/s (stretch)
      - 50 dB
-     - 24.5
+     - 19.8
      - 
-     - 26.0
-     - model; CI 1737f4a; missed
+     - 25.9
+     - model; CI beccf43; missed
    * - model against transistors
      - 1 LSB
      - 1 (tt)
@@ -210,19 +210,19 @@ temperatures and the mismatch samples that each row runs.
      - 
      - 0, 0
      - 
-     - logic in the model; CI 1737f4a
+     - logic in the model; CI beccf43
    * - logic setup slack (slow, fast, 5 % derate)
      - 0 ns
-     - 0.090
+     - 0.094
      - 
-     - 0.133
-     - routed logic; CI 1737f4a
+     - 0.143
+     - routed logic; CI beccf43
    * - logic hold slack, route violations
      - 0 ns, 0
-     - 0.192
+     - 0.193
      - 
-     - 0.476
-     - routed logic; CI 1737f4a
+     - 0.474
+     - routed logic; CI beccf43
 
 Curves
 ------
@@ -231,20 +231,20 @@ Curves
 named below.
 
 DC transfer and INL on the 16 levels at tt, ss and ff (nominal devices at tt,
-both mismatch samples at every corner), from the dc16 runs of CI 1737f4a:
+both mismatch samples at every corner), from the dc16 runs of CI beccf43:
 
 .. image:: transfer_inl.png
    :width: 560
 
 Residue settling of the extracted ring amplifier after a 0.8 V step at 27 C,
-at tt, ss and ff, from the residue_step runs of CI 1737f4a; the
+at tt, ss and ff, from the residue_step runs of CI beccf43; the
 specification asks for 0.1 % within 30 ns (the grey line):
 
 .. image:: residue_settling.png
    :width: 560
 
 Spectrum of the real-number model at ss with mismatch sample 1, with the
-parameters that the model bench characterised in the same run (CI 1737f4a):
+parameters that the model bench characterised in the same run (CI beccf43):
 
 .. image:: model_spectrum.png
    :width: 560

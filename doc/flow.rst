@@ -232,9 +232,9 @@ GUI.
 Results
 -------
 
-The figures below were printed by
-``signoff sim signoff/jurvo.toml logic_flow --out <folder> -j 1`` on
-commit 6f9ba12.
+The figures below were printed by the logic_flow bench in the run of
+``.ci/run`` on a clean clone of commit beccf43 (CI beccf43), with Q's lead
+at ff taken as 0.132 ns.
 
 .. list-table::
    :header-rows: 1
@@ -247,15 +247,15 @@ commit 6f9ba12.
      - Status
    * - logic_setup_slack
      - at least 0 ns
-     - 0.133 ns
-     - 0.090 ns
-     - 0.090 ns
+     - 0.143 ns
+     - 0.094 ns
+     - 0.094 ns
      - met
    * - logic_hold_slack
      - at least 0 ns
-     - 0.476 ns
-     - 0.192 ns
-     - 0.192 ns
+     - 0.474 ns
+     - 0.193 ns
+     - 0.193 ns
      - met
    * - logic_route
      - 0
@@ -264,12 +264,15 @@ commit 6f9ba12.
      - 0
      - met
 
-The tightest setup paths at the fast corner run from Q2 and Q1 to the
-decision registers. Q2 settles 0.135 ns before READY2, and passes two
-``buf_6`` (0.15 ns) to ``last2``, whose setup is 0.07 ns, while READY2 reaches
-the register through its clock gate 0.18 ns after the pin. At the slow corner
-the tightest paths are UP1 and DN1 against their 1.55 ns budget, with 0.50 ns
-of clock latency and 0.92 ns from clock to Q. Before the clock gates, an
+In the run of ``signoff sim signoff/jurvo.toml logic_flow`` on commit
+6f9ba12 (setup slack 0.133 ns slow and 0.090 ns fast, hold slack 0.476 and
+0.192 ns, with Q's lead at ff then taken as 0.135 ns), the tightest setup
+paths at the fast corner ran from Q2 and Q1 to the decision registers. Q2
+settled 0.135 ns before READY2, and passed two ``buf_6`` (0.15 ns) to
+``last2``, whose setup is 0.07 ns, while READY2 reached the register through
+its clock gate 0.18 ns after the pin. At the slow corner the tightest paths
+were UP1 and DN1 against their 1.55 ns budget, with 0.50 ns of clock latency
+and 0.92 ns from clock to Q. Before the clock gates, an
 enable multiplexer of up to 0.66 ns at ss stood between Q and each register,
 and setup slack was -0.047 ns (fast) and -0.008 ns (slow).
 The run took 245 s of CPU (232.6 s user, 12.8 s sys, GNU time around
@@ -286,8 +289,8 @@ Clock to output
 ``run.tcl`` prints the longest delay at the slow corner
 (``clock_to_output_slow_ns``) and the shortest at the fast corner
 (``clock_to_output_fast_ns``) from the launching clock edge at the pin to the
-analog outputs, with the derate. The same run gave these delays by output
-group, in ns.
+analog outputs, with the derate. The run on commit 6f9ba12 gave these delays
+by output group, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -325,8 +328,8 @@ group, in ns.
      - 2.30 to 3.25
      - 0.73 to 1.03
 
-The printed extremes are 3.248 ns (GO2 from the CLKI rise, slow) and 0.382 ns
-(UP1 from READY1, fast).
+Its printed extremes were 3.248 ns (GO2 from the CLKI rise, slow) and 0.382 ns
+(UP1 from READY1, fast), and CI beccf43 printed 3.228 and 0.378 ns.
 
 What is not done
 ----------------

@@ -22,9 +22,9 @@ within 1 us.
 ## Results
 
 Every figure below is from the run of `.ci/run` on a clean clone of commit
-1737f4a with an empty HOME (started 2026-12-20 21:45 UTC, 8 cores, `make
-signoff` on 4), called "CI 1737f4a" below, unless its source says otherwise.
-It ended with SIGNOFF OPEN for both configurations (every failing item stands in `signoff/pending`), all 158 measurement tests passed and the logic testbench gave 13294 passed, 0 failed; `.ci/run` exited 0 after 95 minutes. "sim COMMIT" is `signoff sim` of one bench at the
+beccf43 with an empty HOME (started 2026-12-21 12:04 UTC, 8 cores, `make
+signoff` on 4), called "CI beccf43" below, unless its source says otherwise.
+It ended with SIGNOFF OPEN for both configurations (every failing item stands in `signoff/pending`), all 170 measurement tests passed and the logic testbench gave 13294 passed, 0 failed; `.ci/run` exited 0 after 96 minutes. "sim COMMIT" is `signoff sim` of one bench at the
 named corners on that commit, and "make agreement" the comparison of the
 model with the transistors, which runs outside CI.
 
@@ -35,37 +35,41 @@ those other blocks. The residue stage's own row in `signoff/resamp.toml` is
 judged on the extracted stage. The model rows are model figures with
 parameters from block runs at the same corner and seed. Corners are tt (1.8 V,
 27 C), ss (1.62 V, -40 C, high R and C) and ff (1.98 V, 85 C, low R and C);
-the residue benches also run at -40, 27 and 85 C at each corner.
+the residue benches also run at -40, 27 and 85 C at each corner. Mismatch
+samples 1 and 2 of every cell after the first comparator are other draws than
+in runs before commit bf3652e, which added a device to the comparator.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| linearity_typ (INL, nominal devices) | 2 LSB | 0.50 |  |  | CI 1737f4a | met |
-| linearity (INL, two mismatch samples) | 2 LSB | 0.46, 0.48 | 0.76, 0.48 | 0.71, 0.74 | CI 1737f4a | met; ff with sample 1 read 2.11 LSB with an equivalent DAC decoder (see `residue_gain_error` in `signoff/pending`) |
-| gain_error, offset_error | reported | 0.038 %, -0.125 LSB |  |  | CI 1737f4a | reported |
-| residue_settling, converter benches (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI 1737f4a | pending: missed at ss (-40, 27 C) and tt -40 C, and at ss and 85 C on the first amplification after a power-down (the figures are of the third amplification after a power-down) |
-| residue_settling, signoff/resamp.toml (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI 1737f4a | pending, as above |
-| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.039, 0.051, 0.065 | 0.032, 0.050, 0.063 | 0.045, 0.059, 0.067 | CI 1737f4a | met |
-| residue_startup (-40, 27, 85 C) | 20 ns | 4.40, 4.76, 4.95 | 7.73, 7.38, 7.49 | 3.23, 3.45, 3.80 | CI 1737f4a | met |
-| wakeup_time | 1000 ns | 379 | 379 | 378 | CI 1737f4a | met |
-| wakeup_error | 2 LSB | 0 | 0 | 1 | CI 1737f4a | met |
-| wakeup_after_search_time (project) | 1000 ns | 391 | 391 | 390 | CI 1737f4a | met |
-| wakeup_after_search_error (project) | 2 LSB | 0 | 0 | 1 | CI 1737f4a | met |
-| powerdown_current (85 C) | 2 uA |  |  | 0.91 | CI 1737f4a | met |
-| active_power | 1.0 mW | 0.82 |  |  | CI 1737f4a | met |
-| sndr (model, samples 1 and 2) | 55 dB |  | 60.0, 53.3 |  | CI 1737f4a | pending: missed with sample 2 |
-| sfdr (model, stretch) | 65 dB |  | 79.3, 66.7 |  | CI 1737f4a | met |
-| sndr_20msps (model, stretch) | 50 dB |  | 26.0, 24.5 |  | CI 1737f4a | missed (stretch) |
+| linearity_typ (INL, nominal devices) | 2 LSB | 0.50 |  |  | CI beccf43 | met |
+| linearity (INL, two mismatch samples) | 2 LSB | 0.47, 0.48 | 0.48, 0.48 | 0.71, 1.01 | CI beccf43 | met; ff with sample 1 read 2.11 LSB with an equivalent DAC decoder on the draws before bf3652e (see `residue_gain_error` in `signoff/pending`) |
+| gain_error, offset_error | reported | 0.038 %, -0.125 LSB |  |  | CI beccf43 | reported |
+| residue_settling, converter benches (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI beccf43 | pending: missed at ss (-40, 27 C) and tt -40 C, and at ss and 85 C on the first amplification after a power-down (the figures are of the third amplification after a power-down) |
+| residue_settling, signoff/resamp.toml (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI beccf43 | pending, as above |
+| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.039, 0.051, 0.065 | 0.032, 0.050, 0.063 | 0.045, 0.059, 0.067 | CI beccf43 | met |
+| residue_startup (-40, 27, 85 C) | 20 ns | 4.40, 4.76, 4.95 | 7.73, 7.38, 7.49 | 3.23, 3.45, 3.80 | CI beccf43 | met |
+| wakeup_time | 1000 ns | 379 | 379 | 378 | CI beccf43 | met |
+| wakeup_error | 2 LSB | 0 | 0 | 1 | CI beccf43 | met |
+| wakeup_after_search_time (project) | 1000 ns | 391 | 391 | 390 | CI beccf43 | met |
+| wakeup_after_search_error (project) | 2 LSB | 0 | 0 | 1 | CI beccf43 | met |
+| powerdown_current (85 C) | 2 uA |  |  | 0.89 | CI beccf43 | met |
+| active_power | 1.0 mW | 0.82 |  |  | CI beccf43 | met |
+| sndr (model, samples 1 and 2) | 55 dB |  | 52.9, 55.3 |  | CI beccf43 | pending: missed with sample 1 |
+| sfdr (model, stretch) | 65 dB |  | 67.3, 69.5 |  | CI beccf43 | met |
+| sndr_20msps (model, stretch) | 50 dB |  | 19.8, 25.9 |  | CI beccf43 | missed (stretch) |
 | model_agreement | 1 LSB | 1 | 4 | 2 | make agreement on edc1cd3, truncation tolerance 7 | pending: not in the sign-off yet |
-| logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | CI 1737f4a | met |
-| logic_setup_slack (slow, fast) | 0 ns | 0.133, 0.090 |  |  | CI 1737f4a | met |
-| logic_hold_slack, logic_route | 0 ns, 0 | 0.192, 0 |  |  | CI 1737f4a | met |
-| tie_code_low, tie_code_high (project) | 511 to 512 | 511, 511 |  |  | CI 1737f4a | met |
-| vcm_step_settled (project) | 1 mV | 0.56 | 0.42 | 0.55 | CI 1737f4a | met |
-| vcm_step_sign (project) | -1 to -0.75 | -0.83 | -0.85 | -0.82 | CI 1737f4a | met |
-| dac_settle_movement (project) | 1 mV | 0.25 | 0.84 | 0.34 | CI 1737f4a | met |
-| sample_error_step (project) | 0.78 mV | 0.0027 | 0.0002 | 0.0093 | CI 1737f4a | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | CI beccf43 | met |
+| logic_setup_slack (slow, fast) | 0 ns | 0.143, 0.094 |  |  | CI beccf43 | met |
+| logic_hold_slack, logic_route | 0 ns, 0 | 0.193, 0 |  |  | CI beccf43 | met |
+| tie_code_low, tie_code_high (project) | 511 to 512 | 511, 511 |  |  | CI beccf43 | met |
+| comparator_release_decisions (project; nominal, then samples 1 and 2) | at least 40 | 83; 83, 83 | 57; 57, 57 | 101; 105, 104 | CI beccf43 | met |
+| comparator_release_wait (project; nominal, then samples 1 and 2) | 9 ns | 4.67; 4.57, 4.53 | 6.65; 6.45, 6.41 | 3.85; 3.69, 3.80 | CI beccf43 | met |
+| vcm_step_settled (project) | 1 mV | 0.55 | 0.43 | 0.54 | CI beccf43 | met |
+| vcm_step_sign (project) | -1 to -0.75 | -0.83 | -0.85 | -0.82 | CI beccf43 | met |
+| dac_settle_movement (project) | 1 mV | 0.24 | 0.77 | 0.30 | CI beccf43 | met |
+| sample_error_step (project) | 0.78 mV | 0.0048 | 0.0002 | 0.0131 | CI beccf43 | met |
 
-The drawn residue stage passed DRC (KLayout and Magic) with no error, matched its schematic in LVS and was extracted in CI 1737f4a, and both planted faults of `signoff/jurvo.toml` and the layout fault of `signoff/resamp.toml` were caught. The sign-off's CPU time in CI 1737f4a was 343.9 (322.1 for `signoff/jurvo.toml`, of which the seven dc16 runs took about 193, and 21.8 for `signoff/resamp.toml`) core-minutes
+The drawn residue stage passed DRC (KLayout and Magic) with no error, matched its schematic in LVS and was extracted in CI beccf43, and both planted faults of `signoff/jurvo.toml` and the layout fault of `signoff/resamp.toml` were caught. The sign-off's CPU time in CI beccf43 was 347.0 (328.4 for `signoff/jurvo.toml`, of which the seven dc16 runs took about 194, and 18.6 for `signoff/resamp.toml`) core-minutes
 against a budget of 200 (listed in `signoff/pending` while it is over). A row
 marked pending stands in `signoff/pending` with its reason, and the crossed
 corners of `doc/corners.rst` run outside CI with `make crossed`.
