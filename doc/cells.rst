@@ -101,12 +101,12 @@ Comparator tie freeze
 
 Two tie detectors (M29 to M32, M47, M48 and M54 to M61) watch the latch
 nodes XP and XN. When both stay below the detectors' threshold, as in an
-exact tie, the detector outputs AP2 and AN2 both rise and pull GO low.
-GO low holds XP and XN at VDD through M13 and M14, so the latch stops
+exact tie, the detector outputs AP2 and AN2 both rise and pull GO low. GO
+low holds XP and XN at VDD through M13 and M14, so the latch stops
 regenerating, and the freeze latch (the inverter M41 and M42 and the weak
-keeper M37 and M38) keeps GO low. GO is released either by the ready cell's FORCE, which raises GO
-through M34 while M15 pulls XN down, so the tie ends towards OUTN, or by
-the next reset, which raises GO through M33.
+keeper M37 and M38) keeps GO low. GO is released either by the ready cell's
+FORCE, which raises GO through M34 while M15 pulls XN down, so the tie ends
+towards OUTN, or by the next reset, which raises GO through M33.
 
 The keeper's pull-down M38 reaches ground through M62 (gate CLKC) and M45
 (gate FORCEB), so it conducts only while CLKC is high and FORCE is low.
