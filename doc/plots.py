@@ -108,8 +108,8 @@ def settling(spec, target):
 
 # Spectrum of one model record
 def model_spectrum(record, target):
-    codes = read_record(record)
-    figures = dict(spectrum(codes))
+    codes, cycles = read_record(record)
+    figures = dict(spectrum(codes, cycles))
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     frequency = np.arange(power.size) / (2.0 * (power.size - 1)) * 10.0
     level = 10 * np.log10(np.maximum(power / power.max(), 1e-15))

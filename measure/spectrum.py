@@ -1,5 +1,6 @@
 # Spectrum of a coherent code record
 
+import re
 import sys
 from pathlib import Path
 
@@ -8,7 +9,11 @@ import numpy as np
 from measure.waves import MeasureError, main
 
 BITS = 10
-MIN_POINTS = 64
+# Shortest record accepted, the length that the model's testbench writes
+MIN_POINTS = 4096
+
+# Record header, as the model's testbench writes it
+STATED = re.compile(r"(\d+) points, (\d+) cycles")
 
 # A coherent record keeps the tone in one bin. A bin next to the tone this far
 # above the median bin is leakage, so the record is not coherent and SNDR
@@ -18,14 +23,23 @@ LEAKAGE_ABOVE_FLOOR_DB = 30.0
 
 
 def read_record(path, bits=BITS):
-    """Codes of a record, one integer a line, with '#' comments."""
+    """Codes of a record and the tone's cycles that its header states.
+
+    One integer a line, with '#' comments. A comment must state the record's
+    points and cycles ("4096 points, 2039 cycles"), and the points must match.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no record {path}")
     codes = []
+    stated = None
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
-            text = line.split("#", 1)[0].strip()
+            text, _, comment = line.partition("#")
+            match = STATED.search(comment)
+            if match:
+                stated = (int(match.group(1)), int(match.group(2)))
+            text = text.strip()
             if not text:
                 continue
             try:
@@ -39,14 +53,20 @@ def read_record(path, bits=BITS):
         raise MeasureError(f"{path} holds no code")
     if len(codes) < MIN_POINTS:
         raise MeasureError(f"{path} holds {len(codes)} codes, at least {MIN_POINTS} are needed")
-    return np.array(codes, dtype=float)
+    if stated is None:
+        raise MeasureError(f"{path} states no points and cycles in its header")
+    points, cycles = stated
+    if points != len(codes):
+        raise MeasureError(f"{path} states {points} points but holds {len(codes)} codes")
+    return np.array(codes, dtype=float), cycles
 
 
-def spectrum(codes):
+def spectrum(codes, cycles):
     """SNDR, SFDR and ENOB of a coherent record, with no window.
 
-    The tone is the largest bin other than DC. Noise and distortion are every
-    other bin except DC, so a coherent record needs no window and no guard bins.
+    The tone must be the largest bin other than DC and lie at the bin of the
+    stated cycles. Noise and distortion are every other bin except DC, so a
+    coherent record needs no window and no guard bins.
     """
     codes = np.asarray(codes, dtype=float)
     count = codes.size
@@ -64,6 +84,10 @@ def spectrum(codes):
     signal = power[tone]
     if signal <= 0.0:
         raise MeasureError("the record holds no tone (every code is the same)")
+
+    # Reject a reordered record, whose largest bin moves off the stated tone
+    if tone != cycles:
+        raise MeasureError(f"the largest bin is {tone}, but the record states the tone at bin {cycles}")
     rest = power.copy()
     rest[tone] = 0.0
 
@@ -88,7 +112,8 @@ def spectrum(codes):
 def measure(path, *options):
     if options:
         raise MeasureError(f"unexpected arguments: {' '.join(options)}")
-    return spectrum(read_record(path))
+    codes, cycles = read_record(path)
+    return spectrum(codes, cycles)
 
 
 if __name__ == "__main__":
