@@ -44,39 +44,50 @@ N) is named. Every name in ``monospace`` is a parameter of the file.
      - ``cdac1_p_00`` to ``cdac2_n_31``, ``cdac1_top_parasitic``,
        ``cdac2_top_parasitic``
    * - comparator
-     - At each comparator clock, v = Vtop,N - Vtop,P + offset + a Gaussian
-       draw of ``comp_noise``, so Q is high when the input lies above the
-       DAC level. The decision takes
-       t = ``comp_delay`` + ``comp_regeneration_tau`` ln(1 mV / abs(v)),
+     - At each comparator clock, v = Vtop,N - Vtop,P - offset + a Gaussian
+       draw of ``comp_noise``, and Q is high when v is positive, that is when
+       the input lies above the DAC level. The offset is the comparator's
+       trip point V(INP) - V(INN), and INP is the N top plate. The decision
+       takes t = ``comp_delay`` + ``comp_regeneration_tau`` ln(1 mV / abs(v)),
        never less than half of ``comp_delay``.
      - ``comp_offset1``, ``comp_offset2``, ``comp_noise``, ``comp_delay``,
        ``comp_regeneration_tau``
    * - ready
      - A decision that would take longer than ``guard_delay`` (an exact tie
        among them) is forced at ``guard_delay`` with Q low. READY rises
-       after the decision, CLKC falls, and READY falls when the comparator
-       has reset.
-     - ``guard_delay``
+       ``ready_delay`` after the decision, CLKC falls with it, and READY
+       falls ``ready_width`` later, when the comparator has reset.
+     - ``guard_delay``, ``ready_delay``, ``ready_width``
    * - sartimer
-     - The next comparator clock comes ``settle_delay`` after READY falls.
-       The first clock of a search waits for GO, and for HOLD delayed by the
-       timer's own inverters, and then ``settle_delay``.
-     - ``settle_delay``
+     - The next comparator clock comes ``settle_delay`` after the decision,
+       so READY's pulse lies inside it and a decision cycle is the decision
+       time plus ``settle_delay``. The first clock of a search comes
+       ``start_delay`` after GO and HOLD are both high.
+     - ``start_delay``, ``settle_delay``
    * - residue stage
      - The residue is Vres = (sum Ci (Vin,i - Vi)) / Ctot taken for each
        side, and the target output is ``res_gain`` (Vres + ``res_offset``),
        clipped at plus or minus ``res_swing``. From AMP's rise the output
        stays at VCM for ``res_delay``, slews at ``res_slew`` and then
-       settles exponentially with ``res_tau``, the tail starting where its
-       slope equals the slew rate. cdac2 samples the output at TOP2's fall,
-       so the window is the real one of each conversion.
+       settles exponentially with ``res_tau``, the exponential starting
+       where its slope equals the slew rate. On top of that the output
+       falls short of the target by the target times the tail table
+       ``res_tail_000``, ``res_tail_001`` and so on, interpolated, whose
+       entry n holds for n ``res_tail_step`` after the time at which the
+       slew alone would reach 80 % of the target. Outside the table the
+       tail is zero. cdac2 samples the output at TOP2's fall, so the window
+       is the real one of each conversion. Two noise draws act on it. A draw
+       of ``az_noise``, taken at TOP1's fall when auto-zero ends, adds to
+       Vres beside ``res_offset``, and a draw of ``res_noise`` times
+       ``res_gain`` adds to the output that cdac2 samples.
      - ``res_gain``, ``res_offset``, ``res_swing``, ``res_delay``,
-       ``res_slew``, ``res_tau``
+       ``res_slew``, ``res_tau``, ``res_tail_step``, ``res_tail_*``,
+       ``az_noise``, ``res_noise``
    * - references
-     - Each unit that a request switches onto VREFP or VREFN pulls that
-       reference towards VCM by ``ref_kick``, and the disturbance decays with
-       ``ref_tau``. A cdac2 unit pulls in proportion to its size. Both
-       searches share the references, so stage 2 disturbs stage 1.
+     - Each unit that a request switches on each side lowers VREFP - VREFN
+       by ``ref_kick``, half of it on each reference, and the disturbance
+       decays with ``ref_tau``. A cdac2 unit pulls in proportion to its size.
+       Both searches share the references, so stage 2 disturbs stage 1.
      - ``vrefp``, ``vrefn``, ``vcm``, ``ref_kick``, ``ref_tau``
    * - logic
      - ``jurvo_ctrl`` itself. Each output is delayed by the converter
@@ -84,7 +95,8 @@ N) is named. Every name in ``monospace`` is a parameter of the file.
        above 1.9 V and 0.35 ns otherwise.
      - ``vdd``
 
-The gate delays of clkgen, the ready cells and the sartimers are not in the
+Every delay of the decision loop comes from the comparator deck at the run's
+corner. clkgen has no block run yet, so its gate delays are not in the
 parameter file. The model takes them at tt from the schematics' notes and
 scales them with the logic delay, so they are 1.71 times longer at ss and
 0.71 times as long at ff.
@@ -104,12 +116,6 @@ scales them with the logic delay, so they are 1.71 times longer at ss and
    * - NONOVERLAP
      - 0.25 ns
      - BOOT after TOP1, HOLD1 after BOOT, AMP after TOP2, HOLD2 after AMP
-   * - HOLD_EXTRA
-     - 0.55 ns
-     - the sartimer's HOLD inverters before a search's first clock
-   * - READY_DELAY, CLOCK_FALL, READY_CLEAR
-     - 0.12, 0.06, 0.18 ns
-     - decision to READY, READY to CLKC's fall, CLKC's fall to READY's fall
 
 Running the model
 -----------------
@@ -117,14 +123,17 @@ Running the model
 ``model/run.tcl`` compiles the model with Icarus, converts a near-Nyquist sine
 at 10 MS/s (CLK at 20 MHz) and at 20 MS/s (CLK at 40 MHz), measures both
 records with ``python3 -m measure.spectrum`` and prints the three figures of
-the model rows:
+the model rows, followed by the shortest amplification window of the 10 MS/s
+run as ``amp_min_ns``. That figure has the name and meaning of the dc16
+bench's, so you can compare the two at the same corner:
 
 .. code-block:: text
 
    $ tclsh model/run.tcl tests/cases/model_params_ss.txt build/model
-   sndr_db = 54.8758
-   sfdr_db = 62.6586
-   sndr_20msps_db = 26.8134
+   sndr_db = 55.1131
+   sfdr_db = 62.6389
+   sndr_20msps_db = 26.8227
+   amp_min_ns = 46.90
 
 It reports its progress on standard error, with the shortest amplification
 window, the longest searches and the count of forced decisions, clipped
@@ -140,11 +149,13 @@ read. ``make model`` runs it on ``tests/cases/model_params_ss.txt`` into
      - Effect
    * - ``-nonoise``
      - compiles the model with ``NOISE = 0``, which turns off every noise
-       draw (sampling and both comparators) and keeps offsets and mismatch
+       draw (sampling, auto-zero, residue stage and both comparators) and
+       keeps offsets and mismatch
    * - ``-levels FILE``
      - converts the DC levels of FILE (volts, one a line, ``#`` comments),
        each held for one conversion, at 10 MS/s, and prints one code a
-       level as ``code_00 = N`` and so on, instead of the sine figures
+       level as ``code_00 = N`` and so on, and ``amp_min_ns``, instead of
+       the sine figures
 
 The output folder keeps the compiled model, each run's log, each record and
 its spectrum.
@@ -181,10 +192,12 @@ it with the logic, for example
      - high for one CLK period with each valid code
 
 The module parameter ``NOISE`` (default 1) switches every noise source. The
-random draws use the named seeds ``SAMPLING_SEED``, ``COMPARATOR1_SEED`` and
-``COMPARATOR2_SEED``, so a run repeats exactly. PD must start low and rise
-after time 0, because the logic's reset acts on PD's edge, and then fall at
-least 1 ns before a CLK rise. The first sampling edge is then the fourth CLK
+random draws use the named seeds ``SAMPLING_SEED``, ``COMPARATOR1_SEED``,
+``COMPARATOR2_SEED`` and ``RESIDUE_SEED`` (auto-zero and residue stage), so a
+run repeats exactly. PD may be high from time 0,
+as at power-up, or rise later, and must fall at least 1 ns before a CLK
+rise. In simulation the logic sees PD 1 ps after time 0, so a PD that starts
+high still resets it. The first sampling edge is then the fourth CLK
 rise. The model sees the input only when it changes, so drive a moving input
 in steps of about 0.25 ns or less (the testbench's step), on a grid that
 keeps the same phase to CLK.
@@ -240,34 +253,48 @@ starting a comment. Every name below must appear exactly once.
    * - ``sample_tau``
      - time constant of the sampling network, s
    * - ``sample_noise``
-     - sampled input-referred noise, V rms differential (from .noise, an
-       estimate for a clocked circuit)
+     - sampled input-referred noise, V rms differential (a kT/C estimate)
    * - ``comp_offset1``, ``comp_offset2``
-     - input-referred offset of each comparator, V
+     - trip point of each comparator, V(INP) - V(INN) at which Q changes, V
    * - ``comp_noise``
      - comparator input-referred noise, V rms (an estimate for a clocked
        circuit)
    * - ``comp_delay``, ``comp_regeneration_tau``
      - decision time at 1 mV, and its growth for each e-fold drop in input, s
+   * - ``start_delay``
+     - GO and HOLD high to a search's first comparator clock, s
    * - ``settle_delay``, ``guard_delay``
-     - the sartimer's settle delay and the guard's forcing time, s
+     - decision to the next comparator clock, and the guard's forcing time
+       after the clock, s
+   * - ``ready_delay``, ``ready_width``
+     - decision to READY's rise, and READY's high time, s
    * - ``res_gain``, ``res_offset``
      - residue stage closed-loop gain, and its input-referred offset in V
    * - ``res_slew``, ``res_tau``, ``res_delay``, ``res_swing``
-     - output slew rate (V/s), tail time constant (s), dead time (s) and
-       largest differential output (V)
+     - output slew rate (V/s), main pole's time constant (s), dead time (s)
+       and largest differential output (V)
+   * - ``res_tail_step``, ``res_tail_000`` and on
+     - spacing of the tail table (s), and its entries, each a fraction of the
+       target that the output is short by (negative when it overshoots)
+   * - ``az_noise``
+     - auto-zero kT/C, the noise that auto-zero leaves on C_AZ, referred to
+       the stage-1 input, V rms differential (from .noise, an estimate for a
+       clocked circuit)
+   * - ``res_noise``
+     - the residue stage's own noise in the output that cdac2 samples,
+       divided by ``res_gain`` to refer it to the stage-1 input, V rms
+       differential (from .noise, an estimate for a clocked circuit)
    * - ``ref_tau``, ``ref_kick``
-     - reference settling time constant (s) and disturbance per switched
-       unit (V)
+     - reference settling time constant (s), and the dip of VREFP - VREFN for
+       each unit switched on each side (V)
 
 Test parameter files
 --------------------
 
-Until the characterisation produces parameter files from block runs, the
-files in ``tests/cases/`` exercise the model. They are test inputs, not
-characterised figures. ``tests/cases/model_params.tcl`` writes them, and
-``make model-params`` runs it again. Each file's header names the source of
-every value.
+The files in ``tests/cases/`` exercise the model without block runs. They
+are test inputs, not characterised figures. ``tests/cases/model_params.tcl``
+writes them, and ``make model-params`` runs it again. Each file's header
+names the source of every value.
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +308,12 @@ every value.
    * - ``model_params_ideal.txt``
      - an ideal converter, whose codes must equal
        floor((Vin + 0.8 V) / 1.5625 mV)
+   * - ``model_params_offset_plus.txt``, ``model_params_offset_minus.txt``
+     - the ideal converter with trip points of +30 and +15 mV, or -30 and
+       -15 mV (stage 1 and stage 2)
+   * - ``model_params_timing.txt``
+     - the ideal converter with decision-loop delays of distinct sizes and
+       no regeneration time
 
 The unit capacitances follow the kit's cap_mim_m3_1 at each corner, drawn once
 with the named seeds 40101 (sample 1) and 40102 (sample 2) at the kit's MIM
@@ -289,10 +322,16 @@ matching of 2.8 % um over the square root of the area, which is 0.72 % for a
 extracted residue stage's 15.26 at tt, taken at every corner, and
 ``res_tau`` is solved from the extracted stage's residue_step settling times
 at 27 C (23.8, 41.2 and 15.0 ns) with the slew rates of the ring amplifier's
-current table in ``cells.rst``. ``comp_delay`` at ss is the transistor
-converter's 5.35 ns stage-1 decision less the 3.0 ns settle delay and the
-model's 0.6 ns of ready and reset. Noise, offsets and the sampling time
-constant are the architecture's budget figures.
+current table in ``cells.rst``. The tail table holds two zeros, so the
+stage settles on ``res_tau`` alone. ``settle_delay`` is the sartimer's own
+figure at the corner plus 0.36 ns at tt of ready detector, clock fall and
+reset, scaled with the logic delay, and ``comp_delay`` at ss is the
+transistor converter's 5.35 ns stage-1 decision less that 3.6 ns. Noise,
+offsets and the sampling time constant are the architecture's budget figures,
+so ``sample_noise``, ``az_noise`` and ``res_noise`` hold 0.13, 0.1 and
+0.1 mV. ``ref_kick`` is one unit's charge to 0.4 V on each reference, so it
+dips VREFP - VREFN by twice that. In the ideal file, and in the offset and
+timing files made from it, every noise parameter is zero.
 
 ``tests/test_model.py`` runs the model with noise off on the 16 DC levels of
 ``tests/cases/dc16_levels.txt``. With the ideal file every code must equal the
@@ -300,21 +339,38 @@ ideal transfer exactly (0 LSB tolerance). With ``model_params_ss.txt`` the
 codes must lie within the specification's 2 LSB of their best-fit line. The
 same file also checks that an exact tie at 0 V ends through the guard (codes
 511 or 512) and that a parameter file with a missing, repeated, unknown or
-unparsable name fails.
+unparsable name fails. The offset files convert the three levels of
+``tests/cases/offset_levels.txt``, and each must give the codes worked out
+by hand for its sign, which differ at every level from those of the other
+sign. With ``model_params_timing.txt`` every decision takes ``comp_delay``,
+so ``amp_min_ns`` must equal, within 15 ps, the window worked out by hand
+from the file's delays, which counts each of them once.
+
+Two further tests use the ideal file with one parameter changed. With
+``az_noise`` or ``res_noise`` alone at 2 LSB (3.125 mV rms), the sine's
+SNDR must lie within 0.5 dB of the 44.87 dB worked out from the signal power
+over the quantization noise and that noise, where half or twice the noise
+would give 50.6 or 38.9 dB. With ``ref_kick`` at 1 mV and no decay, the
+testbench ``tests/cases/ref_kick_tb.sv`` reads the model's references after
+the first request of a +0.5 V input (UP4, 16 units a side), and VREFP must be
+8 mV low and VREFN 8 mV high.
 
 What the model leaves out
 -------------------------
 
 - The CDAC switches' own RC settling. A DAC step is ideal apart from the
   reference disturbance, and VCM is never disturbed.
-- The residue stage's ringing after the slew, which the exponential tail
-  stands in for as an envelope, and any noise of the stage or of auto-zero
-  beyond what ``sample_noise`` holds.
+- How the residue stage's tail and ring depend on the size of the step. The
+  tail table comes from the one +50 mV step of the residue deck (about
+  0.79 V at the output) and is scaled with the target, so a small residue
+  rings in proportion.
+- The kT/C of cdac2's own sampling, about 9 uV rms at ss when referred to
+  the stage-1 input (its kT/C over ``res_gain``).
 - The bootstrap switch's input-dependent resistance, charge injection,
   comparator kickback and clock jitter.
 - Leakage and power. The model draws no current.
-- The gate delays of the phases, the ready cells and the sartimers at any
-  corner other than through the supply's scaling above.
+- The gate delays of clkgen's phases at any corner other than through the
+  supply's scaling above.
 - PD asserted in the middle of a conversion. The logic handles it, but the
   analog state is not reset.
 

@@ -5,7 +5,7 @@ The real-number model of Jurvo takes every analog figure from block
 simulations at the corner and mismatch sample of its run. The ``model`` bench
 of ``signoff/jurvo.toml`` runs ``model/bench.tcl``, which first runs
 ``model/characterise.tcl`` and then the model on the parameter file that it
-writes. The characterisation simulates four decks from ``benches/model/``, each
+writes. The characterisation simulates five decks from ``benches/model/``, each
 with the sign-off's device models (``$SIGNOFF_HEADER``) and cell netlists
 (``$SIGNOFF_NETLIST``), so the residue stage is its extracted layout and every
 other block is its schematic with estimated wire loads. Nothing is kept from
@@ -25,6 +25,8 @@ one run to the next.
        -0.5 V to +75 mV 4 ns into tracking, the search sets Vdac = +25 mV, and
        the stage then amplifies for 220 ns while three requests are released
        in turn (residues of +50, +25, -25 and -225 mV, 60, 60, 60 and 40 ns).
+       The deck lists the output's distance from its settled level every
+       0.25 ns of the +50 mV window (``settle_point``).
    * - comparator
      - Two decision loops (comparator, ready, sartimer) as in the converter,
        the inputs fed through 10 kohm and loaded with 1.3 pF (stage 1) and
@@ -35,6 +37,14 @@ one run to the next.
    * - comparator_noise
      - One comparator with its clock held high and both inputs at VCM, solved
        with the sparse solver because KLU breaks ``.noise``.
+   * - residue_noise
+     - The residue stage with cdac1 holding a zero residue on its top plates,
+       cdac2 tracking the outputs and both comparators in reset, with ideal
+       references and the sparse solver. It solves the stage first in
+       auto-zero, with the summing nodes held at VCM as TOP1 holds them, and
+       then in amplification, with noiseless 1 GOhm paths across Cf and C_AZ
+       (the latter through the voltage that auto-zero left on C_AZ) so that
+       the operating point exists.
 
 Running the characterisation
 ----------------------------
@@ -48,19 +58,21 @@ deck into its folder, ``spec/model/<corner>_sample_<n>/`` under the output
 folder (``spec/model/<corner>/`` with ``--samples 0``). The script stops with
 a non-zero exit and names the parameter when a deck fails, prints an ngspice
 error (a failed measure included), or gives a figure that is missing,
-repeated or out of range. Until ``model/run.tcl`` exists the bench fails after
-the characterisation, with a message that names the missing model.
+repeated or out of range. It also stops when the fitted residue settling
+misses the deck's own (see Residue settling below). If ``model/run.tcl`` is
+missing, the bench fails after the characterisation with a message that
+names it.
 
 Parameters
 ----------
 
 The file holds one ``name = value`` a line in SI units. Comment lines give the
-two sides of each top-plate parasitic, the split of the settle delay and how
-far the +50 mV window lies from the fitted gain and offset. The residue that
-``res_gain`` and ``res_offset`` refer to is the input less the DAC level of
-this sample, Vdac = sum(C_Pk (V_BPk - VCM)) / C_P - sum(C_Nk (V_BNk - VCM)) /
-C_N, where C_Pk and V_BPk are the units and bottom-plate voltage of group k
-and C_P is the sum of all 32 units of side P.
+two sides of each top-plate parasitic and how far the +50 mV window lies from
+the fitted gain and offset. The residue that ``res_gain`` and ``res_offset``
+refer to is the input less the DAC level of this sample, Vdac = sum(C_Pk
+(V_BPk - VCM)) / C_P - sum(C_Nk (V_BNk - VCM)) / C_N, where C_Pk and V_BPk are
+the units and bottom-plate voltage of group k and C_P is the sum of all 32
+units of side P.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +115,8 @@ and C_P is the sum of all 32 units of side P.
      - comparator
      - Bisection in 15 steps from +-100 mV of the first decision after
        enable; the value is V(INP) - V(INN) at which Q changes. In the
-       converter the stage-1 comparator's INP is the N top plate
+       converter the stage-1 comparator's INP is the N top plate, so the
+       model subtracts the value from Vtop,N - Vtop,P
    * - comp_delay
      - comparator
      - CLKC rise to the first output rise, 1 mV either side of each trip
@@ -116,6 +129,16 @@ and C_P is the sum of all 32 units of side P.
      - Output rise to the loop's next CLKC rise at 1 mV: ready detector,
        clock fall, reset and the sartimer's own delay, so that a decision
        cycle is comp_delay plus settle_delay
+   * - start_delay
+     - comparator
+     - Enable rise (EN and HOLD together) to the first CLKC rise, same means
+   * - ready_delay
+     - comparator
+     - Output rise to READY's rise at 1 mV, same means
+   * - ready_width
+     - comparator
+     - READY's rise to its fall at 1 mV, same means. The characterisation
+       fails unless READY falls before the next clock
    * - guard_delay
      - guard
      - CLKC rise to FORCE rise
@@ -139,8 +162,19 @@ and C_P is the sum of all 32 units of side P.
        along the slew to the starting output
    * - res_tau
      - residue
-     - Last exit from the 10 % band less the last exit from the 1 % band of the
-       +50 mV step, over ln 10
+     - Main pole after the slew: the time constant with which slew and pole
+       alone leave the 10 % band of the +50 mV step when the deck's output
+       last leaves it, found by bisection
+   * - res_tail_step
+     - none
+     - Spacing of the tail table, 0.5 ns
+   * - res_tail_000 and on
+     - residue
+     - The deck's error of the +50 mV step, relative to the step and positive
+       while short, less that of res_delay, res_slew and res_tau alone. Entry
+       n is taken n res_tail_step after the time at which the slew alone
+       would reach 80 % of the step, interpolated in the deck's listing, and
+       the table runs to the end of the window (about 46 ns at ss)
    * - res_swing
      - residue
      - Magnitude of the output 40 ns after the residue jumps to -225 mV, which
@@ -149,9 +183,81 @@ and C_P is the sum of all 32 units of side P.
      - residue
      - VREFP - VREFN after the bit-4 switch: last crossings of 50 % and 10 % of
        its dip, over ln 5
+   * - az_noise
+     - residue_noise
+     - Estimate. ``.noise`` of the first-stage inputs (differential) in
+       auto-zero from 1 MHz to 100 GHz, over the share of their capacitance
+       that is C_AZ (az_share), times (C + cdac1_top_parasitic) / C with C
+       the 32 units of a side
+   * - res_noise
+     - residue_noise
+     - Estimate. ``.noise`` of cdac2's bit-4 bottom plates (differential) in
+       amplification from 1 MHz to 100 GHz, over res_gain
    * - ref_kick
      - residue
-     - The dip of VREFP - VREFN over the 16 units switched on each side
+     - The dip of VREFP - VREFN over the 16 units switched on each side. The
+       model takes half of it off each reference
+
+Residue settling
+----------------
+
+At ss the residue stage does not settle on one pole. After its slew the
++50 mV step overshoots by about 3 % and then rings with a period of about
+10 ns, and the ring is still 5 to 10 mV at the end of the converter's window.
+The model therefore keeps the slew and a main pole and adds the deck's own
+remaining error from the tail table, so that for the deck's step its error at
+any window length is the deck's. For other targets the table is scaled with
+the target and timed from the point at which the slew alone would reach 80 %
+of it.
+
+The characterisation checks the fit against the deck's listing. It stops
+with a non-zero exit when the model, evaluated with the fitted parameters,
+leaves the 10 % band more than 0.25 ns from the deck's last exit, or when its
+error differs from the deck's by more than 0.2 % of the step (1.6 mV, or
+0.06 LSB at the stage-2 input) at any listed time from that exit to the end of
+the table. A doubled ``res_tau`` moves the model's 10 % exit at ss by about
+1.4 ns. Comment lines of ``params.txt`` give the 1 % band exit of the deck
+and of the model, and the error of both at 44, 45, 46 and 47 ns.
+
+``signoff sim signoff/jurvo.toml model --corner ss -j 2`` on commit 9790909
+with the table in place gave the figures below for samples 1 and 2. The
+error is positive while the output is short of its settled level. tt and ff
+were not run with the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Sample 1
+     - Sample 2
+   * - res_slew (V/ns)
+     - 0.0724
+     - 0.0679
+   * - res_delay (ns)
+     - 5.03
+     - 4.81
+   * - res_tau (ns)
+     - 2.31
+     - 2.46
+   * - tail table entries
+     - 94
+     - 93
+   * - 10 % band exit, deck (ns)
+     - 15.30
+     - 15.84
+   * - 1 % band exit, deck and model (ns)
+     - 48.40 and 48.38
+     - 44.78 and 44.73
+   * - error at 45 ns, deck and model (mV)
+     - +2.08 and +2.03
+     - -7.48 and -7.39
+   * - error at 47 ns, deck and model (mV)
+     - +10.43 and +10.30
+     - +1.11 and +1.10
+   * - shortest amplification window in the model (ns)
+     - 45.18
+     - 45.89
 
 Results
 -------
@@ -267,7 +373,7 @@ units over their mean.
      - 3.29 / 3.37
      - 4.79 / 4.72
      - 2.45 / 2.50
-   * - res_tau (ns)
+   * - res_tau, 10 % to 1 % band fit (ns)
      - 1.46
      - 1.41 / 1.62
      - 10.3 / 14.0
@@ -293,9 +399,10 @@ units over their mean.
      - 101 / 112
      - 115 / 129
 
-The residue deck takes 70 to 80 s of CPU, the comparator deck 29 to 47 s, the
-guard deck about 2 s and the noise deck under 1 s. Two runs shared the
-machine at a time, so these times are on the high side. A whole
+The residue deck takes 70 to 80 s of CPU, the comparator deck 29 to 47 s,
+the guard deck about 2 s and the comparator_noise deck under 1 s. Two runs
+shared the machine at a time, so these times are on the high side. The
+residue_noise deck, added later, took 21 to 23 s at ss. A whole
 characterisation stays under 3 core-minutes at ss. The sndr rows run the
 ``model`` bench on two samples at ss, which adds about 4 core-minutes to the
 sign-off.
@@ -316,21 +423,89 @@ Blocks and Budgets. They are given as the blocks produce them.
   from each top plate to its output beside Cf, which alone costs 3.1 % at ss,
   3.6 % at tt and 4.2 % at ff. The remaining 1.2 to 3.2 %, largest at ff, was
   not traced further.
-- At ss the output still rings by 5 to 7 mV at a period of about 10 ns 50 ns
-  after a step, so ``res_tau`` there is the decay of that ringing (10 to
-  14 ns against 1.1 to 1.6 ns at tt and ff). The averaged outputs that give
-  ``res_gain`` still hold part of this ringing, by an amount that was not
-  measured.
+- At ss the output still rings by 5 to 10 mV at a period of about 10 ns 50 ns
+  after a step. The ``res_tau`` row of the table took the decay of that
+  ringing (10 to 14 ns against 1.1 to 1.6 ns at tt and ff), because it came
+  from the last exit from the 1 % band, which is about the ring's size. The
+  ring now goes into the tail table (see Residue settling below). The
+  averaged outputs that give ``res_gain`` still hold part of this ringing,
+  by an amount that was not measured.
 - A decision cycle (``comp_delay`` plus ``settle_delay``) is 5.6 to 5.7 ns at
   ss against 4.3 ns in the budget. The comparator itself meets its 1.2 ns,
   but the ready detector takes 0.94 ns against 0.2 ns.
 - The guard forces 5.0 to 5.1 ns after the clock at ss, about 3.2 ns after a
   1 mV decision reaches READY, where the budget asks for 2 ns.
+- ``az_noise`` is 213 uV rms at ss against 0.1 mV in the noise budget (see
+  Residue stage noise below).
+
+Residue stage noise
+-------------------
+
+Auto-zero ends when AZ opens together with TOP1. The first-stage inputs then
+hold their noise as charge, and in amplification the loop brings the inputs
+back to their auto-zero point, so that charge moves onto C_AZ and shifts the
+summing node by the held voltage over az_share. The deck takes the held
+voltage as the integrated noise of the inputs at the auto-zero operating
+point, and az_share from the current that a 100 GHz probe into the inputs
+drives into the held summing nodes (the same to 1e-5 at 10 GHz). The shift
+is referred to the stage-1 input with the search's top-plate parasitic as the
+summing node's extra capacitance, which differs a little from its value in
+amplification. At ss the held noise is 2 % above kT/C of the inputs'
+capacitance (C_AZ of 282 fF over az_share), so the first stage adds little
+to the switch's kT/C.
+
+``res_noise`` is the noise of the stage at its settled operating point with a
+zero residue, where the third stage sits in its dead zone. The noise of a
+stage that is still slewing or ringing, and noise folded by cdac2's
+sampling, are not in it. Both bands start at 1 MHz, because the stage-2
+sample comes 75 to 80 ns after the auto-zero sample, so auto-zero takes out
+the stage's slower noise, its flicker noise above all. In a trial deck at ss
+(sample 1) that read the outputs instead of cdac2's plates, the band from
+1 kHz gave 1.10 mV at the outputs against 0.63 mV from 1 MHz, while the
+auto-zero figure moved from 132.5 to 133.1 uV.
+
+``signoff sim signoff/jurvo.toml model --corner ss -j 2`` on commit 9790909,
+with these noise terms and the reference kick on VREFP - VREFN in place,
+gave the figures below, each in uV rms differential at the stage-1 input.
+The stage-2 comparator's figure is ``comp_noise`` over ``res_gain``. The
+stage-1 comparator's ``comp_noise`` (218 and 220 uV) is left out of the
+total, because the redundancy corrects a decision that its noise flips.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Term
+     - Sample 1
+     - Sample 2
+   * - stage-1 sampling kT/C (``sample_noise``)
+     - 79.0
+     - 78.9
+   * - auto-zero kT/C (``az_noise``)
+     - 213.3
+     - 213.3
+   * - residue stage, ``.noise`` (``res_noise``)
+     - 33.7
+     - 32.9
+   * - stage-2 comparator
+     - 13.8
+     - 13.9
+   * - total
+     - 230
+     - 230
+
+The auto-zero term sets the total, at twice its 0.1 mV budget. It is the
+kT/C of C_AZ raised by two factors: C_AZ holds only about 0.74 of the
+capacitance on the first-stage inputs at ss (the gates and the extracted
+wiring hold the rest), which divides the variance by 0.74, and the summing
+node's capacitance over the units (1.19) scales the result. The same run gave
+``sndr_db`` 60.42 for sample 1 and 59.74 for sample 2.
 
 Estimates and limits
 --------------------
 
-``comp_noise`` and ``sample_noise`` are estimates. The comparator's figure
+``comp_noise``, ``sample_noise``, ``az_noise`` and ``res_noise`` are
+estimates. The comparator's figure
 comes from ``.noise`` at a DC operating point (clock high, both sides of the
 latch near 1.4 V) that stands in for its evaluation phase, integrated over the
 bandwidth of one decision. ``sample_noise`` is a kT/C figure from the
@@ -339,6 +514,11 @@ top-plate switch's booster hold no charge in a DC operating point. In a trial
 deck at ss the top-plate switch had 0.55 V of gate drive there, and ``.noise``
 put 99 % of the held charge's noise power below 1 MHz, which a tracking
 switch never shows.
+
+``az_noise`` and ``res_noise`` come from ``.noise`` at DC operating points,
+because ngspice has no periodic noise analysis and its devices make no noise
+in a transient. They are estimates of a clocked circuit, and the section
+Residue stage noise gives their figures.
 
 The top-plate parasitic is not linear. At ss the bit-4 step gives 182 fF on
 the side whose top plate rises and 290 fF on the side that falls (tt 208 and
@@ -354,13 +534,13 @@ a lower bound there.
 The amplification windows of the residue deck last 60 ns, longer than the
 converter's 45 ns, so that ``res_gain`` and ``res_offset`` are close to
 settled figures (apart from the ringing at ss) and the settling within the
-converter's window is left to ``res_delay``, ``res_slew`` and ``res_tau``.
+converter's window is left to ``res_delay``, ``res_slew``, ``res_tau`` and
+the tail table.
 
 ngspice draws the mismatch of each instance in netlist order, so a sample of
 these decks does not hold the same draws as the converter benches with the
 same seed.
 
-The parameter file has no figure for the residue stage's own noise, the
-auto-zero kT/C, the comparator's kickback or the first decision's longer
-settle delay after HOLD rises, so the model cannot take these from the
-characterisation.
+The parameter file has no figure for the comparator's kickback or the first
+decision's longer settle delay after HOLD rises, so the model cannot take
+these from the characterisation.

@@ -20,6 +20,161 @@ proc setting {name} {
     return $env(SIGNOFF_$name)
 }
 
+# Residue settling law, the same as the model's settled(): dead time, slew,
+# then a main pole whose tail starts where its slope equals the slew rate.
+# The deck's own tail and ring add to it from a table, timed from where the
+# slew alone would reach 80 % of the step, so that res_tau cannot move them.
+# The error is relative to the step and positive while the output is short.
+proc settling_error {residue step elapsed} {
+    set delay [dict get $residue delay]
+    set slew [dict get $residue slew]
+    set tau [dict get $residue tau]
+    if {$elapsed <= $delay} {
+        return 1.0
+    }
+    set time [expr {$elapsed - $delay}]
+    set knee [expr {$slew * $tau}]
+    if {$step <= $knee} {
+        set error [expr {exp(-$time / $tau)}]
+    } else {
+        set slewing [expr {($step - $knee) / $slew}]
+        if {$time <= $slewing} {
+            return [expr {1.0 - $slew * $time / $step}]
+        }
+        set error [expr {$tau > 0.0 ? $knee / $step * exp(-($time - $slewing) / $tau) : 0.0}]
+    }
+    return [expr {$error + [tail_error $residue [expr {$time - 0.8 * $step / $slew}]]}]
+}
+
+# Tail table, interpolated, and nothing outside it
+proc tail_error {residue after} {
+    set table [dict get $residue tail]
+    set position [expr {$after / [dict get $residue tail_step]}]
+    set index [expr {int($position)}]
+    if {$position < 0.0 || $index >= [llength $table] - 1} {
+        return 0.0
+    }
+    set share [expr {$position - $index}]
+    return [expr {(1.0 - $share) * [lindex $table $index] + $share * [lindex $table $index+1]}]
+}
+
+# Value of a table of times and values at a time, interpolated
+proc table_value {times values time} {
+    set spacing [expr {[lindex $times 1] - [lindex $times 0]}]
+    set position [expr {($time - [lindex $times 0]) / $spacing}]
+    set index [expr {min(int($position), [llength $times] - 2)}]
+    if {$position < 0.0 || $position > [llength $times] - 1 + 1e-6} {
+        error [format "the deck's error table ends at %.2f ns, before %.2f ns" \
+            [expr {[lindex $times end] * 1e9}] [expr {$time * 1e9}]]
+    }
+    set share [expr {$position - $index}]
+    return [expr {(1.0 - $share) * [lindex $values $index] + $share * [lindex $values $index+1]}]
+}
+
+# Last time the settling error lies outside a band, interpolated on a 10 ps grid
+proc band_exit {residue step band end} {
+    set previous [expr {abs([settling_error $residue $step $end])}]
+    if {$previous > $band} {
+        return $end
+    }
+    for {set time [expr {$end - 1e-11}]} {$time > 0.0} {set time [expr {$time - 1e-11}]} {
+        set error [expr {abs([settling_error $residue $step $time])}]
+        if {$error > $band} {
+            return [expr {$time + 1e-11 * ($error - $band) / ($error - $previous)}]
+        }
+        set previous $error
+    }
+    return 0.0
+}
+
+# Main pole that leaves the 10 % band when the deck does. Any pole that ends
+# the slew before the deck's exit will do; if none of them reaches the band
+# in time, the fastest is taken, and the check below judges the difference.
+proc main_pole {residue step exit10} {
+    set slewing [expr {$step / [dict get $residue slew] - ($exit10 - [dict get $residue delay])}]
+    set low [expr {max($slewing, 0.0) * 1.000001 + 1e-15}]
+    set high [expr {100.0 * $exit10}]
+    dict set residue tau $low
+    if {[settling_error $residue $step $exit10] >= 0.1} {
+        return $low
+    }
+    for {set iteration 0} {$iteration < 80} {incr iteration} {
+        set middle [expr {sqrt($low * $high)}]
+        dict set residue tau $middle
+        if {[settling_error $residue $step $exit10] > 0.1} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# Tail table: the deck's error less that of the slew and main pole, at every
+# spacing from where the slew alone would reach 80 % of the step to the end
+# of the deck's listing
+proc tail_table {residue step times errors} {
+    set bare [dict replace $residue tail {0.0 0.0}]
+    set spacing [dict get $residue tail_step]
+    set start [expr {[dict get $residue delay] + 0.8 * $step / [dict get $residue slew]}]
+    set count [expr {int(floor(([lindex $times end] - $start) / $spacing + 1e-6)) + 1}]
+    if {$count < 2} {
+        error [format "the deck's error table ends at %.2f ns, before the tail starts at %.2f ns" \
+            [expr {[lindex $times end] * 1e9}] [expr {$start * 1e9}]]
+    }
+    set table {}
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$start + $index * $spacing}]
+        lappend table [expr {[table_value $times $errors $time] - [settling_error $bare $step $time]}]
+    }
+    return $table
+}
+
+# Fit the settling of one step to the deck's error at the given times after
+# AMP's rise: the main pole alone, then the tail table on top of it
+proc fit_settling {times errors step delay slew exit10 tail_step} {
+    set residue [dict create delay $delay slew $slew tau 0.0 tail_step $tail_step tail {0.0 0.0}]
+    dict set residue tau [main_pole $residue $step $exit10]
+    dict set residue tail [tail_table $residue $step $times $errors]
+    return $residue
+}
+
+# Compare the fitted settling with the deck's own: the 10 % band exit, and the
+# error at every listed time from that exit to the end of the tail table.
+# Returns the misses, each in words.
+proc settling_misses {residue step times errors exit10 time_tolerance error_tolerance} {
+    set misses {}
+    set end [expr {[dict get $residue delay] + 0.8 * $step / [dict get $residue slew]
+        + ([llength [dict get $residue tail]] - 1) * [dict get $residue tail_step] + 1e-12}]
+    set model_exit [band_exit $residue $step 0.1 [lindex $times end]]
+    if {abs($model_exit - $exit10) > $time_tolerance} {
+        lappend misses [format "the model leaves the 10 %% band at %.2f ns, the deck at %.2f ns" \
+            [expr {$model_exit * 1e9}] [expr {$exit10 * 1e9}]]
+    }
+    set worst 0.0
+    set worst_time $exit10
+    foreach time $times error $errors {
+        if {$time < $exit10 || $time > $end} {
+            continue
+        }
+        set difference [expr {abs([settling_error $residue $step $time] - $error)}]
+        if {$difference > $worst} {
+            set worst $difference
+            set worst_time $time
+        }
+    }
+    if {$worst > $error_tolerance} {
+        lappend misses [format "the model's error differs from the deck's by %.3f %% of the step at %.2f ns" \
+            [expr {$worst * 100}] [expr {$worst_time * 1e9}]]
+    }
+    return $misses
+}
+
+# Stop here when a test sources the settling fit alone
+if {[info script] ne $::argv0} {
+    return
+}
+
 # Find the decks, the run's netlists and the tools
 set root [pwd]
 set templates [file join $root benches model]
@@ -321,8 +476,8 @@ note [format "residue +50 mV window: output %.5f V, %.3f mV from gain and offset
     [expr {($output(122) - $gain * ($residual(122) + [dict get $parameters res_offset])) * 1e3}]]
 
 # Time the large step: slew between 20 % and 80 %, dead time by extrapolating
-# the slew back to the starting output, tail between the 10 % and 1 % bands
-purpose {res_slew res_delay res_tau}
+# the slew back to the starting output
+purpose {res_slew res_delay}
 set amp_start [figure $residue amp_start]
 set step [expr {abs($output(122) - [figure $residue out_start])}]
 set cross20 [figure $residue cross20]
@@ -333,17 +488,68 @@ if {$cross80 <= $cross20} {
 set slew [expr {0.6 * $step / ($cross80 - $cross20)}]
 parameter res_slew $slew
 parameter res_delay [expr {$cross20 - 0.2 * $step / $slew - $amp_start}]
-set outside10 [figure $residue outside10]
-set outside1 [figure $residue outside1]
-if {$outside10 <= $cross20 || $outside1 <= $outside10} {
-    fail "res_tau: the output left the 10 % band at $outside10 s and the 1 % band at $outside1 s"
+
+# Read the step's error table, relative to the step and positive while short
+purpose {res_tau res_tail_*}
+set outside10 [expr {[figure $residue outside10] - $amp_start}]
+set outside1 [expr {[figure $residue outside1] - $amp_start}]
+if {$outside10 <= $cross20 - $amp_start || $outside1 <= $outside10} {
+    fail "$purpose: the output left the 10 % band at $outside10 s and the 1 % band at $outside1 s after AMP"
 }
-parameter res_tau [expr {($outside1 - $outside10) / log(10)}]
+set swing [expr {$output(122) - [figure $residue out_start]}]
+set times {}
+set errors {}
+set points {}
+if {[dict exists [lindex $residue 0] settle_point]} {
+    set points [dict get [lindex $residue 0] settle_point]
+}
+foreach point $points {
+    if {[llength $point] != 2} {
+        fail "$purpose: settle_point '$point' is not a time and an error"
+    }
+    lassign $point time miss
+    if {[llength $times] > 0 && abs($time - [lindex $times end] - 0.25e-9) > 1e-12} {
+        fail "$purpose: settle_point at $time s does not follow [lindex $times end] s by 0.25 ns"
+    }
+    lappend times $time
+    lappend errors [expr {-$miss / $swing}]
+}
+if {[llength $times] < 200 || [lindex $times 0] != 0.0} {
+    fail "$purpose: the deck listed [llength $times] settle points, from 0 s and at least 200 expected"
+}
+
+# Fit the main pole and the tail table
+if {[catch {fit_settling $times $errors $step [dict get $parameters res_delay] $slew $outside10 0.5e-9} fitted]} {
+    fail "$purpose: $fitted"
+}
+parameter res_tau [dict get $fitted tau]
+parameter res_tail_step [dict get $fitted tail_step]
+set index 0
+foreach value [dict get $fitted tail] {
+    parameter [format res_tail_%03d $index] $value any
+    incr index
+}
+
+# Check the fit against the deck. The 10 % band exit may miss by one spacing
+# of the listing, and the error after it by 0.2 % of the step (1.6 mV of a
+# 0.8 V step, 0.06 LSB at the stage-2 input).
+set misses [settling_misses $fitted $step $times $errors $outside10 0.25e-9 0.002]
+if {[llength $misses] > 0} {
+    fail "$purpose: [join $misses {; }]"
+}
+note [format "residue +50 mV step: 1 %% band exit %.2f ns in the deck, %.2f ns in the model" \
+    [expr {$outside1 * 1e9}] [expr {[band_exit $fitted $step 0.01 [lindex $times end]] * 1e9}]]
+foreach index {176 180 184 188} {
+    set time [lindex $times $index]
+    note [format "residue +50 mV step at %.2f ns: error %+.2f mV in the deck, %+.2f mV in the model" \
+        [expr {$time * 1e9}] [expr {[lindex $errors $index] * $swing * 1e3}] \
+        [expr {[settling_error $fitted $step $time] * $swing * 1e3}]]
+}
 purpose res_swing
 parameter res_swing [expr {abs([figure $residue out_d])}]
 
 # Run the comparators in their decision loops
-purpose {comp_offset1 comp_offset2 comp_delay comp_regeneration_tau settle_delay}
+purpose {comp_offset1 comp_offset2 comp_delay comp_regeneration_tau}
 set comparator [run_deck comparator]
 set forced [figure $comparator forced_decisions]
 if {$forced != 0} {
@@ -371,10 +577,18 @@ set delay_1mv [mean_time $comparator clock decided {1e-3 -1e-3}]
 set delay_100uv [mean_time $comparator clock decided {1e-4 -1e-4}]
 parameter comp_delay $delay_1mv
 parameter comp_regeneration_tau [expr {($delay_100uv - $delay_1mv) / log(10)}]
+
+# Time the rest of the loop from the decision, and the first clock from the enable
+purpose {start_delay settle_delay ready_delay ready_width}
+parameter start_delay [mean_time $comparator enabled clock {1e-3 -1e-3}]
 parameter settle_delay [mean_time $comparator decided next {1e-3 -1e-3}]
-note [format "settle delay split: ready detector %.3f ns, then %.3f ns to the next clock" \
-    [expr {[mean_time $comparator decided ready {1e-3 -1e-3}] * 1e9}] \
-    [expr {[mean_time $comparator ready next {1e-3 -1e-3}] * 1e9}]]
+parameter ready_delay [mean_time $comparator decided ready {1e-3 -1e-3}]
+parameter ready_width [mean_time $comparator ready cleared {1e-3 -1e-3}]
+set cleared [expr {[dict get $parameters ready_delay] + [dict get $parameters ready_width]}]
+if {$cleared >= [dict get $parameters settle_delay]} {
+    fail [format "%s: READY falls %.3f ns after the decision, not before the next clock at %.3f ns" \
+        $purpose [expr {$cleared * 1e9}] [expr {[dict get $parameters settle_delay] * 1e9}]]
+}
 
 # Time the metastability guard
 purpose guard_delay
@@ -403,6 +617,30 @@ foreach side {p n} {
 }
 parameter sample_noise [expr {sqrt($variance)}]
 
+# Run the residue stage's .noise in auto-zero and in amplification. Opening AZ
+# leaves the first-stage inputs' noise as charge, which amplification moves
+# onto the summing node through C_AZ alone, so the held noise is scaled by the
+# inputs' capacitance over C_AZ (1 / az_share) and then by the summing node's
+# capacitance over the units to reach the stage-1 input.
+purpose {az_noise res_noise}
+set stage_noise [run_deck residue_noise]
+set share [figure $stage_noise az_share]
+if {$share < 0.2 || $share > 1.0} {
+    fail "az_noise: C_AZ is [format %.3f $share] of the first-stage inputs' capacitance"
+}
+lassign [figure $stage_noise amp_output 2] balance common
+if {abs($balance) > 0.05 || abs($common - [dict get $parameters vcm]) > 0.2} {
+    fail "res_noise: the amplifying stage's outputs sit at $balance V apart around $common V"
+}
+set array [expr {([total $unit(cdac1,p)] + [total $unit(cdac1,n)]) / 2}]
+set summing [expr {($array + [dict get $parameters cdac1_top_parasitic]) / $array}]
+parameter az_noise [expr {[figure $stage_noise az_input_noise] / $share * $summing}]
+parameter res_noise [expr {[figure $stage_noise amp_output_noise] / [dict get $parameters res_gain]}]
+note [format "auto-zero: %.1f uV rms held on the first-stage inputs, C_AZ %.3f of their capacitance" \
+    [expr {[figure $stage_noise az_input_noise] * 1e6}] $share]
+note [format "amplification: %.1f uV rms on cdac2's bit-4 bottom plates" \
+    [expr {[figure $stage_noise amp_output_noise] * 1e6}]]
+
 # List every name of the interface, in its order
 set names {corner sample vdd vrefp vrefn vcm}
 foreach dac {cdac1 cdac2} {
@@ -414,14 +652,19 @@ foreach dac {cdac1 cdac2} {
     lappend names ${dac}_top_parasitic
 }
 lappend names sample_tau sample_noise comp_offset1 comp_offset2 comp_noise comp_delay \
-    comp_regeneration_tau settle_delay guard_delay res_gain res_offset res_slew res_tau \
-    res_delay res_swing ref_tau ref_kick
+    comp_regeneration_tau start_delay settle_delay ready_delay ready_width guard_delay res_gain res_offset res_slew res_tau \
+    res_tail_step
+for {set index 0} {$index < [llength [dict get $fitted tail]]} {incr index} {
+    lappend names [format res_tail_%03d $index]
+}
+lappend names res_delay res_swing az_noise res_noise ref_tau ref_kick
 
 # Write the parameter file
 set handle [open params.txt w]
 puts $handle "# Jurvo model parameters: corner $corner, sample $sample"
 puts $handle "# from benches/model decks on [file tail $netlist], written by model/characterise.tcl"
-puts $handle "# estimates: comp_noise from .noise of a clocked circuit, sample_noise from kT/C"
+puts $handle "# estimates: comp_noise, az_noise and res_noise from .noise of a clocked circuit,"
+puts $handle "# sample_noise from kT/C"
 foreach text $comments {
     puts $handle "# $text"
 }

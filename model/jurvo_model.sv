@@ -16,21 +16,20 @@ module jurvo_model #(
     localparam real ns = 1e-9;
     localparam int UNITS = 32;
     localparam int DUMMY = 5;
+    localparam int TAIL_ENTRIES = 200;
 
     // Named seeds of the random draws
     localparam int SAMPLING_SEED = 52_301;
     localparam int COMPARATOR1_SEED = 52_302;
     localparam int COMPARATOR2_SEED = 52_303;
+    localparam int RESIDUE_SEED = 52_304;
 
-    // Gate delays of clkgen, ready and sartimer at tt, in ns
-    // They follow the supply as the converter netlist's logic delay does.
+    // Gate delays of clkgen at tt, in ns
+    // clkgen has no block run yet, so these stay tt estimates scaled with the
+    // supply as the converter netlist's logic delay is.
     localparam real PHASE_BUFFER = 0.10;
     localparam real TRACK_DELAY = 0.60;
     localparam real NONOVERLAP = 0.25;
-    localparam real HOLD_EXTRA = 0.55;
-    localparam real READY_DELAY = 0.12;
-    localparam real CLOCK_FALL = 0.06;
-    localparam real READY_CLEAR = 0.18;
     localparam real LOGIC_DELAY_TT = 0.35;
 
     // Parameter file
@@ -41,11 +40,16 @@ module jurvo_model #(
     real cdac2_n [0:UNITS-1];
     real cdac1_top_parasitic, cdac2_top_parasitic;
     real sample_tau;
-    real sample_noise;    // from .noise: an estimate for a clocked circuit
+    real sample_noise;    // kT/C: an estimate
     real comp_offset1, comp_offset2;
     real comp_noise;      // from .noise or a transient: an estimate for a clocked circuit
-    real comp_delay, comp_regeneration_tau, settle_delay, guard_delay;
+    real comp_delay, comp_regeneration_tau, guard_delay;
+    real start_delay, settle_delay, ready_delay, ready_width;
     real res_gain, res_offset, res_slew, res_tau, res_delay, res_swing;
+    real res_tail_step;
+    real az_noise, res_noise;    // from .noise: estimates for a clocked circuit
+    real res_tail [0:TAIL_ENTRIES-1];
+    int tail_entries;
     real ref_tau, ref_kick;
     string corner, sample;
     bit loaded = 1'b0;
@@ -190,6 +194,13 @@ module jurvo_model #(
         $fclose(handle);
     endtask
 
+    function automatic bit has_entry(input string name);
+        for (int index = 0; index < entry_count; index++)
+            if (entry_name[index] == name)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
     function automatic string text_of(input string name);
         for (int index = 0; index < entry_count; index++)
             if (entry_name[index] == name) begin
@@ -261,14 +272,27 @@ module jurvo_model #(
         comp_noise = not_negative("comp_noise");
         comp_delay = positive("comp_delay");
         comp_regeneration_tau = not_negative("comp_regeneration_tau");
+        start_delay = positive("start_delay");
         settle_delay = positive("settle_delay");
+        ready_delay = positive("ready_delay");
+        ready_width = positive("ready_width");
         guard_delay = positive("guard_delay");
         res_gain = positive("res_gain");
         res_offset = number("res_offset");
         res_slew = positive("res_slew");
         res_tau = not_negative("res_tau");
+        res_tail_step = positive("res_tail_step");
+        tail_entries = 0;
+        while (tail_entries < TAIL_ENTRIES && has_entry($sformatf("res_tail_%03d", tail_entries))) begin
+            res_tail[tail_entries] = number($sformatf("res_tail_%03d", tail_entries));
+            tail_entries++;
+        end
+        if (tail_entries < 2)
+            $fatal(1, "model parameters: res_tail_000 and res_tail_001 are needed, %0d res_tail entries found", tail_entries);
         res_delay = not_negative("res_delay");
         res_swing = positive("res_swing");
+        az_noise = not_negative("az_noise");
+        res_noise = not_negative("res_noise");
         ref_tau = not_negative("ref_tau");
         ref_kick = not_negative("ref_kick");
 
@@ -277,6 +301,8 @@ module jurvo_model #(
                 $fatal(1, "model parameters: %s line %0d: unknown name %s", path, entry_line[index], entry_name[index]);
         if (!(vrefp > vcm && vcm > vrefn))
             $fatal(1, "model parameters: vrefp, vcm and vrefn must fall in that order");
+        if (!(ready_delay + ready_width < settle_delay))
+            $fatal(1, "model parameters: ready_delay + ready_width must be shorter than settle_delay");
 
         // Group capacitances
         for (int group = 0; group <= DUMMY; group++) begin
@@ -324,6 +350,7 @@ module jurvo_model #(
     integer sampling_seed = SAMPLING_SEED;
     integer comparator1_seed = COMPARATOR1_SEED;
     integer comparator2_seed = COMPARATOR2_SEED;
+    integer residue_seed = RESIDUE_SEED;
 
     function automatic real gaussian(input int stream);
         integer first, second;
@@ -331,6 +358,7 @@ module jurvo_model #(
         case (stream)
             0: begin first = $random(sampling_seed); second = $random(sampling_seed); end
             1: begin first = $random(comparator1_seed); second = $random(comparator1_seed); end
+            3: begin first = $random(residue_seed); second = $random(residue_seed); end
             default: begin first = $random(comparator2_seed); second = $random(comparator2_seed); end
         endcase
         u1 = ($unsigned(first) + 0.5) / 4294967296.0;
@@ -414,8 +442,8 @@ module jurvo_model #(
     always @(hold2_pre or PD) hold2 <= #(PHASE_BUFFER * gate_scale) hold2_pre & ~PD;
 
     // References
-    // Each unit switched onto VREFP or VREFN pulls that reference towards VCM
-    // by ref_kick, and the disturbance decays with ref_tau.
+    // ref_kick is the dip of VREFP - VREFN for each unit switched on each side,
+    // so each reference takes half of it. The disturbance decays with ref_tau.
 
     real vrefp_error = 0.0, vrefn_error = 0.0, kick_time = 0.0;
     real vrefp_now, vrefn_now;
@@ -445,8 +473,8 @@ module jurvo_model #(
         logic [4:0] switched;
         update_references();
         switched = ((up1 & ~up1_seen) | (dn1 & ~dn1_seen)) & {5{hold1 === 1'b1}};
-        vrefp_error -= ref_kick * real'(switched);
-        vrefn_error += ref_kick * real'(switched);
+        vrefp_error -= ref_kick / 2.0 * real'(switched);
+        vrefn_error += ref_kick / 2.0 * real'(switched);
         up1_seen = up1;
         dn1_seen = dn1;
         high1_p = 0.0;
@@ -469,8 +497,8 @@ module jurvo_model #(
         logic [4:0] switched;
         update_references();
         switched = ((up2 & ~up2_seen) | (dn2 & ~dn2_seen)) & {5{hold2 === 1'b1}};
-        vrefp_error -= ref_kick * unit_ratio * real'(switched);
-        vrefn_error += ref_kick * unit_ratio * real'(switched);
+        vrefp_error -= ref_kick / 2.0 * unit_ratio * real'(switched);
+        vrefn_error += ref_kick / 2.0 * unit_ratio * real'(switched);
         up2_seen = up2;
         dn2_seen = dn2;
         high2_p = 0.0;
@@ -560,6 +588,7 @@ module jurvo_model #(
 
     // Sampling edge: the top plates open and freeze their charge
     real sampling_time = 0.0;
+    real auto_zero_error = 0.0;
 
     always @(negedge top1)
         if (tracking) begin
@@ -567,8 +596,7 @@ module jurvo_model #(
             advance_tracking();
             memory = sample_tau > 0.0 ? $exp(-($realtime * ns - track_start) / sample_tau) : 0.0;
 
-            // kT/C and the other sampled noise, input-referred
-            // sample_noise comes from .noise, an estimate for a clocked circuit.
+            // Add the sampling kT/C, input-referred
             noise_p = 0.0;
             noise_n = 0.0;
             if (NOISE) begin
@@ -577,6 +605,9 @@ module jurvo_model #(
             end
             charge1_p = cdac1_top_parasitic * vcm - total1_p * (track_p + noise_p) - memory * memory_p;
             charge1_n = cdac1_top_parasitic * vcm - total1_n * (track_n + noise_n) - memory * memory_n;
+
+            // Hold the auto-zero kT/C, input-referred, as AZ opens with TOP1
+            auto_zero_error = NOISE ? az_noise * gaussian(3) : 0.0;
             sampling_time = $realtime * ns;
             conversions++;
         end
@@ -584,7 +615,9 @@ module jurvo_model #(
     // Residue stage
     // The summing-node charge that Cf takes, over Ctot, is the residue
     // Vin - Vdac of each side. The output starts from VCM, waits res_delay,
-    // slews, and then settles exponentially.
+    // slews, and then settles exponentially, with the tail table on top.
+    // The auto-zero kT/C adds to the residue like res_offset, and the stage's
+    // own noise to the output that cdac2 holds.
 
     real amplification_start = 0.0;
     bit amplifying = 1'b0;
@@ -599,23 +632,34 @@ module jurvo_model #(
     endfunction
 
     function automatic real settled(input real target, input real elapsed);
-        real magnitude, direction, knee, slewing;
+        real magnitude, direction, knee, slewing, error, after, share;
+        int index;
         if (elapsed <= res_delay)
             return 0.0;
         elapsed -= res_delay;
         magnitude = target < 0.0 ? -target : target;
         direction = target < 0.0 ? -1.0 : 1.0;
 
-        // The tail starts where its slope equals the slew rate
+        // The main pole starts where its slope equals the slew rate
         knee = res_slew * res_tau;
-        if (magnitude <= knee)
-            return target * (1.0 - $exp(-elapsed / res_tau));
-        slewing = (magnitude - knee) / res_slew;
-        if (elapsed <= slewing)
-            return direction * res_slew * elapsed;
-        if (res_tau <= 0.0)
-            return target;
-        return direction * (magnitude - knee * $exp(-(elapsed - slewing) / res_tau));
+        if (magnitude <= knee) begin
+            error = $exp(-elapsed / res_tau);
+        end else begin
+            slewing = (magnitude - knee) / res_slew;
+            if (elapsed <= slewing)
+                return direction * res_slew * elapsed;
+            error = res_tau > 0.0 ? knee / magnitude * $exp(-(elapsed - slewing) / res_tau) : 0.0;
+        end
+
+        // Interpolate the tail table, timed from where the slew alone would
+        // reach 80 % of the target as in the characterisation; nothing outside it
+        after = (elapsed - 0.8 * magnitude / res_slew) / res_tail_step;
+        index = $rtoi(after);
+        if (after >= 0.0 && index < tail_entries - 1) begin
+            share = after - index;
+            error += (1.0 - share) * res_tail[index] + share * res_tail[index + 1];
+        end
+        return target * (1.0 - error);
     endfunction
 
     // Count conversions that got no amplification, and stage-2 searches
@@ -655,12 +699,16 @@ module jurvo_model #(
         real target, output_p, output_n;
         residue_output = 0.0;
         if (amplifying) begin
-            target = res_gain * (residue() + res_offset);
+            target = res_gain * (residue() + res_offset + auto_zero_error);
             if (target > res_swing || target < -res_swing) begin
                 clipped_residues++;
                 target = target > 0.0 ? res_swing : -res_swing;
             end
             residue_output = settled(target, $realtime * ns - amplification_start);
+
+            // Add the stage's own noise that cdac2 holds, input-referred
+            if (NOISE)
+                residue_output += res_gain * res_noise * gaussian(3);
         end
         amplifying = 1'b0;
         stage2_start = $realtime * ns;
@@ -673,30 +721,32 @@ module jurvo_model #(
     // Comparators, ready cells and sartimers
     // A decision takes comp_delay at 1 mV and comp_regeneration_tau longer per
     // e-fold drop of the input; the guard forces OUTN (Q low) at guard_delay.
-    // The sartimer clocks the comparator settle_delay after READY falls, and
-    // settle_delay plus the HOLD inverters' delay after HOLD rises.
+    // settle_delay runs from the decision to the next clock and already holds
+    // the ready detector and the reset, so READY's rise and fall are placed
+    // inside it and add nothing to the cycle.
 
     logic [1:2] clock_enable, hold_seen, ready, comparator_clock;
     int disables [1:2];
 
     assign clock_enable = {go1 === 1'b1, go2 === 1'b1};
-    always @(hold1) hold_seen[1] <= #(HOLD_EXTRA * gate_scale) hold1;
-    always @(hold2) hold_seen[2] <= #(HOLD_EXTRA * gate_scale) hold2;
+    always @(hold1) hold_seen[1] = hold1;
+    always @(hold2) hold_seen[2] = hold2;
     assign ready1 = ready[1];
     assign ready2 = ready[2];
 
     function automatic real comparator_input(input int stage);
         real difference;
-        // The comparator inputs are crossed: Q is high when Vin lies above the DAC level
+        // The comparator inputs are crossed: Q is high when Vin lies above the DAC level.
+        // INP is the N top plate, and comp_offset is the trip point V(INP) - V(INN).
         if (stage == 1) begin
             update_top_plates1();
-            difference = top1_n - top1_p + comp_offset1;
+            difference = top1_n - top1_p - comp_offset1;
             // comp_noise comes from .noise or a transient, an estimate for a clocked circuit
             if (NOISE)
                 difference += comp_noise * gaussian(1);
         end else begin
             update_top_plates2();
-            difference = top2_n - top2_p + comp_offset2;
+            difference = top2_n - top2_p - comp_offset2;
             if (NOISE)
                 difference += comp_noise * gaussian(2);
         end
@@ -736,37 +786,37 @@ module jurvo_model #(
             real difference, delay;
             bit forced;
 
-            // Settle delay once the timer is enabled and READY has fallen
+            // First clock, start_delay after GO and HOLD
             wait (clock_enable[stage] && hold_seen[stage] && !ready[stage]);
             mark = disables[stage];
-            #(settle_delay / ns);
-            if (disables[stage] != mark || !(clock_enable[stage] && hold_seen[stage]))
-                continue;
+            #(start_delay / ns);
 
-            // Comparator clock and decision
-            comparator_clock[stage] = 1'b1;
-            difference = comparator_input(stage);
-            delay = decision_time(difference);
-            forced = delay >= guard_delay;
-            #(delay / ns);
-            if (disables[stage] != mark) begin
+            // Decide until GO or HOLD falls
+            while (disables[stage] == mark && clock_enable[stage] && hold_seen[stage]) begin
+                comparator_clock[stage] = 1'b1;
+                difference = comparator_input(stage);
+                delay = decision_time(difference);
+                forced = delay >= guard_delay;
+                #(delay / ns);
+                if (disables[stage] != mark) begin
+                    comparator_clock[stage] = 1'b0;
+                    break;
+                end
+                if (forced)
+                    forced_decisions[stage]++;
+                if (stage == 1)
+                    q1 = !forced && difference > 0.0;
+                else
+                    q2 = !forced && difference > 0.0;
+
+                // Raise and clear READY, then wait for the next clock
+                #(ready_delay / ns);
+                ready[stage] = 1'b1;
                 comparator_clock[stage] = 1'b0;
-                continue;
+                #(ready_width / ns);
+                ready[stage] = 1'b0;
+                #((settle_delay - ready_delay - ready_width) / ns);
             end
-            if (forced)
-                forced_decisions[stage]++;
-            if (stage == 1)
-                q1 = !forced && difference > 0.0;
-            else
-                q2 = !forced && difference > 0.0;
-
-            // READY, then the comparator's reset
-            #(READY_DELAY * gate_scale);
-            ready[stage] = 1'b1;
-            #(CLOCK_FALL * gate_scale);
-            comparator_clock[stage] = 1'b0;
-            #(READY_CLEAR * gate_scale);
-            ready[stage] = 1'b0;
         end
     end
 

@@ -88,6 +88,20 @@ proc simulate {name clock_mhz extra} {
     return $record
 }
 
+# Shortest amplification window of a run, in ns
+proc shortest_window {name} {
+    global output
+    set log [file join $output $name.log]
+    set lines [log_lines $log {^model: shortest amplification }]
+    if {[llength $lines] != 1 || ![regexp {^model: shortest amplification ([0-9.]+) ns} [lindex $lines 0] -> window]} {
+        fail "no shortest amplification window in $log"
+    }
+    if {$window >= 1e9} {
+        fail "$name had no amplification window, see $log"
+    }
+    return $window
+}
+
 # Spectrum figures of a record
 proc figures {record} {
     global python output
@@ -128,6 +142,7 @@ if {$levels ne ""} {
         puts [format "code_%02d = %d" $index $code]
         incr index
     }
+    puts "amp_min_ns = [shortest_window levels]"
     exit 0
 }
 
@@ -137,3 +152,4 @@ set fast [figures [simulate sine_20msps 40 {}]]
 puts "sndr_db = [dict get $slow sndr_db]"
 puts "sfdr_db = [dict get $slow sfdr_db]"
 puts "sndr_20msps_db = [dict get $fast sndr_db]"
+puts "amp_min_ns = [shortest_window sine_10msps]"

@@ -78,7 +78,8 @@ echo "trip1 = $&trip1"
 echo "trip2 = $&trip2"
 
 * time decisions 1 mV and 0.1 mV either side of each trip point, none of them
-* forced by the guard; the loop's next clock gives the rest of the decision cycle
+* forced by the guard; the enable edge, READY's rise and fall and the loop's
+* next clock give the rest of the decision cycle
 let forced = 0
 foreach drive 1e-3 -1e-3 1e-4 -1e-4
   let plus1 = common + (trip1 + $drive)/2
@@ -97,10 +98,14 @@ foreach drive 1e-3 -1e-3 1e-4 -1e-4
     let either = v(outp$loop) + v(outn$loop)
     meas tran td when either=$&half rise=1
     meas tran tr when v(ready$loop)=$&half rise=1
+    meas tran tf when v(ready$loop)=$&half fall=1
     meas tran tn when v(clkc$loop)=$&half rise=2
+    meas tran te when v(en)=$&half rise=1
+    echo "enabled_{$loop}_$drive = $&te"
     echo "clock_{$loop}_$drive = $&tc"
     echo "decided_{$loop}_$drive = $&td"
     echo "ready_{$loop}_$drive = $&tr"
+    echo "cleared_{$loop}_$drive = $&tf"
     echo "next_{$loop}_$drive = $&tn"
   end
   destroy all

@@ -181,5 +181,16 @@ foreach band 10 1
   let leaves = time[$&last] + (error[$&last] - limit)/(error[$&last] - error[$&after]) * (time[$&after] - time[$&last])
   echo "outside$band = $&leaves"
 end
+
+* list the error of the +50 mV step every 0.25 ns from AMP's rise to the end
+* of its window, for the tail table
+let moment = ta
+while moment le 142n
+  meas tran point find out at=$&moment
+  let late = moment - ta
+  let miss = point - oa
+  echo "settle_point = $&late $&miss"
+  let moment = moment + 0.25n
+end
 .endc
 .end

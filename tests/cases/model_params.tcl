@@ -33,7 +33,9 @@ set corner(ff) {
 # Budget figures
 set offset_sigma 5e-3
 set residue_offset_sigma 1e-3
-set sample_noise [expr {sqrt(0.13e-3 ** 2 + 0.1e-3 ** 2 + 0.1e-3 ** 2)}]
+set sample_noise 0.13e-3
+set az_noise 0.1e-3
+set res_noise 0.1e-3
 set comp_noise 0.5e-3
 set guard_margin 2e-9
 set res_gain 15.26
@@ -89,6 +91,7 @@ proc line {handle name value} {
 
 proc write_corner {name sample} {
     global folder kit corner mismatch_seed offset_sigma residue_offset_sigma sample_noise comp_noise
+    global az_noise res_noise
     global guard_margin res_gain res_delay res_swing sample_tau decap reference_source
     set figures $corner($name)
     set suffix [expr {$sample == 1 ? $name : "${name}_$sample"}]
@@ -117,9 +120,12 @@ proc write_corner {name sample} {
     # References: the decoupling scales with the MIM corner
     set decap_corner [expr {$decap * [dict get $kit($name) camimc] / 2.0e-15}]
     set ref_tau [expr {$reference_source * $decap_corner}]
-    set ref_kick [expr {$unit1 * 0.4 / $decap_corner}]
+    # Kick VREFP - VREFN by one unit's charge to 0.4 V on each reference
+    set ref_kick [expr {2.0 * $unit1 * 0.4 / $decap_corner}]
 
     set comp_delay [dict get $figures comp_delay]
+    set vdd [dict get $figures vdd]
+    set scale [expr {$vdd < 1.7 ? 0.6 / 0.35 : ($vdd > 1.9 ? 0.25 / 0.35 : 1.0)}]
     set res_tau [tail_tau [dict get $figures settle_time] [dict get $figures slew] $res_delay]
 
     set handle [open $path w]
@@ -134,24 +140,28 @@ proc write_corner {name sample} {
     puts $handle "#   ([dict get $figures top_gain], converter CI run of commit 69ca2bb); cdac2_top_parasitic: the"
     puts $handle "#   cdac2 schematic's 20 fF wire load and about 5 fF of comparator and switch (estimate)"
     puts $handle "# - sample_tau: budget figure, the bootstrap's 0.1 LSB in 20 ns"
-    puts $handle "# - sample_noise: budget figures, sampling kT/C, auto-zero kT/C and amplifier"
-    puts $handle "#   (0.13, 0.1 and 0.1 mV) together; a noise figure from .noise is an estimate"
-    puts $handle "#   for a clocked circuit"
+    puts $handle "# - sample_noise, az_noise, res_noise: budget figures of the sampling kT/C (0.13 mV),"
+    puts $handle "#   the auto-zero kT/C and the amplifier (0.1 mV each), input-referred; a noise figure"
+    puts $handle "#   from .noise is an estimate for a clocked circuit"
     puts $handle "# - comp_offset1, comp_offset2: drawn at the budget's sigma of 5 mV; res_offset"
     puts $handle "#   drawn at 1 mV (estimate of what auto-zero leaves)"
     puts $handle "# - comp_noise: budget figure 0.5 mV, an estimate for a clocked circuit"
     if {$name eq "ss"} {
         puts $handle "# - comp_delay: the converter run's 5.35 ns stage-1 decision at ss, less the"
-        puts $handle "#   3.0 ns settle delay and the model's 0.6 ns of ready, clock fall and reset"
+        puts $handle "#   3.6 ns settle_delay"
     } else {
         puts $handle "# - comp_delay: the ss figure scaled by the netlist's logic delay (estimate)"
     }
     puts $handle "# - comp_regeneration_tau: estimate, 40 ps at tt scaled as comp_delay"
     if {$name eq "tt"} {
-        puts $handle "# - settle_delay: between the sartimer's 3.0 ns at ss and 1.9 ns at ff (estimate)"
+        puts $handle "# - sartimer delay: between the sartimer's 3.0 ns at ss and 1.9 ns at ff (estimate)"
     } else {
-        puts $handle "# - settle_delay: the sartimer's figure at this corner"
+        puts $handle "# - sartimer delay: the sartimer's figure at this corner"
     }
+    puts $handle "# - settle_delay: the sartimer delay plus 0.36 ns at tt of ready detector, clock fall"
+    puts $handle "#   and reset; ready_delay and ready_width: 0.12 and 0.24 ns at tt; start_delay: the"
+    puts $handle "#   sartimer delay plus 0.55 ns at tt of its HOLD inverters; the tt figures are"
+    puts $handle "#   estimates scaled by the netlist's logic delay"
     puts $handle "# - guard_delay: budget, 2 ns past the nominal decision"
     puts $handle "# - res_gain: the extracted residue stage's 15.26 at tt (4.6 % below 16), used at"
     puts $handle "#   every corner for want of a run at the others"
@@ -161,9 +171,11 @@ proc write_corner {name sample} {
     if {$name eq "ss"} {
         puts $handle "#   (the sign-off's ss corner is at -40 C, where the stage takes 43.1 ns)"
     }
+    puts $handle "# - res_tail_*: a table of zeros, so the stage settles on res_tau alone"
     puts $handle "# - res_swing: the architecture's 1.6 Vpp overrange"
     puts $handle "# - ref_tau, ref_kick: the 25 ohm reference source and the refdecap's 10.8 pF"
-    puts $handle "#   scaled with the MIM corner; the kick is one unit's charge to 0.4 V"
+    puts $handle "#   scaled with the MIM corner; the kick on VREFP - VREFN is one unit's charge"
+    puts $handle "#   to 0.4 V on each reference"
     puts $handle ""
     line $handle corner $name
     line $handle sample $sample
@@ -186,28 +198,46 @@ proc write_corner {name sample} {
     line $handle comp_noise $comp_noise
     line $handle comp_delay $comp_delay
     line $handle comp_regeneration_tau [dict get $figures regeneration]
-    line $handle settle_delay [dict get $figures settle_delay]
+    set timer [dict get $figures settle_delay]
+    line $handle start_delay [expr {$timer + 0.55e-9 * $scale}]
+    line $handle settle_delay [expr {$timer + 0.36e-9 * $scale}]
+    line $handle ready_delay [expr {0.12e-9 * $scale}]
+    line $handle ready_width [expr {0.24e-9 * $scale}]
     line $handle guard_delay [expr {$comp_delay + $guard_margin}]
     line $handle res_gain $res_gain
     line $handle res_offset $residue_offset
     line $handle res_slew [dict get $figures slew]
     line $handle res_tau $res_tau
+    line $handle res_tail_step 0.5e-9
+    line $handle res_tail_000 0
+    line $handle res_tail_001 0
     line $handle res_delay $res_delay
     line $handle res_swing $res_swing
+    line $handle az_noise $az_noise
+    line $handle res_noise $res_noise
     line $handle ref_tau $ref_tau
     line $handle ref_kick $ref_kick
     close $handle
     puts "model_params: wrote $path"
 }
 
-# An ideal converter: equal units, no offset, noise or kick, gain 16 and fast settling
-proc write_ideal {} {
+# An ideal converter: equal units, no offset, noise (zero in every noise
+# parameter) or kick, gain 16 and fast settling, or the same converter with
+# the changes given
+proc write_ideal {{suffix ideal} {about ""} {changes {}}} {
     global folder
-    set path [file join $folder model_params_ideal.txt]
+    set path [file join $folder model_params_$suffix.txt]
     set handle [open $path w]
-    puts $handle "# Jurvo model parameters: TEST INPUT, an ideal converter with nominal devices"
-    puts $handle "# Written by tests/cases/model_params.tcl; not a corner and not characterised."
-    puts $handle "# Its codes must equal floor((Vin + 0.8 V) / 1.5625 mV)."
+    if {$about eq ""} {
+        puts $handle "# Jurvo model parameters: TEST INPUT, an ideal converter with nominal devices"
+        puts $handle "# Written by tests/cases/model_params.tcl; not a corner and not characterised."
+        puts $handle "# Its codes must equal floor((Vin + 0.8 V) / 1.5625 mV)."
+    } else {
+        puts $handle "# Jurvo model parameters: TEST INPUT, the ideal converter changed to have"
+        puts $handle "# $about."
+        puts $handle "# Written by tests/cases/model_params.tcl; not a corner and not characterised."
+    }
+    puts $handle "# Every noise parameter is zero."
     puts $handle ""
     line $handle corner ideal
     line $handle sample 0
@@ -223,12 +253,20 @@ proc write_ideal {} {
         }
         line $handle "cdac${stage}_top_parasitic" $parasitic
     }
-    foreach {name value} {
+    set values {
         sample_tau 0.5e-9 sample_noise 0 comp_offset1 0 comp_offset2 0 comp_noise 0
-        comp_delay 1e-9 comp_regeneration_tau 40e-12 settle_delay 2.4e-9 guard_delay 3e-9
-        res_gain 16 res_offset 0 res_slew 1e9 res_tau 1e-9 res_delay 0 res_swing 0.8
+        comp_delay 1e-9 comp_regeneration_tau 40e-12 start_delay 2.95e-9 settle_delay 2.76e-9
+        ready_delay 0.12e-9 ready_width 0.24e-9 guard_delay 3e-9
+        res_gain 16 res_offset 0 res_slew 1e9 res_tau 1e-9 res_tail_step 0.5e-9 res_tail_000 0
+        res_tail_001 0 res_delay 0 res_swing 0.8 az_noise 0 res_noise 0
         ref_tau 0.3e-9 ref_kick 0
-    } {
+    }
+    foreach name [dict keys $changes] {
+        if {![dict exists $values $name]} {
+            error "write_ideal: no parameter $name to change"
+        }
+    }
+    foreach {name value} [dict merge $values $changes] {
         line $handle $name $value
     }
     close $handle
@@ -240,3 +278,13 @@ foreach name {tt ss ff} {
 }
 write_corner ss 2
 write_ideal
+write_ideal offset_plus "comparator trip points of +30 mV (stage 1) and +15 mV (stage 2)" {
+    comp_offset1 30e-3 comp_offset2 15e-3
+}
+write_ideal offset_minus "comparator trip points of -30 mV (stage 1) and -15 mV (stage 2)" {
+    comp_offset1 -30e-3 comp_offset2 -15e-3
+}
+write_ideal timing "decision-loop delays of distinct sizes and no regeneration time" {
+    comp_regeneration_tau 0 start_delay 1.1e-9 comp_delay 0.9e-9 settle_delay 2.3e-9
+    ready_delay 0.7e-9 ready_width 0.5e-9
+}
