@@ -265,8 +265,8 @@ Using the model
 converter that contains the real conversion logic. Compile it with the logic
 and your testbench in Icarus Verilog, give it a parameter file with
 ``+params=FILE``, drive VINP and VINN as real voltages, CLK at 20 MHz and PD
-(start PD low, raise it after time 0, and release it at least 1 ns before a
-CLK rise), and take each code on DVALID. The parameter files that the
+(high from time 0 or raised later, and released at least 1 ns before a CLK
+rise), and take each code on DVALID. The parameter files that the
 sign-off's characterisation writes for each corner and mismatch sample are the
 ones to use; ``tests/cases/`` holds test files made from budget figures.
 ``doc/model.rst`` gives the equations, the ports, the plusargs of the example

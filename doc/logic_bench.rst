@@ -77,9 +77,10 @@ seeded random draw, and every code that DVALID marks is checked.
      - From 1 ns after PD first rises, every change of an output and every
        CLK edge adds the number of X or Z bits among the logic's 35 output
        bits (SP, AMPREQ, GO1, GO2, UP1, DN1, UP2, DN2, DOUT, DVALID) and the
-       model's DOUT and DVALID. PD starts low and rises at 2 ns, because an
-       asynchronous reset that is high at time 0 gives the Icarus
-       co-simulation no edge.
+       model's DOUT and DVALID. The bench runs twice. The first run starts
+       with PD low and raises it at 2 ns with CLK stopped. The second starts
+       with PD high from time 0 and CLK running, which gives the logic no PD
+       edge at all, and counts from 1 ns.
    * - completion
      - Each case waits for all of its queued codes, for a bounded number of
        conversions, and a missing code is a failure. A watchdog at 1.5 ms of
@@ -105,6 +106,14 @@ places it.
      - power-up
      - PD rises at 2 ns with CLK stopped, then CLK starts and PD is released.
        16 levels follow.
+   * - second run
+     - power-up, PD high from time 0
+     - PD is high from time 0 with CLK running, and outputs must be known and
+       low at 1 ns. PD is released after three CLK rises, and 16 levels
+       follow. The logic's registers see PD 1 ps after time 0 in
+       simulation, because an asynchronous reset already high at time 0
+       gives Icarus no edge (``rtl/jurvo_ctrl.sv``). With the logic as it was
+       before that, this run gave 10 failures and 2026 unknown outputs.
    * - 2, 21
      - every code
      - the centre of each of the 1024 codes, alternating between the low and
@@ -222,6 +231,11 @@ of each of the 12 ties) and 64 stage-2 decisions (four in each of the 16
 conversions of case 9). Every case failed under the planted fault, which
 turns each code between the clips one LSB high. The sign-off's own fault
 check (``signoff run --only faults``) was not run.
+
+The second run, with PD high from time 0, came later and is not in these
+tables. On the working tree that added it (the logic with PD reaching its
+registers 1 ps after time 0), ``tclsh tests/logic/run_model_bench.tcl OUT``
+gave 0 failures and 0 unknown outputs in both runs, 27 cases in all.
 
 On commit 6f9ba12, which clocks each decision register through a clock gate,
 ``make logic-bench`` checked the same number of codes in every case as the

@@ -21,6 +21,7 @@ module jurvo_ctrl (
     output logic       DVALID
 );
 
+    logic       pd_level;
     logic       pd_meta;
     logic       pd_sync;
     logic       reset;
@@ -59,11 +60,23 @@ module jurvo_ctrl (
             correct = shifted[9:0];
     endfunction
 
+    // Power-down as the registers see it
+    // A PD that is already high at time 0 gives a simulator no edge, so every
+    // register with an asynchronous reset would stay unknown. In simulation PD
+    // therefore reaches the registers 1 ps after time 0. Synthesis takes PD.
+`ifdef SYNTHESIS
+    assign pd_level = PD;
+`else
+    logic started = 1'b0;
+
+    initial #0.001 started = 1'b1;
+
+    assign pd_level = PD & started;
+`endif
+
     // Synchronise power-down release
-    // PD also enters the reset directly, so a PD that is already high at time 0,
-    // which d_cosim delivers with no edge, still clears every register.
-    always_ff @(posedge CLKI or posedge PD)
-        if (PD) begin
+    always_ff @(posedge CLKI or posedge pd_level)
+        if (pd_level) begin
             pd_meta <= 1'b1;
             pd_sync <= 1'b1;
         end else begin
@@ -71,7 +84,7 @@ module jurvo_ctrl (
             pd_sync <= pd_meta;
         end
 
-    assign reset = PD | pd_sync;
+    assign reset = pd_level | pd_sync;
 
     // Sample phase and first sampling edge
     always_ff @(posedge CLKI or posedge reset)

@@ -2,14 +2,16 @@
 
 `timescale 1ns/1ps
 
-module jurvo_ctrl_tb;
+module jurvo_ctrl_tb #(
+    parameter bit PD_AT_START = 1'b0
+);
 
     localparam real PERIOD = 50.0;
     localparam real LSB = 1.6 / 1024.0;
     localparam int  MAX_SAMPLES = 4096;
 
     // Device through its d_cosim wrapper
-    logic        PD = 1'b0;
+    logic        PD = PD_AT_START;
     logic        CLKI = 1'b0;
     logic        READY1 = 1'b0;
     logic        Q1 = 1'b0;
@@ -519,6 +521,24 @@ module jurvo_ctrl_tb;
         $display("jurvo_ctrl testbench");
         build_inputs();
 
+        // PD high from time 0 gives the logic no edge at all, as at an
+        // integrator's power-up
+        if (PD_AT_START) begin
+            $display("power-up: PD high from time 0, CLKI running");
+            clock_enable = 1'b1;
+            #1;
+            check(!outputs_unknown() && {controls, results} == 35'd0,
+                  "outputs known and low 1 ns into a power-up with PD high from time 0");
+            reset_seen = 1'b1;
+            time_pd_rise = 0.0;
+            #(3.3 * PERIOD) PD = 1'b0;
+            $display("release: PD falls between clock edges");
+            for (int e = 0; e < 5; e++)
+                push_all_families(stage1_error(e), e % 4);
+            drain("conversions after a power-up with PD high from time 0");
+            finish();
+        end
+
         // PD rises after time 0 with no clock, as d_cosim delivers it
         $display("power-up: PD rises at 5 ns with CLKI stopped");
         #5 PD = 1'b1;
@@ -580,13 +600,18 @@ module jurvo_ctrl_tb;
         push_alternating(THRESHOLDS, 0.0, 3, new_pass("stage-1 thresholds after a 1 ns power-down"));
         drain("short power-down");
 
+        finish();
+    end
+
+    // Closing figures
+    task automatic finish();
         check(unknown_outputs == 0, $sformatf("%0d unknown outputs after reset", unknown_outputs));
         $display("codes checked = %0d", codes_verified);
         $display("failures = %0d", failed);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);
-    end
+    endtask
 
     // Watchdog
     initial begin

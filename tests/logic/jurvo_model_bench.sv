@@ -3,7 +3,8 @@
 `timescale 1ns/1ps
 
 module jurvo_model_bench #(
-    parameter real WATCHDOG = 1_500_000.0
+    parameter real WATCHDOG = 1_500_000.0,
+    parameter bit PD_AT_START = 1'b0
 );
 
     localparam real LSB = 1.6 / 1024.0;
@@ -26,7 +27,7 @@ module jurvo_model_bench #(
     bit clock_run = 1'b0;
     real clock_rise = -1.0;
     logic clk = 1'b0;
-    logic pd = 1'b0;
+    logic pd = PD_AT_START;
     real vinp = COMMON_MODE;
     real vinn = COMMON_MODE;
     logic [9:0] dout;
@@ -615,6 +616,23 @@ module jurvo_model_bench #(
         apply_next();
         $display("bench: comparator %.2f ns, guard %.2f ns, settle delay %.2f ns",
                  dut.comp_delay * 1e9, dut.guard_delay * 1e9, dut.settle_delay * 1e9);
+
+        // Power-up with PD high from time 0, which gives the logic no edge
+        if (PD_AT_START) begin
+            begin_case("power-up, PD high from time 0 with CLK running, 20 MHz");
+            clock_run = 1'b1;
+            #1;
+            check(unknown_count() == 0 && logic_outputs === 35'd0 && dout === 10'd0 && dvalid === 1'b0,
+                  "outputs known and low 1 ns into a power-up with PD high from time 0");
+            reset_acted = 1'b1;
+            unknown_outputs += unknown_count();
+            repeat (3) @(posedge clk);
+            #(period * 0.25) pd = 1'b0;
+            queue_dc16(NORMAL);
+            drain();
+            report();
+            $finish(0);
+        end
 
         // Power-up with CLK stopped: PD rises after time 0
         begin_case("power-up, PD rises at 2 ns with CLK stopped, 20 MHz");
