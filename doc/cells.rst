@@ -295,6 +295,175 @@ trip point and no stage headers.
 At ss stages 1 and 2 now keep a third of their tt current instead of a
 twelfth, and the output slews 2.4 times faster.
 
+Ring amplifier loop gain
+------------------------
+
+The residue stage's loop runs from the summing node (the cdac1 top plate)
+through C_AZ, the three stages and Cf back to the summing node. The
+residue_loopgain deck (``benches/residue_loopgain.sp``) measures its
+differential loop gain T from 1 MHz to 10 GHz. It runs the residue_step
+transient to 1 ns before AMP falls, holds the top plates, G1 and the CMFB node
+at their end values for the operating point, and breaks the loop at both
+summing nodes in a copy of the stage that ``measure/residue_loopgain.py``
+writes from the netlist under test. Cf and the wiring that couples the
+outputs and inner stages into the top plate go to the feedback side of the
+break, while C_AZ and cdac1 stay on the amplifier side. Neither side is a low
+impedance (about 66 fF of Cf against about 1.1 pF of top plate), so a voltage
+injection alone reads T wrongly: at ss and -40 C and the settled point
+below it gives 17 dB at 100 MHz, where T is -3 dB. The deck therefore makes
+both of Middlebrook's injections, in opposite phase in the two halves, and
+the script combines them into T, which is exact whatever the impedances on
+the two sides.
+
+``make loopgain`` runs the deck through ``signoff sim`` with
+``benches/residue_loopgain.toml`` on the extracted stage, at ss and -40 C and
+at tt and 27 C, into ``build/loopgain/``. It is not part of CI.
+
+The loop is measured at two operating points. At the settled point the
+output stage rests in its dead zone. At the edge point a static 5 uA load is
+drawn from VOUTP and fed into VOUTN, and the first-stage gates move until one
+device of each output carries it. This is the stage as it is during the ring,
+when the output leaves the dead zone. The ring column is the least damped
+pair of closed-loop poles (the roots of 1 + T from a rational fit of T), given
+as its frequency and the time constant of its envelope, where a negative time
+constant grows. The O1, A and B poles are one-pole fits of each stage's own
+transfer (O1/G1, A/O1 and B/O1) up to 200 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage, corner, point
+     - Output devices (uA)
+     - T at 1 MHz (dB)
+     - Unity gain (MHz)
+     - Phase margin (deg)
+     - Ring (MHz, ns)
+     - O1, A, B poles (MHz)
+   * - extracted, ss -40 C, settled
+     - 1.2 and 1.1
+     - 35.6
+     - 81.6
+     - 18.8
+     - 87, 14.0
+     - 76, 59, 130
+   * - extracted, ss -40 C, edge
+     - 5.7 and 5.0
+     - 38.8
+     - 112.6
+     - -1.3
+     - 112, -154
+     - 75, 53, 53
+   * - extracted, tt 27 C, settled
+     - 8.3 and 8.6
+     - 33.5
+     - 94.8
+     - 61.2
+     - 133, 1.7
+     - 138, 184, 208
+   * - extracted, tt 27 C, edge
+     - 11.1 and 10.8
+     - 33.1
+     - 100.2
+     - 62.4
+     - 144, 2.1
+     - 137, 206, 222
+   * - schematic, ss -40 C, settled
+     - 1.2 and 1.1
+     - 40.6
+     - 152.6
+     - 27.8
+     - 168, 4.6
+     - 148, 156, 228
+   * - schematic, ss -40 C, edge
+     - 5.7 and 5.0
+     - 47.2
+     - 209.4
+     - 5.6
+     - 210, 17.9
+     - 142, 131, 123
+
+The output devices are the pull-up of VOUTP and the pull-down of VOUTN, the
+devices that carry the edge load. The loop figures of the extracted ss rows
+were made by the bench through ``signoff sim`` at ss and -40 C (the first run
+of ``make loopgain``). Their stage poles, the tt rows and the schematic rows
+were made by the same deck and script run directly with ngspice, on folders
+prepared as the bench prepares them, with the kit's tt models and with
+``build/layout/resamp.spice``. All are of commit 9790909.
+
+To find the node behind each pole, capacitance was added to one node of
+each half in the small-signal analyses only (a capacitor whose series
+resistor was switched from 1e15 to 1 ohm after the transient), on the
+extracted stage at ss and -40 C, in scratch copies of the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added to each half
+     - Settled: unity gain (MHz), margin (deg)
+     - Edge: unity gain (MHz), margin (deg)
+   * - none
+     - 81.6, 18.8
+     - 112.6, -1.3
+   * - 20 fF on G1
+     - 79.4, 20.0
+     - 109.9, -0.5
+   * - 20 fF on O1
+     - 78.4, 16.0
+     - 107.7, -4.4
+   * - 50 fF on O1
+     - 74.1, 13.1
+     - 101.4, -7.6
+   * - 20 fF on A
+     - 71.7, 18.2
+     - 103.3, -1.3
+   * - 50 fF on A
+     - 61.4, 19.6
+     - 94.1, 0.9
+   * - 20 fF on B
+     - 80.5, 17.6
+     - 105.7, -2.2
+   * - 20 fF on the outputs
+     - 78.7, 19.8
+     - 109.1, -0.6
+
+Capacitance on the stage-1 and stage-2 tails (TP, TP2, TN, TN2) and on the
+CMFB node moved neither figure.
+
+On the extracted stage at ss and -40 C the loop crosses unity at 82 MHz with
+19 degrees of margin while the output stage rests in its dead zone, and at
+113 MHz with -1 degree once the output stage carries 5 uA. The ring of about
+10 ns that residue_step shows there (settle_ns 42.0 ns, ``signoff sim`` at ss
+and -40 C of the same commit) is this crossover. Its first lobes
+after the slew (+25, -16, +22 and -19 mV) peak about 9 ns apart, which lies
+between the predicted rings of 87 MHz (11 ns, envelope 14 ns, settled) and
+112 MHz (9 ns, growing, edge). So the stage is linearly unstable whenever its
+output stage conducts, and only the dead zone stops the ring. On the
+schematic without wire loads the same happens at twice the frequency (168 to
+210 MHz, 4.8 to 6 ns), with 6 degrees of margin at the edge point.
+
+The dominant pole lies at the outputs, at 1.0 to 1.9 MHz on the extracted
+stage and 0.3 to 0.4 MHz on the schematic (from the rational fit of T), and
+above it the third stage integrates onto its load. The cause of the ring is
+the position of the O1 and A poles against the unity-gain frequency. At tt and
+27 C they lie at 138 and 184 to 206 MHz, above a crossover at 95 to 100 MHz,
+which leaves 61 degrees. At ss and -40 C they fall to 75 and 53 to 59 MHz,
+while the crossover stays at 82 to 113 MHz, because stages 1 and 2 gain at
+cold what they lose in speed (stage 1 and stage 2 into A give 28 and 27 dB at
+1 MHz, against 26 and 17 dB at tt). Both poles then lie below the crossover
+and together take about 110 degrees at 100 MHz. The added capacitance confirms
+it: on O1 it costs margin, and on A it mostly lowers the crossover, roughly as
+if A carried about 145 fF in all. The wiring lowers the O1 and A poles by 2 to
+2.6 times, but the schematic has too little margin as well.
+
+The measurement is small-signal at two static points. It does not give the
+ring's amplitude, which the dead zone sets, or the slower tail after 27 ns
+(a half-period of about 10 ns, with the output common mode moving from 0.87
+to 0.81 V), which neither point predicts. The common-mode loop is held open
+by the fixed CMFB node, and the differential injection on outputs that sit
+at 1.2 and 0.42 V excites some common mode. A change to the damping should
+be judged by the phase margin at the edge point at ss and -40 C as well as by
+settle_ns.
+
 Power-down current
 ------------------
 
