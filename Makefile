@@ -86,13 +86,20 @@ build/rtl/jurvo_ctrl.vvp: rtl/jurvo_ctrl.sv rtl/jurvo_ctrl_cosim.sv
 # Logic testbench
 # vvp exits 0 even when checks fail, so the verdict is read from the closing line.
 .PHONY: logic-test
-logic-test: build/rtl/jurvo_ctrl_tb.vvp
-	@set -o pipefail; vvp -n $< | tee build/rtl/jurvo_ctrl_tb.log
+# The second run starts with PD high from time 0.
+logic-test: build/rtl/jurvo_ctrl_tb.vvp build/rtl/jurvo_ctrl_tb_pd_high.vvp
+	@set -o pipefail; vvp -n build/rtl/jurvo_ctrl_tb.vvp | tee build/rtl/jurvo_ctrl_tb.log
 	@grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/jurvo_ctrl_tb.log
+	@set -o pipefail; vvp -n build/rtl/jurvo_ctrl_tb_pd_high.vvp | tee build/rtl/jurvo_ctrl_tb_pd_high.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/jurvo_ctrl_tb_pd_high.log
 
 build/rtl/jurvo_ctrl_tb.vvp: rtl/jurvo_ctrl.sv rtl/jurvo_ctrl_cosim.sv tests/logic/jurvo_ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s jurvo_ctrl_tb -o $@ $^
+
+build/rtl/jurvo_ctrl_tb_pd_high.vvp: rtl/jurvo_ctrl.sv rtl/jurvo_ctrl_cosim.sv tests/logic/jurvo_ctrl_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s jurvo_ctrl_tb -P jurvo_ctrl_tb.PD_AT_START=1 -o $@ $^
 
 # Conversion logic through the stock OpenROAD flow, timed at the slow and fast corners
 flow:
@@ -117,9 +124,10 @@ packages:
 test: packages
 	$(PYTHON) -m pytest -q tests
 
-# The 16 levels at tt, codes and INL
+# The 16 levels at tt with nominal devices, codes and INL
+# --samples 0 leaves out the mismatch rows, which would add two more runs.
 levels: all packages
-	signoff sim signoff/jurvo.toml dc16 --corner tt
+	signoff sim signoff/jurvo.toml dc16 --corner tt --samples 0
 
 # Real-number model at ss with the test parameter file, both sample rates
 model: packages
@@ -163,6 +171,15 @@ agreement: all packages
 # Crossed corners, outside CI: each block's shortest benches
 crossed: all packages
 	tclsh benches/crossed.tcl
+
+# Residue-stage loop gain on the extracted stage at ss and -40 C and at tt and 27 C, outside CI
+.PHONY: loopgain
+loopgain: all packages
+	@status=0; for point in ss:-40 tt:27; do \
+	  corner=$${point%%:*}; temp=$${point#*:}; \
+	  signoff sim benches/residue_loopgain.toml residue_loopgain --corner $$corner --at temp=$$temp \
+	    --out build/loopgain/$${corner}_$$temp -j 1 || status=1; \
+	done; exit $$status
 
 # Everything that CI runs: the build, the tests and the whole sign-off
 check: all packages

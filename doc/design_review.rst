@@ -303,6 +303,435 @@ and by small kit-device decks. Findings marked open stand in
        (signoff sim of the wakeup bench at ss).
      - wakeup at every corner.
 
+Review of the drawn residue stage, the model and the logic
+----------------------------------------------------------
+
+The project at commit a317e37 was read and run again. The residue stage was
+rerun at ss and tt at -40 C on its extracted layout and on its schematic, with
+diagnostic variants that are experiments only. The layout was extracted net by
+net, the model bench was rerun at ss with both samples, and the routed logic
+was timed again. The state of each fix below was then taken by reading the
+project at commit 9790909 and its history. No run was repeated for that.
+M1, M2, M3, M5, M6 and L3 were fixed after that, and their rows give the fix
+and the runs that cover it.
+Findings marked open stand in ``signoff/pending`` under the key that the Fix
+column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - residue_step at ss and -40 C settles in 42.0 ns on the extracted stage
+       and in 32.5 ns on the schematic with its wire loads, against 30 ns.
+       After the slew the differential output rings with a half-period of 3 ns
+       on the schematic and 5 to 6 ns extracted. The drawn devices with every
+       wiring capacitor removed still give 35.9 ns, so the wiring is not the
+       main cost.
+     - serious
+     - open: the stage has not changed since commit a317e37, and CI beccf43
+       gives the same 42.0 ns. A mechanism that damps the ring at cold is still
+       to be chosen, judged by the envelope's time constant at ss and -40 C and
+       by the parking error at ff and 85 C as well as by settle_ns. Listed as
+       residue_settling in signoff/pending.
+     - residue_settling in signoff/resamp.toml and signoff/jurvo.toml, with
+       residue_stability and residue_startup, at every corner and at -40, 27
+       and 85 C. No row holds the 25 % margin of 22.5 ns.
+   * - V2
+     - On the extracted stage at ss and -40 C stage 1 turns on 3.5 ns after
+       AMP, because EN comes through a slow gate chain. Until then O1 is parked
+       at VDD and the output common mode rises from 0.80 to 1.04 V, then rings
+       with a period of about 13 ns. With a zero residue that ring alone keeps
+       the output outside 0.8 mV until 42.4 ns.
+     - serious
+     - open: the stage-2 tail M2F and the pass gates M2SP and M2SN still take
+       AMP directly in the schematic and the device table, while the stage-1
+       tail M1S takes EN through the NOR of MO1 to MO4 and the inverter MO5 and
+       MO6. Stages 2 and 3 are to be released only once stage 1 is on, with no
+       slow chain in between. Listed as review_v2.
+     - none yet. residue_step prints settle_ns alone and not the output common
+       mode after AMP.
+   * - V3
+     - The layout script draws M1PP and M1PN as four 4 um fingers against one
+       16 um finger in the schematic, and M1T, M3P, M1N, M1C, M1S and M2F as
+       pairs. LVS merges parallel devices and compares total width, so it
+       passes, and it would pass a pair of 3.5 and 2.5 um in place of 3 and 3
+       um too. The schematic split the same way settles in 42.3 ns at ss and
+       -40 C against 32.5 ns.
+     - serious
+     - open: the device table in layout/resamp.tcl still has M1PPa and M1PPb at
+       W = 8 um with two fingers each, against M1PP at W = 16 um and nf = 1 in
+       xschem/resamp.sch. The Residue stage layout document, section Building
+       and checking, still allows a device to be drawn as two halves. Every
+       drawn device is to be an instance of the schematic with the same finger
+       width and count. Listed as review_v3.
+     - none yet. LVS merges parallel devices, and the planted layout fault
+       narrow_input_half changes a total width, so neither can show a split
+       that keeps the total.
+   * - V4
+     - layout/resamp.tcl is 838 lines for one cell, and about 400 of them are
+       general machinery. It holds a slot placer, automatic well grouping, a
+       two-pass dry run, searches over free columns, a bridging loop over every
+       net, track packing and shield insertion.
+     - serious
+     - open: the script is still 838 lines, with procedures such as free_pair,
+       overlaps and track_y. About 300 lines are intended, with procedures for
+       a transistor, a resistor, a MIM unit and a tap ring, a placement table
+       of one half, an explicit list of wire segments for each net and one
+       mirror. Listed as review_v4.
+     - none yet. DRC, LVS and the extracted residue rows would catch a rewrite
+       that breaks the cell, but nothing checks the script's size or structure.
+   * - V5
+     - The cell is 134.6 by 92.7 um, and two routing channels of 26 and 24
+       tracks with twelve shield tracks take 40.6 um of its height. Every clock
+       runs the full width. G1P carries 41.8 fF, O1P 39.2 fF, AP 15.5 fF and BP
+       22.2 fF extracted, against 1 to 6 fF in the schematic.
+     - moderate
+     - open: the floorplan is unchanged. The rows are to face one analog
+       channel of about 14 tracks with no clock and no shield, with the clocks
+       in outer channels and the MIM array on the PMOS side. That gives an
+       estimated 14 fF on G1 and O1 in about 100 by 75 um. The residue_settling
+       entry of signoff/pending names a tighter floorplan as still to be tried.
+     - none yet as a check. The Residue stage layout document, section
+       Parasitics, tables the extracted capacitances against the schematic's
+       estimates, but no row limits them.
+   * - V6
+     - RBP and RBN lie about 80 um apart, each with a dummy on its outer side
+       only, and AP needs a 25 um bridge to reach its resistor. The MIM array
+       is built from three unit sizes and its dummy ring is open along the
+       bottom. TOPP couples 2.45 fF into VOUTP, which is 3.7 % of Cf. Each
+       n-well ring has one contact, and the control gates share the wells of
+       the input pair.
+     - moderate
+     - open: layout/resamp.tcl still places RBP and RBN at slots -16 and 16
+       with the dummies RDP and RDN outside them, and C_AZ, Cf and the CMFB
+       units at 11, 3.9 and 5.5 um. R_B is to be a matched pair with dummies on
+       both sides, the capacitors one unit size in one array with a closed
+       dummy ring, the rings strapped with rows of contacts and the control
+       gates in a ring of their own. Listed as review_v6.
+     - LVS and the extracted residue rows, which see its effect on settling but
+       not the matching itself.
+   * - V7
+     - At ss and -40 C every trial on the extracted stage still rang and
+       settled in 36.8 to 43.7 ns. The trials covered wider stage-2 tails, R_B
+       of 3 to 24 um, wider third-stage gates, a stage-2 tail set by a
+       resistor, a dead-zone regulation loop, output-to-gate capacitors, a
+       diode from VDD to A and stage 2 at its tt current. The ring follows the
+       output stage switching in and out of its dead zone with an output
+       common-mode swing of 0.75 to 0.94 V. What sets its period of about 10 ns
+       was not found.
+     - serious
+     - The residue_loopgain deck now measures the loop gain by Middlebrook's
+       voltage and current injection at both summing nodes (make loopgain,
+       not in CI). On the extracted stage at ss and -40 C the loop crosses
+       unity at 82 MHz with 19 degrees of margin in the dead zone and at
+       113 MHz with -1 degree once the output stage carries 5 uA, so the
+       10 ns ring is the loop's own crossover. The O1 and A poles fall from
+       138 and about 200 MHz at tt to 75 and 53 to 59 MHz at ss and -40 C,
+       while stages 1 and 2 gain enough gain to hold the crossover (the
+       Cells and phases document, section Ring amplifier loop gain). Still
+       open: a damping change that keeps margin at the edge point at ss and
+       -40 C. Listed under residue_settling.
+     - residue_settling at every corner and temperature, and make loopgain
+       (phase margin at the settled and edge points at ss and -40 C and tt
+       and 27 C).
+   * - V8
+     - On the extracted stage at ff and 85 C the outputs end amplification at a
+       common mode of 1.115 V against VCM at 0.8 V, and the step is 748.9 mV
+       against 800 mV, 3.9 % low. Stage 1's auto-zero leaves O1 at 0.996 V
+       while stages 2 and 3 balance at 0.917 V. A trial that brought the common
+       mode to 0.936 V left the step at 0.749 V, so the gain error has another
+       cause.
+     - serious
+     - open: a first-stage auto-zero point that matches the balance point of
+       stages 2 and 3 over the corners, and enough loop gain at ff and 85 C for
+       a gain within 1 % of 16, are still to be found. The gain error is listed
+       as residue_gain_error in signoff/pending and the output common mode as
+       review_v8.
+     - none yet. No row holds the residue gain, and residue_step does not print
+       the output common mode.
+   * - M1
+     - The characterisation takes res_tau from the last exits of the 10 % and 1
+       % bands, and the 1 % band of 7.8 mV is about the size of the stage's
+       ringing. It gives 14.4 ns for sample 2 and 8.3 ns for sample 1 from the
+       same circuit. Every residue then settles on one 14.4 ns pole and ends 42
+       to 52 mV short, and the model bench at ss with sample 2 gives 53.3 dB.
+       With res_tau = 1.24 ns it gives 60.9 dB, and a code-density run of the
+       model finds 62 missing codes with the wrong tail and none with the
+       corrected one.
+     - serious
+     - The residue deck lists the error of its 0.8 V step every 0.25 ns. The
+       characterisation fits a main pole that leaves the 10 % band when the
+       deck does, and adds the rest of the deck's error as a table
+       (res_tail_*), which the model interpolates and scales with the
+       residue. It fails when the fitted settling leaves the 10 % band more
+       than 0.25 ns from the deck or differs from the deck's error by more
+       than 0.2 % of the step after that. At ss the model's error at 44 to
+       47 ns then lies within 0.15 mV of the deck's, and the model bench gives
+       61.1 and 60.3 dB with samples 1 and 2 (signoff sim of the model bench
+       at ss, before commit). How the ring scales with the step's size is not
+       characterised.
+     - sndr at ss with both samples, the characterisation's own check, and
+       tests/test_characterise.py (a synthetic step with a known pole, tail
+       and ring, where a doubled tau or a tail twice as slow must be caught).
+       No row counts the model's missing codes.
+   * - M2
+     - settle_delay is measured from the decision to the next comparator clock,
+       so it already holds the ready detector and the comparator reset, yet the
+       model adds READY_DELAY, CLOCK_FALL and READY_CLEAR (0.62 ns at ss) on
+       top. A decision then takes 5.35 ns in the model against 4.73 ns in the
+       block, and the shortest window is 42.3 ns against 44.2 ns on
+       transistors. READY_DELAY is 0.21 ns at ss where the comparator deck
+       measures 0.94 ns, and the clkgen and sartimer delays are tt values
+       scaled by 1.71.
+     - serious
+     - The comparator deck now also gives ready_delay, ready_width and
+       start_delay, and the model places READY's rise and fall inside
+       settle_delay, which runs from one decision to the next clock. The first
+       clock of a search comes start_delay after GO and HOLD. Only clkgen's
+       delays stay tt values scaled with the supply, because clkgen has no
+       block run. At ss the model's shortest window is 45.2 and 45.9 ns with
+       samples 1 and 2, against 44.2 to 44.8 ns in dc16 (CI run of commit
+       beccf43), so about 1 ns of difference remains untraced.
+     - tests/test_model.py, where a parameter file with known delays must
+       give the shortest window worked out by hand within 15 ps. The model
+       bench prints amp_min_ns beside dc16's, but no row compares the two
+       (review_n4).
+   * - M3
+     - The comparator deck returns the trip point, V(INP) - V(INN) where Q
+       flips, and the model adds it to the input, so the threshold moves the
+       other way. With ideal parameters and comp_offset1 = +30 mV, -0.78 V
+       gives code 16 where it should give 12.
+     - serious
+     - The model subtracts the trip point, which keeps its meaning in the
+       parameter file.
+     - tests/test_model.py converts three levels with trip points of +30 and
+       +15 mV and of -30 and -15 mV, each against codes worked out by hand,
+       and the planted comparator fault (comparator_input_half), whose
+       40 mV trip point must make sndr fail.
+   * - M4
+     - ngspice draws mismatch in netlist order, so the residue deck's CDAC
+       units, the comparator deck's offsets and the converter's own sample N
+       are three unrelated draws. The sndr row's fixed seed therefore describes
+       no transistor sample that dc16 or the agreement ran.
+     - moderate
+     - open: each block is still characterised in a deck of its own. The Model
+       parameters document, section Estimates and limits, states the
+       difference. Each block is to be characterised in place in the converter
+       netlist, or each instance's mismatch taken from one run. Listed as
+       review_m4.
+     - none yet. The agreement bench runs nominal devices only and stands
+       outside the sign-off.
+   * - M5
+     - measure/spectrum.py accepts 64 points and takes the tone as the largest
+       bin without checking it against the record's stated cycles. A
+       bit-reversed record (tone found at bin 1115) and a shuffled one (bin
+       604) are measured. Every arithmetic mutant that was tried was caught by
+       the tests.
+     - moderate
+     - The measurement takes at least 4096 codes, reads the points and
+       cycles from the record's header line and refuses a record whose
+       largest bin is not the stated tone.
+     - tests/test_spectrum.py: a 2048-point coherent record, a bit-reversed
+       and a shuffled record, a tone two bins off its stated bin in both
+       directions, and a header that states no tone or the wrong length, each
+       of which must fail.
+   * - M6
+     - sample_noise is the stage-1 kT/C alone (79 uV at ss), so the residue
+       stage's noise and the auto-zero kT/C are missing, which the architecture
+       budgets at about 0.14 mV rms. The Real-number model document calls
+       sample_noise a .noise figure and says that no characterisation exists
+       yet. The reference kick is applied to each reference instead of to their
+       difference.
+     - moderate
+     - A new .noise deck of the residue stage, with both CDACs and
+       comparators as loads, gives az_noise (the noise that auto-zero leaves
+       on the first-stage inputs, referred to the stage-1 input) and
+       res_noise (the stage's noise in amplification), both marked as
+       estimates, and the model adds them to the residue. The reference kick
+       now moves VREFP - VREFN by ref_kick, half on each reference. At ss
+       az_noise is 213 uV against the architecture's 0.1 mV budget, because
+       C_AZ is only 0.74 of the capacitance at the first-stage inputs. The
+       model bench then gave 60.4 and 59.7 dB (samples 1 and 2, signoff sim
+       of the model bench at ss, before commit).
+     - sndr at ss, and tests/test_model.py: a sine with az_noise or res_noise
+       alone at 3.125 mV rms must come within 0.5 dB of the 44.87 dB worked
+       out by hand, and with a 1 mV kick the first request must move VREFP by
+       -8 mV and VREFN by +8 mV.
+   * - L1
+     - Timed at the slow corner, the routed logic raises GO1 3.11 ns after CLKI
+       and AMPREQ 2.39 ns after READY1, where spice/jurvo.spice assumes 0.6 ns.
+       Its 21 fF on READY1 slows READY's rise at ss from about 1.0 to 1.6 ns in
+       a loop of comparator, ready and sartimer. The ss window of 44.2 to 44.8
+       ns in dc16 falls to about 39 to 40 ns, under the 45 ns that residue_step
+       assumes.
+     - serious
+     - open: spice/jurvo.spice still sets tlogic to 0.6, 0.35 or 0.25 ns from
+       the supply (line 12). GO1 is still decoded from clear1 and done1, and
+       AMPREQ is the OR of UP1[0] and DN1[0] (rtl/jurvo_ctrl.sv lines 111, 126
+       and 127), so neither rises straight from a flop. The converter netlist
+       is to take the routed logic's per-output delays and pin loads at the
+       corner. Listed as logic_delay and review_g4 in signoff/pending.
+     - none yet as a row. dc16 prints amp_min_ns at every corner, but no row
+       limits it. The comparator_release rows run the loop with the routed 21
+       fF on READY.
+   * - L2
+     - The SDC lets SP, GO1 and GO2, launched by CLKI, take half a period, so
+       GO1 passes with 21.9 ns of slack at 3.11 ns, while it must arrive within
+       about 2.2 ns at ss not to delay the first comparator clock. AMPREQ is
+       held only to the next comparator clock.
+     - serious
+     - open: flow/jurvo_ctrl.sdc still bounds SP, GO1, GO2, DOUT and DVALID
+       only by the half CLKI period (lines 75 to 79). Commit bf3652e changed
+       only the fast corner's Q lead. GO1, GO2, SP and AMPREQ are to be bounded
+       by the delays that the transistor timing allows. Listed as review_l2.
+     - logic_setup_slack, under the present bounds only.
+   * - L3
+     - In Icarus with PD high from time 0 and CLKI running, SP and every output
+       are unknown at 1 ns. After PD falls at 111 ns, UP1, DN1, UP2, DN2 and
+       AMPREQ are still unknown at 326 ns, because the clears are already high
+       at time 0 and their flops never see an edge. Both logic benches raise PD
+       after time 0, so logic_reset never sees this.
+     - moderate
+     - In simulation the logic's registers see PD 1 ps after time 0 (a
+       block that synthesis leaves out), so a PD that is high from time 0
+       still resets them. Every converter deck has started with PD high from
+       time 0 since commit bf3652e, and the model's documents now allow it.
+     - logic_bench and logic_reset, whose bench now runs a second time with
+       PD high from time 0 and CLK running (outputs known and low at 1 ns,
+       then 16 levels), and make logic-test, whose testbench does the same.
+       With the logic as it was, both failed (10 failures and 2026 unknown
+       outputs in the model bench).
+   * - L4
+     - UP[k] and DN[k] each sample Q in their own flop, on the tightest setup
+       path of the design (about 0.09 ns at the fast corner). If Q is late at
+       the READY edge the two can disagree, which gives UP = DN = 1 with both
+       reference switches on. The Q lead was measured only on large-input
+       decisions.
+     - moderate
+     - open: rtl/jurvo_ctrl.sv still writes UP1[k] from Q1 and DN1[k] from its
+       inverse in two registers (lines 121 and 122), and stage 2 likewise. The
+       Q lead of 0.132 ns at ff taken with commit bf3652e came again from a
+       copy of the dac_settle deck, whose inputs are +0.78 V and -0.676 V. One
+       decision bit and one decided bit for each bit, with UP and DN decoded
+       from them, or a Q lead for tiny and forced decisions, is still needed.
+       Copies of the comparator_release deck with Q fed back to the input, so
+       that Q flips at every decision, gave a lead of at least 1.06 ns at ss
+       and 0.39 ns at ff for 1 mV decisions, the same as for 50 mV ones, with
+       the routed 7 fF on Q and 21 fF on READY (scratch runs, nominal
+       devices). A tie at 0 V did not make the guard act in that loop, so the
+       forced case is still unshown. Listed as review_l4.
+     - logic_setup_slack with the present Q lead. The logic testbench checks
+       that UP and DN are never both high, but in zero-delay RTL, where the two
+       flops cannot disagree.
+   * - P1
+     - The CI run of commit 1737f4a took 344 core-minutes of sign-off against
+       200. A dc16 run takes 22.7 core-minutes at tt, and the agreement bench
+       would add about 40. make levels ran three converter runs (nominal and
+       two mismatch samples) in 28 minutes and 68 core-minutes to print one set
+       of codes.
+     - serious
+     - make levels runs dc16 once, at tt with nominal devices. Still open:
+       CI beccf43 took 347.0 core-minutes, about 28 a dc16 run, and a
+       converter run within the architecture's 10 core-minutes is still to
+       come. Listed as ci_cpu_time.
+     - the CPU time that make signoff prints after each configuration (budget
+       200 core-minutes).
+
+Review of the revised plan
+--------------------------
+
+The plan for the next work was read with only the specification, the
+architecture and the findings above, and cases were worked through it by
+reading. Its five serious findings changed the order of work and two targets,
+and none eased a requirement. The state of each was taken from the project at
+commit 9790909.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The routed logic's delays were planned after the corners were closed, so
+       linearity, dac_settle and the crossed corners at ss would be closed
+       twice. Flop-direct outputs alone leave the ss window near 41 ns, because
+       2.5 ns of L1 comes from READY1's routed load.
+     - serious
+     - open: the converter still takes 0.6 ns for every logic output at ss and
+       puts no routed load on READY1. The converter's timing as routed is to
+       come first, READY1's load is to be driven without slowing READY, and one
+       ss window budget (amp_min_ns of at least 45 ns at every corner) is to
+       hold both the routed delays and any crossed-corner mend. Listed as
+       logic_delay and review_n1.
+     - none yet. dc16 prints amp_min_ns at every corner, and no row holds it.
+   * - N2
+     - The damping mechanisms were to be judged on the single-finger schematic
+       with 1 to 6 fF wire loads, which the drawn devices then slow by about 10
+       ns. The schematic with its devices split as drawn gives 42.3 ns.
+     - serious
+     - open: the schematic still has single fingers (M1PP at W = 16 um, nf = 1)
+       and wire loads of 1 to 6 fF. It is to take the drawn finger widths and
+       counts and the new floorplan's estimated wire loads, and each mechanism
+       is to be compared on it with its extraction recorded as well. Listed as
+       review_n2.
+     - none yet. residue_settling runs the extraction only, so no row compares
+       the schematic with it.
+   * - N3
+     - Running the sign-off on every core makes each converter run up to 1.8
+       times dearer in CPU (9 core-minutes quiet, 16 with every core busy). At
+       about 10 core-minutes a run the sign-off comes to 200 to 230
+       core-minutes once the agreement bench is in.
+     - serious
+     - The sign-off keeps its job count of half the cores, set in the Makefile
+       since commit ddf69df. Still open: a dc16 run takes about 28 core-minutes
+       in CI beccf43 against the target of about 7, measured at CI's own job
+       count. Listed as ci_cpu_time.
+     - the CPU time that make signoff prints (budget 200 core-minutes). No
+       figure gives the CPU time of one dc16 run.
+   * - N4
+     - The model keeps a logic delay of 0.6 ns while the converter takes the
+       routed delays, so the model's ss window would be 3 to 4 ns longer than
+       the transistors', and sndr could pass on time that the transistors never
+       get.
+     - serious
+     - open: the model still derives its logic delay from vdd alone
+       (model/jurvo_model.sv line 306), and model/agreement.tcl compares codes
+       only. The model and its characterisation are to take the same generated
+       delays and pin loads as the converter netlist, and the agreement bench
+       is to fail when the two shortest windows differ by more than 0.5 ns.
+       Listed as review_n4.
+     - none yet. The agreement bench prints max_error_lsb alone and stands
+       outside the sign-off.
+   * - N5
+     - The residue gain error (1.2 to 3.3 % low) had no row, and the CPU lever
+       of fewer DAC-slice transistors already moved a code by 2 LSB at ff
+       because of it.
+     - serious
+     - open: neither signoff/jurvo.toml nor signoff/resamp.toml has a row on
+       the closed-loop gain. The DAC slice with fewer transistors was not kept
+       (Design failures document). A project row is to hold the gain within 1 %
+       of 16 at tt, ss and ff, and the DAC slice is to be cut only once it is
+       met. Listed as residue_gain_error in signoff/pending.
+     - none yet. res_gain is written to the model bench's parameter file, but
+       no row limits it.
+
+Three minor points were raised with the plan. The third-stage fault still
+patches the schematic and the device table of layout/resamp.tcl, so it has to
+be rewritten with any redraw, and no redraw has been made yet. No check
+compares the drawn devices' widths, lengths and fingers with the schematic's,
+as V3 says. Whether a pending residue row may stand when the redraw is taken in
+is a matter for the plan, and no project file records it.
+
 Found in use
 ------------
 

@@ -513,3 +513,27 @@ named are scratch runs of one cell at one corner unless a bench is named.
        comparator_release rows hold it at every corner, the converter decks
        start with PD high from time 0 as at power-up, and the model's
        comparator deck needs no nodeset.
+   * - model
+     - The model bench at ss missed the sndr row with sample 1 (52.9 dB, and
+       55.3 dB with sample 2, CI run of commit beccf43). The characterisation took
+       res_tau from the last exits of the 10 % and 1 % bands, and the 1 %
+       band is about as wide as the stage's ring at ss, so one circuit gave
+       8.3 and 14.4 ns and every residue settled on that one slow pole. The
+       model also counted the ready detector and the comparator's reset twice
+       in each decision, and added the comparator's trip point to the input
+       where it must subtract it.
+     - The residue deck lists its step's error every 0.25 ns, and the
+       characterisation fits a main pole to the deck's 10 % band exit and
+       keeps the rest of the error as a table, failing when the fit misses
+       the deck. Every decision-loop delay comes once from the comparator
+       deck, and the trip point is subtracted. The model bench then gave
+       61.1 and 60.3 dB at ss (signoff sim of the model bench, before
+       commit). A first fit of an exponential tail and a damped ring missed
+       the deck's error by up to 0.67 % of the step, because after the slew
+       the step overshoots by about 3 % and its ring hardly decays from 36
+       to 47 ns, so the table took its place.
+   * - spectrum measurement
+     - measure/spectrum.py accepted a record of 64 codes and took the largest
+       bin as the tone, so a bit-reversed or shuffled record gave a figure.
+     - At least 4096 codes, the points and cycles stated in the record's
+       header, and the tone at the stated bin, each with a test.

@@ -102,7 +102,8 @@ and the project's sign-off tool, `signoff`. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item
 stands in `signoff/pending`.
 
-Convert the 16 DC levels at tt and print the codes and the INL:
+Convert the 16 DC levels at tt with nominal devices, in one converter run
+(about 18 minutes of one core), and print the codes and the INL:
 
     make levels
 
@@ -123,8 +124,9 @@ real-number model on a test parameter file, `make logic-bench` runs the
 logic's self-checking bench around the model, and `make flow` takes the logic
 through the stock OpenROAD flow. Outside CI, `make agreement` compares the
 model with the transistors at tt, ss and ff, `make crossed` runs each
-block's shortest benches at the crossed corners of `doc/corners.rst`, and
-`make plots` draws the datasheet's curves from a finished sign-off (it needs
+block's shortest benches at the crossed corners of `doc/corners.rst`,
+`make loopgain` measures the residue stage's loop gain and phase margin at ss
+and -40 C and at tt and 27 C (`doc/cells.rst`), and `make plots` draws the datasheet's curves from a finished sign-off (it needs
 matplotlib). CI runs `.ci/run`, which installs the packages and tools that
 the build uses and then runs `make check`.
 
