@@ -552,11 +552,114 @@ Every switch that passes VCM in the CDACs (the bottom-plate VCM switches of
 each slice and the top-plate switches of cdac1) is a low-threshold NMOS whose
 gate is driven by ``xschem/parts/vcmboost``. The booster charges its capacitor
 to VDD while its enable is low and stacks it on VCM while the enable is high,
-so the gate sits near VCM + VDD. At each turn-on the booster's own devices,
-the boosted switches and the bootstrap cells' switches see more than VDD for a
-fraction of a nanosecond (design review G6). A gate at VDD
+so the gate sits near VCM + VDD. At each turn-on some of the booster's own
+devices and of the bootstrap cells' devices see more than VDD across their
+gate oxide for a fraction of a nanosecond (design review G6, and Gate-oxide
+stress of the boosted switches below). A gate at VDD
 would leave these switches near threshold at ss and -40 C (32 kohm um at VCM
 against about 1 kohm um boosted).
 
 Only the nine cells above are listed to the sign-off; the sub-schematics reach
 it inside their netlists.
+
+Gate-oxide stress of the boosted switches
+-----------------------------------------
+
+The boosters and the bootstrap cells drive gates above VDD, and their own
+capacitor plates move outside the rails while they boost. The table gives, for
+each group of devices, the largest voltage across the gate oxide (gate to
+source, drain and bulk, as magnitudes) and the time per conversion that the
+larger of Vgs and Vgd spends above 1.8 V, above 1.95 V and above VDD + 0.1 V.
+Each figure is the worst device of the group in its worst 100 ns conversion
+window, the windows starting at CLK's rise.
+
+What the kit allows
+~~~~~~~~~~~~~~~~~~~
+
+The SkyWater SKY130 PDK documentation (Device details, the pages 1.8V NMOS FET,
+1.8V low-VT NMOS FET, 1.8V PMOS FET and 1.8V low-VT PMOS FET, under "Operating
+voltages where SPICE models are valid") gives VGS and VDS from 0 to 1.95 V (0
+to -1.95 V for the PMOS) and VBS from +0.3 to -1.95 V (-0.1 to +1.95 V for the
+PMOS) for ``nfet_01v8``, ``nfet_01v8_lvt``, ``pfet_01v8`` and
+``pfet_01v8_lvt``. This is the range in which the models are valid, and it is
+the only voltage figure that the kit's documentation gives for these devices.
+It states no absolute maximum rating, no gate-drain or gate-bulk limit, no
+allowance for short transients and no oxide lifetime data. The kit installed
+here (sky130A) holds no voltage rating for them at all, and its model
+parameters give only the thin oxide's thickness (4.1 nm). Note that the ff
+corner's supply of 1.98 V is itself above 1.95 V, so at ff every device with
+full VDD across its oxide is outside the range for the whole conversion. The
+column above VDD + 0.1 V separates the boost from the supply there.
+
+Results
+~~~~~~~
+
+Each run is a copy of the dac_settle deck (a search of +0.78 V and one of
+-0.676 V) from ``signoff sim`` with nominal devices. The copy also saves
+the gate, drain, source and bulk nodes of every device in the two bootstrap
+cells and the thirteen boosters and of every switch that a boosted node
+drives, 215 devices in all. The ff run is at 1.98 V and 85 C, the tt run at
+1.8 V and 27 C. The ss run is the tt deck with the ss corner's model, supply and
+temperature lines (1.62 V and -40 C). The circuits are those of commit
+17a9a3d. ``measure/oxide_stress.py`` reads the saved node voltages and a
+table of device terminals (class, model, device and its four nodes, one
+device a line), for example::
+
+    python3 -m measure.oxide_stress oxide.dat devices.txt --start 50e-9 --levels 1.8 1.95 2.08
+
+The copied decks and the device table are not kept in the project, and no
+sign-off row checks these figures.
+
+=====================================  ======  ======  ======  ======  =======  ========  ===========  ===========
+Devices                                Corner  Vgs     Vgd     Vgb     >1.8 V   >1.95 V   >VDD+0.1 V   Run
+                                               (V)     (V)     (V)     (ns)     (ns)      (ns)
+=====================================  ======  ======  ======  ======  =======  ========  ===========  ===========
+cdac1 VCM switches (dacslice M3, M7)   ff      1.63    1.75    2.43    0        0         0            dac_settle ff
+cdac1 top-plate switches (M1, M3)      ff      1.65    1.81    2.45    0.11     0         0            dac_settle ff
+cdac2 VCM switches (dacslice M3, M7)   ff      1.46    1.59    2.26    0        0         0            dac_settle ff
+vcmboost M4, M7                        ff      1.70    2.05    2.45    100      100       0            dac_settle ff
+vcmboost M5, M6                        ff      2.41    2.41    2.03    100      100       0.20         dac_settle ff
+bootstrap MS0 to MS16                  ff      1.86    1.88    3.01    23.8     0         0            dac_settle ff
+bootstrap M4, M7                       ff      1.88    2.05    3.01    100      100       0            dac_settle ff
+bootstrap M5, M6                       ff      2.45    2.44    2.06    100      100       0.12         dac_settle ff
+cdac1 VCM switches (dacslice M3, M7)   tt      1.51    1.65    2.31    0        0         0            dac_settle tt
+cdac1 top-plate switches (M1, M3)      tt      1.54    1.70    2.34    0        0         0            dac_settle tt
+cdac2 VCM switches (dacslice M3, M7)   tt      1.38    1.51    2.18    0        0         0            dac_settle tt
+vcmboost M4, M7                        tt      1.58    1.88    2.34    37.6     0         0            dac_settle tt
+vcmboost M5, M6                        tt      2.25    2.25    1.86    35.2     0.24      0.27         dac_settle tt
+bootstrap MS0 to MS16                  tt      1.70    1.73    2.86    0        0         0            dac_settle tt
+bootstrap M4, M7                       tt      1.72    1.83    2.86    27.4     0         0            dac_settle tt
+bootstrap M5, M6                       tt      2.26    2.25    1.88    38.2     0.14      0.16         dac_settle tt
+cdac1 VCM switches (dacslice M3, M7)   ss      1.39    1.53    2.19    0        0         0            dac_settle ss
+cdac1 top-plate switches (M1, M3)      ss      1.41    1.57    2.21    0        0         0            dac_settle ss
+cdac2 VCM switches (dacslice M3, M7)   ss      1.28    1.39    2.08    0        0         0            dac_settle ss
+vcmboost M4, M7                        ss      1.45    1.71    2.21    0        0         0            dac_settle ss
+vcmboost M5, M6                        ss      2.09    2.09    1.69    0.36     0.23      0.42         dac_settle ss
+bootstrap MS0 to MS16                  ss      1.54    1.58    2.71    0        0         0            dac_settle ss
+bootstrap M4, M7                       ss      1.56    1.75    2.71    0        0         0.01         dac_settle ss
+bootstrap M5, M6                       ss      2.07    2.06    1.74    0.19     0.11      0.23         dac_settle ss
+=====================================  ======  ======  ======  ======  =======  ========  ===========  ===========
+
+The boosted VCM gates reach 2.43 to 2.45 V in cdac1 and 2.26 V in cdac2 at ff,
+0.33 to 0.52 V short of VCM + VDD, because the booster's capacitor shares its
+charge with the gate load. The VCM switches therefore stay under VDD across
+their oxide at every corner. Only cdac1's top-plate switch passes 1.8 V, by
+12 mV for 0.11 ns at ff. Their gate-bulk voltage of up to 2.45 V occurs while they
+conduct, when the channel at VCM, not the bulk, faces the gate. The bootstrap
+switches MS0 to MS16 see up to 1.88 V at ff, above 1.8 V for 24 ns per
+conversion while they track, and never more than 1.95 V.
+
+The largest stress is inside the cells. At each turn-on the capacitor
+shares its charge with the gate through M3 just after M2 has released its
+lower plate CBN, so CBN is pulled below ground before M4 brings it back to
+VCM (or VIN), to -0.54 V in the boosters and -0.48 V in the bootstrap cells
+at ff. M5 and M6, whose gates sit at VDD, then see up to 2.45 V at ff,
+2.26 V at tt and 2.09 V at ss. That is 0.12 to 0.20 ns above VDD + 0.1 V per
+conversion at ff and 0.11 to 0.24 ns above 1.95 V at tt and ss.
+The same undershoot forward-biases the n+ junctions on CBN and X by about
+0.5 V, which this measurement does not judge. The figures include the first
+boost after the power-down release, which is no worse than the later ones.
+
+The times above 1.8 V of tens of nanoseconds at tt come from devices that
+rest with exactly VDD across their oxide (a node microvolts above VDD counts),
+and at ff from VDD itself. They are not caused by the boost.

@@ -288,8 +288,20 @@ and by small kit-device decks. Findings marked open stand in
        switches of both bootstrap cells also see more than VDD at each
        boost.
      - minor
-     - open: bound the transient in the cell notes or limit the boost.
-     - none yet (the sign-off does not check voltages across devices).
+     - Measured, not yet mended. On transistors at ff the boosted VCM gates
+       reach 2.43 to 2.45 V in cdac1 and 2.26 V in cdac2, not 2.78 V, and no
+       VCM or top-plate switch sees more than 1.81 V between gate and drain.
+       The stress lies in M5 and M6 of the boosters and bootstrap cells,
+       whose capacitor plate CBN falls to about -0.5 V at each turn-on: 2.41
+       to 2.45 V across the oxide at ff (0.12 to 0.20 ns a conversion above
+       VDD + 0.1 V) and 2.25 V at tt (0.14 to 0.24 ns above 1.95 V), from
+       copies of the dac_settle deck with the terminals saved and
+       measure/oxide_stress.py (the Cells and phases document, section
+       Gate-oxide stress of the boosted switches). The kit's documentation
+       gives only a 1.95 V range in which its models are valid. Still open:
+       limit the CBN undershoot.
+     - none in the sign-off. measure/oxide_stress.py and its tests give the
+       figures from a deck with the nodes saved.
    * - G7
      - The wake-up deck enters power-down from idle only. A power-down
        asserted in the middle of a search, with READY latched and the
