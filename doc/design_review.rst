@@ -509,7 +509,11 @@ column names.
        delays stay tt values scaled with the supply, because clkgen has no
        block run. At ss the model's shortest window is 45.2 and 45.9 ns with
        samples 1 and 2, against 44.2 to 44.8 ns in dc16 (CI run of commit
-       beccf43), so about 1 ns of difference remains untraced.
+       beccf43). On the dc16 levels at ss the model's window is 2.2 ns
+       longer than the transistors', about 1.0 ns of it in clkgen's delays
+       and 1.2 ns in large-input decisions and the logic (the Model
+       parameters document, section Amplification window against the
+       converter). Still open, listed as model_window.
      - tests/test_model.py, where a parameter file with known delays must
        give the shortest window worked out by hand within 15 ps. The model
        bench prints amp_min_ns beside dc16's, but no row compares the two

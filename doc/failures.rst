@@ -537,3 +537,15 @@ named are scratch runs of one cell at one corner unless a bench is named.
        bin as the tone, so a bit-reversed or shuffled record gave a figure.
      - At least 4096 codes, the points and cycles stated in the record's
        header, and the tone at the stated bin, each with a test.
+   * - model
+     - A trial that took clkgen's delays from a clkgen deck at the corner and
+       clocked the model's logic from CLKI, as the converter does, brought
+       every phase edge within 5 ps of a transistor run at ss. It made the
+       logic bench's case "PD released 20 ps after a CLK rise" fail once,
+       because CLKI lags CLK by 0.22 ns at ss, so the logic took the release
+       on that rise and the first sampling edge came one rise early. Clocked
+       from CLK instead, TOP2 fell after the logic's UP and DN changed, and
+       residues were taken off the reset DAC.
+     - Not kept. The datasheet's release rule gives a setup before a CLK
+       rise and no hold after one, so the trial waits until that rule is
+       settled (model_window in signoff/pending).

@@ -501,6 +501,97 @@ wiring hold the rest), which divides the variance by 0.74, and the summing
 node's capacitance over the units (1.19) scales the result. The same run gave
 ``sndr_db`` 60.42 for sample 1 and 59.74 for sample 2.
 
+Amplification window against the converter
+------------------------------------------
+
+The model's ``amp_min_ns`` and the dc16 bench's have the same definition (AMP
+rise to AMP fall), but the model bench takes it from the 10 MS/s sine and dc16
+from its 16 DC levels, so the two figures come from different searches. To
+compare them event by event, a copy of the dc16 deck was run at ss with
+nominal devices to 0.7 us with the converter's phase and loop nodes saved
+(transistor), and the model was run with ``-nonoise -levels`` on the same
+levels with the parameter file of ``signoff sim signoff/jurvo.toml model
+--corner ss --samples 0`` (model). The table gives the times of the
+conversion of -0.78 V, from the CLK rise at VDD/2 that samples it. The model
+times clkgen with tt gate estimates scaled by the supply. The last column is a
+trial that took every clkgen edge from a clkgen deck of the same corner and
+clocked the model's logic from CLKI, as the converter does. It was not kept
+(see below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Event (ns)
+     - Transistor
+     - Model
+     - Trial, not kept
+   * - TOP1 fall
+     - 0.732
+     - 0.171
+     - 0.731
+   * - GO1 rise
+     - 0.888
+     - 0.600
+     - 0.824
+   * - HOLD1 rise
+     - 1.765
+     - 1.029
+     - 1.765
+   * - CLKC1 rises
+     - 6.162, 11.540, 16.879, 22.217, 27.563
+     - 5.231, 10.393, 15.555, 20.717, 25.879
+     - 5.967, 11.129, 16.291, 21.453, 26.615
+   * - READY1 rises
+     - 7.523, 12.948, 18.359, 23.765, 29.159
+     - 6.649, 11.811, 16.973, 22.135, 27.297
+     - 7.385, 12.547, 17.709, 22.871, 28.033
+   * - AMPREQ rise
+     - 29.861
+     - 27.897
+     - 28.633
+   * - AMP rise
+     - 31.362
+     - 28.497
+     - 30.133
+   * - AMP fall (CLK fall at 75.000)
+     - 76.250
+     - 75.600
+     - 76.251
+   * - Window
+     - 44.888
+     - 47.103
+     - 46.118
+
+The +0.78 V conversion differs from these by less than 0.04 ns in every
+column. The model's window is 2.2 ns longer than the transistors' on these
+levels, which is more than the sine's figures suggest (45.47 ns on the sine
+at ss with nominal devices, from the model bench run above). About 1.0 ns of
+it is clkgen: on transistors HOLD1 rises 1.765 ns after the CLK rise, where
+the model has 1.029 ns, and AMP rises 1.50 ns after AMPREQ and falls 1.25 ns
+after the CLK fall, where the model has 0.60 ns each. The other 1.2 ns is the
+decision loop and the logic. HOLD1 to the first CLKC1 takes 4.40 ns on
+transistors and ``start_delay`` (4.20 ns) in the model. A stage-1 cycle takes
+5.34 to 5.38 ns on transistors and 5.16 ns in the model, because the model
+floors a large-input decision at half of ``comp_delay`` and the comparator
+deck times only 1 mV and 0.1 mV inputs. The transistors' decision grows from
+1.36 to 1.60 ns (CLKC1 to READY1) as the residue shrinks, against 1.42 ns in
+the model. READY1 to AMPREQ is 0.70 ns on transistors and the 0.60 ns logic
+delay in the model, the rest being the co-simulation bridges.
+
+The trial's clkgen deck matched the converter's phase delays within 5 ps, and
+it had to clock the logic from CLKI, because with the measured delays TOP2
+fell after the logic's UP and DN changed on a CLK fall. On the sine at ss it
+gave 44.33 ns and 59.99 dB (nominal devices, a run of ``model/run.tcl``).
+With it the logic bench's case "PD released 20 ps after a CLK rise" failed,
+because CLKI lags CLK (0.22 ns at ss), so a release just after a CLK rise is
+taken on that rise and the first sampling edge comes one rise early. The
+transistor converter is expected to do the same, although no deck has
+released PD there. The datasheet's rule for the release gives a setup of
+1 ns before a CLK rise and nothing after one, so the trial waits until that
+rule is settled. Until then the model's window at ss is about 2 ns longer
+than the transistors' on the dc16 levels and about 1 ns longer on the sine.
+
 Estimates and limits
 --------------------
 
