@@ -92,9 +92,10 @@ Every figure is taken without trim. The converter's figures come from the
 transistor circuit with the drawn ring amplifier extracted (capacitance only)
 and every other block as its schematic with estimated wire loads; the model's
 from the real-number model with parameters from block runs at the same corner
-and mismatch seed. "CI beccf43" is the run of ``.ci/run`` on a clean clone
-of that commit, and "sim COMMIT" a single bench run of ``signoff sim`` on
-that commit. The README's table gives every row at each
+and mismatch seed. "CI ca39bf4" is the run of ``.ci/run`` on a clean clone
+of that commit, whose transistor figures equal those of the run of commit
+beccf43, and "sim COMMIT" a single bench run of ``signoff sim`` on that
+commit. The README's table gives every row at each
 corner. Minimum and maximum are over tt, ss and ff, the residue stage's three
 temperatures and the mismatch samples that each row runs.
 
@@ -113,50 +114,50 @@ temperatures and the mismatch samples that each row runs.
      - 
      - 0.50
      - 
-     - schematic, extracted ring amplifier; CI beccf43
+     - schematic, extracted ring amplifier; CI ca39bf4
    * - linearity (INL, two mismatch samples)
      - 2 LSB
      - 0.47
      - 0.47, 0.48
      - 1.01
-     - schematic, extracted ring amplifier; CI beccf43
+     - schematic, extracted ring amplifier; CI ca39bf4
    * - gain error
      - reported
      - 
      - 0.038 %
      - 
-     - CI beccf43
+     - CI ca39bf4
    * - offset error
      - reported
      - 
      - -0.125 LSB
      - 
-     - CI beccf43
+     - CI ca39bf4
    * - residue settling to 0.1 % (-40 to 85 C)
      - 30 ns
      - 14.2
      - 20.6 (27 C)
      - 42.0 (ss, -40 C)
-     - extracted; CI beccf43; missed at ss and tt -40 C, and at ss and 85 C on
+     - extracted; CI ca39bf4; missed at ss and tt -40 C, and at ss and 85 C on
        the first amplification after a power-down
    * - residue ripple in a long hold
      - 0.8 mV
      - 0.032
      - 0.051 (27 C)
      - 0.067
-     - extracted; CI beccf43
+     - extracted; CI ca39bf4
    * - residue start-up
      - 20 ns
      - 3.23
      - 4.76 (27 C)
      - 7.73
-     - extracted; CI beccf43
+     - extracted; CI ca39bf4
    * - wake-up to the first valid code
      - 1000 ns
      - 378
      - 379
      - 379
-     - schematic, extracted ring amplifier; CI beccf43
+     - schematic, extracted ring amplifier; CI ca39bf4
    * - first code error after wake-up
      - 2 LSB
      - 0
@@ -168,37 +169,37 @@ temperatures and the mismatch samples that each row runs.
      - 
      - 
      - 391 ns, 1 LSB
-     - CI beccf43
+     - CI ca39bf4
    * - power-down current (ff, 85 C)
      - 2 uA
      - 
      - 
      - 0.89 uA
-     - CI beccf43
+     - CI ca39bf4
    * - active power (tt, 10 MS/s)
      - 1.0 mW
      - 
      - 0.82 mW
      - 
-     - CI beccf43
+     - CI ca39bf4
    * - SNDR near Nyquist (ss, samples 1 and 2)
      - 55 dB
-     - 52.9
+     - 59.7
      - 
-     - 55.3
-     - model; CI beccf43; missed with sample 1
+     - 60.4
+     - model; CI ca39bf4
    * - SFDR (stretch)
      - 65 dB
-     - 67.3
+     - 77.8
      - 
-     - 69.5
-     - model; CI beccf43
+     - 81.6
+     - model; CI ca39bf4
    * - SNDR at 20 MS/s (stretch)
      - 50 dB
-     - 19.8
+     - 26.8
      - 
-     - 25.9
-     - model; CI beccf43; missed
+     - 26.9
+     - model; CI ca39bf4; missed
    * - model against transistors
      - 1 LSB
      - 1 (tt)
@@ -210,19 +211,19 @@ temperatures and the mismatch samples that each row runs.
      - 
      - 0, 0
      - 
-     - logic in the model; CI beccf43
+     - logic in the model; CI ca39bf4
    * - logic setup slack (slow, fast, 5 % derate)
      - 0 ns
-     - 0.094
+     - 0.101
      - 
-     - 0.143
-     - routed logic; CI beccf43
+     - 0.119
+     - routed logic; CI ca39bf4
    * - logic hold slack, route violations
      - 0 ns, 0
-     - 0.193
+     - 0.203
      - 
-     - 0.474
-     - routed logic; CI beccf43
+     - 0.500
+     - routed logic; CI ca39bf4
 
 Curves
 ------
@@ -231,20 +232,20 @@ Curves
 named below.
 
 DC transfer and INL on the 16 levels at tt, ss and ff (nominal devices at tt,
-both mismatch samples at every corner), from the dc16 runs of CI beccf43:
+both mismatch samples at every corner), from the dc16 runs of CI ca39bf4:
 
 .. image:: transfer_inl.png
    :width: 560
 
 Residue settling of the extracted ring amplifier after a 0.8 V step at 27 C,
-at tt, ss and ff, from the residue_step runs of CI beccf43; the
+at tt, ss and ff, from the residue_step runs of CI ca39bf4; the
 specification asks for 0.1 % within 30 ns (the grey line):
 
 .. image:: residue_settling.png
    :width: 560
 
 Spectrum of the real-number model at ss with mismatch sample 1, with the
-parameters that the model bench characterised in the same run (CI beccf43):
+parameters that the model bench characterised in the same run (CI ca39bf4):
 
 .. image:: model_spectrum.png
    :width: 560

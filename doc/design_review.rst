@@ -573,8 +573,8 @@ column names.
        now moves VREFP - VREFN by ref_kick, half on each reference. At ss
        az_noise is 213 uV against the architecture's 0.1 mV budget, because
        C_AZ is only 0.74 of the capacitance at the first-stage inputs. The
-       model bench then gave 60.4 and 59.7 dB (samples 1 and 2, signoff sim
-       of the model bench at ss, before commit).
+       model bench then gave 60.4 and 59.7 dB (samples 1 and 2, CI
+       ca39bf4).
      - sndr at ss, and tests/test_model.py: a sine with az_noise or res_noise
        alone at 3.125 mV rms must come within 0.5 dB of the 44.87 dB worked
        out by hand, and with a 1 mV kick the first request must move VREFP by
@@ -652,10 +652,11 @@ column names.
        two mismatch samples) in 28 minutes and 68 core-minutes to print one set
        of codes.
      - serious
-     - make levels runs dc16 once, at tt with nominal devices. Still open:
-       CI beccf43 took 347.0 core-minutes, about 28 a dc16 run, and a
-       converter run within the architecture's 10 core-minutes is still to
-       come. Listed as ci_cpu_time.
+     - make levels runs dc16 once, at tt with nominal devices. The sign-off
+       took 94.1 core-minutes in CI ca39bf4 (a dc16 run about 7 minutes) and
+       347.0 in CI beccf43 (about 28) with the same transistor simulations
+       and results, so the budget holds only while the host is quiet.
+       Listed as ci_cpu_time until it holds with margin.
      - the CPU time that make signoff prints after each configuration (budget
        200 core-minutes).
 
@@ -709,9 +710,10 @@ commit 9790909.
        core-minutes once the agreement bench is in.
      - serious
      - The sign-off keeps its job count of half the cores, set in the Makefile
-       since commit ddf69df. Still open: a dc16 run takes about 28 core-minutes
-       in CI beccf43 against the target of about 7, measured at CI's own job
-       count. Listed as ci_cpu_time.
+       since commit ddf69df. A dc16 run took about 7 minutes in CI ca39bf4
+       and about 28 core-minutes in CI beccf43, against the target of about
+       7, with the same results, so the target holds only on a quiet host.
+       Listed as ci_cpu_time.
      - the CPU time that make signoff prints (budget 200 core-minutes). No
        figure gives the CPU time of one dc16 run.
    * - N4

@@ -233,8 +233,12 @@ Results
 -------
 
 The figures below were printed by the logic_flow bench in the run of
-``.ci/run`` on a clean clone of commit beccf43 (CI beccf43), with Q's lead
-at ff taken as 0.132 ns.
+``.ci/run`` on a clean clone of commit ca39bf4 (CI ca39bf4), with Q's lead
+at ff taken as 0.132 ns. The logic has the same function as in CI beccf43,
+because the change since (PD reaching the registers 1 ps late in simulation)
+lies in a block that synthesis leaves out apart from one more net name, but
+placement and routing came out differently and the slacks moved by up to
+0.03 ns.
 
 .. list-table::
    :header-rows: 1
@@ -247,15 +251,15 @@ at ff taken as 0.132 ns.
      - Status
    * - logic_setup_slack
      - at least 0 ns
-     - 0.143 ns
-     - 0.094 ns
-     - 0.094 ns
+     - 0.119 ns
+     - 0.101 ns
+     - 0.101 ns
      - met
    * - logic_hold_slack
      - at least 0 ns
-     - 0.474 ns
-     - 0.193 ns
-     - 0.193 ns
+     - 0.500 ns
+     - 0.203 ns
+     - 0.203 ns
      - met
    * - logic_route
      - 0
@@ -329,7 +333,8 @@ by output group, in ns.
      - 0.73 to 1.03
 
 Its printed extremes were 3.248 ns (GO2 from the CLKI rise, slow) and 0.382 ns
-(UP1 from READY1, fast), and CI beccf43 printed 3.228 and 0.378 ns.
+(UP1 from READY1, fast), CI beccf43 printed 3.228 and 0.378 ns, and
+CI ca39bf4 printed 3.194 and 0.384 ns.
 
 What is not done
 ----------------

@@ -22,11 +22,17 @@ within 1 us.
 ## Results
 
 Every figure below is from the run of `.ci/run` on a clean clone of commit
-beccf43 with an empty HOME (started 2026-12-21 12:04 UTC, 8 cores, `make
-signoff` on 4), called "CI beccf43" below, unless its source says otherwise.
-It ended with SIGNOFF OPEN for both configurations (every failing item stands in `signoff/pending`), all 170 measurement tests passed and the logic testbench gave 13294 passed, 0 failed; `.ci/run` exited 0 after 96 minutes. "sim COMMIT" is `signoff sim` of one bench at the
-named corners on that commit, and "make agreement" the comparison of the
-model with the transistors, which runs outside CI.
+ca39bf4 with an empty HOME (started 2026-12-21 21:06 UTC, 8 cores, `make
+signoff` on 4), called "CI ca39bf4" below, unless its source says otherwise.
+It ended with SIGNOFF OPEN for both configurations (every failing item stands
+in `signoff/pending`), all 220 measurement tests passed, and the logic
+testbench gave 13294 passed, 0 failed with PD raised after time 0 and 11372
+passed, 0 failed with PD high from time 0; `.ci/run` exited 0 after 26
+minutes. Every transistor figure equals that of the run of commit beccf43
+(CI beccf43), because no circuit changed between the two. "sim COMMIT" is
+`signoff sim` of one bench at the named corners on that commit, and "make
+agreement" the comparison of the model with the transistors, which runs
+outside CI.
 
 The converter rows simulate the drawn residue stage's extracted netlist
 (capacitance only) with every other block as its schematic (estimated wire
@@ -41,38 +47,49 @@ in runs before commit bf3652e, which added a device to the comparator.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| linearity_typ (INL, nominal devices) | 2 LSB | 0.50 |  |  | CI beccf43 | met |
-| linearity (INL, two mismatch samples) | 2 LSB | 0.47, 0.48 | 0.48, 0.48 | 0.71, 1.01 | CI beccf43 | met; ff with sample 1 read 2.11 LSB with an equivalent DAC decoder on the draws before bf3652e (see `residue_gain_error` in `signoff/pending`) |
-| gain_error, offset_error | reported | 0.038 %, -0.125 LSB |  |  | CI beccf43 | reported |
-| residue_settling, converter benches (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI beccf43 | pending: missed at ss (-40, 27 C) and tt -40 C, and at ss and 85 C on the first amplification after a power-down (the figures are of the third amplification after a power-down) |
-| residue_settling, signoff/resamp.toml (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI beccf43 | pending, as above |
-| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.039, 0.051, 0.065 | 0.032, 0.050, 0.063 | 0.045, 0.059, 0.067 | CI beccf43 | met |
-| residue_startup (-40, 27, 85 C) | 20 ns | 4.40, 4.76, 4.95 | 7.73, 7.38, 7.49 | 3.23, 3.45, 3.80 | CI beccf43 | met |
-| wakeup_time | 1000 ns | 379 | 379 | 378 | CI beccf43 | met |
-| wakeup_error | 2 LSB | 0 | 0 | 1 | CI beccf43 | met |
-| wakeup_after_search_time (project) | 1000 ns | 391 | 391 | 390 | CI beccf43 | met |
-| wakeup_after_search_error (project) | 2 LSB | 0 | 0 | 1 | CI beccf43 | met |
-| powerdown_current (85 C) | 2 uA |  |  | 0.89 | CI beccf43 | met |
-| active_power | 1.0 mW | 0.82 |  |  | CI beccf43 | met |
-| sndr (model, samples 1 and 2) | 55 dB |  | 52.9, 55.3 |  | CI beccf43 | pending: missed with sample 1 |
-| sfdr (model, stretch) | 65 dB |  | 67.3, 69.5 |  | CI beccf43 | met |
-| sndr_20msps (model, stretch) | 50 dB |  | 19.8, 25.9 |  | CI beccf43 | missed (stretch) |
+| linearity_typ (INL, nominal devices) | 2 LSB | 0.50 |  |  | CI ca39bf4 | met |
+| linearity (INL, two mismatch samples) | 2 LSB | 0.47, 0.48 | 0.48, 0.48 | 0.71, 1.01 | CI ca39bf4 | met; ff with sample 1 read 2.11 LSB with an equivalent DAC decoder on the draws before bf3652e (see `residue_gain_error` in `signoff/pending`) |
+| gain_error, offset_error | reported | 0.038 %, -0.125 LSB |  |  | CI ca39bf4 | reported |
+| residue_settling, converter benches (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI ca39bf4 | pending: missed at ss (-40, 27 C) and tt -40 C, and at ss and 85 C on the first amplification after a power-down (the figures are of the third amplification after a power-down) |
+| residue_settling, signoff/resamp.toml (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI ca39bf4 | pending, as above |
+| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.039, 0.051, 0.065 | 0.032, 0.050, 0.063 | 0.045, 0.059, 0.067 | CI ca39bf4 | met |
+| residue_startup (-40, 27, 85 C) | 20 ns | 4.40, 4.76, 4.95 | 7.73, 7.38, 7.49 | 3.23, 3.45, 3.80 | CI ca39bf4 | met |
+| wakeup_time | 1000 ns | 379 | 379 | 378 | CI ca39bf4 | met |
+| wakeup_error | 2 LSB | 0 | 0 | 1 | CI ca39bf4 | met |
+| wakeup_after_search_time (project) | 1000 ns | 391 | 391 | 390 | CI ca39bf4 | met |
+| wakeup_after_search_error (project) | 2 LSB | 0 | 0 | 1 | CI ca39bf4 | met |
+| powerdown_current (85 C) | 2 uA |  |  | 0.89 | CI ca39bf4 | met |
+| active_power | 1.0 mW | 0.82 |  |  | CI ca39bf4 | met |
+| sndr (model, samples 1 and 2) | 55 dB |  | 60.4, 59.7 |  | CI ca39bf4 | met |
+| sfdr (model, stretch) | 65 dB |  | 81.6, 77.8 |  | CI ca39bf4 | met |
+| sndr_20msps (model, stretch) | 50 dB |  | 26.8, 26.9 |  | CI ca39bf4 | missed (stretch) |
 | model_agreement | 1 LSB | 1 | 4 | 2 | make agreement on edc1cd3, truncation tolerance 7 | pending: not in the sign-off yet |
-| logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | CI beccf43 | met |
-| logic_setup_slack (slow, fast) | 0 ns | 0.143, 0.094 |  |  | CI beccf43 | met |
-| logic_hold_slack, logic_route | 0 ns, 0 | 0.193, 0 |  |  | CI beccf43 | met |
-| tie_code_low, tie_code_high (project) | 511 to 512 | 511, 511 |  |  | CI beccf43 | met |
-| comparator_release_decisions (project; nominal, then samples 1 and 2) | at least 40 | 83; 83, 83 | 57; 57, 57 | 101; 105, 104 | CI beccf43 | met |
-| comparator_release_wait (project; nominal, then samples 1 and 2) | 9 ns | 4.67; 4.57, 4.53 | 6.65; 6.45, 6.41 | 3.85; 3.69, 3.80 | CI beccf43 | met |
-| vcm_step_settled (project) | 1 mV | 0.55 | 0.43 | 0.54 | CI beccf43 | met |
-| vcm_step_sign (project) | -1 to -0.75 | -0.83 | -0.85 | -0.82 | CI beccf43 | met |
-| dac_settle_movement (project) | 1 mV | 0.24 | 0.77 | 0.30 | CI beccf43 | met |
-| sample_error_step (project) | 0.78 mV | 0.0048 | 0.0002 | 0.0131 | CI beccf43 | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | CI ca39bf4 | met |
+| logic_setup_slack (slow, fast) | 0 ns | 0.119, 0.101 |  |  | CI ca39bf4 | met |
+| logic_hold_slack, logic_route | 0 ns, 0 | 0.203, 0 |  |  | CI ca39bf4 | met |
+| tie_code_low, tie_code_high (project) | 511 to 512 | 511, 511 |  |  | CI ca39bf4 | met |
+| comparator_release_decisions (project; nominal, then samples 1 and 2) | at least 40 | 83; 83, 83 | 57; 57, 57 | 101; 105, 104 | CI ca39bf4 | met |
+| comparator_release_wait (project; nominal, then samples 1 and 2) | 9 ns | 4.67; 4.57, 4.53 | 6.65; 6.45, 6.41 | 3.85; 3.69, 3.80 | CI ca39bf4 | met |
+| vcm_step_settled (project) | 1 mV | 0.55 | 0.43 | 0.54 | CI ca39bf4 | met |
+| vcm_step_sign (project) | -1 to -0.75 | -0.83 | -0.85 | -0.82 | CI ca39bf4 | met |
+| dac_settle_movement (project) | 1 mV | 0.24 | 0.77 | 0.30 | CI ca39bf4 | met |
+| sample_error_step (project) | 0.78 mV | 0.0048 | 0.0002 | 0.0131 | CI ca39bf4 | met |
 
-The drawn residue stage passed DRC (KLayout and Magic) with no error, matched its schematic in LVS and was extracted in CI beccf43, and both planted faults of `signoff/jurvo.toml` and the layout fault of `signoff/resamp.toml` were caught. The sign-off's CPU time in CI beccf43 was 347.0 (328.4 for `signoff/jurvo.toml`, of which the seven dc16 runs took about 194, and 18.6 for `signoff/resamp.toml`) core-minutes
-against a budget of 200 (listed in `signoff/pending` while it is over). A row
-marked pending stands in `signoff/pending` with its reason, and the crossed
-corners of `doc/corners.rst` run outside CI with `make crossed`.
+The drawn residue stage passed DRC (KLayout and Magic) with no error, matched
+its schematic in LVS and was extracted in CI ca39bf4, and the three planted
+faults of `signoff/jurvo.toml` (a comparator input device at half width on
+sndr, which fell to 35 and 39 dB under it in a `signoff sim` of a patched
+copy made before the model took the residue stage's noise, the
+third-stage fault and the logic fault) and the layout fault of
+`signoff/resamp.toml` were caught. The sign-off's CPU time in CI ca39bf4 was
+94.1 core-minutes (88.9 for `signoff/jurvo.toml` and 5.2 for
+`signoff/resamp.toml`) against a budget of 200. CI beccf43 took 347.0
+core-minutes for a sign-off with the same transistor simulations and the same
+results, and a 300 ns copy of the dc16 deck took 112 s of one core at 19:57
+and 33 s at 21:45 UTC on this machine, so the figure follows the host's load; `ci_cpu_time` in
+`signoff/pending` stays until it holds with margin. A row marked pending
+stands in `signoff/pending` with its reason, and the crossed corners of
+`doc/corners.rst` run outside CI with `make crossed`.
 
 ## Ports
 
