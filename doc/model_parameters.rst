@@ -220,7 +220,8 @@ the table. A doubled ``res_tau`` moves the model's 10 % exit at ss by about
 and of the model, and the error of both at 44, 45, 46 and 47 ns.
 
 ``signoff sim signoff/jurvo.toml model --corner ss -j 2`` on commit 9790909
-with the table in place gave the figures below for samples 1 and 2. The
+with the table in place gave the figures below for samples 1 and 2, and the
+model bench of CI ca39bf4 gave the same fit and errors. The
 error is positive while the output is short of its settled level. tt and ff
 were not run with the table.
 
@@ -466,7 +467,7 @@ auto-zero figure moved from 132.5 to 133.1 uV.
 
 ``signoff sim signoff/jurvo.toml model --corner ss -j 2`` on commit 9790909,
 with these noise terms and the reference kick on VREFP - VREFN in place,
-gave the figures below, each in uV rms differential at the stage-1 input.
+gave the figures below (az_noise and res_noise as in CI ca39bf4), each in uV rms differential at the stage-1 input.
 The stage-2 comparator's figure is ``comp_noise`` over ``res_gain``. The
 stage-1 comparator's ``comp_noise`` (218 and 220 uV) is left out of the
 total, because the redundancy corrects a decision that its noise flips.
