@@ -549,3 +549,13 @@ named are scratch runs of one cell at one corner unless a bench is named.
      - Not kept. The datasheet's release rule gives a setup before a CLK
        rise and no hold after one, so the trial waits until that rule is
        settled (model_window in signoff/pending).
+   * - model
+     - The characterisation failed at tt: the model's settling differed from
+       the residue deck's by 0.221 % of the step at 8.50 ns, against the fit
+       check's 0.2 % (make agreement at tt on commit 7984c0e). The tail
+       table had a 0.5 ns spacing, and the model interpolates it linearly,
+       so the fast error just after the 10 % band exit, which the model bench
+       at ss never reaches, fell between two entries.
+     - The table takes the deck's own 0.25 ns spacing. The fit of the same
+       tt deck output then passes, as does ss's. The model holds 400 entries
+       and stops when a parameter file has more.

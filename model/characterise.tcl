@@ -519,7 +519,9 @@ if {[llength $times] < 200 || [lindex $times 0] != 0.0} {
 }
 
 # Fit the main pole and the tail table
-if {[catch {fit_settling $times $errors $step [dict get $parameters res_delay] $slew $outside10 0.5e-9} fitted]} {
+# The table takes the deck's own 0.25 ns spacing: at 0.5 ns the model's
+# interpolation missed the fast error just after the 10 % exit at tt.
+if {[catch {fit_settling $times $errors $step [dict get $parameters res_delay] $slew $outside10 0.25e-9} fitted]} {
     fail "$purpose: $fitted"
 }
 parameter res_tau [dict get $fitted tau]

@@ -16,7 +16,7 @@ module jurvo_model #(
     localparam real ns = 1e-9;
     localparam int UNITS = 32;
     localparam int DUMMY = 5;
-    localparam int TAIL_ENTRIES = 200;
+    localparam int TAIL_ENTRIES = 400;
 
     // Named seeds of the random draws
     localparam int SAMPLING_SEED = 52_301;
@@ -289,6 +289,8 @@ module jurvo_model #(
         end
         if (tail_entries < 2)
             $fatal(1, "model parameters: res_tail_000 and res_tail_001 are needed, %0d res_tail entries found", tail_entries);
+        if (has_entry($sformatf("res_tail_%03d", TAIL_ENTRIES)))
+            $fatal(1, "model parameters: more than %0d res_tail entries, the model holds %0d", TAIL_ENTRIES, TAIL_ENTRIES);
         res_delay = not_negative("res_delay");
         res_swing = positive("res_swing");
         az_noise = not_negative("az_noise");

@@ -34,7 +34,7 @@ proc read_table {path} {
 proc fit {path} {
     lassign [read_table $path] line times errors
     lassign $line step delay slew exit10
-    if {[catch {fit_settling $times $errors $step $delay $slew $exit10 0.5e-9} fitted]} {
+    if {[catch {fit_settling $times $errors $step $delay $slew $exit10 0.25e-9} fitted]} {
         puts stderr "fit failed: $fitted"
         exit 1
     }
@@ -139,7 +139,7 @@ def table_of(figures, known):
     """Times of the fitted tail entries, from where the slew alone reaches 80 %, and their values."""
     values = [figures[name] for name in sorted(figures) if name.startswith("tail_")]
     start = known["delay"] + 0.8 * STEP / known["slew"]
-    return start + 0.5 * NS * np.arange(len(values)), np.array(values)
+    return start + 0.25 * NS * np.arange(len(values)), np.array(values)
 
 
 # Two known steps: a tail short of the step under a slow ring, and an
