@@ -26,26 +26,27 @@ set devices {
     MDGN   nfet_01v8_lvt  0.42  0.15  1 bottom    8  G1N    PD     VCM    VSS
     MZDP   nfet_01v8_lvt  2     0.15  1 bottom   -9  G1P    AZB    G1P    VSS
     MZDN   nfet_01v8_lvt  2     0.15  1 bottom    9  G1N    AZB    G1N    VSS
-    M1Sa   nfet_01v8      6     0.15  1 bottom  -10  TN     EN     VSS    VSS
-    M1Sb   nfet_01v8      6     0.15  1 bottom   10  TN     EN     VSS    VSS
+    M1SAa  nfet_01v8      6     0.15  1 bottom  -10  TN     AMP    VSS    VSS
+    M1SZa  nfet_01v8      6     0.15  1 bottom  -10  TN     AZ     VSS    VSS
+    M1SAb  nfet_01v8      6     0.15  1 bottom   10  TN     AMP    VSS    VSS
+    M1SZb  nfet_01v8      6     0.15  1 bottom   10  TN     AZ     VSS    VSS
     M2NP   nfet_01v8_lvt  2.25  0.5   1 bottom  -11  BP     O1P    TN2    VSS
     M2NN   nfet_01v8_lvt  2.25  0.5   1 bottom   11  BN     O1N    TN2    VSS
-    M2Fa   nfet_01v8      3     0.15  1 bottom  -12  TN2    AMP    VSS    VSS
-    M2Fb   nfet_01v8      3     0.15  1 bottom   12  TN2    AMP    VSS    VSS
-    M2SP   nfet_01v8      1     0.15  1 bottom  -13  BP     AMP    RP     VSS
-    M2SN   nfet_01v8      1     0.15  1 bottom   13  BN     AMP    RN     VSS
-    M2LP   nfet_01v8      1     0.15  1 bottom  -14  BP     AMPB   VSS    VSS
-    M2LN   nfet_01v8      1     0.15  1 bottom   14  BN     AMPB   VSS    VSS
+    M2Fa   nfet_01v8      3     0.15  1 bottom  -12  TN2    AMPD   VSS    VSS
+    M2Fb   nfet_01v8      3     0.15  1 bottom   12  TN2    AMPD   VSS    VSS
+    M2SP   nfet_01v8      1     0.15  1 bottom  -13  BP     AMPD   RP     VSS
+    M2SN   nfet_01v8      1     0.15  1 bottom   13  BN     AMPD   RN     VSS
+    M2LP   nfet_01v8      1     0.15  1 bottom  -14  BP     AMPDB  VSS    VSS
+    M2LN   nfet_01v8      1     0.15  1 bottom   14  BN     AMPDB  VSS    VSS
     M3NP   nfet_01v8_lvt  2.5   1     1 bottom  -15  VOUTP  BP     TN3P   VSS
     M3NN   nfet_01v8_lvt  2.5   1     1 bottom   15  VOUTN  BN     TN3N   VSS
-    MHNP   nfet_01v8_lvt  4     0.15  1 bottom  -18  VOUTP  AMPB   VCM    VSS
-    MHNN   nfet_01v8_lvt  4     0.15  1 bottom   18  VOUTN  AMPB   VCM    VSS
+    MHNP   nfet_01v8_lvt  4     0.15  1 bottom  -18  VOUTP  AMPDB  VCM    VSS
+    MHNN   nfet_01v8_lvt  4     0.15  1 bottom   18  VOUTN  AMPDB  VCM    VSS
     MCZ    nfet_01v8_lvt  1     0.15  1 bottom  -19  CMX    AZ     VCM    VSS
     MCD    nfet_01v8_lvt  1     0.15  1 bottom   19  CMX    PD     VCM    VSS
     MI2    nfet_01v8      0.5   0.3   1 bottom  -20  AMPB   AMP    VSS    VSS
-    MO3    nfet_01v8      0.5   0.3   1 bottom  -21  ENB    AMP    VSS    VSS
-    MO4    nfet_01v8      0.5   0.3   1 bottom  -22  ENB    AZ     VSS    VSS
-    MO6    nfet_01v8      0.5   0.15  1 bottom   20  EN     ENB    VSS    VSS
+    MI6    nfet_01v8      1     0.15  1 bottom  -21  AMPD   AMPB   VSS    VSS
+    MI8    nfet_01v8      2     0.3   1 bottom  -22  AMPDB  AMPD   VSS    VSS
     MI4    nfet_01v8      0.5   0.3   1 bottom   21  AZB    AZ     VSS    VSS
 
     DP1    pfet_01v8_lvt  8     0.35  2 top      -3  TP     TP     TP     TP
@@ -64,22 +65,23 @@ set devices {
     M1Cb   pfet_01v8_lvt  2     0.35  1 top       7  TP     CMX    VDD    VDD
     M2T1   pfet_01v8_lvt  3     0.35  1 top      -8  TP2    O1P    VDD    VDD
     M2T2   pfet_01v8_lvt  3     0.35  1 top       8  TP2    O1N    VDD    VDD
-    MUOP   pfet_01v8      1     0.15  1 top      -9  O1P    EN     VDD    VDD
-    MUON   pfet_01v8      1     0.15  1 top       9  O1N    EN     VDD    VDD
+    MUOP   pfet_01v8      2     0.15  1 top      -9  O1P    AMP    PARKP  VDD
+    MUZP   pfet_01v8      2     0.15  1 top      -9  PARKP  AZ     VDD    VDD
+    MUON   pfet_01v8      2     0.15  1 top       9  O1N    AMP    PARKN  VDD
+    MUZN   pfet_01v8      2     0.15  1 top       9  PARKN  AZ     VDD    VDD
     M2PP   pfet_01v8_lvt  6     0.35  1 top     -10  AP     O1P    TP2    TP2
     M2PN   pfet_01v8_lvt  6     0.35  1 top      10  AN     O1N    TP2    TP2
-    M2KP   pfet_01v8      1     0.15  1 top     -11  AP     AMP    VDD    VDD
-    M2KN   pfet_01v8      1     0.15  1 top      11  AN     AMP    VDD    VDD
+    M2KP   pfet_01v8      1     0.15  1 top     -11  AP     AMPD   VDD    VDD
+    M2KN   pfet_01v8      1     0.15  1 top      11  AN     AMPD   VDD    VDD
     M3PP   pfet_01v8_lvt  8     0.5   2 top     -12  VOUTP  AP     TP3P   VDD
     M3PN   pfet_01v8_lvt  8     0.5   2 top      12  VOUTN  AN     TP3N   VDD
-    M2QP   pfet_01v8      2     0.15  1 top     -13  BP     AMPB   RP     VDD
-    M2QN   pfet_01v8      2     0.15  1 top      13  BN     AMPB   RN     VDD
-    MHPP   pfet_01v8      4     0.15  1 top     -14  VOUTP  AMP    VCM    VDD
-    MHPN   pfet_01v8      4     0.15  1 top      14  VOUTN  AMP    VCM    VDD
+    M2QP   pfet_01v8      2     0.15  1 top     -13  BP     AMPDB  RP     VDD
+    M2QN   pfet_01v8      2     0.15  1 top      13  BN     AMPDB  RN     VDD
+    MHPP   pfet_01v8      4     0.15  1 top     -14  VOUTP  AMPD   VCM    VDD
+    MHPN   pfet_01v8      4     0.15  1 top      14  VOUTN  AMPD   VCM    VDD
     MI1    pfet_01v8      1     0.15  1 top     -15  AMPB   AMP    VDD    VDD
-    MO1    pfet_01v8      1     0.15  1 top     -16  ORX    AMP    VDD    VDD
-    MO2    pfet_01v8      1     0.15  1 top     -17  ENB    AZ     ORX    VDD
-    MO5    pfet_01v8      1     0.3   1 top      15  EN     ENB    VDD    VDD
+    MI5    pfet_01v8      4     0.3   1 top     -16  AMPD   AMPB   VDD    VDD
+    MI7    pfet_01v8      1     0.15  1 top     -17  AMPDB  AMPD   VDD    VDD
     MI3    pfet_01v8      1     0.15  1 top      16  AZB    AZ     VDD    VDD
 }
 
@@ -105,7 +107,7 @@ set mims {
 
 # Mirrored net pairs, and the P halves of the pairs whose channel tracks are
 # shielded from clocked nets
-set pairs {G1P G1N O1P O1N TOPP TOPN VOUTP VOUTN AP AN BP BN RP RN TP3P TP3N TN3P TN3N}
+set pairs {G1P G1N O1P O1N TOPP TOPN VOUTP VOUTN AP AN BP BN RP RN TP3P TP3N TN3P TN3N PARKP PARKN}
 set sensitive {G1P O1P TOPP AP BP}
 
 set ports {TOPP TOPN VOUTP VOUTN AMP AZ PD VCM VDD VSS}

@@ -202,18 +202,17 @@ def resamp():
     cap_note = 'about 0.25 pF: start-up at ss against kT/C'
     cf_note = 'equal to the cdac1 unit, gain 16'
     rb_note = 'R_B with the switch below it: dead zone of stage 3'
-    park_note = ('parks O1 at VDD while stage 1 is off, so the tails are off too; 1 um holds O1 '
-                 'through the VCM step (0.42 um left 1.4 mV on the top plates at ss)')
+    park_note = ('parks O1 at VDD while stage 1 is off, so the tails are off too; the pair in series '
+                 'holds O1 like the 1 um device that the VCM step needs (0.42 um left 1.4 mV on the '
+                 'top plates at ss)')
 
     # Device table, in netlist order
     mos('MI1', 'pfet_01v8', 1, 0.15, 'AMPB', 'AMP', 'VDD', 'VDD', 'minimum inverter, light gate load')
     mos('MI2', 'nfet_01v8', 0.5, 0.3, 'AMPB', 'AMP', 'VSS', 'VSS', 'L=0.3: off in power-down, cuts its leak')
-    mos('MO1', 'pfet_01v8', 1, 0.15, 'ORX', 'AMP', 'VDD', 'VDD', 'NOR pull-up, twice the pull-down')
-    mos('MO2', 'pfet_01v8', 1, 0.15, 'ENB', 'AZ', 'ORX', 'VDD', 'NOR pull-up, twice the pull-down')
-    mos('MO3', 'nfet_01v8', 0.5, 0.3, 'ENB', 'AMP', 'VSS', 'VSS', 'NOR pull-down, L=0.3 to cut its power-down leak')
-    mos('MO4', 'nfet_01v8', 0.5, 0.3, 'ENB', 'AZ', 'VSS', 'VSS', 'NOR pull-down, L=0.3 to cut its power-down leak')
-    mos('MO5', 'pfet_01v8', 1, 0.3, 'EN', 'ENB', 'VDD', 'VDD', 'drives the tail switch, L=0.3 to cut its power-down leak')
-    mos('MO6', 'nfet_01v8', 0.5, 0.15, 'EN', 'ENB', 'VSS', 'VSS', 'drives the tail switch, minimum')
+    mos('MI5', 'pfet_01v8', 4, 0.3, 'AMPD', 'AMPB', 'VDD', 'VDD', 'releases stages 2 and 3 about 1 ns after stage 1; L=0.3 cuts its power-down leak')
+    mos('MI6', 'nfet_01v8', 1, 0.15, 'AMPD', 'AMPB', 'VSS', 'VSS', 'parks stages 2 and 3 after AMP falls')
+    mos('MI7', 'pfet_01v8', 1, 0.15, 'AMPDB', 'AMPD', 'VDD', 'VDD', 'parks stages 2 and 3 after AMP falls')
+    mos('MI8', 'nfet_01v8', 2, 0.3, 'AMPDB', 'AMPD', 'VSS', 'VSS', 'releases the complement gates; L=0.3 cuts its power-down leak')
     tail_note = 'lvt triode tail, half the pair width; its gate on O1 keeps headroom at ss'
     mos('M1T1', 'pfet_01v8_lvt', 8, 0.35, 'TP', 'O1P', 'VDD', 'VDD', tail_note)
     mos('M1T2', 'pfet_01v8_lvt', 8, 0.35, 'TP', 'O1N', 'VDD', 'VDD', tail_note)
@@ -224,7 +223,9 @@ def resamp():
     nmos_note = 'L=0.5 lvt for gain, width puts the trip near mid-supply'
     mos('M1NP', 'nfet_01v8_lvt', 6, 0.5, 'O1P', 'G1P', 'TN', 'VSS', nmos_note)
     mos('M1NN', 'nfet_01v8_lvt', 6, 0.5, 'O1N', 'G1N', 'TN', 'VSS', nmos_note)
-    mos('M1S', 'nfet_01v8', 12, 0.15, 'TN', 'EN', 'VSS', 'VSS', 'switch, under 20 mV drop')
+    foot_note = 'switch, under 20 mV drop; one on AMP and an equal one on AZ, so stage 1 starts with AMP and auto-zeroes at the same drop'
+    mos('M1SA', 'nfet_01v8', 12, 0.15, 'TN', 'AMP', 'VSS', 'VSS', foot_note)
+    mos('M1SZ', 'nfet_01v8', 12, 0.15, 'TN', 'AZ', 'VSS', 'VSS', foot_note)
     az_note = 'lvt: charges C_AZ in a few ns at ss; injection cancels between sides'
     mos('MZP', 'nfet_01v8_lvt', 4, 0.15, 'G1P', 'AZ', 'O1P', 'VSS', az_note)
     mos('MI3', 'pfet_01v8', 1, 0.15, 'AZB', 'AZ', 'VDD', 'VDD', 'minimum inverter, light gate load')
@@ -242,26 +243,27 @@ def resamp():
     tail2_note = 'half of the stage-1 tail, so the trip tracks stage 1'
     mos('M2T1', 'pfet_01v8_lvt', 3, 0.35, 'TP2', 'O1P', 'VDD', 'VDD', tail2_note)
     mos('M2T2', 'pfet_01v8_lvt', 3, 0.35, 'TP2', 'O1N', 'VDD', 'VDD', tail2_note)
-    mos('M2F', 'nfet_01v8', '6.0', 0.15, 'TN2', 'AMP', 'VSS', 'VSS', 'switch, under 20 mV drop')
+    mos('M2F', 'nfet_01v8', '6.0', 0.15, 'TN2', 'AMPD', 'VSS', 'VSS', 'switch, under 20 mV drop')
     for side in 'PN':
         mos(f'M2P{side}', 'pfet_01v8_lvt', 6, 0.35, f'A{side}', f'O1{side}', 'TP2', 'TP2', 'half of the stage-1 PMOS')
         if side == 'N':
             sheet.res('RBN', 0.35, 6, 'RN', 'AN', 'VSS', rb_note)
         else:
             sheet.res('RBP', 0.35, 6, 'RP', 'AP', 'VSS', rb_note)
-        mos(f'M2S{side}', 'nfet_01v8', 1, 0.15, f'B{side}', 'AMP', f'R{side}', 'VSS', 'opens R_B while parked, part of R_B when on')
-        mos(f'M2Q{side}', 'pfet_01v8', 2, 0.15, f'B{side}', 'AMPB', f'R{side}', 'VDD', 'passes B above mid-supply')
+        mos(f'M2S{side}', 'nfet_01v8', 1, 0.15, f'B{side}', 'AMPD', f'R{side}', 'VSS', 'opens R_B while parked, part of R_B when on')
+        mos(f'M2Q{side}', 'pfet_01v8', 2, 0.15, f'B{side}', 'AMPDB', f'R{side}', 'VDD', 'passes B above mid-supply')
         mos(f'M2N{side}', 'nfet_01v8_lvt', 2.25, 0.5, f'B{side}', f'O1{side}', 'TN2', 'VSS', 'half of the stage-1 NMOS')
-        mos(f'M2K{side}', 'pfet_01v8', 1, 0.15, f'A{side}', 'AMP', 'VDD', 'VDD', 'parks the stage-3 PMOS off, minimum')
-        mos(f'M2L{side}', 'nfet_01v8', 1, 0.15, f'B{side}', 'AMPB', 'VSS', 'VSS', 'parks the stage-3 NMOS off, minimum')
+        mos(f'M2K{side}', 'pfet_01v8', 1, 0.15, f'A{side}', 'AMPD', 'VDD', 'VDD', 'parks the stage-3 PMOS off, minimum')
+        mos(f'M2L{side}', 'nfet_01v8', 1, 0.15, f'B{side}', 'AMPDB', 'VSS', 'VSS', 'parks the stage-3 NMOS off, minimum')
         mos(f'M3P{side}', 'pfet_01v8_lvt', 8, 0.5, f'VOUT{side}', f'A{side}', f'TP3{side}', 'VDD', 'lvt, L=0.5, same type as stage 2 so the dead zone tracks it')
         mos(f'M3N{side}', 'nfet_01v8_lvt', 2.5, 1, f'VOUT{side}', f'B{side}', f'TN3{side}', 'VSS', 'lvt, L=1: output resistance; same type as stage 2 so the dead zone tracks it')
-        mos(f'MHN{side}', 'nfet_01v8_lvt', 4, 0.15, f'VOUT{side}', 'AMPB', 'VCM', 'VSS', 'resets the output and Cf in 25 ns at ss')
-        mos(f'MHP{side}', 'pfet_01v8', 4, 0.15, f'VOUT{side}', 'AMP', 'VCM', 'VDD', 'resets the output and Cf in 25 ns at ss')
+        mos(f'MHN{side}', 'nfet_01v8_lvt', 4, 0.15, f'VOUT{side}', 'AMPDB', 'VCM', 'VSS', 'resets the output and Cf in 25 ns at ss')
+        mos(f'MHP{side}', 'pfet_01v8', 4, 0.15, f'VOUT{side}', 'AMPD', 'VCM', 'VDD', 'resets the output and Cf in 25 ns at ss')
         sheet.mim(f'CS{side}', 5.5, 5.5, 'CMX', f'VOUT{side}', 'about 60 fF, swamps the tail kick on CMX')
         mos(f'MDG{side}', 'nfet_01v8_lvt', 0.42, 0.15, f'G1{side}', 'PD', 'VCM', 'VSS', 'power-down reset, minimum')
         mos(f'MDT{side}', 'nfet_01v8_lvt', 0.42, 0.15, f'TOP{side}', 'PD', 'VCM', 'VSS', 'power-down reset, minimum')
-        mos(f'MUO{side}', 'pfet_01v8', 1, 0.15, f'O1{side}', 'EN', 'VDD', 'VDD', park_note)
+        mos(f'MUO{side}', 'pfet_01v8', 2, 0.15, f'O1{side}', 'AMP', f'PARK{side}', 'VDD', park_note)
+        mos(f'MUZ{side}', 'pfet_01v8', 2, 0.15, f'PARK{side}', 'AZ', 'VDD', 'VDD')
         for index, (value, net) in enumerate([('2f', 'O1'), ('2f', 'A'), ('2f', 'B'), ('6f', 'VOUT'),
                                               ('2f', 'G1'), ('4f', 'TOP')], 1):
             sheet.wirecap(f'CW{index}{side}', value, net + side)
@@ -335,10 +337,14 @@ def half(sheet, side, y0):
     if s == 'P':
         at('M1C', 1760, -240)
         w('TP', P(1780, -210), P(1780, -160), P(1420, -160))
-        at('M1S', 1400, 240)
+        at('M1SA', 1400, 240)
+        at('M1SZ', 1760, 240)
         w('TN', P(1420, 110), P(1420, 210))
+        w('TN', P(1420, 160), P(1780, 160), P(1780, 210))
     at(f'MUO{s}', 2200, -160, note_at=(110, -40))
+    at(f'MUZ{s}', 2200, -320)
     w(f'O1{s}', P(2220, -130), P(2220, 0))
+    w(f'PARK{s}', P(2220, -290), P(2220, -190))
 
     # Stage 2 and R_B
     at('M2T1' if s == 'P' else 'M2T2', 2600, -240)
@@ -433,22 +439,15 @@ def enable_logic(sheet, y0):
         w(sink, P(x + 20, 0), P(x + 100, 0))
         sheet.label(sink, *P(x + 100, 0))
 
-    sheet.text('enable logic', 0, y0 - 400, 0.6)
+    sheet.text('control gates', 0, y0 - 400, 0.6)
     at('p5', 220, 0)
     inverter('MI1', 'MI2', 300, 'AMP', 'AMPB')
     at('p6', 820, 0)
     inverter('MI3', 'MI4', 900, 'AZ', 'AZB')
 
-    # NOR of AMP and AZ, then the tail switch driver
-    at('MO1', 1500, -240)
-    at('MO2', 1500, -80)
-    at('MO3', 1500, 80)
-    at('MO4', 1860, 80)
-    w('ORX', P(1520, -210), P(1520, -110))
-    w('ENB', P(1520, -50), P(1520, 0), P(1520, 50))
-    w('ENB', P(1520, 0), P(1880, 0), P(1880, 50))
-    w('ENB', P(1880, 0), P(2420, 0))
-    inverter('MO5', 'MO6', 2500, 'ENB', 'EN')
+    # Delayed release of stages 2 and 3
+    inverter('MI5', 'MI6', 1500, 'AMPB', 'AMPD')
+    inverter('MI7', 'MI8', 2100, 'AMPD', 'AMPDB')
 
     # Remaining ports
     for index, name in enumerate(['p7', 'p8', 'p9', 'p10']):

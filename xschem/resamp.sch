@@ -19,21 +19,19 @@ T {minimum inverter, light gate load} 410 2595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2780 0 0 {name=MI2 W=0.5 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {L=0.3: off in power-down, cuts its
 leak} 410 2755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2460 0 0 {name=MO1 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {NOR pull-up, twice the pull-down} 1610 2435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 2620 0 0 {name=MO2 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {NOR pull-up, twice the pull-down} 1610 2595 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2780 0 0 {name=MO3 W=0.5 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NOR pull-down, L=0.3 to cut its
-power-down leak} 1610 2755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 2780 0 0 {name=MO4 W=0.5 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NOR pull-down, L=0.3 to cut its
-power-down leak} 1970 2755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 2620 0 0 {name=MO5 W=1 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {drives the tail switch, L=0.3 to
-cut its power-down leak} 2610 2595 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 2780 0 0 {name=MO6 W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {drives the tail switch, minimum} 2610 2755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2620 0 0 {name=MI5 W=4 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {releases stages 2 and 3 about 1 ns
+after stage 1; L=0.3 cuts its
+power-down leak} 1610 2595 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2780 0 0 {name=MI6 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {parks stages 2 and 3 after AMP
+falls} 1610 2755 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2620 0 0 {name=MI7 W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {parks stages 2 and 3 after AMP
+falls} 2210 2595 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2780 0 0 {name=MI8 W=2 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {releases the complement gates;
+L=0.3 cuts its power-down leak} 2210 2755 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -240 0 0 {name=M1T1 W=8 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt triode tail, half the pair
 width; its gate on O1 keeps
@@ -58,8 +56,16 @@ trip near mid-supply} 1510 55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1580 0 0 {name=M1NN W=6 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {L=0.5 lvt for gain, width puts the
 trip near mid-supply} 1510 1555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 240 0 0 {name=M1S W=12 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch, under 20 mV drop} 1510 215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 240 0 0 {name=M1SA W=12 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, under 20 mV drop; one on
+AMP and an equal one on AZ, so
+stage 1 starts with AMP and auto-
+zeroes at the same drop} 1510 215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 240 0 0 {name=M1SZ W=12 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, under 20 mV drop; one on
+AMP and an equal one on AZ, so
+stage 1 starts with AMP and auto-
+zeroes at the same drop} 1870 215 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -440 3 0 {name=MZP W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {lvt: charges C_AZ in a few ns at
 ss; injection cancels between
@@ -139,12 +145,14 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 160 0 0 {name=MDGP W=0.42 L=0.15 nf=1 mul
 T {power-down reset, minimum} 670 135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 160 0 0 {name=MDTP W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {power-down reset, minimum} 230 135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -160 0 0 {name=MUOP W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -160 0 0 {name=MUOP W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {parks O1 at VDD while stage 1 is
-off, so the tails are off too; 1
-um holds O1 through the VCM step
+off, so the tails are off too; the
+pair in series holds O1 like the 1
+um device that the VCM step needs
 (0.42 um left 1.4 mV on the top
 plates at ss)} 2310 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -320 0 0 {name=MUZP W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {parax_cap.sym} 3040 2620 0 0 {name=CW1P gnd=VSS value=2f m=1}
 C {parax_cap.sym} 3240 2620 0 0 {name=CW2P gnd=VSS value=2f m=1}
 C {parax_cap.sym} 3440 2620 0 0 {name=CW3P gnd=VSS value=2f m=1}
@@ -189,12 +197,14 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1660 0 0 {name=MDGN W=0.42 L=0.15 nf=1 mu
 T {power-down reset, minimum} 670 1635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 1660 0 0 {name=MDTN W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {power-down reset, minimum} 230 1635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1340 0 0 {name=MUON W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1340 0 0 {name=MUON W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {parks O1 at VDD while stage 1 is
-off, so the tails are off too; 1
-um holds O1 through the VCM step
+off, so the tails are off too; the
+pair in series holds O1 like the 1
+um device that the VCM step needs
 (0.42 um left 1.4 mV on the top
 plates at ss)} 2310 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1180 0 0 {name=MUZN W=2 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {parax_cap.sym} 4240 2620 0 0 {name=CW1N gnd=VSS value=2f m=1}
 C {parax_cap.sym} 4440 2620 0 0 {name=CW2N gnd=VSS value=2f m=1}
 C {parax_cap.sym} 4640 2620 0 0 {name=CW3N gnd=VSS value=2f m=1}
@@ -226,196 +236,199 @@ C {lab_pin.sym} 3480 1280 0 1 {name=l3 sig_type=std_logic lab=TP3N}
 C {lab_pin.sym} 3480 1720 0 1 {name=l4 sig_type=std_logic lab=TN3N}
 C {lab_pin.sym} 400 2700 0 1 {name=l5 sig_type=std_logic lab=AMPB}
 C {lab_pin.sym} 1000 2700 0 1 {name=l6 sig_type=std_logic lab=AZB}
-C {lab_pin.sym} 2600 2700 0 1 {name=l7 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 100 160 0 0 {name=l8 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 140 190 0 1 {name=l9 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 140 160 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 540 160 0 0 {name=l11 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 580 190 0 1 {name=l12 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 580 160 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 160 0 0 {name=l14 sig_type=std_logic lab=AZB}
-C {lab_pin.sym} 920 190 0 1 {name=l15 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 920 160 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 -420 0 1 {name=l17 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 1400 -460 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1380 -240 0 0 {name=l19 sig_type=std_logic lab=O1P}
-C {lab_pin.sym} 1420 -270 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 -240 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 -80 0 1 {name=l22 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1420 80 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1740 -240 0 0 {name=l24 sig_type=std_logic lab=CMX}
-C {lab_pin.sym} 1780 -270 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1780 -240 0 1 {name=l26 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1380 240 0 0 {name=l27 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1420 270 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 240 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 -160 0 0 {name=l30 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 2220 -190 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2220 -160 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 -270 0 1 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 -240 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 -80 0 1 {name=l35 sig_type=std_logic lab=TP2}
-C {lab_pin.sym} 2600 40 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2940 -160 0 0 {name=l37 sig_type=std_logic lab=AMP}
-C {lab_pin.sym} 2980 -190 0 1 {name=l38 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2980 -160 0 1 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2580 180 0 0 {name=l40 sig_type=std_logic lab=AMP}
-C {lab_pin.sym} 2620 180 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2940 180 0 0 {name=l42 sig_type=std_logic lab=AMPB}
-C {lab_pin.sym} 2980 180 0 1 {name=l43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2580 360 0 0 {name=l44 sig_type=std_logic lab=O1P}
-C {lab_pin.sym} 2620 360 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2940 360 0 0 {name=l46 sig_type=std_logic lab=AMPB}
-C {lab_pin.sym} 2980 390 0 1 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2980 360 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2580 520 0 0 {name=l49 sig_type=std_logic lab=AMP}
-C {lab_pin.sym} 2620 550 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2620 520 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3480 -80 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3480 80 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3400 -300 0 0 {name=l54 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 3440 -330 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3440 -300 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3740 -300 0 0 {name=l57 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 3780 -330 0 1 {name=l58 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3780 -300 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3400 300 0 0 {name=l60 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 3440 330 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3440 300 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3740 300 0 0 {name=l63 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 3780 330 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3780 300 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3980 -80 0 0 {name=l66 sig_type=std_logic lab=AMP}
-C {lab_pin.sym} 4020 -110 0 1 {name=l67 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 4020 -80 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3980 80 0 0 {name=l69 sig_type=std_logic lab=AMPB}
-C {lab_pin.sym} 4020 110 0 1 {name=l70 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 4020 80 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4360 260 0 0 {name=l72 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 4400 290 0 1 {name=l73 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 4400 260 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4720 260 0 0 {name=l75 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 4760 290 0 1 {name=l76 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 4760 260 0 1 {name=l77 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 100 1660 0 0 {name=l78 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 140 1690 0 1 {name=l79 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 140 1660 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 540 1660 0 0 {name=l81 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 580 1690 0 1 {name=l82 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 580 1660 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 1660 0 0 {name=l84 sig_type=std_logic lab=AZB}
-C {lab_pin.sym} 920 1690 0 1 {name=l85 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 920 1660 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 1080 0 1 {name=l87 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 1400 1040 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1380 1260 0 0 {name=l89 sig_type=std_logic lab=O1N}
-C {lab_pin.sym} 1420 1230 0 1 {name=l90 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 1260 0 1 {name=l91 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 1420 0 1 {name=l92 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1420 1610 0 1 {name=l93 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1420 1580 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2180 1340 0 0 {name=l95 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 2220 1310 0 1 {name=l96 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2220 1340 0 1 {name=l97 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 1230 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 1260 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 1420 0 1 {name=l100 sig_type=std_logic lab=TP2}
-C {lab_pin.sym} 2600 1540 0 0 {name=l101 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2940 1340 0 0 {name=l102 sig_type=std_logic lab=AMP}
-C {lab_pin.sym} 2980 1310 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2980 1340 0 1 {name=l104 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2580 1680 0 0 {name=l105 sig_type=std_logic lab=AMP}
-C {lab_pin.sym} 2620 1680 0 1 {name=l106 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2940 1680 0 0 {name=l107 sig_type=std_logic lab=AMPB}
-C {lab_pin.sym} 2980 1680 0 1 {name=l108 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2580 1860 0 0 {name=l109 sig_type=std_logic lab=O1N}
-C {lab_pin.sym} 2620 1890 0 1 {name=l110 sig_type=std_logic lab=TN2}
-C {lab_pin.sym} 2620 1860 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2940 1860 0 0 {name=l112 sig_type=std_logic lab=AMPB}
-C {lab_pin.sym} 2980 1890 0 1 {name=l113 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2980 1860 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3480 1420 0 1 {name=l115 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3480 1580 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3400 1200 0 0 {name=l117 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 3440 1170 0 1 {name=l118 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3440 1200 0 1 {name=l119 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3740 1200 0 0 {name=l120 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 3780 1170 0 1 {name=l121 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3780 1200 0 1 {name=l122 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3400 1800 0 0 {name=l123 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 3440 1830 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3440 1800 0 1 {name=l125 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3740 1800 0 0 {name=l126 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 3780 1830 0 1 {name=l127 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3780 1800 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3980 1420 0 0 {name=l129 sig_type=std_logic lab=AMP}
-C {lab_pin.sym} 4020 1390 0 1 {name=l130 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 4020 1420 0 1 {name=l131 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3980 1580 0 0 {name=l132 sig_type=std_logic lab=AMPB}
-C {lab_pin.sym} 4020 1610 0 1 {name=l133 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 4020 1580 0 1 {name=l134 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4400 1600 0 1 {name=l135 sig_type=std_logic lab=CMX}
-C {lab_pin.sym} 320 2590 0 1 {name=l136 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 2620 0 1 {name=l137 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 2810 0 1 {name=l138 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 2780 0 1 {name=l139 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 2590 0 1 {name=l140 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 2620 0 1 {name=l141 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 2810 0 1 {name=l142 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 2780 0 1 {name=l143 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 2460 0 0 {name=l144 sig_type=std_logic lab=AMP}
-C {lab_pin.sym} 1520 2430 0 1 {name=l145 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 2460 0 1 {name=l146 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 2620 0 0 {name=l147 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 1520 2620 0 1 {name=l148 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 2780 0 0 {name=l149 sig_type=std_logic lab=AMP}
-C {lab_pin.sym} 1520 2810 0 1 {name=l150 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 2780 0 1 {name=l151 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1840 2780 0 0 {name=l152 sig_type=std_logic lab=AZ}
-C {lab_pin.sym} 1880 2810 0 1 {name=l153 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1880 2780 0 1 {name=l154 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2520 2590 0 1 {name=l155 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2520 2620 0 1 {name=l156 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2520 2810 0 1 {name=l157 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2520 2780 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3040 2610 0 1 {name=l159 sig_type=std_logic lab=O1P}
-C {lab_pin.sym} 3240 2610 0 1 {name=l160 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 3440 2610 0 1 {name=l161 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 3640 2610 0 1 {name=l162 sig_type=std_logic lab=VOUTP}
-C {lab_pin.sym} 3840 2610 0 1 {name=l163 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 4040 2610 0 1 {name=l164 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 4240 2610 0 1 {name=l165 sig_type=std_logic lab=O1N}
-C {lab_pin.sym} 4440 2610 0 1 {name=l166 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 4640 2610 0 1 {name=l167 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 4840 2610 0 1 {name=l168 sig_type=std_logic lab=VOUTN}
-C {lab_pin.sym} 3040 2770 0 1 {name=l169 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 3240 2770 0 1 {name=l170 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 3440 2770 0 1 {name=l171 sig_type=std_logic lab=CMX}
-C {lab_pin.sym} 3640 2770 0 1 {name=l172 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 3840 2770 0 1 {name=l173 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 4040 2770 0 1 {name=l174 sig_type=std_logic lab=TP3P}
-C {lab_pin.sym} 4240 2770 0 1 {name=l175 sig_type=std_logic lab=TN3P}
-C {lab_pin.sym} 4440 2770 0 1 {name=l176 sig_type=std_logic lab=TP3N}
-C {lab_pin.sym} 4640 2770 0 1 {name=l177 sig_type=std_logic lab=TN3N}
-C {lab_pin.sym} 450 0 0 1 {name=l178 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 1430 -460 0 1 {name=l179 sig_type=std_logic lab=O1P}
-C {lab_pin.sym} 1420 -210 0 1 {name=l180 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1420 110 0 1 {name=l181 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 2620 -210 0 1 {name=l182 sig_type=std_logic lab=TP2}
-C {lab_pin.sym} 2620 -50 0 1 {name=l183 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 2620 70 0 1 {name=l184 sig_type=std_logic lab=RP}
-C {lab_pin.sym} 2620 210 0 1 {name=l185 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 2620 390 0 1 {name=l186 sig_type=std_logic lab=TN2}
-C {lab_pin.sym} 4400 100 0 1 {name=l187 sig_type=std_logic lab=CMX}
-C {lab_pin.sym} 450 1500 0 1 {name=l188 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 1430 1040 0 1 {name=l189 sig_type=std_logic lab=O1N}
-C {lab_pin.sym} 1420 1290 0 1 {name=l190 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 2620 1290 0 1 {name=l191 sig_type=std_logic lab=TP2}
-C {lab_pin.sym} 2620 1450 0 1 {name=l192 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 2620 1570 0 1 {name=l193 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 2620 1710 0 1 {name=l194 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 1520 2490 0 1 {name=l195 sig_type=std_logic lab=ORX}
-C {lab_pin.sym} 1520 2650 0 1 {name=l196 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1600 2700 0 1 {name=l7 sig_type=std_logic lab=AMPD}
+C {lab_pin.sym} 2200 2700 0 1 {name=l8 sig_type=std_logic lab=AMPDB}
+C {lab_pin.sym} 100 160 0 0 {name=l9 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 140 190 0 1 {name=l10 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 140 160 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 160 0 0 {name=l12 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 580 190 0 1 {name=l13 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 580 160 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 160 0 0 {name=l15 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 920 190 0 1 {name=l16 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 920 160 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 -420 0 1 {name=l18 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 1400 -460 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 -240 0 0 {name=l20 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 1420 -270 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 -240 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 -80 0 1 {name=l23 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 1420 80 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1740 -240 0 0 {name=l25 sig_type=std_logic lab=CMX}
+C {lab_pin.sym} 1780 -270 0 1 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 -240 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 240 0 0 {name=l28 sig_type=std_logic lab=AMP}
+C {lab_pin.sym} 1420 270 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 240 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1740 240 0 0 {name=l31 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 1780 270 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 240 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 -160 0 0 {name=l34 sig_type=std_logic lab=AMP}
+C {lab_pin.sym} 2220 -160 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2180 -320 0 0 {name=l36 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 2220 -350 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 -320 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 -270 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 -240 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 -80 0 1 {name=l41 sig_type=std_logic lab=TP2}
+C {lab_pin.sym} 2600 40 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2940 -160 0 0 {name=l43 sig_type=std_logic lab=AMPD}
+C {lab_pin.sym} 2980 -190 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2980 -160 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2580 180 0 0 {name=l46 sig_type=std_logic lab=AMPD}
+C {lab_pin.sym} 2620 180 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2940 180 0 0 {name=l48 sig_type=std_logic lab=AMPDB}
+C {lab_pin.sym} 2980 180 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2580 360 0 0 {name=l50 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 2620 360 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2940 360 0 0 {name=l52 sig_type=std_logic lab=AMPDB}
+C {lab_pin.sym} 2980 390 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2980 360 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2580 520 0 0 {name=l55 sig_type=std_logic lab=AMPD}
+C {lab_pin.sym} 2620 550 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 520 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 -80 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3480 80 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3400 -300 0 0 {name=l60 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 3440 -330 0 1 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3440 -300 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3740 -300 0 0 {name=l63 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 3780 -330 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3780 -300 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3400 300 0 0 {name=l66 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 3440 330 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3440 300 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3740 300 0 0 {name=l69 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 3780 330 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3780 300 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3980 -80 0 0 {name=l72 sig_type=std_logic lab=AMPD}
+C {lab_pin.sym} 4020 -110 0 1 {name=l73 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 4020 -80 0 1 {name=l74 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3980 80 0 0 {name=l75 sig_type=std_logic lab=AMPDB}
+C {lab_pin.sym} 4020 110 0 1 {name=l76 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 4020 80 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4360 260 0 0 {name=l78 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 4400 290 0 1 {name=l79 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 4400 260 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4720 260 0 0 {name=l81 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 4760 290 0 1 {name=l82 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 4760 260 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 1660 0 0 {name=l84 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 140 1690 0 1 {name=l85 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 140 1660 0 1 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 1660 0 0 {name=l87 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 580 1690 0 1 {name=l88 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 580 1660 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 1660 0 0 {name=l90 sig_type=std_logic lab=AZB}
+C {lab_pin.sym} 920 1690 0 1 {name=l91 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 920 1660 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 1080 0 1 {name=l93 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 1400 1040 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 1260 0 0 {name=l95 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} 1420 1230 0 1 {name=l96 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 1260 0 1 {name=l97 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 1420 0 1 {name=l98 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 1420 1610 0 1 {name=l99 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 1420 1580 0 1 {name=l100 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2180 1340 0 0 {name=l101 sig_type=std_logic lab=AMP}
+C {lab_pin.sym} 2220 1340 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2180 1180 0 0 {name=l103 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 2220 1150 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 1180 0 1 {name=l105 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 1230 0 1 {name=l106 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 1260 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 1420 0 1 {name=l108 sig_type=std_logic lab=TP2}
+C {lab_pin.sym} 2600 1540 0 0 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2940 1340 0 0 {name=l110 sig_type=std_logic lab=AMPD}
+C {lab_pin.sym} 2980 1310 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2980 1340 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2580 1680 0 0 {name=l113 sig_type=std_logic lab=AMPD}
+C {lab_pin.sym} 2620 1680 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2940 1680 0 0 {name=l115 sig_type=std_logic lab=AMPDB}
+C {lab_pin.sym} 2980 1680 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2580 1860 0 0 {name=l117 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} 2620 1890 0 1 {name=l118 sig_type=std_logic lab=TN2}
+C {lab_pin.sym} 2620 1860 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2940 1860 0 0 {name=l120 sig_type=std_logic lab=AMPDB}
+C {lab_pin.sym} 2980 1890 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2980 1860 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 1420 0 1 {name=l123 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3480 1580 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3400 1200 0 0 {name=l125 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 3440 1170 0 1 {name=l126 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3440 1200 0 1 {name=l127 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3740 1200 0 0 {name=l128 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 3780 1170 0 1 {name=l129 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3780 1200 0 1 {name=l130 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3400 1800 0 0 {name=l131 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 3440 1830 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3440 1800 0 1 {name=l133 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3740 1800 0 0 {name=l134 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 3780 1830 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3780 1800 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3980 1420 0 0 {name=l137 sig_type=std_logic lab=AMPD}
+C {lab_pin.sym} 4020 1390 0 1 {name=l138 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 4020 1420 0 1 {name=l139 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3980 1580 0 0 {name=l140 sig_type=std_logic lab=AMPDB}
+C {lab_pin.sym} 4020 1610 0 1 {name=l141 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 4020 1580 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400 1600 0 1 {name=l143 sig_type=std_logic lab=CMX}
+C {lab_pin.sym} 320 2590 0 1 {name=l144 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 2620 0 1 {name=l145 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 2810 0 1 {name=l146 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 2780 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 2590 0 1 {name=l148 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 2620 0 1 {name=l149 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 2810 0 1 {name=l150 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 2780 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 2590 0 1 {name=l152 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 2620 0 1 {name=l153 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 2810 0 1 {name=l154 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 2780 0 1 {name=l155 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 2590 0 1 {name=l156 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 2620 0 1 {name=l157 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 2810 0 1 {name=l158 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 2780 0 1 {name=l159 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3040 2610 0 1 {name=l160 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 3240 2610 0 1 {name=l161 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 3440 2610 0 1 {name=l162 sig_type=std_logic lab=BP}
+C {lab_pin.sym} 3640 2610 0 1 {name=l163 sig_type=std_logic lab=VOUTP}
+C {lab_pin.sym} 3840 2610 0 1 {name=l164 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 4040 2610 0 1 {name=l165 sig_type=std_logic lab=TOPP}
+C {lab_pin.sym} 4240 2610 0 1 {name=l166 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} 4440 2610 0 1 {name=l167 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 4640 2610 0 1 {name=l168 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 4840 2610 0 1 {name=l169 sig_type=std_logic lab=VOUTN}
+C {lab_pin.sym} 3040 2770 0 1 {name=l170 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 3240 2770 0 1 {name=l171 sig_type=std_logic lab=TOPN}
+C {lab_pin.sym} 3440 2770 0 1 {name=l172 sig_type=std_logic lab=CMX}
+C {lab_pin.sym} 3640 2770 0 1 {name=l173 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 3840 2770 0 1 {name=l174 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 4040 2770 0 1 {name=l175 sig_type=std_logic lab=TP3P}
+C {lab_pin.sym} 4240 2770 0 1 {name=l176 sig_type=std_logic lab=TN3P}
+C {lab_pin.sym} 4440 2770 0 1 {name=l177 sig_type=std_logic lab=TP3N}
+C {lab_pin.sym} 4640 2770 0 1 {name=l178 sig_type=std_logic lab=TN3N}
+C {lab_pin.sym} 450 0 0 1 {name=l179 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 1430 -460 0 1 {name=l180 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 1420 -210 0 1 {name=l181 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 1420 110 0 1 {name=l182 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 2220 -290 0 1 {name=l183 sig_type=std_logic lab=PARKP}
+C {lab_pin.sym} 2620 -210 0 1 {name=l184 sig_type=std_logic lab=TP2}
+C {lab_pin.sym} 2620 -50 0 1 {name=l185 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 2620 70 0 1 {name=l186 sig_type=std_logic lab=RP}
+C {lab_pin.sym} 2620 210 0 1 {name=l187 sig_type=std_logic lab=BP}
+C {lab_pin.sym} 2620 390 0 1 {name=l188 sig_type=std_logic lab=TN2}
+C {lab_pin.sym} 4400 100 0 1 {name=l189 sig_type=std_logic lab=CMX}
+C {lab_pin.sym} 450 1500 0 1 {name=l190 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 1430 1040 0 1 {name=l191 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} 1420 1290 0 1 {name=l192 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 2220 1210 0 1 {name=l193 sig_type=std_logic lab=PARKN}
+C {lab_pin.sym} 2620 1290 0 1 {name=l194 sig_type=std_logic lab=TP2}
+C {lab_pin.sym} 2620 1450 0 1 {name=l195 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 2620 1570 0 1 {name=l196 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 2620 1710 0 1 {name=l197 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 1480 2620 0 1 {name=l198 sig_type=std_logic lab=AMPB}
+C {lab_pin.sym} 2080 2620 0 1 {name=l199 sig_type=std_logic lab=AMPD}
 N 0 0 140 0 {}
 N 140 0 260 0 {}
 N 260 0 390 0 {}
@@ -441,8 +454,12 @@ N 2120 0 2220 0 {}
 N 2220 0 2580 0 {}
 N 1780 -210 1780 -160 {}
 N 1420 -160 1780 -160 {}
-N 1420 110 1420 210 {}
+N 1420 110 1420 160 {}
+N 1420 160 1420 210 {}
+N 1420 160 1780 160 {}
+N 1780 160 1780 210 {}
 N 2220 -130 2220 0 {}
+N 2220 -290 2220 -190 {}
 N 2580 -240 2580 -80 {}
 N 2580 -80 2580 0 {}
 N 2620 -210 2620 -110 {}
@@ -523,6 +540,7 @@ N 1420 1500 2120 1500 {}
 N 2120 1500 2220 1500 {}
 N 2220 1500 2580 1500 {}
 N 2220 1370 2220 1500 {}
+N 2220 1210 2220 1310 {}
 N 2580 1260 2580 1420 {}
 N 2580 1420 2580 1500 {}
 N 2620 1290 2620 1390 {}
@@ -586,18 +604,18 @@ N 820 2700 880 2700 {}
 N 920 2650 920 2700 {}
 N 920 2700 920 2750 {}
 N 920 2700 1000 2700 {}
-N 1520 2490 1520 2590 {}
+N 1480 2620 1480 2700 {}
+N 1480 2700 1480 2780 {}
+N 1420 2700 1480 2700 {}
 N 1520 2650 1520 2700 {}
 N 1520 2700 1520 2750 {}
-N 1520 2700 1880 2700 {}
-N 1880 2700 1880 2750 {}
-N 1880 2700 2420 2700 {}
-N 2480 2620 2480 2700 {}
-N 2480 2700 2480 2780 {}
-N 2420 2700 2480 2700 {}
-N 2520 2650 2520 2700 {}
-N 2520 2700 2520 2750 {}
-N 2520 2700 2600 2700 {}
+N 1520 2700 1600 2700 {}
+N 2080 2620 2080 2700 {}
+N 2080 2700 2080 2780 {}
+N 2020 2700 2080 2700 {}
+N 2120 2650 2120 2700 {}
+N 2120 2700 2120 2750 {}
+N 2120 2700 2200 2700 {}
 T {P half} 0 -760 0 0 0.6 0.6 {}
 T {lvt like the stage-1 PMOS, on G1
 at the auto-zero point: caps the
@@ -610,7 +628,7 @@ T {one device on G1P and one on G1N
 per side, so the cap follows the
 common mode only} 3900 -240 0 0 0.2 0.2 {}
 T {N half} 0 740 0 0 0.6 0.6 {}
-T {enable logic} 0 2300 0 0 0.6 0.6 {}
+T {control gates} 0 2300 0 0 0.6 0.6 {}
 T {estimated wire loads (removed from the drawn stage)} 3000 2500 0 0 0.4 0.4 {}
 T {Ring amplifier of the residue stage} 0 -1000 0 0 0.8 0.8 {}
 T {Written by xschem/draw_schematics.py. Change the drawing there and rerun it.} 0 -920 0 0 0.35 0.35 {}
