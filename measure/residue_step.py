@@ -28,7 +28,15 @@ def measure(path):
     times, samples = window(time, output, rise, end)
     last = last_outside(times, samples, final, BAND * abs(step))
     settle = 0.0 if last is None else last - rise
-    return [("settle_ns", settle * 1e9)]
+
+    # Output common mode over the window
+    common = (waves["voutp"] + waves["voutn"]) / 2
+    _, common_samples = window(time, common, rise, end)
+    return [
+        ("settle_ns", settle * 1e9),
+        ("cm_peak_v", float(common_samples.max())),
+        ("cm_end_v", value_at(time, common, end)),
+    ]
 
 
 if __name__ == "__main__":

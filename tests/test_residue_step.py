@@ -99,3 +99,50 @@ def test_command_line(tmp_path):
     result = run_module("residue_step", path)
     assert result.returncode != 0
     assert "does not increase" in result.stderr
+
+
+def common_mode_record(path, rise=60 * NS, swap=False):
+    """A settled step whose common mode dips, peaks at 1.04 V and ends at 0.83 V inside the window.
+
+    Outside the window the common mode goes higher still, which must not count.
+    """
+    time = np.arange(0, rise + 80 * NS, 0.05 * NS)
+    end = rise + 45 * NS
+    amp = logic(time, [(rise, end)])
+    output = settling(time, rise, 0.8, 3 * NS)
+    common = 0.83 + 0.21 * np.exp(-(((time - rise - 6 * NS) / (1.5 * NS)) ** 2))
+    common -= 0.25 * np.exp(-(((time - rise - 2 * NS) / (0.5 * NS)) ** 2))
+    common += 0.5 * np.exp(-(((time - rise + 10 * NS) / (2 * NS)) ** 2))
+    common += 0.6 * (time > end + 5 * NS)
+    voutp = common + output / 2
+    voutn = common - output / 2
+    if swap:
+        voutp, voutn = voutn, voutp
+    return write_dat(path, {"time": time, "amp": amp, "voutp": voutp, "voutn": voutn})
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_common_mode_peak_and_end(tmp_path, swap):
+    result = dict(measure(common_mode_record(tmp_path / "residue_step.dat", swap=swap)))
+    assert result["cm_peak_v"] == pytest.approx(1.04, abs=2e-3)
+    assert result["cm_end_v"] == pytest.approx(0.83, abs=1e-3)
+
+
+def test_missing_output_column_fails(tmp_path):
+    path = common_mode_record(tmp_path / "residue_step.dat")
+    lines = path.read_text().splitlines()
+    kept = [" ".join(line.split()[:3]) for line in lines]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(MeasureError, match="no column voutn"):
+        measure(path)
+
+
+def test_garbled_common_mode_line_fails(tmp_path):
+    path = common_mode_record(tmp_path / "residue_step.dat")
+    lines = path.read_text().splitlines()
+    fields = lines[1500].split()
+    lines[1500] = " ".join(fields[:3] + ["0.8x"])
+    path.write_text("\n".join(lines) + "\n")
+    result = run_module("residue_step", path)
+    assert result.returncode != 0
+    assert "non-numeric field" in result.stderr
