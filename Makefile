@@ -34,15 +34,24 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/gates/*.s?? xschem/parts/*.
 # Residue stage layout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-layout: build/layout/resamp.gds build/layout/resamp.spice
+layout: build/layout/resamp.gds build/layout/resamp.spice build/layout/resamp.checked
 
 build/layout/resamp.gds: layout/resamp.tcl
 	@mkdir -p build/layout
 	@echo "layout resamp"
+	@rm -f $@ build/layout/resamp.devices
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/resamp.tcl resamp.gds \
 	  </dev/null >resamp.log 2>&1 || { cat resamp.log; exit 1; }
 	@grep '^resamp:' build/layout/resamp.log
-	@test -s $@
+	@test -s $@ && test -s build/layout/resamp.devices
+
+# Every drawn device must be an instance of the schematic with the same name,
+# model, W, L and fingers. LVS cannot see a split, because it merges parallel
+# devices and compares their total width.
+build/layout/resamp.checked: build/layout/resamp.gds build/layout/resamp.spice layout/check_devices.py
+	@rm -f $@
+	$(PYTHON) layout/check_devices.py build/layout/resamp.devices build/layout/resamp.spice resamp
+	@touch $@
 
 # The drawn stage's schematic, without the estimated wire loads (ideal
 # capacitors) that the extracted layout replaces

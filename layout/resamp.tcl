@@ -5,7 +5,9 @@
 # slot is left of the axis and a positive one right of it, counted outward,
 # so a device and its mirror share a slot number of opposite sign. Right-hand
 # devices are drawn mirrored. Pairs and tails that must match are split into
-# parallel halves; netgen merges them again.
+# parallel halves. Each row is an instance of the schematic with the same
+# name, W, L and fingers, and make layout refuses any other, because netgen
+# merges parallel devices and would pass a split of another size.
 #   name  model  W  L  fingers  row  slot  drain gate source body
 set devices {
     DN1    nfet_01v8_lvt  3     0.5   1 bottom   -3  VSS    VSS    VSS    VSS
@@ -832,8 +834,20 @@ foreach row {bottom top} {
     }
 }
 
-# Write the cell
+# Write the cell and the list of its devices, which make layout compares
+# with the schematic
 file mkdir [file dirname $out]
+set listing [open [file rootname $out].devices w]
+foreach {name model w l nf r slot d g s b} $devices {
+    puts $listing "$name $model $w $l $nf"
+}
+foreach {name w l r slot e1 e2} $resistors {
+    puts $listing "$name res_high_po $w $l 1"
+}
+foreach {name w l x y edge} $mims {
+    foreach side {P N} {puts $listing "$name$side cap_mim_m3_1 $w $l 1"}
+}
+close $listing
 gds write $out
 save [file rootname $out]
 puts "resamp: wrote $out"

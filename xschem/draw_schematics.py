@@ -10,6 +10,18 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 MOS_EXTRA = ("nf=1 mult=1 ad=\"'W*0.29'\" pd=\"'2*(W+0.29)'\" as=\"'W*0.29'\" "
              "ps=\"'2*(W+0.29)'\" nrd=\"'0.29/W'\" nrs=\"'0.29/W'\" sa=0 sb=0 sd=0")
 
+
+def finger_extra(fingers):
+    """Junctions of a device drawn as fingers between strips that alternate source, drain, source."""
+    if fingers == 1:
+        return MOS_EXTRA
+    drains = (fingers + 1) // 2
+    sources = fingers // 2 + 1
+    finger = f'W/{fingers}'
+    return (f"nf={fingers} mult=1 ad=\"'{drains}*{finger}*0.29'\" pd=\"'{drains}*2*({finger}+0.29)'\" "
+            f"as=\"'{sources}*{finger}*0.29'\" ps=\"'{sources}*2*({finger}+0.29)'\" "
+            f"nrd=\"'0.29/W'\" nrs=\"'0.29/W'\" sa=0 sb=0 sd=0")
+
 PINS = {
     'nfet': {'D': (20, -30), 'G': (-20, 0), 'S': (20, 30), 'B': (20, 0)},
     'pfet': {'S': (20, -30), 'G': (-20, 0), 'D': (20, 30), 'B': (20, 0)},
@@ -49,9 +61,9 @@ class Sheet:
         self.texts = []
 
     # Device table
-    def mos(self, name, model, width, length, drain, gate, source, bulk, note=''):
+    def mos(self, name, model, width, length, drain, gate, source, bulk, note='', fingers=1):
         kind = model[:4]
-        attrs = (f'name={name} W={width} L={length} {MOS_EXTRA} '
+        attrs = (f'name={name} W={width} L={length} {finger_extra(fingers)} '
                  f'model={model} spiceprefix=X')
         self.add(name, f'sky130_fd_pr/{model}.sym', kind, attrs,
                  {'D': drain, 'G': gate, 'S': source, 'B': bulk}, note)
@@ -214,18 +226,30 @@ def resamp():
     mos('MI7', 'pfet_01v8', 1, 0.15, 'AMPDB', 'AMPD', 'VDD', 'VDD', 'parks stages 2 and 3 after AMP falls')
     mos('MI8', 'nfet_01v8', 2, 0.3, 'AMPDB', 'AMPD', 'VSS', 'VSS', 'releases the complement gates; L=0.3 cuts its power-down leak')
     tail_note = 'lvt triode tail, half the pair width; its gate on O1 keeps headroom at ss'
-    mos('M1T1', 'pfet_01v8_lvt', 8, 0.35, 'TP', 'O1P', 'VDD', 'VDD', tail_note)
-    mos('M1T2', 'pfet_01v8_lvt', 8, 0.35, 'TP', 'O1N', 'VDD', 'VDD', tail_note)
-    mos('M1C', 'pfet_01v8_lvt', 4, 0.35, 'TP', 'CMX', 'VDD', 'VDD', 'lvt CMFB tail, half a triode tail to keep the CM loop below the DM loop')
+    mos('M1T1', 'pfet_01v8_lvt', 8, 0.35, 'TP', 'O1P', 'VDD', 'VDD', tail_note, fingers=2)
+    mos('M1T2', 'pfet_01v8_lvt', 8, 0.35, 'TP', 'O1N', 'VDD', 'VDD', tail_note, fingers=2)
+    cmfb_note = 'lvt CMFB tail, half a triode tail to keep the CM loop below the DM loop'
+    mos('M1Ca', 'pfet_01v8_lvt', 2, 0.35, 'TP', 'CMX', 'VDD', 'VDD', cmfb_note)
+    mos('M1Cb', 'pfet_01v8_lvt', 2, 0.35, 'TP', 'CMX', 'VDD', 'VDD')
     pair_note = 'lvt at its minimum L: gate at the trip point, on at ss and -40 C'
-    mos('M1PP', 'pfet_01v8_lvt', 16, 0.35, 'O1P', 'G1P', 'TP', 'TP', pair_note)
-    mos('M1PN', 'pfet_01v8_lvt', 16, 0.35, 'O1N', 'G1N', 'TP', 'TP', pair_note)
+    mos('M1PPa', 'pfet_01v8_lvt', 8, 0.35, 'O1P', 'G1P', 'TP', 'TP', pair_note, fingers=2)
+    mos('M1PPb', 'pfet_01v8_lvt', 8, 0.35, 'O1P', 'G1P', 'TP', 'TP', fingers=2)
+    mos('M1PNa', 'pfet_01v8_lvt', 8, 0.35, 'O1N', 'G1N', 'TP', 'TP', pair_note, fingers=2)
+    mos('M1PNb', 'pfet_01v8_lvt', 8, 0.35, 'O1N', 'G1N', 'TP', 'TP', fingers=2)
+    mos('DP1', 'pfet_01v8_lvt', 8, 0.35, 'TP', 'TP', 'TP', 'TP', fingers=2)
+    mos('DP2', 'pfet_01v8_lvt', 8, 0.35, 'TP', 'TP', 'TP', 'TP', fingers=2)
     nmos_note = 'L=0.5 lvt for gain, width puts the trip near mid-supply'
-    mos('M1NP', 'nfet_01v8_lvt', 6, 0.5, 'O1P', 'G1P', 'TN', 'VSS', nmos_note)
-    mos('M1NN', 'nfet_01v8_lvt', 6, 0.5, 'O1N', 'G1N', 'TN', 'VSS', nmos_note)
+    mos('M1NPa', 'nfet_01v8_lvt', 3, 0.5, 'O1P', 'G1P', 'TN', 'VSS', nmos_note)
+    mos('M1NPb', 'nfet_01v8_lvt', 3, 0.5, 'O1P', 'G1P', 'TN', 'VSS')
+    mos('M1NNa', 'nfet_01v8_lvt', 3, 0.5, 'O1N', 'G1N', 'TN', 'VSS', nmos_note)
+    mos('M1NNb', 'nfet_01v8_lvt', 3, 0.5, 'O1N', 'G1N', 'TN', 'VSS')
+    mos('DN1', 'nfet_01v8_lvt', 3, 0.5, 'VSS', 'VSS', 'VSS', 'VSS')
+    mos('DN2', 'nfet_01v8_lvt', 3, 0.5, 'VSS', 'VSS', 'VSS', 'VSS')
     foot_note = 'switch, under 20 mV drop; one on AMP and an equal one on AZ, so stage 1 starts with AMP and auto-zeroes at the same drop'
-    mos('M1SA', 'nfet_01v8', 12, 0.15, 'TN', 'AMP', 'VSS', 'VSS', foot_note)
-    mos('M1SZ', 'nfet_01v8', 12, 0.15, 'TN', 'AZ', 'VSS', 'VSS', foot_note)
+    mos('M1SAa', 'nfet_01v8', 6, 0.15, 'TN', 'AMP', 'VSS', 'VSS', foot_note)
+    mos('M1SAb', 'nfet_01v8', 6, 0.15, 'TN', 'AMP', 'VSS', 'VSS')
+    mos('M1SZa', 'nfet_01v8', 6, 0.15, 'TN', 'AZ', 'VSS', 'VSS', foot_note)
+    mos('M1SZb', 'nfet_01v8', 6, 0.15, 'TN', 'AZ', 'VSS', 'VSS')
     az_note = 'lvt: charges C_AZ in a few ns at ss; injection cancels between sides'
     mos('MZP', 'nfet_01v8_lvt', 4, 0.15, 'G1P', 'AZ', 'O1P', 'VSS', az_note)
     mos('MI3', 'pfet_01v8', 1, 0.15, 'AZB', 'AZ', 'VDD', 'VDD', 'minimum inverter, light gate load')
@@ -243,19 +267,21 @@ def resamp():
     tail2_note = 'half of the stage-1 tail, so the trip tracks stage 1'
     mos('M2T1', 'pfet_01v8_lvt', 3, 0.35, 'TP2', 'O1P', 'VDD', 'VDD', tail2_note)
     mos('M2T2', 'pfet_01v8_lvt', 3, 0.35, 'TP2', 'O1N', 'VDD', 'VDD', tail2_note)
-    mos('M2F', 'nfet_01v8', '6.0', 0.15, 'TN2', 'AMPD', 'VSS', 'VSS', 'switch, under 20 mV drop')
+    mos('M2Fa', 'nfet_01v8', 3, 0.15, 'TN2', 'AMPD', 'VSS', 'VSS', 'switch, under 20 mV drop')
+    mos('M2Fb', 'nfet_01v8', 3, 0.15, 'TN2', 'AMPD', 'VSS', 'VSS')
     for side in 'PN':
         mos(f'M2P{side}', 'pfet_01v8_lvt', 6, 0.35, f'A{side}', f'O1{side}', 'TP2', 'TP2', 'half of the stage-1 PMOS')
         if side == 'N':
             sheet.res('RBN', 0.35, 6, 'RN', 'AN', 'VSS', rb_note)
         else:
             sheet.res('RBP', 0.35, 6, 'RP', 'AP', 'VSS', rb_note)
+        sheet.res(f'RD{side}', 0.35, 6, 'VSS', 'VSS', 'VSS')
         mos(f'M2S{side}', 'nfet_01v8', 1, 0.15, f'B{side}', 'AMPD', f'R{side}', 'VSS', 'opens R_B while parked, part of R_B when on')
         mos(f'M2Q{side}', 'pfet_01v8', 2, 0.15, f'B{side}', 'AMPDB', f'R{side}', 'VDD', 'passes B above mid-supply')
         mos(f'M2N{side}', 'nfet_01v8_lvt', 2.25, 0.5, f'B{side}', f'O1{side}', 'TN2', 'VSS', 'half of the stage-1 NMOS')
         mos(f'M2K{side}', 'pfet_01v8', 1, 0.15, f'A{side}', 'AMPD', 'VDD', 'VDD', 'parks the stage-3 PMOS off, minimum')
         mos(f'M2L{side}', 'nfet_01v8', 1, 0.15, f'B{side}', 'AMPDB', 'VSS', 'VSS', 'parks the stage-3 NMOS off, minimum')
-        mos(f'M3P{side}', 'pfet_01v8_lvt', 8, 0.5, f'VOUT{side}', f'A{side}', f'TP3{side}', 'VDD', 'lvt, L=0.5, same type as stage 2 so the dead zone tracks it')
+        mos(f'M3P{side}', 'pfet_01v8_lvt', 8, 0.5, f'VOUT{side}', f'A{side}', f'TP3{side}', 'VDD', 'lvt, L=0.5, same type as stage 2 so the dead zone tracks it', fingers=2)
         mos(f'M3N{side}', 'nfet_01v8_lvt', 2.5, 1, f'VOUT{side}', f'B{side}', f'TN3{side}', 'VSS', 'lvt, L=1: output resistance; same type as stage 2 so the dead zone tracks it')
         mos(f'MHN{side}', 'nfet_01v8_lvt', 4, 0.15, f'VOUT{side}', 'AMPDB', 'VCM', 'VSS', 'resets the output and Cf in 25 ns at ss')
         mos(f'MHP{side}', 'pfet_01v8', 4, 0.15, f'VOUT{side}', 'AMPD', 'VCM', 'VDD', 'resets the output and Cf in 25 ns at ss')
@@ -284,6 +310,13 @@ def resamp():
         half(sheet, side, y)
 
     enable_logic(sheet, 2700)
+
+    # Second halves of the split devices, and the dummies, as the layout draws them
+    sheet.text('second halves and dummies of the drawn stage, joined by their labels', 0, 3300, 0.4)
+    split = ['M1PPb', 'M1PNb', 'M1NPb', 'M1NNb', 'M1Cb', 'M1SAb', 'M1SZb', 'M2Fb',
+             'DP1', 'DP2', 'DN1', 'DN2', 'RDP', 'RDN']
+    for index, name in enumerate(split):
+        sheet.place(name, 120 + 400 * (index % 7), 3500 + 300 * (index // 7))
 
     # Estimated wire loads
     loads = [f'CW{i}{s}' for s in 'PN' for i in range(1, 7)] + [f'CW{i}' for i in range(7, 14)]
@@ -328,17 +361,17 @@ def half(sheet, side, y0):
 
     # Stage 1
     at('M1T1' if s == 'P' else 'M1T2', 1400, -240)
-    at(f'M1P{s}', 1400, -80)
-    at(f'M1N{s}', 1400, 80)
+    at(f'M1P{s}a', 1400, -80)
+    at(f'M1N{s}a', 1400, 80)
     w(f'G1{s}', P(1380, -80), P(1380, 0), P(1380, 80))
     w('TP', P(1420, -210), P(1420, -160), P(1420, -110))
     w(f'O1{s}', P(1420, -50), P(1420, 0), P(1420, 50))
     w(f'O1{s}', P(1420, 0), P(2580, 0))
     if s == 'P':
-        at('M1C', 1760, -240)
+        at('M1Ca', 1760, -240)
         w('TP', P(1780, -210), P(1780, -160), P(1420, -160))
-        at('M1SA', 1400, 240)
-        at('M1SZ', 1760, 240)
+        at('M1SAa', 1400, 240)
+        at('M1SZa', 1760, 240)
         w('TN', P(1420, 110), P(1420, 210))
         w('TN', P(1420, 160), P(1780, 160), P(1780, 210))
     at(f'MUO{s}', 2200, -160, note_at=(110, -40))
@@ -367,7 +400,7 @@ def half(sheet, side, y0):
     w(f'B{s}', P(2980, 260), P(3320, 260), P(3320, 80), P(3440, 80))
     at(f'M2L{s}', 2960, 360)
     if s == 'P':
-        at('M2F', 2600, 520)
+        at('M2Fa', 2600, 520)
         w('TN2', P(2620, 390), P(2620, 490))
 
     # Stage 3 with its current limiters

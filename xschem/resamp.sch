@@ -32,40 +32,51 @@ falls} 2210 2595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2780 0 0 {name=MI8 W=2 L=0.3 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {releases the complement gates;
 L=0.3 cuts its power-down leak} 2210 2755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -240 0 0 {name=M1T1 W=8 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -240 0 0 {name=M1T1 W=8 L=0.35 nf=2 mult=1 ad="'1*W/2*0.29'" pd="'1*2*(W/2+0.29)'" as="'2*W/2*0.29'" ps="'2*2*(W/2+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt triode tail, half the pair
 width; its gate on O1 keeps
 headroom at ss} 1510 -265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1260 0 0 {name=M1T2 W=8 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1260 0 0 {name=M1T2 W=8 L=0.35 nf=2 mult=1 ad="'1*W/2*0.29'" pd="'1*2*(W/2+0.29)'" as="'2*W/2*0.29'" ps="'2*2*(W/2+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt triode tail, half the pair
 width; its gate on O1 keeps
 headroom at ss} 1510 1235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 -240 0 0 {name=M1C W=4 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 -240 0 0 {name=M1Ca W=2 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt CMFB tail, half a triode tail
 to keep the CM loop below the DM
 loop} 1870 -265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -80 0 0 {name=M1PP W=16 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1720 3500 0 0 {name=M1Cb W=2 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -80 0 0 {name=M1PPa W=8 L=0.35 nf=2 mult=1 ad="'1*W/2*0.29'" pd="'1*2*(W/2+0.29)'" as="'2*W/2*0.29'" ps="'2*2*(W/2+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt at its minimum L: gate at the
 trip point, on at ss and -40 C} 1510 -105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1420 0 0 {name=M1PN W=16 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 3500 0 0 {name=M1PPb W=8 L=0.35 nf=2 mult=1 ad="'1*W/2*0.29'" pd="'1*2*(W/2+0.29)'" as="'2*W/2*0.29'" ps="'2*2*(W/2+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1420 0 0 {name=M1PNa W=8 L=0.35 nf=2 mult=1 ad="'1*W/2*0.29'" pd="'1*2*(W/2+0.29)'" as="'2*W/2*0.29'" ps="'2*2*(W/2+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt at its minimum L: gate at the
 trip point, on at ss and -40 C} 1510 1395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 80 0 0 {name=M1NP W=6 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 3500 0 0 {name=M1PNb W=8 L=0.35 nf=2 mult=1 ad="'1*W/2*0.29'" pd="'1*2*(W/2+0.29)'" as="'2*W/2*0.29'" ps="'2*2*(W/2+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 3800 0 0 {name=DP1 W=8 L=0.35 nf=2 mult=1 ad="'1*W/2*0.29'" pd="'1*2*(W/2+0.29)'" as="'2*W/2*0.29'" ps="'2*2*(W/2+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 3800 0 0 {name=DP2 W=8 L=0.35 nf=2 mult=1 ad="'1*W/2*0.29'" pd="'1*2*(W/2+0.29)'" as="'2*W/2*0.29'" ps="'2*2*(W/2+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 80 0 0 {name=M1NPa W=3 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {L=0.5 lvt for gain, width puts the
 trip near mid-supply} 1510 55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1580 0 0 {name=M1NN W=6 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 3500 0 0 {name=M1NPb W=3 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1580 0 0 {name=M1NNa W=3 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {L=0.5 lvt for gain, width puts the
 trip near mid-supply} 1510 1555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 240 0 0 {name=M1SA W=12 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 3500 0 0 {name=M1NNb W=3 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 3800 0 0 {name=DN1 W=3 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 3800 0 0 {name=DN2 W=3 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 240 0 0 {name=M1SAa W=6 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {switch, under 20 mV drop; one on
 AMP and an equal one on AZ, so
 stage 1 starts with AMP and auto-
 zeroes at the same drop} 1510 215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 240 0 0 {name=M1SZ W=12 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 3500 0 0 {name=M1SAb W=6 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 240 0 0 {name=M1SZa W=6 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {switch, under 20 mV drop; one on
 AMP and an equal one on AZ, so
 stage 1 starts with AMP and auto-
 zeroes at the same drop} 1870 215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 3500 0 0 {name=M1SZb W=6 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -440 3 0 {name=MZP W=4 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {lvt: charges C_AZ in a few ns at
 ss; injection cancels between
@@ -105,13 +116,15 @@ trip tracks stage 1} 2710 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1260 0 0 {name=M2T2 W=3 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {half of the stage-1 tail, so the
 trip tracks stage 1} 2710 1235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 520 0 0 {name=M2F W=6.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 520 0 0 {name=M2Fa W=3 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {switch, under 20 mV drop} 2710 495 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 3800 0 0 {name=M2Fb W=3 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -80 0 0 {name=M2PP W=6 L=0.35 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {half of the stage-1 PMOS} 2710 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2620 40 0 0 {name=RBP W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 T {R_B with the switch below it: dead
 zone of stage 3} 2740 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2120 3800 0 0 {name=RDP W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 180 2 1 {name=M2SP W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {opens R_B while parked, part of
 R_B when on} 2710 155 0 0 0.2 0.2 {}
@@ -125,7 +138,7 @@ minimum} 3070 -185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2960 360 0 0 {name=M2LP W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {parks the stage-3 NMOS off,
 minimum} 3070 335 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3460 -80 0 0 {name=M3PP W=8 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3460 -80 0 0 {name=M3PP W=8 L=0.5 nf=2 mult=1 ad="'1*W/2*0.29'" pd="'1*2*(W/2+0.29)'" as="'2*W/2*0.29'" ps="'2*2*(W/2+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt, L=0.5, same type as stage 2
 so the dead zone tracks it} 3570 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3460 80 0 0 {name=M3NP W=2.5 L=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -164,6 +177,7 @@ T {half of the stage-1 PMOS} 2710 1395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2620 1540 0 0 {name=RBN W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 T {R_B with the switch below it: dead
 zone of stage 3} 2740 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2520 3800 0 0 {name=RDN W=0.35 L=6 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 1680 2 1 {name=M2SN W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {opens R_B while parked, part of
 R_B when on} 2710 1655 0 0 0.2 0.2 {}
@@ -177,7 +191,7 @@ minimum} 3070 1315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2960 1860 0 0 {name=M2LN W=1 L=0.15 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {parks the stage-3 NMOS off,
 minimum} 3070 1835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3460 1420 0 0 {name=M3PN W=8 L=0.5 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3460 1420 0 0 {name=M3PN W=8 L=0.5 nf=2 mult=1 ad="'1*W/2*0.29'" pd="'1*2*(W/2+0.29)'" as="'2*W/2*0.29'" ps="'2*2*(W/2+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt, L=0.5, same type as stage 2
 so the dead zone tracks it} 3570 1395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3460 1580 0 0 {name=M3NN W=2.5 L=1 nf=1 mult=1 ad="'W*0.29'" pd="'2*(W+0.29)'" as="'W*0.29'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -389,46 +403,100 @@ C {lab_pin.sym} 2120 2590 0 1 {name=l156 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 2620 0 1 {name=l157 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 2810 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 2780 0 1 {name=l159 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3040 2610 0 1 {name=l160 sig_type=std_logic lab=O1P}
-C {lab_pin.sym} 3240 2610 0 1 {name=l161 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 3440 2610 0 1 {name=l162 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 3640 2610 0 1 {name=l163 sig_type=std_logic lab=VOUTP}
-C {lab_pin.sym} 3840 2610 0 1 {name=l164 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 4040 2610 0 1 {name=l165 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 4240 2610 0 1 {name=l166 sig_type=std_logic lab=O1N}
-C {lab_pin.sym} 4440 2610 0 1 {name=l167 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 4640 2610 0 1 {name=l168 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 4840 2610 0 1 {name=l169 sig_type=std_logic lab=VOUTN}
-C {lab_pin.sym} 3040 2770 0 1 {name=l170 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 3240 2770 0 1 {name=l171 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 3440 2770 0 1 {name=l172 sig_type=std_logic lab=CMX}
-C {lab_pin.sym} 3640 2770 0 1 {name=l173 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 3840 2770 0 1 {name=l174 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 4040 2770 0 1 {name=l175 sig_type=std_logic lab=TP3P}
-C {lab_pin.sym} 4240 2770 0 1 {name=l176 sig_type=std_logic lab=TN3P}
-C {lab_pin.sym} 4440 2770 0 1 {name=l177 sig_type=std_logic lab=TP3N}
-C {lab_pin.sym} 4640 2770 0 1 {name=l178 sig_type=std_logic lab=TN3N}
-C {lab_pin.sym} 450 0 0 1 {name=l179 sig_type=std_logic lab=G1P}
-C {lab_pin.sym} 1430 -460 0 1 {name=l180 sig_type=std_logic lab=O1P}
-C {lab_pin.sym} 1420 -210 0 1 {name=l181 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 1420 110 0 1 {name=l182 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 2220 -290 0 1 {name=l183 sig_type=std_logic lab=PARKP}
-C {lab_pin.sym} 2620 -210 0 1 {name=l184 sig_type=std_logic lab=TP2}
-C {lab_pin.sym} 2620 -50 0 1 {name=l185 sig_type=std_logic lab=AP}
-C {lab_pin.sym} 2620 70 0 1 {name=l186 sig_type=std_logic lab=RP}
-C {lab_pin.sym} 2620 210 0 1 {name=l187 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 2620 390 0 1 {name=l188 sig_type=std_logic lab=TN2}
-C {lab_pin.sym} 4400 100 0 1 {name=l189 sig_type=std_logic lab=CMX}
-C {lab_pin.sym} 450 1500 0 1 {name=l190 sig_type=std_logic lab=G1N}
-C {lab_pin.sym} 1430 1040 0 1 {name=l191 sig_type=std_logic lab=O1N}
-C {lab_pin.sym} 1420 1290 0 1 {name=l192 sig_type=std_logic lab=TP}
-C {lab_pin.sym} 2220 1210 0 1 {name=l193 sig_type=std_logic lab=PARKN}
-C {lab_pin.sym} 2620 1290 0 1 {name=l194 sig_type=std_logic lab=TP2}
-C {lab_pin.sym} 2620 1450 0 1 {name=l195 sig_type=std_logic lab=AN}
-C {lab_pin.sym} 2620 1570 0 1 {name=l196 sig_type=std_logic lab=RN}
-C {lab_pin.sym} 2620 1710 0 1 {name=l197 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 1480 2620 0 1 {name=l198 sig_type=std_logic lab=AMPB}
-C {lab_pin.sym} 2080 2620 0 1 {name=l199 sig_type=std_logic lab=AMPD}
+C {lab_pin.sym} 140 3530 0 1 {name=l160 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 100 3500 0 0 {name=l161 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 140 3470 0 1 {name=l162 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 140 3500 0 1 {name=l163 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 540 3530 0 1 {name=l164 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} 500 3500 0 0 {name=l165 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 540 3470 0 1 {name=l166 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 540 3500 0 1 {name=l167 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 940 3470 0 1 {name=l168 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 900 3500 0 0 {name=l169 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 940 3530 0 1 {name=l170 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 940 3500 0 1 {name=l171 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1340 3470 0 1 {name=l172 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} 1300 3500 0 0 {name=l173 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 1340 3530 0 1 {name=l174 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 1340 3500 0 1 {name=l175 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1740 3530 0 1 {name=l176 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 1700 3500 0 0 {name=l177 sig_type=std_logic lab=CMX}
+C {lab_pin.sym} 1740 3470 0 1 {name=l178 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1740 3500 0 1 {name=l179 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2140 3470 0 1 {name=l180 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 2100 3500 0 0 {name=l181 sig_type=std_logic lab=AMP}
+C {lab_pin.sym} 2140 3530 0 1 {name=l182 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2140 3500 0 1 {name=l183 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2540 3470 0 1 {name=l184 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 2500 3500 0 0 {name=l185 sig_type=std_logic lab=AZ}
+C {lab_pin.sym} 2540 3530 0 1 {name=l186 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2540 3500 0 1 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 140 3770 0 1 {name=l188 sig_type=std_logic lab=TN2}
+C {lab_pin.sym} 100 3800 0 0 {name=l189 sig_type=std_logic lab=AMPD}
+C {lab_pin.sym} 140 3830 0 1 {name=l190 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 140 3800 0 1 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 3830 0 1 {name=l192 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 500 3800 0 0 {name=l193 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 540 3770 0 1 {name=l194 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 540 3800 0 1 {name=l195 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 940 3830 0 1 {name=l196 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 900 3800 0 0 {name=l197 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 940 3770 0 1 {name=l198 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 940 3800 0 1 {name=l199 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 1340 3770 0 1 {name=l200 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1300 3800 0 0 {name=l201 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1340 3830 0 1 {name=l202 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1340 3800 0 1 {name=l203 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1740 3770 0 1 {name=l204 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 3800 0 0 {name=l205 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1740 3830 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1740 3800 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 3830 0 1 {name=l208 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 3770 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 3800 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2520 3830 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2520 3770 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2500 3800 0 0 {name=l213 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3040 2610 0 1 {name=l214 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 3240 2610 0 1 {name=l215 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 3440 2610 0 1 {name=l216 sig_type=std_logic lab=BP}
+C {lab_pin.sym} 3640 2610 0 1 {name=l217 sig_type=std_logic lab=VOUTP}
+C {lab_pin.sym} 3840 2610 0 1 {name=l218 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 4040 2610 0 1 {name=l219 sig_type=std_logic lab=TOPP}
+C {lab_pin.sym} 4240 2610 0 1 {name=l220 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} 4440 2610 0 1 {name=l221 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 4640 2610 0 1 {name=l222 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 4840 2610 0 1 {name=l223 sig_type=std_logic lab=VOUTN}
+C {lab_pin.sym} 3040 2770 0 1 {name=l224 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 3240 2770 0 1 {name=l225 sig_type=std_logic lab=TOPN}
+C {lab_pin.sym} 3440 2770 0 1 {name=l226 sig_type=std_logic lab=CMX}
+C {lab_pin.sym} 3640 2770 0 1 {name=l227 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 3840 2770 0 1 {name=l228 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 4040 2770 0 1 {name=l229 sig_type=std_logic lab=TP3P}
+C {lab_pin.sym} 4240 2770 0 1 {name=l230 sig_type=std_logic lab=TN3P}
+C {lab_pin.sym} 4440 2770 0 1 {name=l231 sig_type=std_logic lab=TP3N}
+C {lab_pin.sym} 4640 2770 0 1 {name=l232 sig_type=std_logic lab=TN3N}
+C {lab_pin.sym} 450 0 0 1 {name=l233 sig_type=std_logic lab=G1P}
+C {lab_pin.sym} 1430 -460 0 1 {name=l234 sig_type=std_logic lab=O1P}
+C {lab_pin.sym} 1420 -210 0 1 {name=l235 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 1420 110 0 1 {name=l236 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 2220 -290 0 1 {name=l237 sig_type=std_logic lab=PARKP}
+C {lab_pin.sym} 2620 -210 0 1 {name=l238 sig_type=std_logic lab=TP2}
+C {lab_pin.sym} 2620 -50 0 1 {name=l239 sig_type=std_logic lab=AP}
+C {lab_pin.sym} 2620 70 0 1 {name=l240 sig_type=std_logic lab=RP}
+C {lab_pin.sym} 2620 210 0 1 {name=l241 sig_type=std_logic lab=BP}
+C {lab_pin.sym} 2620 390 0 1 {name=l242 sig_type=std_logic lab=TN2}
+C {lab_pin.sym} 4400 100 0 1 {name=l243 sig_type=std_logic lab=CMX}
+C {lab_pin.sym} 450 1500 0 1 {name=l244 sig_type=std_logic lab=G1N}
+C {lab_pin.sym} 1430 1040 0 1 {name=l245 sig_type=std_logic lab=O1N}
+C {lab_pin.sym} 1420 1290 0 1 {name=l246 sig_type=std_logic lab=TP}
+C {lab_pin.sym} 2220 1210 0 1 {name=l247 sig_type=std_logic lab=PARKN}
+C {lab_pin.sym} 2620 1290 0 1 {name=l248 sig_type=std_logic lab=TP2}
+C {lab_pin.sym} 2620 1450 0 1 {name=l249 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 2620 1570 0 1 {name=l250 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 2620 1710 0 1 {name=l251 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 1480 2620 0 1 {name=l252 sig_type=std_logic lab=AMPB}
+C {lab_pin.sym} 2080 2620 0 1 {name=l253 sig_type=std_logic lab=AMPD}
 N 0 0 140 0 {}
 N 140 0 260 0 {}
 N 260 0 390 0 {}
@@ -629,6 +697,7 @@ per side, so the cap follows the
 common mode only} 3900 -240 0 0 0.2 0.2 {}
 T {N half} 0 740 0 0 0.6 0.6 {}
 T {control gates} 0 2300 0 0 0.6 0.6 {}
+T {second halves and dummies of the drawn stage, joined by their labels} 0 3300 0 0 0.4 0.4 {}
 T {estimated wire loads (removed from the drawn stage)} 3000 2500 0 0 0.4 0.4 {}
 T {Ring amplifier of the residue stage} 0 -1000 0 0 0.8 0.8 {}
 T {Written by xschem/draw_schematics.py. Change the drawing there and rerun it.} 0 -920 0 0 0.35 0.35 {}
