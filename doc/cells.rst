@@ -81,8 +81,10 @@ left to right, real wires along the signal path, and the supply labels at the
 top and bottom of each stack. The text beside a device gives the reason for
 its size. The ring amplifier is drawn as two halves, P above N, with the
 devices that both halves share (the CMFB tail, the tail switches and the CMFB
-switches) in the P half. Its enable logic and its estimated wire loads are
-drawn below.
+switches) in the P half. Its control gates and its estimated wire loads are
+drawn below. Below them are the second halves of the devices that the layout
+draws as two halves, and the layout's dummies, joined to the rest by their
+labels, so that every drawn device is an instance of the schematic.
 
 .. image:: resamp_schematic.png
 
@@ -294,6 +296,61 @@ trip point and no stage headers.
 
 At ss stages 1 and 2 now keep a third of their tt current instead of a
 twelfth, and the output slews 2.4 times faster.
+
+Ring amplifier start
+--------------------
+
+Stage 1 starts with AMP itself. Its foot is two equal switches, M1SA on AMP
+and M1SZ on AZ, so it runs at the same foot drop during auto-zero and
+amplification, and the PMOS that park O1 at VDD are a series pair on AMP and
+AZ (MUO and MUZ), so the park lets go at the same edge. Stages 2 and 3 (the
+stage-2 foot, the parks of A and B, the R_B pass gate and the output resets)
+follow AMPD and AMPDB, which are AMP after two and three inverters, so O1 has
+left VDD before stage 2 conducts. When stage 2 started first, O1 still sat at
+VDD, stage 2 pulled A and B of both halves to 0 V, and both third-stage PMOS
+turned fully on, so the output common mode rose by 0.25 V at ss and -40 C and
+rang for about 13 ns.
+
+residue_step prints the output common mode's peak between the rise of AMP and
+the end of amplification (``cm_peak_v``) and its value at the end
+(``cm_end_v``) beside ``settle_ns``. The table gives them on the extracted
+stage, from ``signoff sim signoff/resamp.toml residue_step`` at each corner at
+the temperature named. "Before" is commit 7984c0e, where stage 1 waited for a
+NOR and an inverter on AMP and AZ, and "after" is commit c92f71f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_ns before, after
+     - cm_peak_v before, after (V)
+     - cm_end_v before, after (V)
+   * - ss, -40 C
+     - 42.01, 43.59
+     - 1.058, 0.825
+     - 0.835, 0.794
+   * - tt, 27 C
+     - 20.56, 18.20
+     - 1.186, 0.906
+     - 0.917, 0.875
+   * - ff, 85 C
+     - 15.16, 13.27
+     - 1.363, 1.082
+     - 1.115, 1.067
+
+The common-mode kick is gone at every corner, and at ss and -40 C the common
+mode now stays within 25 mV of VCM. The ss and -40 C row still misses 30 ns,
+and by 1.6 ns more than before: the output now slews sooner and overshoots by
+124 mV, and the differential ring of about 10 ns decays with a time constant
+of about 12 ns (lobes of +124, -80, +52 and -19 mV), against lobes of 20 to
+25 mV before. The early common-mode rise had slowed the slew, so it hid part
+of the poorly damped differential loop that the loop gain below describes.
+
+The schematic netlist that LVS compares (without the estimated wire loads),
+with every device split as it is drawn, settles in 40.86 ns at ss and -40 C
+(``signoff sim`` with ``--schematic`` on commit 8938e9c, which made the
+schematic's instances equal to the drawn devices), against 43.59 ns for the
+extraction of the same commit.
 
 Ring amplifier loop gain
 ------------------------

@@ -361,13 +361,16 @@ column names.
        with a period of about 13 ns. With a zero residue that ring alone keeps
        the output outside 0.8 mV until 42.4 ns.
      - serious
-     - open: the stage-2 tail M2F and the pass gates M2SP and M2SN still take
-       AMP directly in the schematic and the device table, while the stage-1
-       tail M1S takes EN through the NOR of MO1 to MO4 and the inverter MO5 and
-       MO6. Stages 2 and 3 are to be released only once stage 1 is on, with no
-       slow chain in between. Listed as review_v2.
-     - none yet. residue_step prints settle_ns alone and not the output common
-       mode after AMP.
+     - fixed in commit c92f71f: stage 1 has equal foot switches on AMP and
+       AZ and its O1 park is a series pair on AMP and AZ, so it starts with
+       AMP, and stages 2 and 3 follow AMP through two and three inverters
+       (AMPD, AMPDB). The common-mode peak on the extracted stage fell from
+       1.058 to 0.825 V at ss and -40 C, 1.186 to 0.906 V at tt and 27 C and
+       1.363 to 1.082 V at ff and 85 C. settle_ns at ss and -40 C went from
+       42.01 to 43.59 ns, because the sooner slew overshoots into the poorly
+       damped ring of V1.
+     - residue_step prints cm_peak_v and cm_end_v beside settle_ns (the
+       Ring amplifier start section of the Cells document).
    * - V3
      - The layout script draws M1PP and M1PN as four 4 um fingers against one
        16 um finger in the schematic, and M1T, M3P, M1N, M1C, M1S and M2F as
@@ -376,15 +379,14 @@ column names.
        um too. The schematic split the same way settles in 42.3 ns at ss and
        -40 C against 32.5 ns.
      - serious
-     - open: the device table in layout/resamp.tcl still has M1PPa and M1PPb at
-       W = 8 um with two fingers each, against M1PP at W = 16 um and nf = 1 in
-       xschem/resamp.sch. The Residue stage layout document, section Building
-       and checking, still allows a device to be drawn as two halves. Every
-       drawn device is to be an instance of the schematic with the same finger
-       width and count. Listed as review_v3.
-     - none yet. LVS merges parallel devices, and the planted layout fault
-       narrow_input_half changes a total width, so neither can show a split
-       that keeps the total.
+     - fixed in commit 8938e9c: the schematic holds every drawn device,
+       dummies included, under the layout table's name with its W, L and
+       fingers. The schematic without wire loads gives 40.86 ns at ss and
+       -40 C against 43.59 ns extracted.
+     - make layout compares every device that the layout script draws with
+       the schematic's instance of the same name, model, W, L and fingers,
+       and the planted fault uneven_input_halves (3.5 + 2.5 um, which LVS
+       passes) must fail it. narrow_input_half still covers LVS.
    * - V4
      - layout/resamp.tcl is 838 lines for one cell, and about 400 of them are
        general machinery. It holds a slot placer, automatic well grouping, a
@@ -465,8 +467,10 @@ column names.
        a gain within 1 % of 16, are still to be found. The gain error is listed
        as residue_gain_error in signoff/pending and the output common mode as
        review_v8.
-     - none yet. No row holds the residue gain, and residue_step does not print
-       the output common mode.
+     - residue_step prints the output common mode at the end of
+       amplification (cm_end_v): 1.067 V at ff and 85 C on the extracted
+       stage of commit c92f71f, against 1.115 V before. No row holds the
+       residue gain.
    * - M1
      - The characterisation takes res_tau from the last exits of the 10 % and 1
        % bands, and the 1 % band of 7.8 mV is about the size of the stage's

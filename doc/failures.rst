@@ -377,6 +377,35 @@ named are scratch runs of one cell at one corner unless a bench is named.
        stage as drawn. The dead zone that damps the ring at ss and -40 C is
        too large at the other corners, because it scales with the stage-2
        current.
+   * - resamp
+     - Stages 2 and 3 started on AMP while stage 1 waited for EN, the NOR of
+       AMP and AZ through an inverter (3.5 ns at ss and -40 C on the extracted
+       stage). O1 sat at VDD meanwhile, stage 2 pulled A and B to 0 V, and the
+       output common mode rose to 1.058 V at ss and -40 C, 1.186 V at tt and
+       27 C and 1.363 V at ff and 85 C (residue_step, extracted stage, commit
+       7984c0e).
+     - Stage 1 has equal foot switches on AMP and on AZ, O1 is parked by a
+       series PMOS pair on AMP and AZ, and stages 2 and 3 follow AMP through
+       two and three inverters (commit c92f71f). The common-mode peak is now
+       0.825, 0.906 and 1.082 V and settle_ns 43.59, 18.20 and 13.27 ns at
+       the same three points (42.01, 20.56 and 15.16 ns before). At ss and
+       -40 C the row got worse, because the output now slews sooner and
+       overshoots by 124 mV, and the differential ring decays with about
+       12 ns. The change is kept for the common mode, and the damping at cold
+       stays open.
+   * - resamp layout
+     - The layout table drew M1PP and M1PN as two devices of two 4 um fingers
+       each where the schematic had one 16 um finger, and M1T, M3P, M1N, M1C,
+       the stage-1 foot and M2F as pairs. LVS merges parallel devices and
+       compares their total width, so it passed, and it passes a pair drawn
+       as 3.5 + 2.5 um where the schematic has 3 + 3 um too (``signoff
+       extract`` on a copy with that change). The schematic did not simulate
+       what was drawn.
+     - The schematic holds every drawn device under the table's name with
+       its W, L and fingers, dummies included, and ``make layout`` compares
+       the two by ``layout/check_devices.py`` (commit 8938e9c). The schematic
+       netlist without wire loads now settles in 40.86 ns at ss and -40 C
+       (``--schematic``), 2.7 ns from the extraction's 43.59 ns.
    * - residue_start bench
      - With its maximum step raised from 0.05 to 0.1 ns to save CPU,
        residue_start at ss and -40 C read 14.2 ns on the extracted stage,

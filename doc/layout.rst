@@ -54,7 +54,7 @@ Matching
    * - first-stage NMOS and PMOS pairs
      - each device is split into two parallel halves, placed A B B A about
        the axis with a dummy of the same size at each end
-   * - tails and shared heads (M1S, M1H, M1C, M2H, M2F)
+   * - tails and stage switches (M1SA, M1SZ, M1C, M2F)
      - split into two halves, one on each side of the axis
    * - every other P and N pair
      - the same distance from the axis, mirrored
@@ -66,6 +66,9 @@ Matching
 
 Dummy transistors and resistors have every terminal on their own supply or
 body net, and dummy MIM units have both plates on VSS, so LVS drops them. The
+dummy transistors and resistors are instances of the schematic all the same
+(DN1, DN2, DP1, DP2, RDP and RDN), so that the schematic holds every drawn
+device. The
 VOUT straps cross over to the output devices in metal 4, which keeps them away
 from the TOP straps, because any coupling between TOP and VOUT adds to Cf.
 
@@ -87,7 +90,17 @@ Building and checking
 ``make layout`` writes ``build/layout/resamp.gds`` and
 ``build/layout/resamp.spice``. The latter is the schematic netlist without its
 estimated wire loads, because the extracted layout carries the real ones, and
-it is the netlist that LVS compares the layout with. ``make layout-png``
+it is the netlist that LVS compares the layout with. The layout script also
+lists every device of its tables in ``build/layout/resamp.devices``, and
+``make layout`` then runs ``layout/check_devices.py``, which compares each
+listed device with the schematic's instance of the same name and fails on a
+device drawn but not in the schematic, one in the schematic but not drawn, or
+one of another model, W, L or finger count. This is a build check and not an
+LVS. It is needed because LVS merges parallel devices and compares their total
+width, so it passes two halves drawn as 3.5 and 2.5 um where the schematic
+has 3 and 3 um. Two planted faults in ``signoff/resamp.toml`` cover both checks: a
+narrower half (``narrow_input_half``) must fail LVS, and unequal halves of the
+right total (``uneven_input_halves``) must fail ``make layout``. ``make layout-png``
 redraws ``doc/resamp_layout.png`` with the klayout Python module.
 
 The drawn stage is signed off by ``signoff run signoff/resamp.toml``: DRC with
@@ -98,11 +111,14 @@ the schematic; a ``[[cell]]`` entry for ``resamp`` with this layout, the
 schematic above and ``parasitics = "c"`` makes them simulate the extraction.
 
 When the schematic changes, you edit the device table. Each row gives the
-device's model, W, L and fingers as in the schematic, its row, its slot and its
-drain, gate, source and body nets. Slots count outward from the axis, negative
-on side P, so a device and its mirror have slots of opposite sign. A device
-that the schematic has once may be drawn as two halves with the same nets,
-because netgen merges parallel devices. A finger must be at least 0.42 um wide
+device's name, model, W, L and fingers as in the schematic, its row, its slot
+and its drain, gate, source and body nets. Slots count outward from the axis,
+negative on side P, so a device and its mirror have slots of opposite sign.
+Two rows may share a slot, and they are then placed outward in table order. A
+device that is to be drawn as two halves is two instances in the schematic as
+well (M1PPa and M1PPb, for example), because the kit bins its models by the
+width of one finger and the schematic must simulate what is drawn. W is the
+device's total width, split over its fingers. A finger must be at least 0.42 um wide
 for the low-threshold NMOS and a ``pfet_01v8_lvt`` at least 0.35 um long, or
 ngspice finds no model for the extracted device.
 
