@@ -406,6 +406,30 @@ named are scratch runs of one cell at one corner unless a bench is named.
        the two by ``layout/check_devices.py`` (commit 8938e9c). The schematic
        netlist without wire loads now settles in 40.86 ns at ss and -40 C
        (``--schematic``), 2.7 ns from the extraction's 43.59 ns.
+   * - resamp
+     - A damping trial aimed at phase margin at the dead zone's edge at ss
+       and -40 C: a res_high_po (W = 0.35 um) from AP to AN and another from
+       BP to BN, added without parasitics to the extraction of commit
+       8938e9c. They load the A and B poles, which lie below the crossover
+       at cold. The residue_loopgain deck at ss and -40 C gave, for no
+       resistor and for L = 100, 68 and 48 um (about 117, 80 and 56 kOhm
+       there): phase margin at the edge -1.0, 26.9, 38.2 and 59.9 degrees at
+       113, 95, 89 and 75 MHz, and at the settled point 19.6, 55.9, 69.1 and
+       82.0 degrees, with the A pole at 53, 123, 158 and 199 MHz and T at
+       1 MHz 38.8, 34.6, 33.0 and 31.1 dB (edge). residue_step at ss and
+       -40 C went from 43.59 to 33.37 ns with 100 um (lobes of +51, -44 and
+       -8 mV, the edge ring's envelope 7.5 ns in place of growing) and to
+       37.57 ns with 68 um, where the output no longer overshoots but parks
+       40 to 48 mV short from 13 to 19 ns and creeps in. At ff and 85 C the
+       same resistors slowed the linear tail, whose time constant went from
+       about 1.5 to 3.3 ns: 13.27 ns became 18.49 ns (100 um) and 20.59 ns
+       (68 um), and the step fell from 766.8 to 762.9 and 761.2 mV.
+     - Not kept. It improves ss and -40 C but slows ff and 85 C and lowers
+       the gain there, and it does not reach 30 ns at cold. A fixed
+       resistance lowers the stage-2 gain at every corner, while the phase
+       margin is only short at cold. These were scratch copies of the
+       residue_step and residue_loopgain run folders with the two resistors
+       added to the extracted netlist.
    * - residue_start bench
      - With its maximum step raised from 0.05 to 0.1 ns to save CPU,
        residue_start at ss and -40 C read 14.2 ns on the extracted stage,
