@@ -306,7 +306,10 @@ amplification, and the PMOS that park O1 at VDD are a series pair on AMP and
 AZ (MUO and MUZ), so the park lets go at the same edge. Stages 2 and 3 (the
 stage-2 foot, the parks of A and B, the R_B pass gate and the output resets)
 follow AMPD and AMPDB, which are AMP after two and three inverters, so O1 has
-left VDD before stage 2 conducts. When stage 2 started first, O1 still sat at
+left VDD before stage 2 conducts. At ss and -40 C on the extracted stage AMPD
+rises 1.21 ns and AMPDB falls 1.65 ns after AMP, when O1P and O1N have come
+down from VDD to about 1.05 and 0.85 V (a copy of the residue_step run of commit c92f71f with
+the inner nodes saved). When stage 2 started first, O1 still sat at
 VDD, stage 2 pulled A and B of both halves to 0 V, and both third-stage PMOS
 turned fully on, so the output common mode rose by 0.25 V at ss and -40 C and
 rang for about 13 ns.
@@ -338,8 +341,12 @@ NOR and an inverter on AMP and AZ, and "after" is commit c92f71f.
      - 1.363, 1.082
      - 1.115, 1.067
 
-The common-mode kick is gone at every corner, and at ss and -40 C the common
-mode now stays within 25 mV of VCM. The ss and -40 C row still misses 30 ns,
+At the other points the stage of commit c92f71f gives 42.01 ns at ss and
+27 C, 27.51 ns at ss and 85 C, 29.38 ns at tt and -40 C, 15.76 ns at tt and
+85 C, 14.49 ns at ff and -40 C and 12.78 ns at ff and 27 C (the same runs on
+the extracted stage), with the common-mode peak between 0.84 and 1.00 V. The common-mode kick is
+gone at every corner, and at ss and -40 C the common mode now stays within
+25 mV of VCM. The ss and -40 C row still misses 30 ns,
 and by 1.6 ns more than before: the output now slews sooner and overshoots by
 124 mV, and the differential ring of about 10 ns decays with a time constant
 of about 12 ns (lobes of +124, -80, +52 and -19 mV), against lobes of 20 to
