@@ -300,19 +300,19 @@ twelfth, and the output slews 2.4 times faster.
 Ring amplifier start
 --------------------
 
-Stage 1 starts with AMP itself. Its foot is two equal switches, M1SA on AMP
-and M1SZ on AZ, so it runs at the same foot drop during auto-zero and
-amplification, and the PMOS that park O1 at VDD are a series pair on AMP and
-AZ (MUO and MUZ), so the park lets go at the same edge. Stages 2 and 3 (the
-stage-2 foot, the parks of A and B, the R_B pass gate and the output resets)
-follow AMPD and AMPDB, which are AMP after two and three inverters, so O1 has
-left VDD before stage 2 conducts. At ss and -40 C on the extracted stage AMPD
-rises 1.21 ns and AMPDB falls 1.65 ns after AMP, when O1P and O1N have come
-down from VDD to about 1.05 and 0.85 V (a copy of the residue_step run of commit c92f71f with
-the inner nodes saved). When stage 2 started first, O1 still sat at
-VDD, stage 2 pulled A and B of both halves to 0 V, and both third-stage PMOS
-turned fully on, so the output common mode rose by 0.25 V at ss and -40 C and
-rang for about 13 ns.
+Stage 1 starts with AMP itself. Its foot is a pair of switches on AMP (M1SAa
+and M1SAb) beside an equal pair on AZ (M1SZa and M1SZb), so it runs at the
+same foot drop during auto-zero and amplification, and the PMOS that park O1
+at VDD are a series pair on AMP and AZ (MUO and MUZ), so the park lets go at
+the same edge. Stages 2 and 3 (the stage-2 foot, the parks of A and B, the
+R_B pass gate and the output resets) follow AMPD and AMPDB, which are AMP
+after two and three inverters, so O1 has left VDD before stage 2 conducts. At
+ss and -40 C on the extracted stage AMPD rises 1.21 ns and AMPDB falls
+1.65 ns after AMP, when O1P and O1N have come down from VDD to about 1.05 and
+0.85 V (a copy of the residue_step run of commit c92f71f with the inner nodes
+saved). When stage 2 started first, O1 still sat at VDD, stage 2 pulled A and
+B of both halves to 0 V, and both third-stage PMOS turned fully on, so the
+output common mode rose by 0.25 V at ss and -40 C and rang for about 13 ns.
 
 residue_step prints the output common mode's peak between the rise of AMP and
 the end of amplification (``cm_peak_v``) and its value at the end
