@@ -353,6 +353,11 @@ of about 12 ns (lobes of +124, -80, +52 and -19 mV), against lobes of 20 to
 25 mV before. The early common-mode rise had slowed the slew, so it hid part
 of the poorly damped differential loop that the loop gain below describes.
 
+The change costs no power: on commit c92f71f the power bench gives
+0.820 mW at tt and the power-down bench 0.894 uA at ff (``signoff sim
+signoff/jurvo.toml``), residue_start 7.73 and 2.52 ns and residue_loop 0.032
+and 0.066 mV at ss and -40 C and at ff and 85 C, and vcm_step 0.35 mV at ss.
+
 The schematic netlist that LVS compares (without the estimated wire loads),
 with every device split as it is drawn, settles in 40.86 ns at ss and -40 C
 (``signoff sim`` with ``--schematic`` on commit 8938e9c, which made the
