@@ -377,6 +377,59 @@ named are scratch runs of one cell at one corner unless a bench is named.
        stage as drawn. The dead zone that damps the ring at ss and -40 C is
        too large at the other corners, because it scales with the stage-2
        current.
+   * - resamp
+     - Stages 2 and 3 started on AMP while stage 1 waited for EN, the NOR of
+       AMP and AZ through an inverter (3.5 ns at ss and -40 C on the extracted
+       stage). O1 sat at VDD meanwhile, stage 2 pulled A and B to 0 V, and the
+       output common mode rose to 1.058 V at ss and -40 C, 1.186 V at tt and
+       27 C and 1.363 V at ff and 85 C (residue_step, extracted stage, commit
+       7984c0e).
+     - Stage 1 has equal foot switches on AMP and on AZ, O1 is parked by a
+       series PMOS pair on AMP and AZ, and stages 2 and 3 follow AMP through
+       two and three inverters (commit c92f71f). The common-mode peak is now
+       0.825, 0.906 and 1.082 V and settle_ns 43.59, 18.20 and 13.27 ns at
+       the same three points (42.01, 20.56 and 15.16 ns before). At ss and
+       -40 C the row got worse, because the output now slews sooner and
+       overshoots by 124 mV, and the differential ring decays with about
+       12 ns. The change is kept for the common mode, and the damping at cold
+       stays open.
+   * - resamp layout
+     - The layout table drew M1PP and M1PN as two devices of two 4 um fingers
+       each where the schematic had one 16 um finger, and M1T, M3P, M1N, M1C,
+       the stage-1 foot and M2F as pairs. LVS merges parallel devices and
+       compares their total width, so it passed, and it passes a pair drawn
+       as 3.5 + 2.5 um where the schematic has 3 + 3 um too (``signoff
+       extract`` on a copy with that change). The schematic did not simulate
+       what was drawn.
+     - The schematic holds every drawn device under the table's name with
+       its W, L and fingers, dummies included, and ``make layout`` compares
+       the two by ``layout/check_devices.py`` (commit 8938e9c). The schematic
+       netlist without wire loads now settles in 40.86 ns at ss and -40 C
+       (``--schematic``), 2.7 ns from the extraction's 43.59 ns.
+   * - resamp
+     - A damping trial aimed at phase margin at the dead zone's edge at ss
+       and -40 C: a res_high_po (W = 0.35 um) from AP to AN and another from
+       BP to BN, added without parasitics to the extraction of commit
+       8938e9c. They load the A and B poles, which lie below the crossover
+       at cold. The residue_loopgain deck at ss and -40 C gave, for no
+       resistor and for L = 100, 68 and 48 um (about 117, 80 and 56 kOhm
+       there): phase margin at the edge -1.0, 26.9, 38.2 and 59.9 degrees at
+       113, 95, 89 and 75 MHz, and at the settled point 19.6, 55.9, 69.1 and
+       82.0 degrees, with the A pole at 53, 123, 158 and 199 MHz and T at
+       1 MHz 38.8, 34.6, 33.0 and 31.1 dB (edge). residue_step at ss and
+       -40 C went from 43.59 to 33.37 ns with 100 um (lobes of +51, -44 and
+       -8 mV, the edge ring's envelope 7.5 ns in place of growing) and to
+       37.57 ns with 68 um, where the output no longer overshoots but parks
+       40 to 48 mV short from 13 to 19 ns and creeps in. At ff and 85 C the
+       same resistors slowed the linear tail, whose time constant went from
+       about 1.5 to 3.3 ns: 13.27 ns became 18.49 ns (100 um) and 20.59 ns
+       (68 um), and the step fell from 766.8 to 762.9 and 761.2 mV.
+     - Not kept. It improves ss and -40 C but slows ff and 85 C and lowers
+       the gain there, and it does not reach 30 ns at cold. A fixed
+       resistance lowers the stage-2 gain at every corner, while the phase
+       margin is only short at cold. These were scratch copies of the
+       residue_step and residue_loopgain run folders with the two resistors
+       added to the extracted netlist.
    * - residue_start bench
      - With its maximum step raised from 0.05 to 0.1 ns to save CPU,
        residue_start at ss and -40 C read 14.2 ns on the extracted stage,
