@@ -171,10 +171,10 @@ MODEL_RECORD ?= build/model/sine_10msps.txt
 plots:
 	$(PYTHON) doc/plots.py $(PLOT_RUNS)/jurvo/spec $(PLOT_RUNS)/resamp/spec $(MODEL_RECORD)
 
-# Model against transistors on the 16 levels at tt, ss and ff, outside CI
+# Model against transistors on the 16 levels at tt, ss and ff, as the sign-off runs it
 agreement: all packages
 	@status=0; for corner in tt ss ff; do \
-	  signoff sim benches/agreement.toml agreement --corner $$corner --out build/agreement/$$corner -j 1 || status=1; \
+	  signoff sim signoff/jurvo.toml agreement --corner $$corner --out build/agreement/$$corner -j 1 || status=1; \
 	done; exit $$status
 
 # Crossed corners, outside CI: each block's shortest benches

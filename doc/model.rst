@@ -499,9 +499,9 @@ Agreement with the transistors
 devices, converts the 16 levels of ``tests/cases/dc16_levels.txt`` on the
 transistor converter (the dc16 deck, with the drawn residue stage extracted)
 and in the model with its noise off, and prints the largest difference as
-``max_error_lsb``. ``make agreement`` runs it at tt, ss and ff through
-``benches/agreement.toml``. It is not part of the sign-off yet, because its
-three converter runs would take the sign-off over its CPU budget.
+``max_error_lsb``. The sign-off runs it as the agreement bench of
+``signoff/jurvo.toml`` at tt, ss and ff, and ``make agreement`` runs the same
+bench alone through ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
