@@ -33,7 +33,8 @@ module jurvo_ctrl (
     logic [4:0] decided1;
     logic [4:0] next1;
     logic [4:0] ready1_bit;
-    logic       done1;
+    logic       go1_stop;
+    logic       go2_stop;
     logic [4:0] up2;
     logic [4:0] dn2;
     logic [4:0] decided2;
@@ -121,7 +122,6 @@ module jurvo_ctrl (
     // clock gate, so Q1 reaches its D pin without an enable multiplexer.
     assign decided1 = UP1 | DN1;
     assign next1    = ~decided1 & {1'b1, decided1[4:1]};
-    assign done1    = decided1[0];
 
     for (genvar k = 0; k < 5; k++) begin : stage1_bit
         jurvo_clock_gate gate (.clock(READY1), .enable(next1[k]), .gated(ready1_bit[k]));
@@ -136,8 +136,27 @@ module jurvo_ctrl (
             end
     end
 
-    assign GO1    = ~clear1 & ~done1;
-    assign AMPREQ = done1;
+    // Request amplification at the last stage-1 decision
+    // The register takes READY1 itself, not bit 0's gated clock, so AMPREQ
+    // rises one clock to Q after READY1. Bit 1 is decided one READY1 earlier.
+    always_ff @(posedge READY1 or posedge clear1)
+        if (clear1)
+            AMPREQ <= 1'b0;
+        else if (decided1[1])
+            AMPREQ <= 1'b1;
+
+    // Start and stop the stage-1 search
+    // GO1 is a register so that it rises one clock to Q after the CLKI rise
+    // that starts the search, and AMPREQ stops it through the reset. A search
+    // still running at the next CLKI rise is stopped there, which leaves the
+    // code unchanged because d1_held takes UP1 at that same rise.
+    assign go1_stop = reset | AMPREQ;
+
+    always_ff @(posedge CLKI or posedge go1_stop)
+        if (go1_stop)
+            GO1 <= 1'b0;
+        else
+            GO1 <= SP;
 
     // Stage-2 search
     assign decided2 = up2 | dn2;
@@ -171,7 +190,17 @@ module jurvo_ctrl (
     // Return cdac2 to VCM after the sixth decision
     assign UP2 = up2 & {5{~done2}};
     assign DN2 = dn2 & {5{~done2}};
-    assign GO2 = ~clear2 & ~done2;
+
+    // Start and stop the stage-2 search
+    // As GO1, from the CLKI fall that releases clear2. A search still running
+    // at the next CLKI fall is stopped there, where code takes its result.
+    assign go2_stop = reset | done2;
+
+    always_ff @(negedge CLKI or posedge go2_stop)
+        if (go2_stop)
+            GO2 <= 1'b0;
+        else
+            GO2 <= SP & armed1;
 
     // Hold D1 while stage 2 converts
     // D1 is taken at the CLKI rise inside the conversion, well after the

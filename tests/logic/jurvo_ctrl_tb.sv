@@ -140,6 +140,7 @@ module jurvo_ctrl_tb #(
     real time_sample = -1.0;
     real time_stage2 = -1.0;
     real time_rise = -1.0;
+    real time_fall = -1.0;
 
     // Take a sample at each sampling edge
     always @(posedge CLKI) begin
@@ -175,6 +176,7 @@ module jurvo_ctrl_tb #(
 
     // Hand the held residue to stage 2 at its sampling edge
     always @(negedge CLKI) begin
+        time_fall = $realtime;
         if (SP === 1'b1 && PD === 1'b0) begin
             time_stage2 = $realtime;
             vin2 = residue;
@@ -239,10 +241,21 @@ module jurvo_ctrl_tb #(
             check(time_stage2 == $realtime, "AMPREQ falls at the stage-2 sampling edge");
     end
 
+    // End each search at its last decision, or stop it where its result is taken
+    // A search whose readies stopped keeps its decisions until its clear.
+    always @(negedge GO1) begin
+        #0.001;
+        if (PD === 1'b0)
+            check(AMPREQ === 1'b1 || (time_rise == $realtime - 0.001 && SP === 1'b1),
+                  "GO1 falls with the fifth decision, or at the CLKI rise that takes D1");
+    end
+
     always @(negedge GO2) begin
         #0.001;
         if (PD === 1'b0)
-            check(UP2 == 5'b00000 && DN2 == 5'b00000, "UP2 and DN2 clear with the sixth decision");
+            check((UP2 == 5'b00000 && DN2 == 5'b00000)
+                  || (time_fall == $realtime - 0.001 && SP === 1'b0 && CLKI === 1'b0),
+                  "UP2 and DN2 clear with the sixth decision, or GO2 falls at the CLKI fall that takes the code");
     end
 
     // Stage 1 is clear during tracking
