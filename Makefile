@@ -105,6 +105,11 @@ build/rtl/jurvo_ctrl_tb_pd_high.vvp: rtl/jurvo_ctrl.sv rtl/jurvo_ctrl_cosim.sv t
 flow:
 	PDK_ROOT=$(PDK_ROOT) tclsh flow/run.tcl
 
+# The routed logic's delays and loads for the converter netlist, from the last make flow
+.PHONY: logic-netlist
+logic-netlist:
+	tclsh flow/logic_netlist.tcl build/flow/logic_timing.txt spice/jurvo_logic.spice
+
 # Logic bench on the real-number model, with ideal blocks
 logic-bench:
 	tclsh tests/logic/run_model_bench.tcl build/logic_bench

@@ -1,7 +1,8 @@
 * Converter bench fixture
 
 .include $ROOT/spice/jurvo.spice
-.model jurvo_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jurvo_ctrl.vvp"] delay={tlogic}
+* The logic's delays are the netlist's own, so d_cosim adds only 1 ps
+.model jurvo_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jurvo_ctrl.vvp"] delay=1p
 
 * supply and references, each reference through 25 ohm and 1 nH
 vdd vdd 0 {vdd}

@@ -20,10 +20,15 @@ figure cannot be read.
      - ORFS design configuration (``DESIGN_CONFIG``)
    * - ``flow/jurvo_ctrl.sdc``
      - clocks, analog port timing, crossings and derate
+   * - ``flow/post_floorplan.tcl``
+     - keeps the two ready buffers through placement
    * - ``flow/post_cts.tcl``
      - reads the SDC again on the built tree, then repairs setup and hold
    * - ``flow/run.tcl``
-     - runs the flow, counts the routing violations and times both corners
+     - runs the flow, counts the routing violations, times both corners and
+       the typical one, and checks the converter netlist's logic timing
+   * - ``flow/logic_netlist.tcl``
+     - writes ``spice/jurvo_logic.spice`` from the timing table
 
 Clocks
 ------
@@ -59,6 +64,44 @@ the stage-2 top plates. The copy was run outside the repository, on a copy of
 ``signoff sim <copy> dac_settle --corner ff --out <folder> -j 1`` and the same
 at ss. Each run holds two stage-1 searches (ten decisions) and one stage-2
 search (six decisions).
+
+Search registers
+----------------
+
+GO1, GO2 and AMPREQ are registers of their own, so that each rises one clock
+to Q after the edge that starts it, with no gate behind the register.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Rises
+     - Falls
+   * - GO1
+     - at the CLKI rise that starts the stage-1 search (clocked by CLKI, D is SP)
+     - through its reset when AMPREQ rises, or at the next CLKI rise
+   * - GO2
+     - at the CLKI fall that starts the stage-2 search (clocked by the CLKI
+       fall, D is SP and armed1)
+     - through its reset when done2 rises, or at the next CLKI fall
+   * - AMPREQ
+     - at the fifth READY1 rise (clocked by the READY1 pin, D is bit 1's
+       decided state)
+     - through its reset when clear1 asserts at the start of tracking
+
+A search whose readies stop is ended one CLKI period after it started. Before,
+GO1 stayed high until tracking began half a period later, and GO2 until its
+clear. The codes cannot differ, because d1_held takes UP1 at that same CLKI
+rise and code takes the stage-2 result at that same CLKI fall. A single
+register cannot follow the former timing, since its reset would be released
+by the very edge that must set it again.
+
+Each ready pin drives one ``clkbuf_8``, and READY1 also drives the AMPREQ
+register. The buffer drives the clock gates. The ready cells then see 4 to
+7 fF in place of 21 to 27 fF, which at ss slowed READY's rise by about
+0.6 ns in every decision (design review L1). Timing-driven placement removes
+every buffer that synthesis leaves, so ``flow/post_floorplan.tcl`` marks the
+two as dont-touch.
 
 Decision registers
 ------------------
@@ -107,6 +150,48 @@ from the READY rise at the pin.
      - 1.01 ns
      - UP2 and DN2 output delay
 
+The bounds below are counted from the CLKI edge at the pin. They come from a
+copy of the dc16 deck that saves the phases and the sartimers' inner HOLDD,
+run to 330 ns with nominal devices at ss and ff on commit d5ee49b, which
+still had the netlist's logic delay of 0.6 ns (ss) and 0.25 ns (ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+     - Use in the SDC
+   * - HOLDD rise in sartimer 1 after the CLKI rise, and in sartimer 2 after
+       the CLKI fall
+     - 2.54, 2.51 ns
+     - 1.41, 1.40 ns
+     - GO1 and GO2 rise, max delay 2.2 ns (slow) and 1.1 ns (fast)
+   * - CLKN rise in clkgen before the CLKI fall
+     - 0.095 ns
+     - 0.060 ns
+     - SP output delay 0.3 ns against the CLKI fall
+   * - READY1 rise to AMPREQ rise, and the shortest window (AMP rise to AMP
+       fall)
+     - 0.70 ns, 44.89 ns
+     - 0.32 ns, 57.55 ns
+     - AMPREQ rise, 0.95 ns (slow) and the next comparator clock (fast)
+
+The sartimer's first comparator clock waits for both EN (GO) and HOLDD, which
+is HOLD after two long-channel inverters. A GO that rises after HOLDD delays
+the whole search, so GO is bounded to HOLDD less 0.3 ns, in which its own
+edge completes. SP must be settled at clkgen's tracking gate, a NAND of SP and
+CLKN, before CLKN rises at the CLK fall.
+
+Every ps of AMPREQ comes off the amplification window, because AMP rises
+from AMPREQ through clkgen and falls at the CLK fall. A window of 45 ns at ss
+would need AMPREQ 0.59 ns after READY1 with the rest of the loop unchanged,
+which no register meets at the slow corner (clock to Q alone is about
+0.75 ns). The SDC therefore holds AMPREQ to 0.95 ns, a little above the
+routed 0.89 ns that the converter netlist simulates, so the logic cannot
+become slower than the window that dc16 reports. At ff the window has
+12.5 ns to spare and the next comparator clock bounds AMPREQ.
+
 Q's lead is the time from Q's last crossing of half the supply to READY's
 rise through it. It was taken again when the comparator's keeper was gated
 by CLKC (``cells.rst``), from a copy of the same deck at ff and ss with READY,
@@ -127,8 +212,8 @@ starts its settle delay when READY falls.
 Every input is driven as by an ``inv_2``, which is about the strength of the
 ready, comparator and clkgen output stages, and every output is loaded with
 5 fF (one decoder, sartimer or clkgen gate). CLKI-launched outputs (SP, GO1,
-GO2, DOUT, DVALID) must settle within the half CLK period in which they were
-launched.
+GO2, DOUT, DVALID) must also settle within the half CLK period in which they
+were launched.
 
 Crossings and exceptions
 ------------------------
@@ -154,7 +239,7 @@ Crossings and exceptions
        comparator clock, and the next amplification starts 13.9 ns later at ff
    * - GO1 and GO2 between CLKI and the ready clocks
      - false path
-     - each output only combines a CLKI state with a search state, so it is
+     - each output is set by one clock and reset from the other, so it is
        timed from each clock alone
    * - PD
      - false path
@@ -176,6 +261,11 @@ Corners and derate
    * - fast
      - ``sky130_fd_sc_hd__ff_n40C_1v95``
      - ff
+
+``run.tcl`` also times the routed design with
+``sky130_fd_sc_hd__tt_025C_1v80`` (``JURVO_TYPICAL_LIB``) for the converter's
+delays at tt. That session takes the tighter analog figure of the other two,
+and no row judges its slack.
 
 Each is the slower or faster of the kit's two files at that process and
 supply (a ``dfrtp_1`` gives 0.739 ns clock to Q at ss and -40 C against
@@ -205,6 +295,9 @@ Flow settings
    * - ``HOLD_SLACK_MARGIN``
      - 0.1 ns
      - hold is repaired with some margin
+   * - ``POST_FLOORPLAN_TCL``
+     - ``flow/post_floorplan.tcl``
+     - the ready buffers are dont-touch, or placement removes them
    * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
      - 1, ``flow/post_cts.tcl``
      - the SDC is read again on the built tree before repair; its path goes

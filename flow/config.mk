@@ -21,6 +21,9 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# Typical Liberty, read by flow/run.tcl alone for the converter's delays at tt
+export JURVO_TYPICAL_LIB = $(KIT_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 # Floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
@@ -35,6 +38,9 @@ export BUFFER_PORTS_ARGS = -inputs
 # registers at most, so the pins and the gates drive them directly. A tree of
 # its own on each gated net put four clkbuf_16 stages in front of UP and DN.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets CLKI
+
+# Ready buffers kept through placement
+export POST_FLOORPLAN_TCL = $(FLOW_DIR)/post_floorplan.tcl
 
 # Timing repair
 export HOLD_SLACK_MARGIN = 0.1

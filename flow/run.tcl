@@ -3,6 +3,8 @@
 
 # Outputs whose clock-to-output delay the converter netlist uses
 set analog_outputs {GO1 GO2 UP1[*] DN1[*] UP2[*] DN2[*] SP AMPREQ}
+set code_outputs {DOUT[*] DVALID}
+set logic_inputs {PD CLKI READY1 Q1 READY2 Q2}
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -30,7 +32,7 @@ proc clock_to_output {ports delay_type} {
         set paths [find_timing_paths -${edge}_from [get_clocks $clock] -to $ports \
             -path_delay $delay_type -group_path_count 1000 -endpoint_path_count 1]
         foreach path $paths {
-            set delay [expr {[sta::time_sta_ui [$path data_arrival_time]] - $offset}]
+            set delay [expr {[sta::time_sta_ui [[$path path] arrival]] - $offset}]
             set port [get_full_name [$path pin]]
             puts [format "clock to output: %-8s from %s %s, %s %.3f ns" $port $clock $edge $delay_type $delay]
             if {$extreme eq "" || ($delay_type eq "max" && $delay > $extreme)
@@ -45,9 +47,57 @@ proc clock_to_output {ports delay_type} {
     return $extreme
 }
 
+# Longest delay from any launching clock edge to each rise and fall of each output
+proc output_delays {ports} {
+    set delays [dict create]
+    foreach {clock edge offset} [launch_edges] {
+        foreach transition {rise fall} {
+            set paths [find_timing_paths -${edge}_from [get_clocks $clock] -${transition}_to $ports \
+                -path_delay max -group_path_count 1000 -endpoint_path_count 1]
+            foreach path $paths {
+                # A path under set_max_delay counts its data arrival from 0,
+                # so the delay is taken from the path's own arrival.
+                set delay [expr {[sta::time_sta_ui [[$path path] arrival]] - $offset}]
+                set port [get_full_name [$path pin]]
+                if {![dict exists $delays $port $transition]
+                        || $delay > [dict get $delays $port $transition]} {
+                    dict set delays $port $transition $delay
+                }
+            }
+        }
+    }
+    foreach object $ports {
+        set port [get_full_name $object]
+        foreach transition {rise fall} {
+            if {![dict exists $delays $port $transition]} {
+                fail "no timed path reaches a $transition of $port"
+            }
+            puts [format "jurvo delay %s %s %.4f" $port $transition [dict get $delays $port $transition]]
+        }
+    }
+}
+
+# Pin and wire capacitance on the net of each input port, in fF
+# report_net prints pF, the Liberty's unit.
+proc input_loads {ports} {
+    foreach object $ports {
+        set port [get_full_name $object]
+        sta::redirect_string_begin
+        report_net -digits 5 $port
+        set report [sta::redirect_string_end]
+        if {![regexp -line {^\s*Total capacitance:\s*([0-9.]+)(?:-([0-9.]+))?} $report -> low high]} {
+            fail "no capacitance for $port:\n$report"
+        }
+        if {$high eq ""} {
+            set high $low
+        }
+        puts [format "jurvo load %s %.4f" $port [expr {1e3 * $high}]]
+    }
+}
+
 # Time the routed logic at one corner
 proc time_corner {} {
-    global env analog_outputs
+    global env analog_outputs code_outputs logic_inputs
     set corner $env(JURVO_CORNER)
 
     # Load the routed design and this corner's Liberty
@@ -61,8 +111,12 @@ proc time_corner {} {
     write_spef $env(JURVO_SPEF)
 
     # Read the constraints for this corner with the tree built, then the parasitics
+    # The typical corner has no analog figures of its own, so its session
+    # takes the tighter figure of the other two, as the flow's session does.
     set ::clock_tree_built 1
-    set ::jurvo_corner $corner
+    if {$corner ne "typical"} {
+        set ::jurvo_corner $corner
+    }
     read_sdc $env(JURVO_SDC)
     read_spef $env(JURVO_SPEF)
 
@@ -81,6 +135,10 @@ proc time_corner {} {
     set ports [get_ports $analog_outputs]
     figure clock_to_output_max_ns [clock_to_output $ports max]
     figure clock_to_output_min_ns [clock_to_output $ports min]
+
+    # Delays and loads for the converter netlist
+    output_delays [get_ports [concat $analog_outputs $code_outputs]]
+    input_loads [get_ports $logic_inputs]
 }
 
 if {[info commands read_db] ne ""} {
@@ -114,6 +172,7 @@ proc collect {log} {
     foreach {- name value} [regexp -all -inline -line {^jurvo (\w+) = (\S+)$} $text] {
         dict set figures $name $value
     }
+    dict set figures timing [regexp -all -inline -line {^jurvo (?:delay|load) .*$} $text]
     foreach name {setup_slack_ns hold_slack_ns clock_to_output_max_ns clock_to_output_min_ns} {
         if {![dict exists $figures $name]} {
             fail "$name missing from $log"
@@ -174,7 +233,7 @@ if {[lindex $counts end] != $violations} {
 puts "flow: $violations violations after detailed routing"
 
 # Take each corner's Liberty and the extraction rules from the configuration
-if {[catch {exec {*}$make_args -s print-SLOW_LIB_FILES print-FAST_LIB_FILES print-RCX_RULES} printed]} {
+if {[catch {exec {*}$make_args -s print-SLOW_LIB_FILES print-FAST_LIB_FILES print-JURVO_TYPICAL_LIB print-RCX_RULES} printed]} {
     fail "the configuration cannot be read: $printed"
 }
 set settings [dict create]
@@ -183,15 +242,18 @@ foreach line [split $printed "\n"] {
         dict set settings $name $value
     }
 }
-foreach name {SLOW_LIB_FILES FAST_LIB_FILES RCX_RULES} {
+foreach name {SLOW_LIB_FILES FAST_LIB_FILES JURVO_TYPICAL_LIB RCX_RULES} {
     if {![dict exists $settings $name] || ![file exists [dict get $settings $name]]} {
         fail "the configuration gives no single file for $name"
     }
 }
 
 # Time the routed design at each corner
+# The typical corner gives the converter's delays at tt alone, and no row
+# judges its slack.
+dict set settings TYPICAL_LIB_FILES [dict get $settings JURVO_TYPICAL_LIB]
 set figures [dict create]
-foreach corner {slow fast} {
+foreach corner {slow fast typical} {
     set lib [dict get $settings [string toupper $corner]_LIB_FILES]
     puts "flow: timing at $corner ([file tail $lib])"
     set env(JURVO_CORNER) $corner
@@ -206,16 +268,51 @@ foreach corner {slow fast} {
     dict set figures $corner [collect $log]
 }
 
+# Write the delay and load table and the converter's netlist of them
+set table [file join $work logic_timing.txt]
+set channel [open $table w]
+dict for {corner values} $figures {
+    foreach line [dict get $values timing] {
+        puts $channel "$corner [string range $line 6 end]"
+    }
+}
+close $channel
+set netlist [file join $work jurvo_logic.spice]
+run [file join $work logic_netlist.log] tclsh [file join $root flow logic_netlist.tcl] $table $netlist
+
+# Compare it with the converter's copy
+# Every converter bench simulates the committed copy, so a copy that the
+# routed design no longer gives fails the flow.
+set committed [file join $root spice jurvo_logic.spice]
+set texts {}
+foreach path [list $netlist $committed] {
+    if {![file exists $path]} {
+        fail "missing $path"
+    }
+    set channel [open $path]
+    lappend texts [read $channel]
+    close $channel
+}
+set netlist_current [expr {[lindex $texts 0] eq [lindex $texts 1]}]
+if {$netlist_current} {
+    puts "flow: spice/jurvo_logic.spice holds the routed design's timing"
+} else {
+    puts "flow: spice/jurvo_logic.spice differs from the routed design's timing in $netlist; make logic-netlist copies it"
+}
+
 set setup [expr {min([dict get $figures slow setup_slack_ns], [dict get $figures fast setup_slack_ns])}]
 set hold [expr {min([dict get $figures slow hold_slack_ns], [dict get $figures fast hold_slack_ns])}]
 puts [format "setup_slack_ns = %.3f" $setup]
 puts [format "hold_slack_ns = %.3f" $hold]
 puts "route_violations = $violations"
-dict for {corner values} $figures {
-    puts [format "setup_slack_%s_ns = %.3f" $corner [dict get $values setup_slack_ns]]
-    puts [format "hold_slack_%s_ns = %.3f" $corner [dict get $values hold_slack_ns]]
+foreach corner {slow fast} {
+    puts [format "setup_slack_%s_ns = %.3f" $corner [dict get $figures $corner setup_slack_ns]]
+    puts [format "hold_slack_%s_ns = %.3f" $corner [dict get $figures $corner hold_slack_ns]]
 }
 puts [format "clock_to_output_slow_ns = %.3f" [dict get $figures slow clock_to_output_max_ns]]
 puts [format "clock_to_output_fast_ns = %.3f" [dict get $figures fast clock_to_output_min_ns]]
 puts [format "clock_to_output_slow_min_ns = %.3f" [dict get $figures slow clock_to_output_min_ns]]
 puts [format "clock_to_output_fast_max_ns = %.3f" [dict get $figures fast clock_to_output_max_ns]]
+if {!$netlist_current} {
+    fail "the converter netlist's logic timing is out of date"
+}

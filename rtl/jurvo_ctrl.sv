@@ -35,6 +35,8 @@ module jurvo_ctrl (
     logic [4:0] ready1_bit;
     logic       go1_stop;
     logic       go2_stop;
+    logic       ready1_buffered;
+    logic       ready2_buffered;
     logic [4:0] up2;
     logic [4:0] dn2;
     logic [4:0] decided2;
@@ -117,6 +119,14 @@ module jurvo_ctrl (
     assign clear1 = reset | ~armed1 | (SP & sp_delayed);
     assign clear2 = reset | ~armed2 | (SP & ~sp_delayed);
 
+    // Buffer the ready inputs
+    // Each ready pin drives one buffer (and the AMPREQ register), so the ready
+    // cell sees a few fF in place of every clock pin of its search and their
+    // wiring, about 21 fF, which slowed READY's rise at ss by about 0.6 ns a
+    // decision.
+    jurvo_clock_buffer ready1_buffer (.in(READY1), .out(ready1_buffered));
+    jurvo_clock_buffer ready2_buffer (.in(READY2), .out(ready2_buffered));
+
     // Stage-1 search
     // Each decision register is clocked only at its own READY1 rise, through a
     // clock gate, so Q1 reaches its D pin without an enable multiplexer.
@@ -124,7 +134,7 @@ module jurvo_ctrl (
     assign next1    = ~decided1 & {1'b1, decided1[4:1]};
 
     for (genvar k = 0; k < 5; k++) begin : stage1_bit
-        jurvo_clock_gate gate (.clock(READY1), .enable(next1[k]), .gated(ready1_bit[k]));
+        jurvo_clock_gate gate (.clock(ready1_buffered), .enable(next1[k]), .gated(ready1_bit[k]));
 
         always_ff @(posedge ready1_bit[k] or posedge clear1)
             if (clear1) begin
@@ -137,13 +147,14 @@ module jurvo_ctrl (
     end
 
     // Request amplification at the last stage-1 decision
-    // The register takes READY1 itself, not bit 0's gated clock, so AMPREQ
-    // rises one clock to Q after READY1. Bit 1 is decided one READY1 earlier.
+    // The register takes the READY1 pin itself, ahead of the ready buffer and
+    // bit 0's clock gate, so AMPREQ rises one clock to Q after READY1. Bit 1
+    // is decided one READY1 earlier and stays decided until the clear.
     always_ff @(posedge READY1 or posedge clear1)
         if (clear1)
             AMPREQ <= 1'b0;
-        else if (decided1[1])
-            AMPREQ <= 1'b1;
+        else
+            AMPREQ <= decided1[1];
 
     // Start and stop the stage-1 search
     // GO1 is a register so that it rises one clock to Q after the CLKI rise
@@ -163,7 +174,7 @@ module jurvo_ctrl (
     assign next2    = ~decided2 & {1'b1, decided2[4:1]};
 
     for (genvar k = 0; k < 5; k++) begin : stage2_bit
-        jurvo_clock_gate gate (.clock(READY2), .enable(next2[k]), .gated(ready2_bit[k]));
+        jurvo_clock_gate gate (.clock(ready2_buffered), .enable(next2[k]), .gated(ready2_bit[k]));
 
         always_ff @(posedge ready2_bit[k] or posedge clear2)
             if (clear2) begin
@@ -176,7 +187,7 @@ module jurvo_ctrl (
     end
 
     // Sixth decision
-    jurvo_clock_gate gate_last2 (.clock(READY2), .enable(decided2[0] & ~done2), .gated(ready2_last));
+    jurvo_clock_gate gate_last2 (.clock(ready2_buffered), .enable(decided2[0] & ~done2), .gated(ready2_last));
 
     always_ff @(posedge ready2_last or posedge clear2)
         if (clear2) begin
@@ -256,6 +267,21 @@ module jurvo_clock_gate (
             enable_held = enable;
 
     assign gated = clock & enable_held;
+`endif
+
+endmodule
+
+
+// Clock buffer
+module jurvo_clock_buffer (
+    input  logic in,
+    output logic out
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__clkbuf_8 buffer (.A(in), .X(out));
+`else
+    assign out = in;
 `endif
 
 endmodule
