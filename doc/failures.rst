@@ -549,3 +549,32 @@ named are scratch runs of one cell at one corner unless a bench is named.
      - Not kept. The datasheet's release rule gives a setup before a CLK
        rise and no hold after one, so the trial waits until that rule is
        settled (model_window in signoff/pending).
+   * - jurvo_ctrl
+     - With GO1 and GO2 as registers that a search's last decision resets,
+       the logic testbench (make logic-test) gave 4 failures of "UP2 and DN2
+       clear with the sixth decision" in its case of searches whose readies
+       stop, on commit d5ee49b before its check was changed. A stopped search
+       now ends one CLKI period after it started, where its result is taken,
+       instead of at its clear, and GO2 fell with partial decisions held.
+     - Kept, because no single register can rise at one CLKI edge and fall at
+       the other with its reset released by the edge that sets it. The check
+       now accepts GO2 falling at the CLKI fall that takes the code, and a new
+       check holds GO1's fall to AMPREQ or the CLKI rise that takes D1. The
+       codes of the stopped searches are checked as before.
+   * - jurvo_ctrl
+     - The ready buffer (then a clkbuf_4) was missing from the routed design
+       (make flow, scratch run on the working tree after commit d5ee49b), and
+       READY1 still carried 26.9 fF. Timing-driven global placement runs
+       remove_buffers, which takes out instantiated buffers as well.
+     - flow/post_floorplan.tcl marks both ready buffers dont-touch.
+   * - jurvo_ctrl
+     - With a clkbuf_4 on each ready pin driving the clock gates and AMPREQ,
+       the slow corner had -0.078 ns of setup slack on UP1[1] and DN1[1]
+       against the 1.55 ns DAC budget (buffer 0.322 ns into 27 fF), and
+       AMPREQ rose 1.24 ns after READY1 (make flow, scratch runs on the
+       working tree after commit d5ee49b).
+     - A clkbuf_8 drives the clock gates, and AMPREQ is clocked by the READY1
+       pin itself. Setup slack is 0.041 ns (slow) and 0.096 ns (fast), AMPREQ
+       rises 0.89 ns after READY1 at the slow corner, and READY1 carries
+       7.3 fF (make flow on commit 85d9394).
+

@@ -187,7 +187,7 @@ Every ps of AMPREQ comes off the amplification window, because AMP rises
 from AMPREQ through clkgen and falls at the CLK fall. A window of 45 ns at ss
 would need AMPREQ 0.59 ns after READY1 with the rest of the loop unchanged,
 which no register meets at the slow corner (clock to Q alone is about
-0.75 ns). The SDC therefore holds AMPREQ to 0.95 ns, a little above the
+0.8 ns). The SDC therefore holds AMPREQ to 0.95 ns, a little above the
 routed 0.89 ns that the converter netlist simulates, so the logic cannot
 become slower than the window that dc16 reports. At ff the window has
 12.5 ns to spare and the next comparator clock bounds AMPREQ.
@@ -325,13 +325,9 @@ GUI.
 Results
 -------
 
-The figures below were printed by the logic_flow bench in the run of
-``.ci/run`` on a clean clone of commit ca39bf4 (CI ca39bf4), with Q's lead
-at ff taken as 0.132 ns. The logic has the same function as in CI beccf43,
-because the change since (PD reaching the registers 1 ps late in simulation)
-lies in a block that synthesis leaves out apart from one more net name, but
-placement and routing came out differently and the slacks moved by up to
-0.03 ns.
+The figures below were printed by ``make flow`` on the working tree of commit
+85d9394 (the same sources), in a scratch run of its own. They are not yet
+from CI.
 
 .. list-table::
    :header-rows: 1
@@ -344,15 +340,15 @@ placement and routing came out differently and the slacks moved by up to
      - Status
    * - logic_setup_slack
      - at least 0 ns
-     - 0.119 ns
-     - 0.101 ns
-     - 0.101 ns
+     - 0.041 ns
+     - 0.096 ns
+     - 0.041 ns
      - met
    * - logic_hold_slack
      - at least 0 ns
-     - 0.500 ns
-     - 0.203 ns
-     - 0.203 ns
+     - 0.268 ns
+     - 0.146 ns
+     - 0.146 ns
      - met
    * - logic_route
      - 0
@@ -361,24 +357,16 @@ placement and routing came out differently and the slacks moved by up to
      - 0
      - met
 
-In the run of ``signoff sim signoff/jurvo.toml logic_flow`` on commit
-6f9ba12 (setup slack 0.133 ns slow and 0.090 ns fast, hold slack 0.476 and
-0.192 ns, with Q's lead at ff then taken as 0.135 ns), the tightest setup
-paths at the fast corner ran from Q2 and Q1 to the decision registers. Q2
-settled 0.135 ns before READY2, and passed two ``buf_6`` (0.15 ns) to
-``last2``, whose setup is 0.07 ns, while READY2 reached the register through
-its clock gate 0.18 ns after the pin. At the slow corner the tightest paths
-were UP1 and DN1 against their 1.55 ns budget, with 0.50 ns of clock latency
-and 0.92 ns from clock to Q. Before the clock gates, an
-enable multiplexer of up to 0.66 ns at ss stood between Q and each register,
-and setup slack was -0.047 ns (fast) and -0.008 ns (slow).
-The run took 245 s of CPU (232.6 s user, 12.8 s sys, GNU time around
-``signoff sim``).
+The tightest setup paths at the slow corner run from READY1 through its
+buffer (0.32 ns) and a clock gate (0.37 ns) to UP1[1] and DN1[1], against
+their 1.55 ns budget. In CI ca39bf4, before the ready buffers, the slacks
+were 0.119 ns (slow) and 0.101 ns (fast).
 
-The routed logic loads the analog cells as follows (pin and wire
-capacitance at the slow corner): Q1 6 to 7 fF (one input buffer), Q2 5 fF,
-READY1 21 fF (five clock gates), READY2 27 fF (six clock gates), CLKI 15 to
-16 fF, PD 3 fF.
+The routed logic loads the analog cells as follows (pin and wire capacitance
+at the slow corner, the ones that ``spice/jurvo_logic.spice`` puts on the
+nets): PD 2.6 fF, CLKI 15.9 fF (the root of its clock tree), READY1 7.3 fF
+(ready buffer and AMPREQ register), Q1 5.0 fF, READY2 4.5 fF and Q2 7.3 fF.
+Before the ready buffers READY1 carried 21 fF and READY2 27 fF.
 
 Clock to output
 ---------------
@@ -386,8 +374,10 @@ Clock to output
 ``run.tcl`` prints the longest delay at the slow corner
 (``clock_to_output_slow_ns``) and the shortest at the fast corner
 (``clock_to_output_fast_ns``) from the launching clock edge at the pin to the
-analog outputs, with the derate. The run on commit 6f9ba12 gave these delays
-by output group, in ns.
+analog outputs, with the derate. It also prints, for the converter netlist,
+the longest delay to each rise and each fall of every output at the slow,
+typical and fast corners. The run on the working tree of commit 85d9394 gave
+these, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -395,49 +385,101 @@ by output group, in ns.
    * - Output
      - From
      - slow
+     - typical
      - fast
-   * - UP1, DN1
-     - READY1 rise
-     - 1.19 to 1.42
-     - 0.38 to 0.45
-   * - UP2, DN2
-     - READY2 rise
-     - 1.53 to 1.78
-     - 0.48 to 0.56
-   * - AMPREQ
-     - READY1 rise
-     - 1.69 to 2.39
-     - 0.55 to 0.71
-   * - GO1
-     - READY1 rise
-     - 1.59 to 2.36
-     - 0.51 to 0.70
-   * - GO2
-     - READY2 rise
-     - 1.36 to 1.78
-     - 0.43 to 0.56
-   * - SP
+   * - GO1 rise
      - CLKI rise
-     - 2.02 to 2.40
-     - 0.68 to 0.79
-   * - GO1, GO2
-     - CLKI rise or fall
-     - 2.30 to 3.25
-     - 0.73 to 1.03
+     - 1.46
+     - 0.72
+     - 0.48
+   * - GO1 fall
+     - READY1 rise, through AMPREQ
+     - 1.54
+     - 0.76
+     - 0.50
+   * - GO2 rise
+     - CLKI fall
+     - 1.63
+     - 0.78
+     - 0.51
+   * - GO2 fall
+     - READY2 rise, through done2
+     - 1.49
+     - 0.71
+     - 0.47
+   * - AMPREQ rise
+     - READY1 rise
+     - 0.89
+     - 0.43
+     - 0.28
+   * - UP1, DN1 rise
+     - READY1 rise
+     - 1.42 to 1.46
+     - 0.71 to 0.73
+     - 0.46 to 0.48
+   * - UP2, DN2 rise
+     - READY2 rise
+     - 1.68 to 1.74
+     - 0.83 to 0.85
+     - 0.54 to 0.56
+   * - SP rise, fall
+     - CLKI rise
+     - 2.04, 2.09
+     - 1.01, 1.03
+     - 0.68, 0.68
+   * - DOUT, DVALID
+     - CLKI rise
+     - 1.48 to 1.60
+     - 0.73 to 0.79
+     - 0.49 to 0.53
 
-Its printed extremes were 3.248 ns (GO2 from the CLKI rise, slow) and 0.382 ns
-(UP1 from READY1, fast), CI beccf43 printed 3.228 and 0.378 ns, and
-CI ca39bf4 printed 3.194 and 0.384 ns.
+Before the search registers, GO1 rose 3.11 ns after CLKI at the slow corner
+and AMPREQ 2.39 ns after READY1 (design review L1).
+
+Delays in the converter netlist
+-------------------------------
+
+``spice/jurvo.spice`` passes every logic output through an XSPICE
+``d_buffer`` of its own, whose rise and fall delays are those of the routed
+logic at the corner, and puts the routed load of every logic input on its
+net as a capacitor. d_cosim itself adds 1 ps. The figures sit in
+``spice/jurvo_logic.spice`` as parameters chosen by the deck's ``vdd``
+(below 1.7 V the slow corner, above 1.9 V the fast corner, otherwise the
+typical one), so a crossed corner at 1.62 V takes the slow figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What it does
+   * - ``make flow``
+     - writes the table ``build/flow/logic_timing.txt`` and a netlist from
+       it, and fails when ``spice/jurvo_logic.spice`` differs from that
+       netlist
+   * - ``make logic-netlist``
+     - runs ``flow/logic_netlist.tcl`` on the table of the last
+       ``make flow`` into ``spice/jurvo_logic.spice``
+
+Each delay is the longest over the clock edges that launch it, with the
+5 % late derate, counted from the pin's edge with the SDC's ``inv_2`` drive
+(23 ps at READY1). The generator takes 51 ps off each, which the bridges add
+(10 ps in, half of the 80 ps output edge, and d_cosim's 1 ps), so that the
+pin-to-pin delay in the converter is the routed one. After a change of the
+RTL, the SDC or the flow, run ``make flow`` and then ``make logic-netlist``,
+and commit the netlist with the change.
 
 What is not done
 ----------------
 
-- The converter netlist still uses its Liberty estimate of the logic delay
-  (0.6, 0.35 and 0.25 ns for every output). The delays above, and the pin
-  loads, are not in the transistor runs yet, so the analog port timing was
-  measured with an unloaded Q and READY and the simulated logic delay.
-- The analog figures come from one deck at ss and ff, with three or four Q
-  changes for each stage. No crossed corner and no temperature other than the
-  corner's own was timed.
+- The real-number model still takes one logic delay from the supply (design
+  review N4). It needs the per-output delays and the input loads of
+  ``spice/jurvo_logic.spice`` at the corner.
+- The analog figures of the SDC come from single runs at ss and ff with
+  three or four Q changes for each stage, made while the converter took
+  0.6 or 0.25 ns for every logic output and no load on its inputs. They were
+  not measured again with the routed delays. No crossed corner and no
+  temperature other than the corner's own was timed.
+- At ss the amplification window needs AMPREQ within 0.59 ns of READY1,
+  which the logic does not meet (see Analog port timing).
 - Both corners use nominal R and C.
 - No GDS is written, and the layout is not checked by DRC or LVS.
