@@ -325,9 +325,9 @@ GUI.
 Results
 -------
 
-The figures below were printed by ``make flow`` on the working tree of commit
-85d9394 (the same sources), in a scratch run of its own. They are not yet
-from CI.
+The figures below were printed by ``make flow`` on commit 85d9394 (244 s of
+CPU, 233 s user and 11 s system), which also found ``spice/jurvo_logic.spice``
+equal to the routed design's timing. They are not yet from CI.
 
 .. list-table::
    :header-rows: 1
@@ -376,8 +376,7 @@ Clock to output
 (``clock_to_output_fast_ns``) from the launching clock edge at the pin to the
 analog outputs, with the derate. It also prints, for the converter netlist,
 the longest delay to each rise and each fall of every output at the slow,
-typical and fast corners. The run on the working tree of commit 85d9394 gave
-these, in ns.
+typical and fast corners. The run on commit 85d9394 gave these, in ns.
 
 .. list-table::
    :header-rows: 1
@@ -467,6 +466,54 @@ Each delay is the longest over the clock edges that launch it, with the
 pin-to-pin delay in the converter is the routed one. After a change of the
 RTL, the SDC or the flow, run ``make flow`` and then ``make logic-netlist``,
 and commit the netlist with the change.
+
+Amplification window at ss
+--------------------------
+
+The table compares the first conversion of the dc16 levels at ss with
+nominal devices in two copies of the dc16 deck that save the phases, run to
+330 ns (transistor). The first ran on commit d5ee49b, whose netlist still
+took 0.6 ns for every logic output and put no load on the logic's inputs.
+The second ran on commit 85d9394 with the routed delays and loads. Times are
+in ns from the CLKI rise that starts the search, which the routed 15.9 fF on
+CLKI delays by 0.11 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - 0.6 ns, no loads
+     - Routed
+   * - GO1 rise
+     - 0.666
+     - 1.460
+   * - HOLDD rise in sartimer 1
+     - 2.539
+     - 2.426
+   * - first CLKC1 rise
+     - 5.940
+     - 5.826
+   * - CLKC1 to READY1 rise, first and fifth decision
+     - 1.361, 1.597
+     - 1.496, 1.732
+   * - READY1 rise to the next CLKC1 rise
+     - 4.017
+     - 4.109
+   * - fifth READY1 rise
+     - 28.938
+     - 29.889
+   * - READY1 to AMPREQ
+     - 0.701
+     - 0.924
+   * - amplification window
+     - 44.888
+     - 43.601
+
+GO1 still rises before HOLDD, so the first comparator clock is unchanged.
+The 7.3 fF left on READY1 slows each decision by 0.135 ns and each cycle by
+0.09 ns more, about 1.0 ns over the search, and AMPREQ costs 0.22 ns more,
+so the window loses 1.29 ns. The design review put the cost of the 21 fF
+that READY1 carried before the ready buffer at about 2.5 ns (finding L1).
 
 What is not done
 ----------------
