@@ -1,8 +1,8 @@
 * Converter bench fixture
 
 .include $ROOT/spice/jurvo.spice
-* The logic's delays are the netlist's own, so d_cosim adds only 1 ps
-.model jurvo_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jurvo_ctrl.vvp"] delay=1p
+* d_cosim takes the shortest routed delay, and the netlist's buffers the rest
+.model jurvo_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jurvo_ctrl.vvp"] delay={tlogic_cosim}
 
 * supply and references, each reference through 25 ohm and 1 nH
 vdd vdd 0 {vdd}

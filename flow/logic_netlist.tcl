@@ -15,9 +15,15 @@ lassign $argv table_path netlist_path
 set corners {ss slow tt typical ff fast}
 
 # The bridges add 10 ps on the way in and half of an 80 ps edge on the way
-# out, and d_cosim 1 ps, so each delay is shortened by 51 ps to keep the
-# pin-to-pin delay of the routed logic.
-set bridge_delay 0.051
+# out, so each delay is shortened by 50 ps to keep the pin-to-pin delay of the
+# routed logic.
+set bridge_delay 0.050
+
+# Leave the shortest delay of each corner to d_cosim, less 1 ps
+# d_cosim cannot go back in time. An output that it schedules 1 ps after an
+# input lands inside the analog step, ngspice rejects that step and retries it
+# from an earlier time, and the Icarus shim stops with a time reversal.
+set cosim_margin 0.001
 
 # Outputs in the order of the netlist's logic section
 set outputs {SP AMPREQ GO1 GO2}
@@ -74,21 +80,39 @@ proc spice_name {port} {
     return [string tolower [string map {[ "" ] ""} $port]]
 }
 
+# Shortest delay at each corner, less the bridges
+set shortest {}
+foreach index {0 1 2} {
+    set least {}
+    foreach port $outputs {
+        foreach transition {rise fall} {
+            set value [lindex [lookup delay $port $transition] $index]
+            if {$least eq "" || $value < $least} {
+                set least $value
+            }
+        }
+    }
+    set common [expr {floor(1e3 * ($least - $bridge_delay - $cosim_margin)) / 1e3}]
+    if {$common < 0.001} {
+        fail "a delay of $least ns is shorter than the bridges"
+    }
+    lappend shortest $common
+}
+
 set lines {}
 lappend lines "* Routed logic timing, written by flow/logic_netlist.tcl from the tables of flow/run.tcl; do not edit"
-lappend lines "* Delays in ns from the launching pin edge with the 5 % late derate, less the bridges' 51 ps"
+lappend lines "* Delays in ns from the launching pin edge with the 5 % late derate, less the bridges' 50 ps"
 lappend lines "* (slow Liberty at ss, typical at tt, fast at ff), and pin and wire loads in fF."
 lappend lines ""
-lappend lines "* output delays"
+lappend lines "* delay of d_cosim itself, the shortest at the corner"
+lappend lines ".param tlogic_cosim = [by_corner {*}[lmap value $shortest {format %.3f $value}] n]"
+lappend lines ""
+lappend lines "* output delays after d_cosim's"
 foreach port $outputs {
     foreach transition {rise fall} {
         set picked {}
-        foreach value [lookup delay $port $transition] {
-            set delay [expr {$value - $bridge_delay}]
-            if {$delay < 0.001} {
-                fail "$port $transition delay of $value ns is shorter than the bridges"
-            }
-            lappend picked [format %.3f $delay]
+        foreach value [lookup delay $port $transition] common $shortest {
+            lappend picked [format %.3f [expr {$value - $bridge_delay - $common}]]
         }
         lappend lines ".param tlogic_[spice_name $port]_$transition = [by_corner {*}$picked n]"
     }
