@@ -92,7 +92,7 @@ foreach index {0 1 2} {
             }
         }
     }
-    set common [expr {floor(1e3 * ($least - $bridge_delay - $cosim_margin)) / 1e3}]
+    set common [expr {floor(1e3 * ($least - $bridge_delay - $cosim_margin) + 1e-6) / 1e3}]
     if {$common < 0.001} {
         fail "a delay of $least ns is shorter than the bridges"
     }

@@ -50,13 +50,15 @@ def test_picks_each_corner_and_edge(tmp_path):
     text = netlist.read_text()
     assert text.startswith("* Routed logic timing, written by flow/logic_netlist.tcl")
 
-    # ss, ff, tt in that order, less the bridges' 51 ps
-    assert parameter(text, "tlogic_sp_rise") == ("0.949n", "0.199n", "0.449n")
-    assert parameter(text, "tlogic_sp_fall") == ("1.949n", "0.449n", "0.949n")
-    assert parameter(text, "tlogic_up14_rise") == ("0.989n", "0.209n", "0.469n")
-    assert parameter(text, "tlogic_dvalid_fall") == ("2.289n", "0.534n", "1.119n")
+    # ss, ff, tt in that order; d_cosim takes the shortest less the bridges'
+    # 50 ps and 1 ps, and each output the rest
+    assert parameter(text, "tlogic_cosim") == ("0.949n", "0.199n", "0.449n")
+    assert parameter(text, "tlogic_sp_rise") == ("0.001n", "0.001n", "0.001n")
+    assert parameter(text, "tlogic_sp_fall") == ("1.001n", "0.251n", "0.501n")
+    assert parameter(text, "tlogic_up14_rise") == ("0.041n", "0.011n", "0.021n")
+    assert parameter(text, "tlogic_dvalid_fall") == ("1.341n", "0.336n", "0.671n")
     assert parameter(text, "cload_ready1") == ("12.00f", "3.00f", "6.00f")
-    assert len(re.findall(r"^\.param tlogic_", text, re.M)) == 2 * len(OUTPUTS)
+    assert len(re.findall(r"^\.param tlogic_", text, re.M)) == 2 * len(OUTPUTS) + 1
     assert len(re.findall(r"^\.param cload_", text, re.M)) == len(INPUTS)
 
 
@@ -71,7 +73,7 @@ def test_refuses_a_bad_table(tmp_path, case):
     elif case == "garbled line":
         lines[5] = lines[5].replace("delay", "dealy")
     else:
-        lines[0] = "slow delay SP rise 0.0300"
+        lines[0] = "slow delay SP rise 0.0500"
     result, netlist = generate(tmp_path, lines)
     assert result.returncode != 0
     assert not netlist.exists()
