@@ -577,4 +577,14 @@ named are scratch runs of one cell at one corner unless a bench is named.
        pin itself. Setup slack is 0.041 ns (slow) and 0.096 ns (fast), AMPREQ
        rises 0.89 ns after READY1 at the slow corner, and READY1 carries
        7.3 fF (make flow on commit 85d9394).
+   * - converter netlist
+     - dc16 at ss with the routed logic delays (signoff sim, nominal devices,
+       commit 85d9394) gave no figures: ngspice reported 65 time reversals
+       in the Icarus shim of d_cosim, the first at the CLKI rise at 200.44 ns,
+       and signoff voids a run with an ngspice error. d_cosim's own delay was
+       1 ps, with the routed delays in the output buffers, so its outputs fell
+       inside the analog step, which ngspice rejected and retried from an
+       earlier time than the shim had reached.
+     - d_cosim takes the shortest routed delay of the corner (0.842 ns at ss)
+       and each output buffer the rest.
 

@@ -439,9 +439,13 @@ Delays in the converter netlist
 -------------------------------
 
 ``spice/jurvo.spice`` passes every logic output through an XSPICE
-``d_buffer`` of its own, whose rise and fall delays are those of the routed
-logic at the corner, and puts the routed load of every logic input on its
-net as a capacitor. d_cosim itself adds 1 ps. The figures sit in
+``d_buffer`` of its own and puts the routed load of every logic input on its
+net as a capacitor. d_cosim delays every output by the shortest routed delay
+at the corner (``tlogic_cosim``), and each buffer adds the rest of its
+output's rise or fall delay. d_cosim cannot go back in time, so its own delay
+must not be small: with 1 ps its outputs fell inside the analog step, ngspice
+retried the step from an earlier time, and the Icarus shim stopped with a
+time reversal at every CLKI rise. The figures sit in
 ``spice/jurvo_logic.spice`` as parameters chosen by the deck's ``vdd``
 (below 1.7 V the slow corner, above 1.9 V the fast corner, otherwise the
 typical one), so a crossed corner at 1.62 V takes the slow figures.
@@ -461,9 +465,9 @@ typical one), so a crossed corner at 1.62 V takes the slow figures.
 
 Each delay is the longest over the clock edges that launch it, with the
 5 % late derate, counted from the pin's edge with the SDC's ``inv_2`` drive
-(23 ps at READY1). The generator takes 51 ps off each, which the bridges add
-(10 ps in, half of the 80 ps output edge, and d_cosim's 1 ps), so that the
-pin-to-pin delay in the converter is the routed one. After a change of the
+(23 ps at READY1). The generator takes 50 ps off each, which the bridges add
+(10 ps in and half of the 80 ps output edge), so that the pin-to-pin delay in
+the converter is the routed one. After a change of the
 RTL, the SDC or the flow, run ``make flow`` and then ``make logic-netlist``,
 and commit the netlist with the change.
 
@@ -474,7 +478,7 @@ The table compares the first conversion of the dc16 levels at ss with
 nominal devices in two copies of the dc16 deck that save the phases, run to
 330 ns (transistor). The first ran on commit d5ee49b, whose netlist still
 took 0.6 ns for every logic output and put no load on the logic's inputs.
-The second ran on commit 85d9394 with the routed delays and loads. Times are
+The second ran on commit 6fe1b07 with the routed delays and loads. Times are
 in ns from the CLKI rise that starts the search, which the routed 15.9 fF on
 CLKI delays by 0.11 ns.
 
@@ -489,30 +493,30 @@ CLKI delays by 0.11 ns.
      - 1.460
    * - HOLDD rise in sartimer 1
      - 2.539
-     - 2.426
+     - 2.424
    * - first CLKC1 rise
      - 5.940
-     - 5.826
+     - 5.824
    * - CLKC1 to READY1 rise, first and fifth decision
      - 1.361, 1.597
      - 1.496, 1.732
-   * - READY1 rise to the next CLKC1 rise
+   * - READY1 rise to the next CLKC1 rise, first cycle
      - 4.017
-     - 4.109
+     - 4.099
    * - fifth READY1 rise
      - 28.938
-     - 29.889
+     - 29.870
    * - READY1 to AMPREQ
      - 0.701
      - 0.924
    * - amplification window
      - 44.888
-     - 43.601
+     - 43.626
 
 GO1 still rises before HOLDD, so the first comparator clock is unchanged.
 The 7.3 fF left on READY1 slows each decision by 0.135 ns and each cycle by
-0.09 ns more, about 1.0 ns over the search, and AMPREQ costs 0.22 ns more,
-so the window loses 1.29 ns. The design review put the cost of the 21 fF
+about 0.08 ns more, 1.04 ns over the search, and AMPREQ costs 0.22 ns more,
+so the window loses 1.26 ns. The design review put the cost of the 21 fF
 that READY1 carried before the ready buffer at about 2.5 ns (finding L1).
 
 What is not done
