@@ -532,5 +532,13 @@ What is not done
   temperature other than the corner's own was timed.
 - At ss the amplification window needs AMPREQ within 0.59 ns of READY1,
   which the logic does not meet (see Analog port timing).
+- UP and DN of one bit are still two registers on one decision (design
+  review L4). Decoding them from a decided register and a decision register
+  clocked by the same edge is not glitch-free, because DN = decided and not
+  decision pulses whenever decided leads for a high Q. A glitch-free decode
+  needs the decision in a latch that follows Q while READY is low and closes
+  at READY's rise, and an AND gate after the decided register, which costs
+  about 0.1 to 0.15 ns at the slow corner where UP1 and DN1 have 0.041 ns of
+  slack against their DAC budget.
 - Both corners use nominal R and C.
 - No GDS is written, and the layout is not checked by DRC or LVS.
