@@ -537,8 +537,9 @@ What is not done
   clocked by the same edge is not glitch-free, because DN = decided and not
   decision pulses whenever decided leads for a high Q. A glitch-free decode
   needs the decision in a latch that follows Q while READY is low and closes
-  at READY's rise, and an AND gate after the decided register, which costs
-  about 0.1 to 0.15 ns at the slow corner where UP1 and DN1 have 0.041 ns of
-  slack against their DAC budget.
+  at READY's rise, and a gate after the decided register. The gate that
+  returns UP2[0] to VCM (a ``nor2b_4`` behind its register) takes 0.328 ns at
+  the slow corner in the run on commit 85d9394, where UP1 and DN1 have
+  0.041 ns of slack against their DAC budget.
 - Both corners use nominal R and C.
 - No GDS is written, and the layout is not checked by DRC or LVS.
