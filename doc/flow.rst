@@ -519,6 +519,34 @@ about 0.08 ns more, 1.04 ns over the search, and AMPREQ costs 0.22 ns more,
 so the window loses 1.26 ns. The design review put the cost of the 21 fF
 that READY1 carried before the ready buffer at about 2.5 ns (finding L1).
 
+Over the 16 levels, ``signoff sim signoff/jurvo.toml dc16 --corner ss
+--samples 0`` on commit 6fe1b07 (nominal devices, the residue stage's
+extracted layout and the other cells' schematics, about 23 minutes of one
+core) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Routed logic timing
+     - Before, CI ca39bf4
+   * - amp_min_ns
+     - 43.38 ns
+     - 44.2 to 44.8 ns
+   * - search_max_ns
+     - 32.14 ns
+     -
+   * - inl_lsb
+     - 0.60 LSB (nominal devices)
+     - 0.48 LSB (mismatch samples 1 and 2)
+   * - gain_error_pct, offset_lsb
+     - 0.060 %, 0 LSB
+     -
+
+The shortest window is 1.62 ns under the 45 ns that residue_step assumes.
+Of the loss against CI, about 1.0 ns is READY1's remaining load and 0.2 ns
+AMPREQ's routed delay, as in the table above.
+
 What is not done
 ----------------
 
@@ -530,8 +558,10 @@ What is not done
   0.6 or 0.25 ns for every logic output and no load on its inputs. They were
   not measured again with the routed delays. No crossed corner and no
   temperature other than the corner's own was timed.
-- At ss the amplification window needs AMPREQ within 0.59 ns of READY1,
-  which the logic does not meet (see Analog port timing).
+- At ss the shortest amplification window is 43.38 ns in dc16, 1.62 ns under
+  45 ns. It would need AMPREQ within 0.59 ns of READY1 and less load on
+  READY1 than the buffer's and the AMPREQ register's 7.3 fF, or a faster
+  ready cell. Only the ss corner was run with the routed timing.
 - UP and DN of one bit are still two registers on one decision (design
   review L4). Decoding them from a decided register and a decision register
   clocked by the same edge is not glitch-free, because DN = decided and not
