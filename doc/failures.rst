@@ -587,4 +587,16 @@ named are scratch runs of one cell at one corner unless a bench is named.
        earlier time than the shim had reached.
      - d_cosim takes the shortest routed delay of the corner (0.842 ns at ss)
        and each output buffer the rest.
+   * - converter netlist
+     - With the routed logic timing, dc16 at ss gave amp_min_ns 43.38 ns,
+       1.62 ns under the 45 ns that residue_step assumes (signoff sim,
+       nominal devices, commit 6fe1b07; CI ca39bf4 gave 44.2 to 44.8 ns with
+       0.6 ns for every logic output). In the first conversion the 7.3 fF on
+       READY1 (ready buffer, AMPREQ register and wiring) cost 1.04 ns over the
+       search and AMPREQ's 0.89 ns 0.22 ns (copies of the dc16 deck with the
+       phases saved, the Logic implementation document).
+     - Open. A smaller ready buffer or AMPREQ behind the buffer traded the
+       same time back and forth, or took UP1 and DN1 past their DAC budget
+       at the slow corner (see the rows above). The rest needs a stronger
+       ready output or less time elsewhere in the window.
 
