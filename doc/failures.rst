@@ -595,8 +595,9 @@ named are scratch runs of one cell at one corner unless a bench is named.
        READY1 (ready buffer, AMPREQ register and wiring) cost 1.04 ns over the
        search and AMPREQ's 0.89 ns 0.22 ns (copies of the dc16 deck with the
        phases saved, the Logic implementation document).
-     - Open. A smaller ready buffer or AMPREQ behind the buffer traded the
-       same time back and forth, or took UP1 and DN1 past their DAC budget
-       at the slow corner (see the rows above). The rest needs a stronger
-       ready output or less time elsewhere in the window.
+     - Open. AMPREQ behind the ready buffer rose 1.24 ns after READY1, and a
+       clkbuf_4 in place of the clkbuf_8 took UP1 and DN1 past their DAC
+       budget at the slow corner (see the rows above); neither was run in the
+       converter. The rest needs a stronger ready output or less time
+       elsewhere in the window.
 
