@@ -612,3 +612,55 @@ named are scratch runs of one cell at one corner unless a bench is named.
      - The table takes the deck's own 0.25 ns spacing. The fit of the same
        tt deck output then passes, as does ss's. The model holds 400 entries
        and stops when a parameter file has more.
+   * - jurvo_ctrl
+     - With GO1 and GO2 as registers that a search's last decision resets,
+       the logic testbench (make logic-test) gave 4 failures of "UP2 and DN2
+       clear with the sixth decision" in its case of searches whose readies
+       stop, on commit d5ee49b before its check was changed. A stopped search
+       now ends one CLKI period after it started, where its result is taken,
+       instead of at its clear, and GO2 fell with partial decisions held.
+     - Kept, because no single register can rise at one CLKI edge and fall at
+       the other with its reset released by the edge that sets it. The check
+       now accepts GO2 falling at the CLKI fall that takes the code, and a new
+       check holds GO1's fall to AMPREQ or the CLKI rise that takes D1. The
+       codes of the stopped searches are checked as before.
+   * - jurvo_ctrl
+     - The ready buffer (then a clkbuf_4) was missing from the routed design
+       (make flow, scratch run on the working tree after commit d5ee49b), and
+       READY1 still carried 26.9 fF. Timing-driven global placement runs
+       remove_buffers, which takes out instantiated buffers as well.
+     - flow/post_floorplan.tcl marks both ready buffers dont-touch.
+   * - jurvo_ctrl
+     - With a clkbuf_4 on each ready pin driving the clock gates and AMPREQ,
+       the slow corner had -0.078 ns of setup slack on UP1[1] and DN1[1]
+       against the 1.55 ns DAC budget (buffer 0.322 ns into 27 fF), and
+       AMPREQ rose 1.24 ns after READY1 (make flow, scratch runs on the
+       working tree after commit d5ee49b).
+     - A clkbuf_8 drives the clock gates, and AMPREQ is clocked by the READY1
+       pin itself. Setup slack is 0.041 ns (slow) and 0.096 ns (fast), AMPREQ
+       rises 0.89 ns after READY1 at the slow corner, and READY1 carries
+       7.3 fF (make flow on commit 85d9394).
+   * - converter netlist
+     - dc16 at ss with the routed logic delays (signoff sim, nominal devices,
+       commit 85d9394) gave no figures: ngspice reported 65 time reversals
+       in the Icarus shim of d_cosim, the first at the CLKI rise at 200.44 ns,
+       and signoff voids a run with an ngspice error. d_cosim's own delay was
+       1 ps, with the routed delays in the output buffers, so its outputs fell
+       inside the analog step, which ngspice rejected and retried from an
+       earlier time than the shim had reached.
+     - d_cosim takes the shortest routed delay of the corner (0.842 ns at ss)
+       and each output buffer the rest.
+   * - converter netlist
+     - With the routed logic timing, dc16 at ss gave amp_min_ns 43.38 ns,
+       1.62 ns under the 45 ns that residue_step assumes (signoff sim,
+       nominal devices, commit 6fe1b07; CI ca39bf4 gave 44.2 to 44.8 ns with
+       0.6 ns for every logic output). In the first conversion the 7.3 fF on
+       READY1 (ready buffer, AMPREQ register and wiring) cost 1.04 ns over the
+       search and AMPREQ's 0.89 ns 0.22 ns (copies of the dc16 deck with the
+       phases saved, the Logic implementation document).
+     - Open. AMPREQ behind the ready buffer rose 1.24 ns after READY1, and a
+       clkbuf_4 in place of the clkbuf_8 took UP1 and DN1 past their DAC
+       budget at the slow corner (see the rows above); neither was run in the
+       converter. The rest needs a stronger ready output or less time
+       elsewhere in the window.
+

@@ -33,7 +33,10 @@ module jurvo_ctrl (
     logic [4:0] decided1;
     logic [4:0] next1;
     logic [4:0] ready1_bit;
-    logic       done1;
+    logic       go1_stop;
+    logic       go2_stop;
+    logic       ready1_buffered;
+    logic       ready2_buffered;
     logic [4:0] up2;
     logic [4:0] dn2;
     logic [4:0] decided2;
@@ -116,15 +119,22 @@ module jurvo_ctrl (
     assign clear1 = reset | ~armed1 | (SP & sp_delayed);
     assign clear2 = reset | ~armed2 | (SP & ~sp_delayed);
 
+    // Buffer the ready inputs
+    // Each ready pin drives one buffer (and the AMPREQ register), so the ready
+    // cell sees a few fF in place of every clock pin of its search and their
+    // wiring, about 21 fF, which slowed READY's rise at ss by about 0.6 ns a
+    // decision.
+    jurvo_clock_buffer ready1_buffer (.in(READY1), .out(ready1_buffered));
+    jurvo_clock_buffer ready2_buffer (.in(READY2), .out(ready2_buffered));
+
     // Stage-1 search
     // Each decision register is clocked only at its own READY1 rise, through a
     // clock gate, so Q1 reaches its D pin without an enable multiplexer.
     assign decided1 = UP1 | DN1;
     assign next1    = ~decided1 & {1'b1, decided1[4:1]};
-    assign done1    = decided1[0];
 
     for (genvar k = 0; k < 5; k++) begin : stage1_bit
-        jurvo_clock_gate gate (.clock(READY1), .enable(next1[k]), .gated(ready1_bit[k]));
+        jurvo_clock_gate gate (.clock(ready1_buffered), .enable(next1[k]), .gated(ready1_bit[k]));
 
         always_ff @(posedge ready1_bit[k] or posedge clear1)
             if (clear1) begin
@@ -136,15 +146,35 @@ module jurvo_ctrl (
             end
     end
 
-    assign GO1    = ~clear1 & ~done1;
-    assign AMPREQ = done1;
+    // Request amplification at the last stage-1 decision
+    // The register takes the READY1 pin itself, ahead of the ready buffer and
+    // bit 0's clock gate, so AMPREQ rises one clock to Q after READY1. Bit 1
+    // is decided one READY1 earlier and stays decided until the clear.
+    always_ff @(posedge READY1 or posedge clear1)
+        if (clear1)
+            AMPREQ <= 1'b0;
+        else
+            AMPREQ <= decided1[1];
+
+    // Start and stop the stage-1 search
+    // GO1 is a register so that it rises one clock to Q after the CLKI rise
+    // that starts the search, and AMPREQ stops it through the reset. A search
+    // still running at the next CLKI rise is stopped there, which leaves the
+    // code unchanged because d1_held takes UP1 at that same rise.
+    assign go1_stop = reset | AMPREQ;
+
+    always_ff @(posedge CLKI or posedge go1_stop)
+        if (go1_stop)
+            GO1 <= 1'b0;
+        else
+            GO1 <= SP;
 
     // Stage-2 search
     assign decided2 = up2 | dn2;
     assign next2    = ~decided2 & {1'b1, decided2[4:1]};
 
     for (genvar k = 0; k < 5; k++) begin : stage2_bit
-        jurvo_clock_gate gate (.clock(READY2), .enable(next2[k]), .gated(ready2_bit[k]));
+        jurvo_clock_gate gate (.clock(ready2_buffered), .enable(next2[k]), .gated(ready2_bit[k]));
 
         always_ff @(posedge ready2_bit[k] or posedge clear2)
             if (clear2) begin
@@ -157,7 +187,7 @@ module jurvo_ctrl (
     end
 
     // Sixth decision
-    jurvo_clock_gate gate_last2 (.clock(READY2), .enable(decided2[0] & ~done2), .gated(ready2_last));
+    jurvo_clock_gate gate_last2 (.clock(ready2_buffered), .enable(decided2[0] & ~done2), .gated(ready2_last));
 
     always_ff @(posedge ready2_last or posedge clear2)
         if (clear2) begin
@@ -171,7 +201,17 @@ module jurvo_ctrl (
     // Return cdac2 to VCM after the sixth decision
     assign UP2 = up2 & {5{~done2}};
     assign DN2 = dn2 & {5{~done2}};
-    assign GO2 = ~clear2 & ~done2;
+
+    // Start and stop the stage-2 search
+    // As GO1, from the CLKI fall that releases clear2. A search still running
+    // at the next CLKI fall is stopped there, where code takes its result.
+    assign go2_stop = reset | done2;
+
+    always_ff @(negedge CLKI or posedge go2_stop)
+        if (go2_stop)
+            GO2 <= 1'b0;
+        else
+            GO2 <= SP & armed1;
 
     // Hold D1 while stage 2 converts
     // D1 is taken at the CLKI rise inside the conversion, well after the
@@ -227,6 +267,21 @@ module jurvo_clock_gate (
             enable_held = enable;
 
     assign gated = clock & enable_held;
+`endif
+
+endmodule
+
+
+// Clock buffer
+module jurvo_clock_buffer (
+    input  logic in,
+    output logic out
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__clkbuf_8 buffer (.A(in), .X(out));
+`else
+    assign out = in;
 `endif
 
 endmodule
