@@ -17,12 +17,13 @@ vhold hold_src 0 pwl(0 0 20n 0 20.1n {vdd})
 rhold hold_src hold 100
 
 * stage-1 comparator, ready and timer as in the converter, with the routed
-* logic's pin loads on Q and READY
+* logic's pin loads on Q and READY at this supply
+.include $ROOT/spice/jurvo_logic.spice
 xcomp1 inp inn clkc force outp outn q vdd 0 comparator
 xready1 outp outn clkc ready force vdd 0 ready
 xtimer1 en hold ready clkc vdd 0 sartimer
-cq q 0 7f
-cready ready 0 21f
+cq q 0 {cload_q1}
+cready ready 0 {cload_ready1}
 
 * start frozen, as the tie detector leaves the cell after a tie
 .ic v(xcomp1.go)=0 v(xcomp1.frz)={vdd}
