@@ -269,7 +269,8 @@ and by small kit-device decks. Findings marked open stand in
        85 C, the shortest amplification window at ss can fall to about
        44 ns, under the 45 ns that residue_step assumes.
      - moderate
-     - open: dc16 prints the shortest window at ss and -40 C only.
+     - open: with the routed logic timing dc16 gives 43.38 ns at ss
+       (commit 6fe1b07). Listed as review_g4.
      - dc16 (amp_min_ns) at every corner.
    * - G5
      - pfet_01v8_lvt at 0.35 um leaks 205 nA/um at ff and 85 C, more than
@@ -591,26 +592,30 @@ column names.
        ns in dc16 falls to about 39 to 40 ns, under the 45 ns that residue_step
        assumes.
      - serious
-     - open: spice/jurvo.spice still sets tlogic to 0.6, 0.35 or 0.25 ns from
-       the supply (line 12). GO1 is still decoded from clear1 and done1, and
-       AMPREQ is the OR of UP1[0] and DN1[0] (rtl/jurvo_ctrl.sv lines 111, 126
-       and 127), so neither rises straight from a flop. The converter netlist
-       is to take the routed logic's per-output delays and pin loads at the
-       corner. Listed as logic_delay and review_g4 in signoff/pending.
-     - none yet as a row. dc16 prints amp_min_ns at every corner, but no row
-       limits it. The comparator_release rows run the loop with the routed 21
-       fF on READY.
+     - GO1, GO2 and AMPREQ are registers (GO1 set by CLKI from SP, GO2 by the
+       CLKI fall, AMPREQ clocked by the READY1 pin), and each ready pin drives
+       one clkbuf_8 that the flow keeps. The converter netlist takes the routed
+       delay of every output's rise and fall and the routed load of every input
+       at its corner from spice/jurvo_logic.spice, which make logic-netlist
+       generates from the flow's timing. dc16 at ss then gives amp_min_ns of
+       43.38 ns (signoff sim, nominal devices, commit 6fe1b07), so the window
+       is still 1.62 ns under 45 ns. Listed as review_g4 and review_n1.
+     - dc16 (amp_min_ns) at every corner, printed but not limited by a row.
+       The comparator_release rows load Q1 and READY1 with the routed loads.
    * - L2
      - The SDC lets SP, GO1 and GO2, launched by CLKI, take half a period, so
        GO1 passes with 21.9 ns of slack at 3.11 ns, while it must arrive within
        about 2.2 ns at ss not to delay the first comparator clock. AMPREQ is
        held only to the next comparator clock.
      - serious
-     - open: flow/jurvo_ctrl.sdc still bounds SP, GO1, GO2, DOUT and DVALID
-       only by the half CLKI period (lines 75 to 79). Commit bf3652e changed
-       only the fast corner's Q lead. GO1, GO2, SP and AMPREQ are to be bounded
-       by the delays that the transistor timing allows. Listed as review_l2.
-     - logic_setup_slack, under the present bounds only.
+     - GO1 and GO2 are bounded to 2.2 ns (slow) and 1.1 ns (fast) after their
+       CLKI edge and SP to 0.3 ns before the CLKI fall, from the sartimer and
+       clkgen timing of dc16 copies at ss and ff. AMPREQ is held to 0.95 ns at
+       the slow corner, above its routed 0.89 ns, because the 0.59 ns that
+       would keep the ss window at 45 ns is out of reach of a register there.
+       Open for AMPREQ, listed as review_l2.
+     - logic_setup_slack (0.041 ns slow, 0.096 ns fast in make flow on
+       commit 56e4bc8).
    * - L3
      - In Icarus with PD high from time 0 and CLKI running, SP and every output
        are unknown at 1 ns. After PD falls at 111 ns, UP1, DN1, UP2, DN2 and
@@ -688,12 +693,10 @@ commit 9790909.
        twice. Flop-direct outputs alone leave the ss window near 41 ns, because
        2.5 ns of L1 comes from READY1's routed load.
      - serious
-     - open: the converter still takes 0.6 ns for every logic output at ss and
-       puts no routed load on READY1. The converter's timing as routed is to
-       come first, READY1's load is to be driven without slowing READY, and one
-       ss window budget (amp_min_ns of at least 45 ns at every corner) is to
-       hold both the routed delays and any crossed-corner mend. Listed as
-       logic_delay and review_n1.
+     - The converter takes the routed timing (L1), and a clkbuf_8 drives
+       READY1's fan-out, which leaves 7.3 fF on READY1 in place of about
+       21 fF. The ss window is 43.38 ns (dc16 at ss, commit 6fe1b07), so the
+       budget of 45 ns at every corner is not yet held. Listed as review_n1.
      - none yet. dc16 prints amp_min_ns at every corner, and no row holds it.
    * - N2
      - The damping mechanisms were to be judged on the single-finger schematic
@@ -726,14 +729,12 @@ commit 9790909.
        the transistors', and sndr could pass on time that the transistors never
        get.
      - serious
-     - open: the model still derives its logic delay from vdd alone
-       (model/jurvo_model.sv line 306), and model/agreement.tcl compares codes
-       only. The model and its characterisation are to take the same generated
-       delays and pin loads as the converter netlist, and the agreement bench
-       is to fail when the two shortest windows differ by more than 0.5 ns.
-       Listed as review_n4.
-     - none yet. The agreement bench prints max_error_lsb alone and stands
-       outside the sign-off.
+     - open: the converter takes the routed delays from
+       spice/jurvo_logic.spice, but the model still derives one logic delay
+       from vdd alone, and model/agreement.tcl compares codes only. Listed as
+       review_n4.
+     - none yet. The agreement bench, now part of the sign-off, prints
+       max_error_lsb alone.
    * - N5
      - The residue gain error (1.2 to 3.3 % low) had no row, and the CPU lever
        of fewer DAC-slice transistors already moved a code by 2 LSB at ff
