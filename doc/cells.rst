@@ -601,7 +601,10 @@ cells and the thirteen boosters and of every switch that a boosted node
 drives, 215 devices in all. The ff run is at 1.98 V and 85 C, the tt run at
 1.8 V and 27 C. The ss run is the tt deck with the ss corner's model, supply and
 temperature lines (1.62 V and -40 C). The circuits are those of commit
-17a9a3d. ``measure/oxide_stress.py`` reads the saved node voltages and a
+17a9a3d. A repeat on commit 7984c0e, whose boosters and bootstrap cells are
+unchanged, gave the same figures to within 5 mV and 0.01 ns at every corner.
+Its ss run used the sign-off's ss deck (res and cap high).
+``measure/oxide_stress.py`` reads the saved node voltages and a
 table of device terminals (class, model, device and its four nodes, one
 device a line), for example::
 
@@ -649,16 +652,30 @@ conduct, when the channel at VCM, not the bulk, faces the gate. The bootstrap
 switches MS0 to MS16 see up to 1.88 V at ff, above 1.8 V for 24 ns per
 conversion while they track, and never more than 1.95 V.
 
-The largest stress is inside the cells. At each turn-on the capacitor
-shares its charge with the gate through M3 just after M2 has released its
-lower plate CBN, so CBN is pulled below ground before M4 brings it back to
-VCM (or VIN), to -0.54 V in the boosters and -0.48 V in the bootstrap cells
-at ff. M5 and M6, whose gates sit at VDD, then see up to 2.45 V at ff,
-2.26 V at tt and 2.09 V at ss. That is 0.12 to 0.20 ns above VDD + 0.1 V per
-conversion at ff and 0.11 to 0.24 ns above 1.95 V at tt and ss.
+The largest stress is inside the cells, and it comes from the order of
+events at each turn-on. In a booster, EN turns M6 on, which pulls X towards
+CBN and so turns M3 on, and one gate delay later ENB turns M2 off. In a
+bootstrap cell ENB falls before EN rises, so M2 is already off. Nothing then
+holds CBN until VG is a threshold above it and M4 conducts. M3 draws the
+charge for VG (about 30 fF) from the capacitor, whose lower plate carries only
+the junctions of M2, M4, M6 and M7 and its wiring. CBN and
+CBP therefore fall together. In the booster of cdac1's 16-unit slice at ff,
+CBN falls from 0 to -0.54 V in 50 ps while VG rises from 0 to 0.49 V, until
+the n+ junctions on CBN and X conduct and M4 takes over. X follows CBN
+through M6, so M5 and M6, whose gates sit at VDD, see VDD - CBN. That is up to
+2.45 V at ff, 2.26 V at tt and 2.09 V at ss, and 0.12 to 0.20 ns above
+VDD + 0.1 V per conversion at ff, 0.11 to 0.24 ns above 1.95 V at tt and ss.
 The same undershoot forward-biases the n+ junctions on CBN and X by about
 0.5 V, which this measurement does not judge. The figures include the first
 boost after the power-down release, which is no worse than the later ones.
+
+The undershoot is not yet limited. While CBP sits 0.6 V below VDD with VG
+still low, M1 tops the capacitor up from VDD, and the junctions on CBN
+supply part of the charge from the substrate. A device that holds CBN up at
+the enable edge therefore takes that charge from VCM or VIN and lowers the
+boosted gates, and one that lifts CBN before M3 conducts puts CBP above VDD
+while VG is still at ground, across M1. The trials and their figures are
+listed under vcmboost in Design failures.
 
 The times above 1.8 V of tens of nanoseconds at tt come from devices that
 rest with exactly VDD across their oxide (a node microvolts above VDD counts),

@@ -549,3 +549,71 @@ named are scratch runs of one cell at one corner unless a bench is named.
      - Not kept. The datasheet's release rule gives a setup before a CLK
        rise and no hold after one, so the trial waits until that rule is
        settled (model_window in signoff/pending).
+   * - vcmboost, bootstrap
+     - At every turn-on the capacitor's lower plate CBN falls to -0.54 V in
+       the boosters and -0.48 V in the bootstrap cells at ff, so M5 and M6
+       see VDD - CBN, up to 2.45 V (Gate-oxide stress of the boosted
+       switches, in Cells and phases). M2 has released CBN and M4 is still
+       off, so the charge that M3 passes to VG comes from the small
+       capacitance on CBN alone.
+     - Still open, and the cells are unchanged. Each trial was judged on
+       the oxide-stress copies of the dac_settle deck (the converter's
+       schematic netlists of commit 7984c0e with the change) or, where
+       marked, on a scratch bench built from the same netlists. That bench
+       holds one booster (WB = 9, the two 6 um VCM switches of cdac1's
+       16-unit slice, driven through the slice's enable inverter) and one
+       bootstrap cell at 1.19 V in, and the unchanged cells put 2.42 and
+       2.43 V across M6 there at ff. The
+       aim was at most VDD + 0.1 V (2.08, 1.9 and 1.72 V at ff, tt and ss).
+
+       * M10, an NMOS of 0.6/0.15 um from VCM (VIN in the bootstrap cells)
+         to CBN with its gate on EN. CBN stays above ground and M5 and M6
+         see at most 2.06 V at ff. M10 lifts CBN before M3 conducts,
+         though, so CBP rises above VDD while VG is at ground. M1 then sees
+         2.26 V in the bootstrap cells and 2.10 V in the boosters at ff
+         (0.05 ns a conversion above 2.08 V), 2.10 and 1.98 V at tt, and
+         1.93 and 1.84 V at ss. On the scratch bench the boosted gates fell
+         by 35 to 43 mV in the booster and 13 to 16 mV in the bootstrap
+         cell, because M1 no longer tops the capacitor up during the
+         undershoot. dac_settle gave 0.2381, 0.7754 and 0.3084 mV at tt, ss
+         and ff, vcm_step 0.5472, 0.4205 and 0.5488 mV, and sample_error
+         0.0065, 0.0044 and 0.0092 mV (signoff sim of each bench).
+       * M10 at 0.42 or 0.5 um, or at 0.6 um with a length of 0.3 or
+         0.5 um (scratch bench, ff). At 0.42 um CBN still reaches -0.13 V,
+         and at every size M1 of the bootstrap cell sees 2.22 to 2.27 V.
+       * M10 of 1 um on a second inverter after ENB (scratch bench, ff).
+         It turns on too late, and CBN reaches -0.36 V.
+       * M2 released two to eight inverter delays later, without M10
+         (scratch bench, ff). CBN reaches -0.37 V with two and -0.20 V with
+         four. With six or eight it goes below ground while M2 is still on,
+         because M2 cannot carry M3's charging current, and M2 sees 2.17 to
+         2.26 V.
+       * M4 at 2 or 4 um, regular or low-threshold (scratch bench, ff). CBN
+         still reaches -0.37 to -0.48 V, because M4 stays off until VG is a
+         threshold above CBN.
+       * M10 as in the first trial, with every boost capacitor about a
+         tenth wider (WB of 9.8, 7.7, 6.6 and 8.8 um in cdac1 and 5.5 um in
+         cdac2, 17 um in the bootstrap cells) to restore the boosted gates.
+         dac_settle gave 0.2368, 0.7979 and 0.3084 mV at tt, ss and ff
+         (signoff sim), so the wider capacitors were dropped.
+       * M10 of 0.6 um with its gate on an inverter of X, so that it turns
+         on once M3 conducts. This is the best trade found. No booster
+         device sees more than 2.05 V at ff, 1.89 V at tt and 1.73 V at ss
+         (0.02 ns a conversion above 1.72 V). In the bootstrap cells M2 is
+         off before X falls, and the inverter's input adds to the charge
+         that X dumps onto CBN, so CBP rises 0.12 V above VDD with VG at
+         ground. M1 there sees 2.11 V at ff, 1.95 V at tt and 1.77 V at ss,
+         0.02 to 0.05 ns a conversion above VDD + 0.1 V. dac_settle gave
+         0.2373, 0.7697 and 0.3104 mV at tt, ss and ff (from the same
+         copies), vcm_step 0.5482, 0.4233 and 0.5444 mV, and sample_error
+         0.0053, 0.0081 and 0.0146 mV (copies of the sign-off decks).
+
+       The unchanged design gives 0.2371, 0.7741 and 0.3049 mV in
+       dac_settle at tt, ss and ff, 0.5517, 0.4256 and 0.5430 mV in
+       vcm_step, and 0.0048, 0.0002 and 0.0131 mV in sample_error (signoff
+       sim for dac_settle at ff and sample_error at tt, copies of the
+       sign-off decks otherwise). With the time step limited to 0.19 ns in
+       place of 0.2 ns, the unchanged dac_settle deck gives 0.3120 mV at ff
+       and 0.8011 mV at ss, so dac_settle differences of a few microvolts
+       lie within that bench's numerical resolution. No such check was run
+       for vcm_step and sample_error.
