@@ -596,17 +596,27 @@ named are scratch runs of one cell at one corner unless a bench is named.
          cdac2, 17 um in the bootstrap cells) to restore the boosted gates.
          dac_settle gave 0.2368, 0.7979 and 0.3084 mV at tt, ss and ff
          (signoff sim), so the wider capacitors were dropped.
-       * M10 of 0.6 um with its gate on an inverter of X, so that it turns
-         on once M3 conducts. This is the best trade found. No booster
-         device sees more than 2.05 V at ff, 1.89 V at tt and 1.73 V at ss
-         (0.02 ns a conversion above 1.72 V). In the bootstrap cells M2 is
-         off before X falls, and the inverter's input adds to the charge
+       * M10 of 0.6 um with its gate on an inverter of X, so that it turns on
+         once M3 conducts. This and the next trial are the best trades found.
+         No booster device sees more than 2.05 V at ff, 1.89 V at tt and 1.73
+         V at ss (0.02 ns a conversion above 1.72 V). In the bootstrap cells
+         M2 is off before X falls, and the inverter's input adds to the charge
          that X dumps onto CBN, so CBP rises 0.12 V above VDD with VG at
          ground. M1 there sees 2.11 V at ff, 1.95 V at tt and 1.77 V at ss,
          0.02 to 0.05 ns a conversion above VDD + 0.1 V. dac_settle gave
-         0.2373, 0.7697 and 0.3104 mV at tt, ss and ff (from the same
-         copies), vcm_step 0.5482, 0.4233 and 0.5444 mV, and sample_error
-         0.0053, 0.0081 and 0.0146 mV (copies of the sign-off decks).
+         0.2373, 0.7697 and 0.3104 mV at tt, ss and ff (from the same copies),
+         vcm_step 0.5482, 0.4233 and 0.5444 mV, and sample_error 0.0053,
+         0.0081 and 0.0146 mV (copies of the sign-off decks).
+       * The same, with M2 of the bootstrap cells on its own inverter of EN,
+         so that M2 holds CBN until X has fallen, as in the boosters. At ff no
+         device sees more than 2.075 V. At tt M1 of the bootstrap cells sees
+         1.902 V for 0.01 ns, and at ss the bootstrap cells see 1.77 V and the
+         boosters 1.73 V, 0.02 to 0.03 ns a conversion above 1.72 V. In the
+         booster of cdac1's 1-unit slice at ss, CBN still rises by 0.1 V while
+         X falls and VG dips by 0.04 V. dac_settle gave 0.2370, 0.7955 and
+         0.3097 mV at tt, ss and ff, vcm_step 0.5419, 0.4240 and 0.5487 mV,
+         and sample_error 0.0048, 0.0171 and 0.0053 mV (copies of the sign-off
+         decks).
 
        The unchanged design gives 0.2371, 0.7741 and 0.3049 mV in
        dac_settle at tt, ss and ff, 0.5517, 0.4256 and 0.5430 mV in
