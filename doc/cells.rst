@@ -553,9 +553,9 @@ each slice and the top-plate switches of cdac1) is a low-threshold NMOS whose
 gate is driven by ``xschem/parts/vcmboost``. The booster charges its capacitor
 to VDD while its enable is low and stacks it on VCM while the enable is high,
 so the gate sits near VCM + VDD. At each turn-on some of the booster's own
-devices and of the bootstrap cells' devices see more than VDD across their
-gate oxide for a fraction of a nanosecond (design review G6, and Gate-oxide
-stress of the boosted switches below). A gate at VDD
+devices and of the bootstrap cells' devices see up to 0.15 V more than VDD
+across their gate oxide for a fraction of a nanosecond (design review G6, and
+Gate-oxide stress of the boosted switches below). A gate at VDD
 would leave these switches near threshold at ss and -40 C (32 kohm um at VCM
 against about 1 kohm um boosted).
 
@@ -598,12 +598,9 @@ Each run is a copy of the dac_settle deck (a search of +0.78 V and one of
 -0.676 V) from ``signoff sim`` with nominal devices. The copy also saves
 the gate, drain, source and bulk nodes of every device in the two bootstrap
 cells and the thirteen boosters and of every switch that a boosted node
-drives, 215 devices in all. The ff run is at 1.98 V and 85 C, the tt run at
-1.8 V and 27 C. The ss run is the tt deck with the ss corner's model, supply and
-temperature lines (1.62 V and -40 C). The circuits are those of commit
-17a9a3d. A repeat on commit 7984c0e, whose boosters and bootstrap cells are
-unchanged, gave the same figures to within 5 mV and 0.01 ns at every corner.
-Its ss run used the sign-off's ss deck (res and cap high).
+drives, 264 devices in all. The ff run is at 1.98 V and 85 C, the tt run at
+1.8 V and 27 C, and the ss run at 1.62 V and -40 C with the sign-off's ss
+deck (res and cap high). The circuits are those of commit 49e56f8.
 ``measure/oxide_stress.py`` reads the saved node voltages and a
 table of device terminals (class, model, device and its four nodes, one
 device a line), for example::
@@ -617,65 +614,94 @@ sign-off row checks these figures.
 Devices                                Corner  Vgs     Vgd     Vgb     >1.8 V   >1.95 V   >VDD+0.1 V   Run
                                                (V)     (V)     (V)     (ns)     (ns)      (ns)
 =====================================  ======  ======  ======  ======  =======  ========  ===========  ===========
-cdac1 VCM switches (dacslice M3, M7)   ff      1.63    1.75    2.43    0        0         0            dac_settle ff
-cdac1 top-plate switches (M1, M3)      ff      1.65    1.81    2.45    0.11     0         0            dac_settle ff
-cdac2 VCM switches (dacslice M3, M7)   ff      1.46    1.59    2.26    0        0         0            dac_settle ff
-vcmboost M4, M7                        ff      1.70    2.05    2.45    100      100       0            dac_settle ff
-vcmboost M5, M6                        ff      2.41    2.41    2.03    100      100       0.20         dac_settle ff
-bootstrap MS0 to MS16                  ff      1.86    1.88    3.01    23.8     0         0            dac_settle ff
-bootstrap M4, M7                       ff      1.88    2.05    3.01    100      100       0            dac_settle ff
-bootstrap M5, M6                       ff      2.45    2.44    2.06    100      100       0.12         dac_settle ff
-cdac1 VCM switches (dacslice M3, M7)   tt      1.51    1.65    2.31    0        0         0            dac_settle tt
-cdac1 top-plate switches (M1, M3)      tt      1.54    1.70    2.34    0        0         0            dac_settle tt
-cdac2 VCM switches (dacslice M3, M7)   tt      1.38    1.51    2.18    0        0         0            dac_settle tt
-vcmboost M4, M7                        tt      1.58    1.88    2.34    37.6     0         0            dac_settle tt
-vcmboost M5, M6                        tt      2.25    2.25    1.86    35.2     0.24      0.27         dac_settle tt
-bootstrap MS0 to MS16                  tt      1.70    1.73    2.86    0        0         0            dac_settle tt
-bootstrap M4, M7                       tt      1.72    1.83    2.86    27.4     0         0            dac_settle tt
-bootstrap M5, M6                       tt      2.26    2.25    1.88    38.2     0.14      0.16         dac_settle tt
-cdac1 VCM switches (dacslice M3, M7)   ss      1.39    1.53    2.19    0        0         0            dac_settle ss
-cdac1 top-plate switches (M1, M3)      ss      1.41    1.57    2.21    0        0         0            dac_settle ss
-cdac2 VCM switches (dacslice M3, M7)   ss      1.28    1.39    2.08    0        0         0            dac_settle ss
-vcmboost M4, M7                        ss      1.45    1.71    2.21    0        0         0            dac_settle ss
-vcmboost M5, M6                        ss      2.09    2.09    1.69    0.36     0.23      0.42         dac_settle ss
-bootstrap MS0 to MS16                  ss      1.54    1.58    2.71    0        0         0            dac_settle ss
-bootstrap M4, M7                       ss      1.56    1.75    2.71    0        0         0.01         dac_settle ss
-bootstrap M5, M6                       ss      2.07    2.06    1.74    0.19     0.11      0.23         dac_settle ss
+cdac1 VCM switches (dacslice M3, M7)   ff      1.590   1.718   2.395   0        0         0            dac_settle ff
+cdac1 top-plate switches (M1, M3)      ff      1.618   1.787   2.417   0        0         0            dac_settle ff
+cdac2 VCM switches (dacslice M3, M7)   ff      1.402   1.531   2.203   0        0         0            dac_settle ff
+vcmboost M1 to M3, M8, M9              ff      2.051   2.051   2.051   100      100       0            dac_settle ff
+vcmboost M4, M7                        ff      1.664   2.036   2.417   100      100       0            dac_settle ff
+vcmboost M5, M6                        ff      2.007   2.004   2.034   100      100       0            dac_settle ff
+vcmboost M10                           ff      1.261   1.932   2.044   0.13     0         0            dac_settle ff
+vcmboost inverters                     ff      2.035   2.034   2.035   100      100       0            dac_settle ff
+bootstrap MS0 to MS16                  ff      1.847   1.866   3.004   23.8     0         0            dac_settle ff
+bootstrap M1 to M3, M8, M9             ff      2.068   2.068   2.068   100      100       0            dac_settle ff
+bootstrap M4, M7                       ff      1.848   2.049   3.004   100      100       0            dac_settle ff
+bootstrap M5, M6                       ff      2.075   2.049   2.060   100      100       0            dac_settle ff
+bootstrap M10                          ff      1.590   2.055   2.032   0.17     0.06      0            dac_settle ff
+bootstrap gates                        ff      2.060   2.058   2.060   100      100       0            dac_settle ff
+cdac1 VCM switches (dacslice M3, M7)   tt      1.485   1.626   2.286   0        0         0            dac_settle tt
+cdac1 top-plate switches (M1, M3)      tt      1.515   1.682   2.314   0        0         0            dac_settle tt
+cdac2 VCM switches (dacslice M3, M7)   tt      1.331   1.472   2.132   0        0         0            dac_settle tt
+vcmboost M1 to M3, M8, M9              tt      1.875   1.894   1.894   43.0     0         0            dac_settle tt
+vcmboost M4, M7                        tt      1.555   1.858   2.314   37.4     0         0            dac_settle tt
+vcmboost M5, M6                        tt      1.838   1.835   1.861   31.7     0         0            dac_settle tt
+vcmboost M10                           tt      1.079   1.737   1.864   0        0         0            dac_settle tt
+vcmboost inverters                     tt      1.861   1.859   1.861   41.2     0         0            dac_settle tt
+bootstrap MS0 to MS16                  tt      1.693   1.720   2.855   0        0         0            dac_settle tt
+bootstrap M1 to M3, M8, M9             tt      1.879   1.902   1.902   31.9     0         0.01         dac_settle tt
+bootstrap M4, M7                       tt      1.694   1.864   2.855   27.6     0         0            dac_settle tt
+bootstrap M5, M6                       tt      1.867   1.841   1.886   39.3     0         0            dac_settle tt
+bootstrap M10                          tt      1.421   1.845   1.854   0.06     0         0            dac_settle tt
+bootstrap gates                        tt      1.886   1.885   1.886   61.2     0         0            dac_settle tt
+cdac1 VCM switches (dacslice M3, M7)   ss      1.372   1.511   2.173   0        0         0            dac_settle ss
+cdac1 top-plate switches (M1, M3)      ss      1.397   1.555   2.196   0        0         0            dac_settle ss
+cdac2 VCM switches (dacslice M3, M7)   ss      1.243   1.355   2.043   0        0         0            dac_settle ss
+vcmboost M1 to M3, M8, M9              ss      1.715   1.730   1.730   0        0         0.02         dac_settle ss
+vcmboost M4, M7                        ss      1.435   1.687   2.196   0        0         0            dac_settle ss
+vcmboost M5, M6                        ss      1.665   1.662   1.689   0        0         0            dac_settle ss
+vcmboost M10                           ss      0.925   1.536   1.708   0        0         0            dac_settle ss
+vcmboost inverters                     ss      1.689   1.688   1.689   0        0         0            dac_settle ss
+bootstrap MS0 to MS16                  ss      1.535   1.578   2.701   0        0         0            dac_settle ss
+bootstrap M1 to M3, M8, M9             ss      1.771   1.765   1.771   0        0         0.03         dac_settle ss
+bootstrap M4, M7                       ss      1.536   1.715   2.701   0        0         0            dac_settle ss
+bootstrap M5, M6                       ss      1.705   1.699   1.735   0        0         0            dac_settle ss
+bootstrap M10                          ss      1.327   1.612   1.735   0        0         0            dac_settle ss
+bootstrap gates                        ss      1.735   1.734   1.735   0        0         0.01         dac_settle ss
 =====================================  ======  ======  ======  ======  =======  ========  ===========  ===========
 
-The boosted VCM gates reach 2.43 to 2.45 V in cdac1 and 2.26 V in cdac2 at ff,
-0.33 to 0.52 V short of VCM + VDD, because the booster's capacitor shares its
-charge with the gate load. The VCM switches therefore stay under VDD across
-their oxide at every corner. Only cdac1's top-plate switch passes 1.8 V, by
-12 mV for 0.11 ns at ff. Their gate-bulk voltage of up to 2.45 V occurs while they
-conduct, when the channel at VCM, not the bulk, faces the gate. The bootstrap
-switches MS0 to MS16 see up to 1.88 V at ff, above 1.8 V for 24 ns per
-conversion while they track, and never more than 1.95 V.
+The boosted VCM gates reach 2.39 to 2.42 V in cdac1 and 2.20 V in cdac2 at
+ff, 0.36 to 0.58 V short of VCM + VDD, because the booster's capacitor shares
+its charge with the gate load. The VCM and top-plate switches therefore stay
+under 1.8 V across their oxide at every corner (at most 1.79 V, at ff). Their
+gate-bulk voltage of up to 2.42 V occurs while they conduct, when the channel
+at VCM, not the bulk, faces the gate. The bootstrap switches MS0 to MS16 see
+up to 1.87 V at ff, above 1.8 V for 24 ns per conversion while they track,
+and never more than 1.95 V.
 
-The largest stress is inside the cells, and it comes from the order of
-events at each turn-on. In a booster, EN turns M6 on, which pulls X towards
-CBN and so turns M3 on, and one gate delay later ENB turns M2 off. In a
-bootstrap cell ENB falls before EN rises, so M2 is already off. Nothing then
-holds CBN until VG is a threshold above it and M4 conducts. M3 draws the
-charge for VG (about 30 fF) from the capacitor, whose lower plate carries only
-the junctions of M2, M4, M6 and M7 and its wiring. CBN and
-CBP therefore fall together. In the booster of cdac1's 16-unit slice at ff,
-CBN falls from 0 to -0.54 V in 50 ps while VG rises from 0 to 0.49 V, until
-the n+ junctions on CBN and X conduct and M4 takes over. X follows CBN
-through M6, so M5 and M6, whose gates sit at VDD, see VDD - CBN. That is up to
-2.45 V at ff, 2.26 V at tt and 2.09 V at ss, and 0.12 to 0.20 ns above
-VDD + 0.1 V per conversion at ff, 0.11 to 0.24 ns above 1.95 V at tt and ss.
-The same undershoot forward-biases the n+ junctions on CBN and X by about
-0.5 V, which this measurement does not judge. The figures include the first
-boost after the power-down release, which is no worse than the later ones.
+Inside the cells, the stress is set by the order of events at each turn-on.
+EN turns M6 on, which pulls X towards CBN and so turns M3 on. M2 releases
+CBN one gate delay after EN rises, through ENB in a booster and through its
+own inverter of EN (ENM) in a bootstrap cell. M3 then draws the charge for
+VG (about 30 fF) from the capacitor, whose lower plate carries only
+junctions and wiring. Without a path to VCM, CBN would fall with CBP until VG
+is a threshold above it and M4 conducts. M10 provides that path. Its gate is
+on an inverter of X, so it connects CBN to VCM (VIN in a bootstrap cell)
+once X has fallen and M3 conducts, and not before. CBN now falls to at most
+-0.10 V at ff, -0.08 V at tt and -0.09 V at ss.
 
-The undershoot is not yet limited. While CBP sits 0.6 V below VDD with VG
-still low, M1 tops the capacitor up from VDD, and the junctions on CBN
-supply part of the charge from the substrate. A device that holds CBN up at
-the enable edge therefore takes that charge from VCM or VIN and lowers the
-boosted gates, and one that lifts CBN before M3 conducts puts CBP above VDD
-while VG is still at ground, across M1. The trials and their figures are
-listed under vcmboost in Design failures.
+No device in these cells has more than 2.075 V between its gate and source
+or drain at ff (M6 of a bootstrap cell, whose CBN still dips to -0.10 V),
+which is within VDD + 0.1 V. The n+ junctions on CBN and X are forward-biased
+by at most 0.1 V. The figures include the first boost after the power-down
+release.
+
+What remains above VDD + 0.1 V at tt and ss comes from the switching edges,
+for 0.01 to 0.03 ns a conversion. M1 sees CBP - VG, and X discharges onto
+CBN through M6 while M2 turns off, so CBN and CBP rise by about 0.07 V while
+VG is still at ground. That puts 1.90 V across M1 of a bootstrap cell at tt
+and 1.73 V across M1 of the boosters and the bootstrap cells at ss. The
+bootstrap cells' M1 saw 1.90 V at tt before M10 was added as well. At ss the
+rising EN edge also kicks ENM 0.15 V above VDD through the gate-drain
+capacitance of M2's inverter, before that inverter pulls it down, and M2
+sees 1.77 V.
+
+M10 costs some boost. During the undershoot that it removes, M1 topped the
+capacitor up from VDD and the junctions on CBN drew charge from the
+substrate, and that charge is now taken from VCM or VIN. The boosted VCM
+gates peak 35 to 62 mV lower at ff, 25 to 47 mV at tt and 17 to 35 mV at ss
+than in the same copies on commit 7984c0e, and the bootstrapped gates 5 to
+10 mV lower. The dac_settle movement at ss rises by 21 uV, less than a
+smaller time step alone moves it, and vcm_step and sample_error move by
+microvolts (Design failures, vcmboost).
 
 The times above 1.8 V of tens of nanoseconds at tt come from devices that
 rest with exactly VDD across their oxide (a node microvolts above VDD counts),

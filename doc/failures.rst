@@ -550,20 +550,47 @@ named are scratch runs of one cell at one corner unless a bench is named.
        rise and no hold after one, so the trial waits until that rule is
        settled (model_window in signoff/pending).
    * - vcmboost, bootstrap
-     - At every turn-on the capacitor's lower plate CBN falls to -0.54 V in
+     - At every turn-on the capacitor's lower plate CBN fell to -0.54 V in
        the boosters and -0.48 V in the bootstrap cells at ff, so M5 and M6
-       see VDD - CBN, up to 2.45 V (Gate-oxide stress of the boosted
-       switches, in Cells and phases). M2 has released CBN and M4 is still
-       off, so the charge that M3 passes to VG comes from the small
-       capacitance on CBN alone.
-     - Still open, and the cells are unchanged. Each trial was judged on
-       the oxide-stress copies of the dac_settle deck (the converter's
-       schematic netlists of commit 7984c0e with the change) or, where
-       marked, on a scratch bench built from the same netlists. That bench
-       holds one booster (WB = 9, the two 6 um VCM switches of cdac1's
-       16-unit slice, driven through the slice's enable inverter) and one
-       bootstrap cell at 1.19 V in, and the unchanged cells put 2.42 and
-       2.43 V across M6 there at ff. The
+       saw VDD - CBN, up to 2.45 V at ff, 2.26 V at tt and 2.09 V at ss
+       (copies of the dac_settle deck with the terminals saved, commit
+       7984c0e). M2 had released CBN and M4 was still off, so the charge
+       that M3 passed to VG came from the small capacitance on CBN alone.
+     - M10, an NMOS of 0.6/0.15 um from VCM (VIN in the bootstrap cells) to
+       CBN, has its gate on an inverter of X, so it turns on once M3
+       conducts. In the bootstrap cells M2 moved to its own inverter of EN,
+       so that it holds CBN until X has fallen, as in the boosters. CBN now
+       falls to at most -0.10 V. No device of these cells has more than 2.075
+       V between gate and source or drain at ff (within VDD + 0.1 V), 1.902 V
+       at tt (0.01 ns a conversion above 1.9 V) and 1.77 V at ss (0.01 to
+       0.03 ns a conversion above 1.72 V), from the same copies on commit
+       49e56f8 (Gate-oxide stress of the boosted switches, in Cells and
+       phases). The boosted VCM gates peak 17 to 62 mV lower.
+
+       On commit 49e56f8, ``signoff sim`` on the schematics gave 0.7955 and
+       0.3096 mV in dac_settle at ss and ff, 0.424 mV in vcm_step at ss and
+       0.0055 mV in sample_error at ss. Copies of the sign-off decks with the
+       same cells gave 0.2370 mV in dac_settle at tt, 0.5419 and 0.5487 mV
+       in vcm_step at tt and ff, and 0.0048 and 0.0053 mV in sample_error at
+       tt and ff. The unchanged design gives 0.2371, 0.7741 and 0.3049 mV in
+       dac_settle at tt, ss and ff, 0.5517, 0.4256 and 0.5430 mV in
+       vcm_step, and 0.0048, 0.0002 and 0.0131 mV in sample_error (signoff
+       sim for dac_settle at ff and sample_error at tt, copies of the
+       sign-off decks otherwise). With the time step limited to 0.19 ns in
+       place of 0.2 ns, the unchanged dac_settle deck gives 0.3120 mV at ff
+       and 0.8011 mV at ss, so the rise of 21 uV at ss lies within that
+       bench's numerical resolution. No such check was run for vcm_step
+       and sample_error, but a copy of the sample_error deck with the same
+       cells in another netlist order gave 0.0171 mV at ss, so that bench
+       does not resolve 12 uV.
+
+       The trials below were not kept. Each was judged on the oxide-stress
+       copies of the dac_settle deck (the converter's schematic netlists of
+       commit 7984c0e with the change) or, where marked, on a scratch bench
+       built from the same netlists. That bench holds one booster (WB = 9,
+       the two 6 um VCM switches of cdac1's 16-unit slice, driven through
+       the slice's enable inverter) and one bootstrap cell at 1.19 V in, and
+       the unchanged cells put 2.42 and 2.43 V across M6 there at ff. The
        aim was at most VDD + 0.1 V (2.08, 1.9 and 1.72 V at ff, tt and ss).
 
        * M10, an NMOS of 0.6/0.15 um from VCM (VIN in the bootstrap cells)
@@ -596,34 +623,14 @@ named are scratch runs of one cell at one corner unless a bench is named.
          cdac2, 17 um in the bootstrap cells) to restore the boosted gates.
          dac_settle gave 0.2368, 0.7979 and 0.3084 mV at tt, ss and ff
          (signoff sim), so the wider capacitors were dropped.
-       * M10 of 0.6 um with its gate on an inverter of X, so that it turns on
-         once M3 conducts. This and the next trial are the best trades found.
-         No booster device sees more than 2.05 V at ff, 1.89 V at tt and 1.73
-         V at ss (0.02 ns a conversion above 1.72 V). In the bootstrap cells
-         M2 is off before X falls, and the inverter's input adds to the charge
-         that X dumps onto CBN, so CBP rises 0.12 V above VDD with VG at
-         ground. M1 there sees 2.11 V at ff, 1.95 V at tt and 1.77 V at ss,
-         0.02 to 0.05 ns a conversion above VDD + 0.1 V. dac_settle gave
-         0.2373, 0.7697 and 0.3104 mV at tt, ss and ff (from the same copies),
-         vcm_step 0.5482, 0.4233 and 0.5444 mV, and sample_error 0.0053,
-         0.0081 and 0.0146 mV (copies of the sign-off decks).
-       * The same, with M2 of the bootstrap cells on its own inverter of EN,
-         so that M2 holds CBN until X has fallen, as in the boosters. At ff no
-         device sees more than 2.075 V. At tt M1 of the bootstrap cells sees
-         1.902 V for 0.01 ns, and at ss the bootstrap cells see 1.77 V and the
-         boosters 1.73 V, 0.02 to 0.03 ns a conversion above 1.72 V. In the
-         booster of cdac1's 1-unit slice at ss, CBN still rises by 0.1 V while
-         X falls and VG dips by 0.04 V. dac_settle gave 0.2370, 0.7955 and
-         0.3097 mV at tt, ss and ff, vcm_step 0.5419, 0.4240 and 0.5487 mV,
-         and sample_error 0.0048, 0.0171 and 0.0053 mV (copies of the sign-off
-         decks).
-
-       The unchanged design gives 0.2371, 0.7741 and 0.3049 mV in
-       dac_settle at tt, ss and ff, 0.5517, 0.4256 and 0.5430 mV in
-       vcm_step, and 0.0048, 0.0002 and 0.0131 mV in sample_error (signoff
-       sim for dac_settle at ff and sample_error at tt, copies of the
-       sign-off decks otherwise). With the time step limited to 0.19 ns in
-       place of 0.2 ns, the unchanged dac_settle deck gives 0.3120 mV at ff
-       and 0.8011 mV at ss, so dac_settle differences of a few microvolts
-       lie within that bench's numerical resolution. No such check was run
-       for vcm_step and sample_error.
+       * M10 of 0.6 um on an inverter of X as now drawn, with M2 of the
+         bootstrap cells left on ENB. No booster device sees more than
+         2.05 V at ff, 1.89 V at tt and 1.73 V at ss (0.02 ns a conversion
+         above 1.72 V). In the bootstrap cells M2 is off before X falls, and
+         the inverter's input adds to the charge that X dumps onto CBN, so
+         CBP rises 0.12 V above VDD with VG at ground. M1 there sees 2.11 V
+         at ff, 1.95 V at tt and 1.77 V at ss, 0.02 to 0.05 ns a conversion
+         above VDD + 0.1 V. dac_settle gave 0.2373, 0.7697 and 0.3104 mV at
+         tt, ss and ff (from the same copies), vcm_step 0.5482, 0.4233 and
+         0.5444 mV, and sample_error 0.0053, 0.0081 and 0.0146 mV (copies of
+         the sign-off decks).
