@@ -49,7 +49,7 @@ C {lab_pin.sym} -180 -420 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} -220 -450 0 0 {name=l33 lab=ENM}
 C {lab_pin.sym} -180 -450 0 1 {name=l34 lab=VSS}
 T {discharges the bottom plate} -140 -460 0 0 0.2 0.2 {}
-T {own inverter of EN, so M2 holds CBN until X has fallen, as in the boosters} -140 -600 0 0 0.2 0.2 {}
+T {own minimum inverter of EN, so M2 holds CBN until X has fallen, as in the boosters} -140 -600 0 0 0.2 0.2 {}
 C {gates/inverter.sym} -100 -550 0 0 {name=x5 WN=0.42 WP=0.84 L=0.15}
 C {lab_pin.sym} -140 -550 0 0 {name=l91 lab=EN}
 C {lab_pin.sym} -60 -550 0 1 {name=l92 lab=ENM}
@@ -86,18 +86,19 @@ C {lab_pin.sym} 720 -170 0 1 {name=l52 lab=CBN}
 C {lab_pin.sym} 680 -200 0 0 {name=l53 lab=VG}
 C {lab_pin.sym} 720 -200 0 1 {name=l54 lab=VSS}
 T {ties the M3 gate to the input, so no oxide sees more than VDD} 760 -210 0 0 0.2 0.2 {}
-T {lifts CBN once M3 conducts, which stops the undershoot that put VDD - CBN across M5 and M6} 1000 -300 0 0 0.2 0.2 {}
-C {gates/inverter.sym} 1050 -200 0 0 {name=x4 WN=0.42 WP=0.84 L=0.15}
-C {lab_pin.sym} 1010 -200 0 0 {name=l95 lab=X}
-C {lab_pin.sym} 1090 -200 0 1 {name=l96 lab=XB}
-C {lab_pin.sym} 1050 -240 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} 1050 -160 0 0 {name=l98 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=M10 W=0.6 L=0.15 nf=1 mult=1 ad="'0.6*0.29'" pd="'2*(0.6+0.29)'" as="'0.6*0.29'" ps="'2*(0.6+0.29)'" nrd="'0.29/0.6'" nrs="'0.29/0.6'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -230 0 1 {name=l99 lab=CBN}
-C {lab_pin.sym} 1320 -170 0 1 {name=l100 lab=VIN}
-C {lab_pin.sym} 1280 -200 0 0 {name=l101 lab=XB}
-C {lab_pin.sym} 1320 -200 0 1 {name=l102 lab=VSS}
-T {0.6 um keeps CBN near ground at ff, where 0.42 um lets it fall to -0.13 V} 1360 -210 0 0 0.2 0.2 {}
+T {M10 ties CBN to VIN once M3 conducts, which stops the undershoot that put VDD - CBN across M5 and M6} 1500 -300 0 0 0.2 0.2 {}
+T {minimum size, to load X lightly} 1500 -120 0 0 0.2 0.2 {}
+C {gates/inverter.sym} 1550 -200 0 0 {name=x4 WN=0.42 WP=0.84 L=0.15}
+C {lab_pin.sym} 1510 -200 0 0 {name=l95 lab=X}
+C {lab_pin.sym} 1590 -200 0 1 {name=l96 lab=XB}
+C {lab_pin.sym} 1550 -240 0 0 {name=l97 lab=VDD}
+C {lab_pin.sym} 1550 -160 0 0 {name=l98 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=M10 W=0.6 L=0.15 nf=1 mult=1 ad="'0.6*0.29'" pd="'2*(0.6+0.29)'" as="'0.6*0.29'" ps="'2*(0.6+0.29)'" nrd="'0.29/0.6'" nrs="'0.29/0.6'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -230 0 1 {name=l99 lab=CBN}
+C {lab_pin.sym} 1820 -170 0 1 {name=l100 lab=VIN}
+C {lab_pin.sym} 1780 -200 0 0 {name=l101 lab=XB}
+C {lab_pin.sym} 1820 -200 0 1 {name=l102 lab=VSS}
+T {0.6 um keeps CBN near ground at ff, where 0.42 um lets it fall to -0.13 V} 1860 -210 0 0 0.2 0.2 {}
 T {switch gate discharge, cascoded because VG reaches VIN + VDD} -600 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 50 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 20 0 1 {name=l55 lab=VG}

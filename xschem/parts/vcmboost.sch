@@ -63,18 +63,19 @@ C {lab_pin.sym} 720 -170 0 1 {name=l52 lab=CBN}
 C {lab_pin.sym} 680 -200 0 0 {name=l53 lab=VG}
 C {lab_pin.sym} 720 -200 0 1 {name=l54 lab=VSS}
 T {ties the M3 gate to CBN, so no oxide sees more than VDD} 760 -210 0 0 0.2 0.2 {}
-T {lifts CBN once M3 conducts, which stops the undershoot that put VDD - CBN across M5 and M6} 1000 -300 0 0 0.2 0.2 {}
-C {gates/inverter.sym} 1050 -200 0 0 {name=x2 WN=0.42 WP=0.84 L=0.15}
-C {lab_pin.sym} 1010 -200 0 0 {name=l5 lab=X}
-C {lab_pin.sym} 1090 -200 0 1 {name=l6 lab=XB}
-C {lab_pin.sym} 1050 -240 0 0 {name=l7 lab=VDD}
-C {lab_pin.sym} 1050 -160 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=M10 W=0.6 L=0.15 nf=1 mult=1 ad="'0.6*0.29'" pd="'2*(0.6+0.29)'" as="'0.6*0.29'" ps="'2*(0.6+0.29)'" nrd="'0.29/0.6'" nrs="'0.29/0.6'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -230 0 1 {name=l9 lab=CBN}
-C {lab_pin.sym} 1320 -170 0 1 {name=l10 lab=VCM}
-C {lab_pin.sym} 1280 -200 0 0 {name=l11 lab=XB}
-C {lab_pin.sym} 1320 -200 0 1 {name=l12 lab=VSS}
-T {0.6 um keeps CBN near ground at ff, where 0.42 um lets it fall to -0.13 V} 1360 -210 0 0 0.2 0.2 {}
+T {M10 ties CBN to VCM once M3 conducts, which stops the undershoot that put VDD - CBN across M5 and M6} 1500 -300 0 0 0.2 0.2 {}
+T {minimum size, to load X lightly} 1500 -120 0 0 0.2 0.2 {}
+C {gates/inverter.sym} 1550 -200 0 0 {name=x2 WN=0.42 WP=0.84 L=0.15}
+C {lab_pin.sym} 1510 -200 0 0 {name=l5 lab=X}
+C {lab_pin.sym} 1590 -200 0 1 {name=l6 lab=XB}
+C {lab_pin.sym} 1550 -240 0 0 {name=l7 lab=VDD}
+C {lab_pin.sym} 1550 -160 0 0 {name=l8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=M10 W=0.6 L=0.15 nf=1 mult=1 ad="'0.6*0.29'" pd="'2*(0.6+0.29)'" as="'0.6*0.29'" ps="'2*(0.6+0.29)'" nrd="'0.29/0.6'" nrs="'0.29/0.6'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -230 0 1 {name=l9 lab=CBN}
+C {lab_pin.sym} 1820 -170 0 1 {name=l10 lab=VCM}
+C {lab_pin.sym} 1780 -200 0 0 {name=l11 lab=XB}
+C {lab_pin.sym} 1820 -200 0 1 {name=l12 lab=VSS}
+T {0.6 um keeps CBN near ground at ff, where 0.42 um lets it fall to -0.13 V} 1860 -210 0 0 0.2 0.2 {}
 T {gate discharge, cascoded because VG reaches VCM + VDD} -600 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 50 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 ad="'0.84*0.29'" pd="'2*(0.84+0.29)'" as="'0.84*0.29'" ps="'2*(0.84+0.29)'" nrd="'0.29/0.84'" nrs="'0.29/0.84'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 20 0 1 {name=l55 lab=VG}
