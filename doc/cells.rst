@@ -695,13 +695,15 @@ capacitance of M2's inverter, before that inverter pulls it down, and M2
 sees 1.77 V.
 
 M10 costs some boost. During the undershoot that it removes, M1 topped the
-capacitor up from VDD and the junctions on CBN drew charge from the
-substrate, and that charge is now taken from VCM or VIN. The boosted VCM
-gates peak 35 to 62 mV lower at ff, 25 to 47 mV at tt and 17 to 35 mV at ss
-than in the same copies on commit 7984c0e, and the bootstrapped gates 5 to
-10 mV lower. The dac_settle movement at ss rises by 21 uV, less than a
-smaller time step alone moves it, and vcm_step and sample_error move by
-microvolts (Design failures, vcmboost).
+capacitor up from VDD and the junctions on CBN drew charge from the substrate,
+and that charge is now taken from VCM or VIN. The boosted VCM gates peak 35 to
+62 mV lower at ff, 25 to 47 mV at tt and 17 to 35 mV at ss than in the same
+copies on commit 7984c0e, and the bootstrapped gates 5 to 10 mV lower. The
+dac_settle movement at ss rises by 21 uV, less than a smaller time step alone
+moves it, and vcm_step and sample_error move by microvolts (Design failures,
+vcmboost). The new inverters leak in power-down. The powerdown deck at ff and
+85 C gives 0.914 uA on the schematics of commit 49e56f8 and 0.894 uA with the
+cells as they were before (a copy of the same deck).
 
 The times above 1.8 V of tens of nanoseconds at tt come from devices that
 rest with exactly VDD across their oxide (a node microvolts above VDD counts),
