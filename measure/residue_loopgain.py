@@ -200,15 +200,34 @@ def closed_loop_poles(frequency, gain, poles, zeros, reference=1e8):
     return np.roots(total[::-1]) * 2 * np.pi * reference
 
 
+def ringing_pairs(frequency, gain, poles, zeros, top=500e6, reference=1e8):
+    """Under-damped closed-loop poles (rad/s, upper half) that can ring, least damped first.
+
+    A pair above top lies where the fit has no data to hold it, and a pair
+    within CANCEL of a zero of T is a local resonance that the loop carries
+    through almost unchanged, so neither is counted.
+    """
+    _, loop_zeros, _ = fit_poles(frequency, gain, poles, zeros, reference)
+    kept = []
+    for root in closed_loop_poles(frequency, gain, poles, zeros, reference):
+        if root.imag <= 0 or abs(root) > 2 * np.pi * top:
+            continue
+        if loop_zeros.size and np.min(np.abs(loop_zeros - root)) < CANCEL * abs(root):
+            continue
+        kept.append(root)
+    return sorted(kept, key=lambda root: root.real / abs(root), reverse=True)
+
+
 # Figures of one run folder
 
 POINTS = ["settled", "edge"]
-ORDERS = [(2, 0), (3, 1), (4, 2), (5, 3), (6, 3)]
+ORDERS = [(2, 0), (3, 1), (4, 2), (5, 3), (6, 3), (7, 4), (8, 5)]
 FIT_TOP = 1e9
 FIT_ERROR_DB = 0.5
 POLE_TOP = 500e6
 STAGE_TOP = 200e6
 STAGE_REFERENCE = 1e8
+CANCEL = 0.1
 
 
 def figures(folder):
@@ -232,9 +251,10 @@ def figures(folder):
             raise MeasureError(f"no fit of up to {ORDERS[-1][0]} poles comes within {FIT_ERROR_DB} dB of T at {point}")
 
         # Least damped closed-loop pair: its ring frequency and envelope time constant
-        closed = [root for root in closed_loop_poles(frequency[inside], gain[inside], *order) if root.imag > 0]
-        if closed:
-            ring = max(closed, key=lambda root: root.real / abs(root))
+        pairs = ringing_pairs(frequency[inside], gain[inside], *order, top=POLE_TOP)
+        results.append((f"{point}_ring_pairs", len(pairs)))
+        if pairs:
+            ring = pairs[0]
             results += [(f"{point}_ring_mhz", ring.imag / (2 * math.pi) / 1e6), (f"{point}_ring_tau_ns", -1e9 / ring.real)]
         kept = sorted((pole for pole in poles if pole.imag >= 0 and abs(pole) / (2 * math.pi) <= POLE_TOP), key=abs)
         for number, pole in enumerate(kept, start=1):

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from conftest import printed_figures, run_module, write_dat
+from measure import residue_loopgain
 from measure.residue_loopgain import (NODE_COLUMNS, break_loop, closed_loop_poles, crossover, figures, fit_poles,
-                                      loop_gain, phase_degrees, read_record, stage_poles)
+                                      loop_gain, phase_degrees, read_record, ringing_pairs, stage_poles)
 from measure.waves import MeasureError
 
 FREQUENCY = np.logspace(6, 10, 161)
@@ -227,6 +228,86 @@ def test_figures_of_a_run_folder(tmp_path):
     assert result["edge_ring_tau_ns"] == pytest.approx(expected_ring(poles=(0.5e6, 80e6))[1] * 1e9, rel=1e-3)
     assert result["settled_a_pole_mhz"] == pytest.approx(55, rel=1e-3)
     assert result["edge_o1_pole_mhz"] == pytest.approx(55, rel=1e-3)
+
+
+def resonance(frequency, pole, zero, quality):
+    """Lightly damped pole pair with a zero pair close by, as a local resonance leaves in T."""
+    s = 1j * frequency
+    return (1 + s / (zero * quality) + (s / zero) ** 2) / (1 + s / (pole * quality) + (s / pole) ** 2)
+
+
+def well_damped(frequency):
+    """A loop whose closed-loop poles are all real apart from two nearly cancelled resonances."""
+    s = 1j * frequency
+    main = 100 / ((1 + s / 1e6) * (1 + s / 700e6) * (1 + s / 900e6))
+    return main * resonance(frequency, 80e6, 84e6, 4) * resonance(frequency, 250e6, 260e6, 5)
+
+
+def test_well_damped_loop_is_measured(tmp_path, monkeypatch):
+    for point in ("settled", "edge"):
+        probe_record(tmp_path / f"residue_loopgain_{point}.dat", well_damped(FREQUENCY))
+        node_record(tmp_path / f"residue_loopgain_{point}_nodes.dat")
+    result = dict(figures(tmp_path))
+    unity, margin = crossover(FREQUENCY, well_damped(FREQUENCY))
+    assert result["edge_ugf_mhz"] == pytest.approx(unity / 1e6, rel=1e-6)
+    assert result["edge_pm_deg"] == pytest.approx(margin, abs=1e-6)
+    assert 80 < result["edge_ugf_mhz"] < 95 and 50 < result["edge_pm_deg"] < 65
+    assert result["settled_ring_pairs"] == 0 and result["edge_ring_pairs"] == 0
+    assert "edge_ring_mhz" not in result and "edge_ring_tau_ns" not in result
+    assert result["edge_fit_error_db"] < 0.01
+
+    # Check that the loop needs more than six poles
+    monkeypatch.setattr(residue_loopgain, "ORDERS", residue_loopgain.ORDERS[:5])
+    with pytest.raises(MeasureError, match="no fit of up to 6 poles"):
+        figures(tmp_path)
+
+
+def test_ring_is_found_beside_a_resonance():
+    inside = FREQUENCY <= 1e9
+    loop = two_pole(FREQUENCY) * resonance(FREQUENCY, 250e6, 260e6, 5)
+    pairs = ringing_pairs(FREQUENCY[inside], loop[inside], 4, 2)
+    ring, tau = expected_ring()
+    assert len(pairs) == 1
+    assert pairs[0].imag / (2 * np.pi) == pytest.approx(ring, rel=0.1)
+    assert -1 / pairs[0].real == pytest.approx(tau, rel=0.2)
+
+
+def loop_with_closed_pairs(frequency, pairs, poles=(1e6, 30e6, 200e6, 400e6)):
+    """T = N / D whose closed loop D + N has exactly the given (frequency, damping) pairs."""
+    denominator = np.array([1.0])
+    for pole in poles:
+        denominator = np.polymul(denominator, [1 / (2 * np.pi * pole), 1])
+    closed = np.array([denominator[0]])
+    for pair, damping in pairs:
+        omega = 2 * np.pi * pair
+        closed = np.polymul(closed, [1, 2 * damping * omega, omega ** 2])
+    numerator = np.polysub(closed, denominator)
+    s = 2j * np.pi * frequency
+    return np.polyval(numerator, s) / np.polyval(denominator, s)
+
+
+@pytest.mark.parametrize("pairs", [((100e6, 0.2), (40e6, 0.5)), ((100e6, 0.5), (40e6, 0.2))])
+def test_least_damped_pair_comes_first(pairs):
+    inside = FREQUENCY <= 1e9
+    loop = loop_with_closed_pairs(FREQUENCY, pairs)
+    found = ringing_pairs(FREQUENCY[inside], loop[inside], 4, 3)
+    assert len(found) == 2
+    damping = [-pair.real / abs(pair) for pair in found]
+    assert damping == pytest.approx([0.2, 0.5], rel=1e-3)
+    least = min(pairs, key=lambda pair: pair[1])[0]
+    assert abs(found[0]) / (2 * np.pi) == pytest.approx(least, rel=1e-3)
+
+
+def test_garbled_well_damped_record_fails(tmp_path):
+    for point in ("settled", "edge"):
+        probe_record(tmp_path / f"residue_loopgain_{point}.dat", well_damped(FREQUENCY))
+        node_record(tmp_path / f"residue_loopgain_{point}_nodes.dat")
+    path = tmp_path / "residue_loopgain_edge.dat"
+    lines = path.read_text().splitlines()
+    lines[60] = " ".join(lines[60].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        figures(tmp_path)
 
 
 def test_command_line(tmp_path):
