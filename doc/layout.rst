@@ -2,8 +2,9 @@ Residue stage layout
 ====================
 
 The ring amplifier ``resamp`` is drawn in Magic by ``layout/resamp.tcl``, a
-script that paints every device and wire of the one cell from three tables at
-its top: the transistors, the R_B resistors and the MIM units. Everything else
+script that paints every device and wire of the one cell from four tables at
+its top: the transistors, the R_B resistors, the MIM units and the bank of
+damping resistors. Everything else
 (CDACs, comparators, switches and logic) stays a schematic.
 
 .. image:: resamp_layout.png
@@ -22,12 +23,21 @@ mirror image of its partner. From the bottom up the cell contains:
 - a channel of tracks for the nets of the PMOS row;
 - the PMOS row, in one n-well for each run of devices with the same body (VDD,
   TP or TP2), each well inside its own ring of n-taps;
-- the MIM array.
+- the MIM array, with a bank of damping resistors on each side of it.
 
 Each source, drain and gate reaches its net's track through its own vertical
 metal 1 stub. Nets that run in both channels are joined by vertical metal 3
-bridges, and the MIM array reaches its tracks through metal 3 straps that pass
-over the PMOS row.
+bridges, and the MIM array and the resistor banks reach their tracks through
+metal 3 straps that pass over the PMOS row.
+
+Each bank holds ten horizontal res_high_po bars, one above the other at a
+pitch of 1.4 um. From the bottom they are a dummy, the four segments of the
+A chain, the four segments of the B chain and another dummy. A chain runs
+from AP (or AN) to the midpoint WA (WB for B) that it shares with the other
+half, and its segments are joined end to end in metal 1. The ends of the
+chains (AP, BP, WA and WB) reach the PMOS channel through metal 3 columns
+near the inner ends of the bars, so WA and WB each take one track across the
+axis. Every segment is 31.25 um long, so each resistor is 250 um.
 
 The channels are mirror-symmetric where an offset could arise. The sensitive
 pairs (G1, O1, TOP, A and B) lie nearest their rows, each between two shield
@@ -60,6 +70,9 @@ Matching
      - the same distance from the axis, mirrored
    * - R_B
      - two resistors mirrored about the axis, each with a dummy outside it
+   * - damping resistors (RWA, RWB)
+     - each half of a chain in its own bank, mirrored about the axis, with a
+       dummy bar at each end of the bank
    * - C_AZ, Cf and the CMFB units
      - one array, mirrored about the axis, with dummy units up each side,
        along the top and along the bottom between the straps
@@ -68,7 +81,9 @@ Dummy transistors and resistors have every terminal on their own supply or
 body net, and dummy MIM units have both plates on VSS, so LVS drops them. The
 dummy transistors and resistors are instances of the schematic all the same
 (DN1, DN2, DP1, DP2, RDP and RDN), so that the schematic holds every drawn
-device. The
+device. The dummy bars of the damping banks (RWDAP, RWDAN, RWDBP and RWDBN)
+have both ends on the midpoint of the chain beside them, so LVS drops them as
+well, and it merges each chain's segments in series. The
 VOUT straps cross over to the output devices in metal 4, which keeps them away
 from the TOP straps, because any coupling between TOP and VOUT adds to Cf.
 
@@ -121,6 +136,11 @@ width of one finger and the schematic must simulate what is drawn. W is the
 device's total width, split over its fingers. A finger must be at least 0.42 um wide
 for the low-threshold NMOS and a ``pfet_01v8_lvt`` at least 0.35 um long, or
 ngspice finds no model for the extracted device.
+
+The damping resistors' segment length is ``bank_length`` in the layout script
+and ``DAMPING_LENGTH`` in ``xschem/draw_schematics.py``. You change both
+together, and ``make layout`` refuses a layout whose segments differ from the
+schematic's.
 
 Parasitics
 ----------

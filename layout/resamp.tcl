@@ -107,6 +107,28 @@ set mims {
     CS   5.5 5.5  -7.2   0    right
 }
 
+# Damping resistors across A and B: one bank of bars on each side above the
+# top row, listed from the bottom for the P half, with the inner end first.
+# Each chain runs from its output gate to the midpoint shared with the other
+# half, and a dummy bar closes each end of the bank.
+#   name  inner  outer
+set bank_length 31.25
+set bank {
+    RWDAP  WA    WA
+    RWA4P  WA    WA3P
+    RWA3P  WA2P  WA3P
+    RWA2P  WA2P  WA1P
+    RWA1P  AP    WA1P
+    RWB1P  BP    WB1P
+    RWB2P  WB2P  WB1P
+    RWB3P  WB2P  WB3P
+    RWB4P  WB    WB3P
+    RWDBP  WB    WB
+}
+set bank_nets {WA AP BP WB}
+set bank_inner -19.6
+set bank_pitch 1.4
+
 # Mirrored net pairs, and the P halves of the pairs whose channel tracks are
 # shielded from clocked nets
 set pairs {G1P G1N O1P O1N TOPP TOPN VOUTP VOUTN AP AN BP BN RP RN TP3P TP3N TN3P TN3N PARKP PARKN}
@@ -466,6 +488,23 @@ foreach s $straps {
     lappend landings [list $net $x $row]
 }
 
+# Take each end of the damping chains down to the top channel in metal 3,
+# at mirrored columns near the inner ends of the bars
+set bank_width [res_width $bank_length]
+set bank_head [expr {$bank_inner - 1.28}]
+set bank_columns {}
+foreach net $bank_nets {
+    set x [free_pair $bank_head 1]
+    lappend m3_used $x [expr {-$x}]
+    set other [expr {$net in {WA WB} ? $net : [mirror $net]}]
+    lappend bank_columns [list $net $x] [list $other [expr {-$x}]]
+    foreach name [list $net $other] {
+        if {$name ni $nets(top)} {lappend nets(top) $name}
+    }
+    dict lappend xs(top) $net $x
+    dict lappend xs(top) $other [expr {-$x}]
+}
+
 # Bridge each net that runs in both channels with a vertical in metal 3,
 # mirrored pairs at mirrored columns
 set bridges {}
@@ -816,6 +855,75 @@ foreach jog $jogs {
     }
 }
 
+# Damping resistor banks
+proc bar {x0 y l side} {
+    set body [expr {$l - 0.16}]
+    set u1 0.2
+    set u2 [expr {$u1 + 2.16 + $body}]
+    set heads {}
+    foreach {layer a b} [list xpc $u1 [expr {$u1 + 2.16}] xhrpoly [expr {$u1 + 2.16}] $u2 \
+                             xpc $u2 [expr {$u2 + 2.16}]] {
+        rect $layer [expr {$side * ($x0 + $a)}] $y [expr {$side * ($x0 + $b)}] [expr {$y + 0.35}]
+    }
+    foreach u [list $u1 $u2] {
+        rect mcon [expr {$side * ($x0 + $u + 0.085)}] [expr {$y + 0.08}] \
+            [expr {$side * ($x0 + $u + 2.075)}] [expr {$y + 0.27}]
+        rect m1 [expr {$side * ($x0 + $u + 0.025)}] [expr {$y + 0.05}] \
+            [expr {$side * ($x0 + $u + 2.135)}] [expr {$y + 0.30}]
+        lappend heads [expr {$side * ($x0 + $u + 1.08)}]
+    }
+    return $heads
+}
+set bank_base [expr {$mim_base - 3.0}]
+set bank_x0 [expr {$bank_inner - $bank_width}]
+foreach side {1 -1} {
+    set index 0
+    set previous {}
+    foreach {name inner outer} $bank {
+        set y [expr {$bank_base + $index * $bank_pitch}]
+        lassign [bar $bank_x0 $y $bank_length $side] x_outer x_inner
+        set ends [list $outer $x_outer $inner $x_inner]
+
+        # Join an end to the same net on the bar below
+        if {[llength $previous]} {
+            lassign $previous y_below below
+            foreach {net x} $ends {net_below x_below} $below {
+                if {$net ne $net_below} continue
+                rect m1 [expr {$x - 0.13}] [expr {$y_below + 0.05}] [expr {$x + 0.13}] [expr {$y + 0.30}]
+            }
+        }
+
+        # Short a dummy on its open side
+        if {$outer eq $inner} {
+            set strip [expr {$index == 0 ? $y - 0.55 : $y + 0.64}]
+            rect m1 [expr {min($x_outer, $x_inner) - 0.13}] $strip [expr {max($x_outer, $x_inner) + 0.13}] [expr {$strip + 0.26}]
+            foreach x [list $x_outer $x_inner] {
+                rect m1 [expr {$x - 0.13}] [expr {min($strip, $y + 0.05)}] [expr {$x + 0.13}] [expr {max($strip + 0.26, $y + 0.30)}]
+            }
+        }
+        set previous [list $y $ends]
+        incr index
+    }
+}
+
+# Chain ends down to their tracks
+foreach side {1 -1} {
+    foreach net $bank_nets {
+        set index [expr {[lsearch -exact [lmap {name inner outer} $bank {set inner}] $net]}]
+        set y [expr {$bank_base + $index * $bank_pitch}]
+        set x_head [expr {$side * ($bank_inner - 1.28)}]
+        set name [expr {$side < 0 && $net ni {WA WB} ? [mirror $net] : $net}]
+        set x [lindex [lsearch -inline -index 0 -all $bank_columns $name] [expr {$net in {WA WB} && $side < 0 ? 1 : 0}] 1]
+        set ty [track_y top $name]
+        rect m1 [expr {$x_head - 0.13}] $y [expr {$x_head + 0.13}] [expr {$y + 0.34}]
+        rect via1 [expr {$x_head - 0.13}] [expr {$y + 0.04}] [expr {$x_head + 0.13}] [expr {$y + 0.30}]
+        rect m2 [expr {min($x, $x_head) - 0.2}] $y [expr {max($x, $x_head) + 0.2}] [expr {$y + 0.34}]
+        via2 $x $y
+        rect m3 [expr {$x - 0.2}] [expr {$ty - 0.02}] [expr {$x + 0.2}] [expr {$y + 0.36}]
+        via2 $x $ty
+    }
+}
+
 # Net names on their main tracks, the ports among them numbered
 foreach row {bottom top} {
     dict for {net index} $main($row) {
@@ -846,6 +954,11 @@ foreach {name w l r slot e1 e2} $resistors {
 }
 foreach {name w l x y edge} $mims {
     foreach side {P N} {puts $listing "$name$side cap_mim_m3_1 $w $l 1"}
+}
+foreach {name inner outer} $bank {
+    foreach suffix {P N} {
+        puts $listing "[string range $name 0 end-1]$suffix res_high_po 0.35 $bank_length 1"
+    }
 }
 close $listing
 gds write $out

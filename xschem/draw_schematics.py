@@ -202,6 +202,10 @@ class Sheet:
 
 # Ring amplifier
 
+DAMPING_SEGMENTS = 4
+DAMPING_LENGTH = 31.25
+
+
 def resamp():
     sheet = Sheet('resamp')
     for index, (net, symbol) in enumerate([
@@ -305,6 +309,18 @@ def resamp():
     for index, net in enumerate(['TP3P', 'TN3P', 'TP3N', 'TN3N'], 10):
         sheet.wirecap(f'CW{index}', '1f', net)
 
+    # Damping resistors across A and B, each half drawn as a chain to the shared midpoint
+    damping_note = (f'{2 * DAMPING_SEGMENTS * DAMPING_LENGTH:g} um from AP to AN and from BP to BN: phase margin '
+                    'at the dead-zone edge at ss and -40 C')
+    for net in 'AB':
+        for side in 'PN':
+            nodes = [f'{net}{side}'] + [f'W{net}{index}{side}' for index in range(1, DAMPING_SEGMENTS)] + [f'W{net}']
+            for index in range(DAMPING_SEGMENTS):
+                name = f'RW{net}{index + 1}{side}'
+                sheet.res(name, 0.35, DAMPING_LENGTH, nodes[index + 1], nodes[index], 'VSS',
+                          damping_note if name == 'RWA1P' else '')
+            sheet.res(f'RWD{net}{side}', 0.35, DAMPING_LENGTH, f'W{net}', f'W{net}', 'VSS')
+
     # One half per band, P above N
     for side, y in (('P', 0), ('N', 1500)):
         half(sheet, side, y)
@@ -317,6 +333,13 @@ def resamp():
              'DP1', 'DP2', 'DN1', 'DN2', 'RDP', 'RDN']
     for index, name in enumerate(split):
         sheet.place(name, 120 + 400 * (index % 7), 3500 + 300 * (index // 7))
+
+    # Damping resistors, joined by their labels
+    sheet.text('damping resistors across A and B, with a dummy beside each chain', 0, 4200, 0.4)
+    damping = [name for name in sheet.order if name.startswith('RW')]
+    for index, name in enumerate(damping):
+        sheet.place(name, 120 + 400 * (index % 5), 4400 + 300 * (index // 5),
+                    note_at=(-100, -120) if name == 'RWA1P' else None)
 
     # Estimated wire loads
     loads = [f'CW{i}{s}' for s in 'PN' for i in range(1, 7)] + [f'CW{i}' for i in range(7, 14)]
