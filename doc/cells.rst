@@ -83,8 +83,9 @@ its size. The ring amplifier is drawn as two halves, P above N, with the
 devices that both halves share (the CMFB tail, the tail switches and the CMFB
 switches) in the P half. Its control gates and its estimated wire loads are
 drawn below. Below them are the second halves of the devices that the layout
-draws as two halves, and the layout's dummies, joined to the rest by their
-labels, so that every drawn device is an instance of the schematic.
+draws as two halves, the layout's dummies and the damping resistors, joined
+to the rest by their labels, so that every drawn device is an instance of the
+schematic.
 
 .. image:: resamp_schematic.png
 
@@ -395,8 +396,15 @@ device of each output carries it. This is the stage as it is during the ring,
 when the output leaves the dead zone. The ring column is the least damped
 pair of closed-loop poles (the roots of 1 + T from a rational fit of T), given
 as its frequency and the time constant of its envelope, where a negative time
-constant grows. The O1, A and B poles are one-pole fits of each stage's own
-transfer (O1/G1, A/O1 and B/O1) up to 200 MHz.
+constant grows. The fit takes the lowest order, up to eight poles, that comes
+within 0.5 dB of T up to 1 GHz. A well-damped loop needs the higher orders,
+because T then shows a small resonance near 85 MHz that the ring no longer
+hides. A closed-loop pair within 10 % of a zero of T is such a resonance,
+which the loop passes almost unchanged, so it is left out, as is any pair
+above 500 MHz, where the fit has no data to hold it. When no pair remains,
+the script prints ``ring_pairs = 0`` and the column reads "none". The O1,
+A and B poles are one-pole fits of each stage's own transfer (O1/G1, A/O1
+and B/O1) up to 200 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -422,6 +430,20 @@ transfer (O1/G1, A/O1 and B/O1) up to 200 MHz.
      - -1.3
      - 112, -154
      - 75, 53, 53
+   * - extracted with the damping chains, ss -40 C, settled
+     - 1.2 and 1.1
+     - 33.3
+     - 69.9
+     - 33.5
+     - 80, 8.4
+     - 75, 69, 175
+   * - extracted with the damping chains, ss -40 C, edge
+     - 5.7 and 5.0
+     - 37.0
+     - 98.8
+     - 10.9
+     - 102, 20.3
+     - 74, 69, 67
    * - extracted, tt 27 C, settled
      - 8.3 and 8.6
      - 33.5
@@ -457,7 +479,9 @@ were made by the bench through ``signoff sim`` at ss and -40 C (the first run
 of ``make loopgain``). Their stage poles, the tt rows and the schematic rows
 were made by the same deck and script run directly with ngspice, on folders
 prepared as the bench prepares them, with the kit's tt models and with
-``build/layout/resamp.spice``. All are of commit 9790909.
+``build/layout/resamp.spice``. All are of commit 9790909, except the rows
+with the damping chains (see Ring amplifier damping below), which come from
+the bench through ``signoff sim`` at ss and -40 C on commit e474e5a.
 
 To find the node behind each pole, capacitance was added to one node of
 each half in the small-signal analyses only (a capacitor whose series
@@ -532,6 +556,68 @@ by the fixed CMFB node, and the differential injection on outputs that sit
 at 1.2 and 0.42 V excites some common mode. A change to the damping should
 be judged by the phase margin at the edge point at ss and -40 C as well as by
 settle_ns.
+
+Ring amplifier damping
+----------------------
+
+A res_high_po chain of 250 um (W = 0.35 um) joins AP to AN, and another joins
+BP to BN. Each chain is drawn as four segments of 31.25 um per half (RWA1P to
+RWA4P, RWA1N to RWA4N, and the same for B), which meet at a midpoint shared
+by the two halves (WA and WB). The midpoints carry only the common mode, and
+each bank has a dummy segment at each end (RWDAP, RWDAN, RWDBP and RWDBN)
+with both ends on its midpoint. The chains carry no current while the two
+halves sit at the same level, so the stage-2 bias is unchanged, and they load
+A and B for the differential signal only. At ss and -40 C they give the loop
+10.9 degrees of phase margin at the dead zone's edge, where it had -1.0
+degree, and 33.5 degrees in the dead zone (19.6 before), from the loop-gain
+table above.
+
+The resistance lowers the stage-2 gain at every corner. At the warm corners
+the loop is already well damped, so the lower gain only slows the linear
+tail. That sets the length: 100 to 200 um settle faster at ss and -40 C in
+scratch runs, but each turns the tail at ss and 85 C into a creep of about
+5 ns that misses 30 ns there (see the Design failures document). At 250 um
+the creep stays within the band.
+
+The table gives settle_ns on the extracted stage, from ``signoff sim
+signoff/resamp.toml residue_step`` at each corner and temperature. "Before"
+is the stage without the chains (commits c92f71f and 8938e9c, which draw the
+same stage), and "after" is commit e474e5a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C before, after (ns)
+     - 27 C before, after (ns)
+     - 85 C before, after (ns)
+   * - ss
+     - 43.59, 40.40
+     - 42.01, 29.61
+     - 27.51, 29.57
+   * - tt
+     - 29.38, 27.81
+     - 18.20, 20.45
+     - 15.76, 17.48
+   * - ff
+     - 14.49, 15.96
+     - 12.78, 14.91
+     - 13.27, 14.41
+
+The chains help most where the ring was worst. At ss and 27 C and at tt and
+-40 C the stage now meets 30 ns, and at ss and -40 C the lobes after 20 ns
+fall from about 50 to about 25 mV and reach 1.4 mV by 40 ns, but the last
+crossing of the 0.8 mV band still comes at 40.40 ns. The warm and fast
+corners settle 1 to 2.3 ns later, because the lower stage-2 gain slows their
+linear tail, and at ff and 85 C the step falls from 766.8 to 764.2 mV. The
+output common mode ends 22 to 37 mV higher than before at every corner
+(0.819 V at ss and -40 C, 1.104 V at ff and 85 C). The banks' wiring adds
+about 5 fF to CMX, but the cause of the shift was not traced.
+
+On the same commit (``signoff sim signoff/jurvo.toml``) residue_start gives
+8.43 ns at ss and -40 C and 2.51 ns at ff and 85 C (7.73 and 2.52 ns
+before), residue_loop 0.033 mV and 0.068 mV (0.032 and 0.066 mV before),
+and the power bench 0.823 mW at tt (0.820 mW before).
 
 Power-down current
 ------------------

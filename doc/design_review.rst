@@ -346,11 +346,13 @@ column names.
        wiring capacitor removed still give 35.9 ns, so the wiring is not the
        main cost.
      - serious
-     - open: the stage has not changed since commit a317e37, and CI beccf43
-       gives the same 42.0 ns. A mechanism that damps the ring at cold is still
-       to be chosen, judged by the envelope's time constant at ss and -40 C and
-       by the parking error at ff and 85 C as well as by settle_ns. Listed as
-       residue_settling in signoff/pending.
+     - open: commit e474e5a adds 250 um res_high_po chains from AP to AN and
+       from BP to BN, which damp the ring at cold (lobes after 20 ns of about
+       25 mV in place of 50 mV). The extracted stage now gives 40.40 ns at ss
+       and -40 C and meets 30 ns at every other corner and temperature, with
+       29.57 ns at ss and 85 C, and the step at ff and 85 C falls from 766.8
+       to 764.2 mV. Shorter chains settled faster at cold in scratch runs but
+       made ss and 85 C miss. Listed as residue_settling in signoff/pending.
      - residue_settling in signoff/resamp.toml and signoff/jurvo.toml, with
        residue_stability and residue_startup, at every corner and at -40, 27
        and 85 C. No row holds the 25 % margin of 22.5 ns.
@@ -393,7 +395,8 @@ column names.
        two-pass dry run, searches over free columns, a bridging loop over every
        net, track packing and shield insertion.
      - serious
-     - open: the script is still 838 lines, with procedures such as free_pair,
+     - open: the script is now 967 lines with the damping banks of commit
+       e474e5a, and still has procedures such as free_pair,
        overlaps and track_y. About 300 lines are intended, with procedures for
        a transistor, a resistor, a MIM unit and a tap ring, a placement table
        of one half, an explicit list of wire segments for each net and one
@@ -448,9 +451,11 @@ column names.
        10 ns ring is the loop's own crossover. The O1 and A poles fall from
        138 and about 200 MHz at tt to 75 and 53 to 59 MHz at ss and -40 C,
        while stages 1 and 2 gain enough gain to hold the crossover (the
-       Cells and phases document, section Ring amplifier loop gain). Still
-       open: a damping change that keeps margin at the edge point at ss and
-       -40 C. Listed under residue_settling.
+       Cells and phases document, section Ring amplifier loop gain). The
+       damping chains of commit e474e5a raise the edge point's margin at ss
+       and -40 C to 10.9 degrees and the settled point's to 33.5 degrees
+       (section Ring amplifier damping). Still open: more margin at the edge
+       point at ss and -40 C. Listed under residue_settling.
      - residue_settling at every corner and temperature, and make loopgain
        (phase margin at the settled and edge points at ss and -40 C and tt
        and 27 C).

@@ -430,6 +430,34 @@ named are scratch runs of one cell at one corner unless a bench is named.
        margin is only short at cold. These were scratch copies of the
        residue_step and residue_loopgain run folders with the two resistors
        added to the extracted netlist.
+   * - resamp
+     - The same resistors swept in length, again added without parasitics to
+       the extraction of commit 8938e9c in scratch copies of the residue_step
+       and residue_loopgain run folders. settle_ns for L = 100, 110, 120,
+       150, 200 and 250 um, against 43.59, 42.01 and 27.51 ns without them:
+       at ss and -40 C 33.37, 40.99, 41.45, 42.21, not run and 43.05; at ss
+       and 27 C 32.96, not run, 31.38, not run, not run and 36.52; at ss and
+       85 C 34.12, not run, 33.06, 31.95, 30.75 and 29.98. At tt and -40 C
+       100 um gave 20.59 ns (29.38 without), and at ff and 85 C 100, 120 and
+       250 um gave 18.49, 17.59 and 14.70 ns (13.27 without), with a step of
+       762.9, 763.6 and 765.2 mV (766.8 mV without). The edge point's
+       phase margin at ss and -40 C was 26.9, 22.7, 18.1 and 10.2 degrees for
+       100, 120, 150 and 250 um (-1.0 without), and the settled point's 55.9,
+       50.5, 44.6 and 34.5 degrees (19.6 without). At ss and 85 C the
+       resistors lower the stage-2 gain, so the tail that stays within 2.4 mV
+       from 20 ns without them becomes a creep with a time constant of about
+       5 ns (6.6, 3.4, 1.5 and 0.5 mV at 20, 25, 30 and 35 ns with 120 um).
+       At ss and -40 C settle_ns is the last crossing of a ring whose lobes
+       lie near 1 mV from 32 ns on, so it does not fall steadily with L (the
+       envelope after 32.5 ns is 0.3 to 0.7 mV at 100 um and 0.9 to 1.4 mV at
+       120 um).
+     - 100 to 200 um are not kept, because each of them makes ss and 85 C
+       miss 30 ns, which it met without the resistors. 250 um kept ss and
+       85 C within 30 ns, the only length tried that did, and its worst case
+       (43.05 ns at ss and -40 C) was still under 43.59 ns, so it is drawn in
+       commit e474e5a (see the Ring amplifier damping section of the Cells
+       document). Drawn and extracted it gives 40.40 ns at ss and -40 C and
+       29.57 ns at ss and 85 C.
    * - residue_start bench
      - With its maximum step raised from 0.05 to 0.1 ns to save CPU,
        residue_start at ss and -40 C read 14.2 ns on the extracted stage,

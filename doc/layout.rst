@@ -148,7 +148,9 @@ Parasitics
 The extraction (capacitance only, ``signoff extract signoff/resamp.toml``)
 puts far more wiring on the internal nodes than the schematic's estimated
 loads. The totals below count every extracted capacitor on the net, coupling
-included, for the P half (the N half is within 2 fF).
+included, for the P half (the N half is within 2 fF). AP, BP, CMX, WA and WB
+are of commit e474e5a, where the damping banks added about 8 fF to AP, 6 fF
+to BP and 5 fF to CMX.
 
 .. list-table::
    :header-rows: 1
@@ -164,10 +166,10 @@ included, for the P half (the N half is within 2 fF).
      - 40
    * - AP
      - 2
-     - 17
+     - 23
    * - BP
      - 2
-     - 22
+     - 28
    * - TOPP
      - 4
      - 20
@@ -176,7 +178,7 @@ included, for the P half (the N half is within 2 fF).
      - 32
    * - CMX
      - 1
-     - 45
+     - 50
    * - TP
      - 1
      - 71
@@ -186,6 +188,9 @@ included, for the P half (the N half is within 2 fF).
    * - TP3P, TN3P
      - 1
      - 18, 14
+   * - WA, WB
+     - none
+     - 27, 28
 
 
 Magic counts the metal 4 over a MIM unit as coupling to the unit's bottom
