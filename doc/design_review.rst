@@ -289,18 +289,20 @@ and by small kit-device decks. Findings marked open stand in
        switches of both bootstrap cells also see more than VDD at each
        boost.
      - minor
-     - Measured, not yet mended. On transistors at ff the boosted VCM gates
-       reach 2.43 to 2.45 V in cdac1 and 2.26 V in cdac2, not 2.78 V, and no
-       VCM or top-plate switch sees more than 1.81 V between gate and drain.
-       The stress lies in M5 and M6 of the boosters and bootstrap cells,
-       whose capacitor plate CBN falls to about -0.5 V at each turn-on: 2.41
-       to 2.45 V across the oxide at ff (0.12 to 0.20 ns a conversion above
-       VDD + 0.1 V) and 2.25 V at tt (0.14 to 0.24 ns above 1.95 V), from
-       copies of the dac_settle deck with the terminals saved and
-       measure/oxide_stress.py (the Cells and phases document, section
-       Gate-oxide stress of the boosted switches). The kit's documentation
-       gives only a 1.95 V range in which its models are valid. Still open:
-       limit the CBN undershoot.
+     - Mended in commit 49e56f8. M10 (0.6/0.15 um, its gate on an inverter
+       of X) ties CBN to VCM or VIN once M3 conducts, and the bootstrap
+       cells' M2 has its own inverter of EN, so CBN falls to at most -0.10 V
+       in place of -0.54 V. No device of the boosters and bootstrap cells
+       then has more than 2.075 V between gate and source or drain at ff
+       (under VDD + 0.1 V), 1.902 V at tt (0.01 ns a conversion above 1.9 V)
+       and 1.77 V at ss (0.01 to 0.03 ns a conversion above 1.72 V), and no
+       VCM or top-plate switch more than 1.79 V, from copies of the
+       dac_settle deck with the terminals saved and measure/oxide_stress.py
+       (the Cells and phases document, section Gate-oxide stress of the
+       boosted switches). The boosted VCM gates peak 17 to 62 mV lower.
+       Still open: the small new inverter that drives M2 lets ENM overshoot
+       VDD by 0.15 V at ss, and the kit documents only a 1.95 V range in
+       which its models are valid.
      - none in the sign-off. measure/oxide_stress.py and its tests give the
        figures from a deck with the nodes saved.
    * - G7
