@@ -736,10 +736,14 @@ commit 9790909.
        the transistors', and sndr could pass on time that the transistors never
        get.
      - serious
-     - open: the converter takes the routed delays from
-       spice/jurvo_logic.spice, but the model still derives one logic delay
-       from vdd alone, and model/agreement.tcl compares codes only. Listed as
-       review_n4.
+     - The model takes the same generated table as the converter netlist:
+       the characterisation reads spice/jurvo_logic.spice at the run's supply
+       and gives each group of outputs its slowest routed edge (AMPREQ
+       0.94 ns, GO1 1.54 ns, UP1 and DN1 1.51 ns at ss). The model's window
+       at ss came to 44.17 ns against 43.38 ns in dc16 (signoff sim of the
+       model bench at ss after commit e69bf70, sample 1, and of dc16 at ss
+       on commit 6fe1b07, nominal devices). Still open: model/agreement.tcl
+       compares codes only. Listed as review_n4.
      - none yet. The agreement bench, now part of the sign-off, prints
        max_error_lsb alone.
    * - N5

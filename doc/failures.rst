@@ -777,3 +777,13 @@ named are scratch runs of one cell at one corner unless a bench is named.
          tt, ss and ff (from the same copies), vcm_step 0.5482, 0.4233 and
          0.5444 mV, and sample_error 0.0053, 0.0081 and 0.0146 mV (copies of
          the sign-off decks).
+   * - model
+     - The characterisation stopped with "no capacitance of
+       c.xcdac1.xc16p[0].c1 in the residue deck's device table" once the
+       booster and residue-stage changes of commits 49e56f8 and e474e5a were
+       in (signoff sim of the model bench at ss). The deck's operating point
+       now takes dynamic gmin stepping, and ngspice's note of it, written to
+       stderr, landed inside a line of the device table, because the deck's
+       two output streams went to one file.
+     - The characterisation writes stdout and stderr to separate files,
+       reads the figures from stdout alone and looks for errors in both.

@@ -90,16 +90,17 @@ N) is named. Every name in ``monospace`` is a parameter of the file.
        Both searches share the references, so stage 2 disturbs stage 1.
      - ``vrefp``, ``vrefn``, ``vcm``, ``ref_kick``, ``ref_tau``
    * - logic
-     - ``jurvo_ctrl`` itself. Each output is delayed by the converter
-       netlist's logic delay, 0.6 ns when ``vdd`` is below 1.7 V, 0.25 ns
-       above 1.9 V and 0.35 ns otherwise.
-     - ``vdd``
+     - ``jurvo_ctrl`` itself. Each group of outputs is delayed by the routed
+       logic's slowest edge in that group at the run's supply, as the
+       converter netlist takes it from ``spice/jurvo_logic.spice``.
+     - ``logic_sp``, ``logic_ampreq``, ``logic_go1``, ``logic_go2``,
+       ``logic_search1``, ``logic_search2``, ``logic_code``
 
 Every delay of the decision loop comes from the comparator deck at the run's
 corner. clkgen has no block run yet, so its gate delays are not in the
 parameter file. The model takes them at tt from the schematics' notes and
-scales them with the logic delay, so they are 1.71 times longer at ss and
-0.71 times as long at ff.
+scales them by one flip-flop's clock to Q at the supply, so they are 1.71
+times longer at ss and 0.71 times as long at ff.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +288,13 @@ starting a comment. Every name below must appear exactly once.
    * - ``ref_tau``, ``ref_kick``
      - reference settling time constant (s), and the dip of VREFP - VREFN for
        each unit switched on each side (V)
+   * - ``logic_*``
+     - delay from the logic's launching edge to its outputs (s): SP, AMPREQ,
+       GO1, GO2, UP1 and DN1 (``search1``), UP2 and DN2 (``search2``), DOUT
+       and DVALID (``code``). The characterisation reads the generated table
+       ``spice/jurvo_logic.spice`` at the run's supply and adds d_cosim's
+       share and the 50 ps of the netlist's bridges to each group's slowest
+       rise or fall.
 
 Test parameter files
 --------------------

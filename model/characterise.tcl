@@ -231,8 +231,10 @@ proc run_deck {name {parameters {}}} {
 
     puts "characterise: running $name"
     flush stdout
-    if {[catch {exec /usr/bin/time -f "%U %S" -o $name.time ngspice -b $deck >& $name.log} message]} {
-        fail "$purpose: $name deck failed ($message), see [file join [pwd] $name.log]"
+    # ngspice's notes go to stderr and can land inside a line of the device
+    # table, so the two streams are kept apart and both are read for errors.
+    if {[catch {exec /usr/bin/time -f "%U %S" -o $name.time ngspice -b $deck > $name.log 2> $name.err} message]} {
+        fail "$purpose: $name deck failed ($message), see [file join [pwd] $name.log] and $name.err"
     }
     set handle [open $name.time]
     set times [string trim [read $handle]]
@@ -248,9 +250,12 @@ proc run_deck {name {parameters {}}} {
     set handle [open $name.log]
     set log [string map [list \r \n] [read $handle]]
     close $handle
-    foreach line [split $log \n] {
+    set handle [open $name.err]
+    set errors [string map [list \r \n] [read $handle]]
+    close $handle
+    foreach line [split "$log\n$errors" \n] {
         if {[regexp -nocase {error:|failed!|no such vector|singular matrix|timestep too small|transient op} $line]} {
-            fail "$purpose: the $name deck reported '[string trim $line]', see [file join [pwd] $name.log]"
+            fail "$purpose: the $name deck reported '[string trim $line]', see [file join [pwd] $name.log] and $name.err"
         }
     }
 
@@ -643,6 +648,54 @@ note [format "auto-zero: %.1f uV rms held on the first-stage inputs, C_AZ %.3f o
 note [format "amplification: %.1f uV rms on cdac2's bit-4 bottom plates" \
     [expr {[figure $stage_noise amp_output_noise] * 1e6}]]
 
+# Take the routed logic's delays at this supply from the converter netlist's
+# generated table. Each group takes its slowest edge, plus d_cosim's share and
+# the 50 ps of the netlist's bridges, which the table leaves out.
+purpose logic_*
+set table [file join $root spice jurvo_logic.spice]
+if {![file readable $table]} {
+    fail "$purpose: cannot read $table"
+}
+set handle [open $table]
+set text [read $handle]
+close $handle
+set supply [dict get $parameters vdd]
+set delays [dict create]
+foreach line [split $text \n] {
+    if {![string match ".param tlogic_*" $line]} {
+        continue
+    }
+    if {![regexp {^\.param tlogic_(\w+) = \{vdd < 1\.7 \? ([0-9.]+)n : \(vdd > 1\.9 \? ([0-9.]+)n : ([0-9.]+)n\)\}$} \
+            $line -> name slow fast typical]} {
+        fail "$purpose: cannot read '$line' in $table"
+    }
+    set value [expr {$supply < 1.7 ? $slow : ($supply > 1.9 ? $fast : $typical)}]
+    dict set delays $name [expr {$value * 1e-9}]
+}
+if {![dict exists $delays cosim]} {
+    fail "$purpose: $table gives no tlogic_cosim"
+}
+proc group_delay {delays pattern} {
+    global purpose
+    set slowest {}
+    dict for {name value} $delays {
+        if {[regexp "^(${pattern})_(rise|fall)\$" $name] && ($slowest eq "" || $value > $slowest)} {
+            set slowest $value
+        }
+    }
+    if {$slowest eq ""} {
+        fail "$purpose: the logic table has no delay of $pattern"
+    }
+    return [expr {[dict get $delays cosim] + $slowest + 50e-12}]
+}
+foreach {group_name pattern} {sp sp ampreq ampreq go1 go1 go2 go2 search1 {up1[0-4]|dn1[0-4]}
+        search2 {up2[0-4]|dn2[0-4]} code {dout[0-9]|dvalid}} {
+    parameter logic_$group_name [group_delay $delays $pattern]
+}
+note [format "logic delays from %s: AMPREQ %.2f ns, GO1 %.2f ns, UP1 and DN1 %.2f ns" [file tail $table] \
+    [expr {[dict get $parameters logic_ampreq] * 1e9}] [expr {[dict get $parameters logic_go1] * 1e9}] \
+    [expr {[dict get $parameters logic_search1] * 1e9}]]
+
 # List every name of the interface, in its order
 set names {corner sample vdd vrefp vrefn vcm}
 foreach dac {cdac1 cdac2} {
@@ -659,7 +712,8 @@ lappend names sample_tau sample_noise comp_offset1 comp_offset2 comp_noise comp_
 for {set index 0} {$index < [llength [dict get $fitted tail]]} {incr index} {
     lappend names [format res_tail_%03d $index]
 }
-lappend names res_delay res_swing az_noise res_noise ref_tau ref_kick
+lappend names res_delay res_swing az_noise res_noise ref_tau ref_kick logic_sp logic_ampreq logic_go1 logic_go2 \
+    logic_search1 logic_search2 logic_code
 
 # Write the parameter file
 set handle [open params.txt w]

@@ -25,12 +25,11 @@ module jurvo_model #(
     localparam int RESIDUE_SEED = 52_304;
 
     // Gate delays of clkgen at tt, in ns
-    // clkgen has no block run yet, so these stay tt estimates scaled with the
-    // supply as the converter netlist's logic delay is.
+    // clkgen has no block run yet, so these stay tt estimates, scaled by 0.6 / 0.35
+    // at 1.62 V and 0.25 / 0.35 at 1.98 V, one flip-flop's clock to Q at each supply.
     localparam real PHASE_BUFFER = 0.10;
     localparam real TRACK_DELAY = 0.60;
     localparam real NONOVERLAP = 0.25;
-    localparam real LOGIC_DELAY_TT = 0.35;
 
     // Parameter file
     real vdd, vrefp, vrefn, vcm;
@@ -61,7 +60,8 @@ module jurvo_model #(
     real group2_n [0:5];
     real total1_p, total1_n, total2_p, total2_n;
     real unit_ratio;
-    real logic_delay, gate_scale;
+    real logic_sp, logic_ampreq, logic_go1, logic_go2, logic_search1, logic_search2, logic_code;
+    real gate_scale;
 
     // Statistics for the bench
     real shortest_amplification = 1.0;
@@ -297,6 +297,13 @@ module jurvo_model #(
         res_noise = not_negative("res_noise");
         ref_tau = not_negative("ref_tau");
         ref_kick = not_negative("ref_kick");
+        logic_sp = positive("logic_sp");
+        logic_ampreq = positive("logic_ampreq");
+        logic_go1 = positive("logic_go1");
+        logic_go2 = positive("logic_go2");
+        logic_search1 = positive("logic_search1");
+        logic_search2 = positive("logic_search2");
+        logic_code = positive("logic_code");
 
         for (int index = 0; index < entry_count; index++)
             if (!entry_used[index])
@@ -331,9 +338,7 @@ module jurvo_model #(
         end
         unit_ratio = (total2_p + total2_n) / (total1_p + total1_n);
 
-        // Logic delay as the converter netlist sets it from the supply
-        logic_delay = vdd < 1.7 ? 0.6 : (vdd > 1.9 ? 0.25 : LOGIC_DELAY_TT);
-        gate_scale = logic_delay / LOGIC_DELAY_TT;
+        gate_scale = vdd < 1.7 ? 0.6 / 0.35 : (vdd > 1.9 ? 0.25 / 0.35 : 1.0);
         loaded = 1'b1;
     endtask
 
@@ -368,7 +373,7 @@ module jurvo_model #(
         return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.141592653589793 * u2);
     endfunction
 
-    // Conversion logic, with the netlist's logic delay on every output
+    // Conversion logic, with the routed delay of each group of outputs
 
     logic       ready1, ready2;
     logic       q1 = 1'b0, q2 = 1'b0;
@@ -397,16 +402,16 @@ module jurvo_model #(
         .DVALID (dvalid_logic)
     );
 
-    always @(sp_logic) sp <= #(logic_delay) sp_logic;
-    always @(ampreq_logic) ampreq <= #(logic_delay) ampreq_logic;
-    always @(go1_logic) go1 <= #(logic_delay) go1_logic;
-    always @(go2_logic) go2 <= #(logic_delay) go2_logic;
-    always @(up1_logic) up1 <= #(logic_delay) up1_logic;
-    always @(dn1_logic) dn1 <= #(logic_delay) dn1_logic;
-    always @(up2_logic) up2 <= #(logic_delay) up2_logic;
-    always @(dn2_logic) dn2 <= #(logic_delay) dn2_logic;
-    always @(dout_logic) DOUT <= #(logic_delay) dout_logic;
-    always @(dvalid_logic) DVALID <= #(logic_delay) dvalid_logic;
+    always @(sp_logic) sp <= #(logic_sp / ns) sp_logic;
+    always @(ampreq_logic) ampreq <= #(logic_ampreq / ns) ampreq_logic;
+    always @(go1_logic) go1 <= #(logic_go1 / ns) go1_logic;
+    always @(go2_logic) go2 <= #(logic_go2 / ns) go2_logic;
+    always @(up1_logic) up1 <= #(logic_search1 / ns) up1_logic;
+    always @(dn1_logic) dn1 <= #(logic_search1 / ns) dn1_logic;
+    always @(up2_logic) up2 <= #(logic_search2 / ns) up2_logic;
+    always @(dn2_logic) dn2 <= #(logic_search2 / ns) dn2_logic;
+    always @(dout_logic) DOUT <= #(logic_code / ns) dout_logic;
+    always @(dvalid_logic) DVALID <= #(logic_code / ns) dvalid_logic;
 
     // Clock generator phases
     // Each delayed copy is a transport delay, so a phase is an AND or OR of

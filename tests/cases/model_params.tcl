@@ -173,6 +173,8 @@ proc write_corner {name sample} {
     }
     puts $handle "# - res_tail_*: a table of zeros, so the stage settles on res_tau alone"
     puts $handle "# - res_swing: the architecture's 1.6 Vpp overrange"
+    puts $handle "# - logic_*: one flip-flop's clock to Q from its Liberty, 0.35 ns at tt scaled by"
+    puts $handle "#   the netlist's logic delay, on every output (estimate, not the routed logic)"
     puts $handle "# - ref_tau, ref_kick: the 25 ohm reference source and the refdecap's 10.8 pF"
     puts $handle "#   scaled with the MIM corner; the kick on VREFP - VREFN is one unit's charge"
     puts $handle "#   to 0.4 V on each reference"
@@ -217,6 +219,9 @@ proc write_corner {name sample} {
     line $handle res_noise $res_noise
     line $handle ref_tau $ref_tau
     line $handle ref_kick $ref_kick
+    foreach output {sp ampreq go1 go2 search1 search2 code} {
+        line $handle logic_$output [expr {0.35e-9 * $scale}]
+    }
     close $handle
     puts "model_params: wrote $path"
 }
@@ -260,6 +265,8 @@ proc write_ideal {{suffix ideal} {about ""} {changes {}}} {
         res_gain 16 res_offset 0 res_slew 1e9 res_tau 1e-9 res_tail_step 0.5e-9 res_tail_000 0
         res_tail_001 0 res_delay 0 res_swing 0.8 az_noise 0 res_noise 0
         ref_tau 0.3e-9 ref_kick 0
+        logic_sp 0.35e-9 logic_ampreq 0.35e-9 logic_go1 0.35e-9 logic_go2 0.35e-9
+        logic_search1 0.35e-9 logic_search2 0.35e-9 logic_code 0.35e-9
     }
     foreach name [dict keys $changes] {
         if {![dict exists $values $name]} {
