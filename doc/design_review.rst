@@ -269,8 +269,8 @@ and by small kit-device decks. Findings marked open stand in
        85 C, the shortest amplification window at ss can fall to about
        44 ns, under the 45 ns that residue_step assumes.
      - moderate
-     - open: with the routed logic timing dc16 gives 43.38 ns at ss
-       (commit 6fe1b07). Listed as review_g4.
+     - open: with the routed logic timing dc16 gives 42.94 and 43.14 ns at
+       ss (mismatch samples 1 and 2, CI d175cfc). Listed as review_g4.
      - dc16 (amp_min_ns) at every corner.
    * - G5
      - pfet_01v8_lvt at 0.35 um leaks 205 nA/um at ff and 85 C, more than
@@ -740,9 +740,8 @@ commit 9790909.
        the characterisation reads spice/jurvo_logic.spice at the run's supply
        and gives each group of outputs its slowest routed edge (AMPREQ
        0.94 ns, GO1 1.54 ns, UP1 and DN1 1.51 ns at ss). The model's window
-       at ss came to 44.17 ns against 43.38 ns in dc16 (signoff sim of the
-       model bench at ss after commit e69bf70, sample 1, and of dc16 at ss
-       on commit 6fe1b07, nominal devices). Still open: model/agreement.tcl
+       at ss is 44.17 and 44.59 ns against 42.94 and 43.14 ns in dc16
+       (mismatch samples 1 and 2, CI d175cfc). Still open: model/agreement.tcl
        compares codes only. Listed as review_n4.
      - none yet. The agreement bench, now part of the sign-off, prints
        max_error_lsb alone.
