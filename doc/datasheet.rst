@@ -92,10 +92,9 @@ Every figure is taken without trim. The converter's figures come from the
 transistor circuit with the drawn ring amplifier extracted (capacitance only)
 and every other block as its schematic with estimated wire loads; the model's
 from the real-number model with parameters from block runs at the same corner
-and mismatch seed. "CI ca39bf4" is the run of ``.ci/run`` on a clean clone
-of that commit, whose transistor figures equal those of the run of commit
-beccf43, and "sim COMMIT" a single bench run of ``signoff sim`` on that
-commit. The README's table gives every row at each
+and mismatch seed. "CI bc5c61d" is the run of ``.ci/run`` on a clean clone
+of that commit that the README describes, and "sim COMMIT" a single bench run
+of ``signoff sim`` on that commit. The README's table gives every row at each
 corner. Minimum and maximum are over tt, ss and ff, the residue stage's three
 temperatures and the mismatch samples that each row runs.
 
@@ -112,52 +111,52 @@ temperatures and the mismatch samples that each row runs.
    * - linearity_typ (INL, nominal devices)
      - 2 LSB
      - 
-     - 0.50
+     - 0.48
      - 
-     - schematic, extracted ring amplifier; CI ca39bf4
+     - schematic, extracted ring amplifier; CI bc5c61d
    * - linearity (INL, two mismatch samples)
      - 2 LSB
-     - 0.47
-     - 0.47, 0.48
-     - 1.01
-     - schematic, extracted ring amplifier; CI ca39bf4
+     - 0.48
+     - 0.48, 0.60
+     - 0.91
+     - schematic, extracted ring amplifier; CI bc5c61d
    * - gain error
      - reported
      - 
-     - 0.038 %
+     - -0.019 %
      - 
-     - CI ca39bf4
+     - CI bc5c61d
    * - offset error
      - reported
      - 
-     - -0.125 LSB
+     - 0.25 LSB
      - 
-     - CI ca39bf4
+     - CI bc5c61d
    * - residue settling to 0.1 % (-40 to 85 C)
      - 30 ns
-     - 14.2
-     - 20.6 (27 C)
-     - 42.0 (ss, -40 C)
-     - extracted; CI ca39bf4; missed at ss and tt -40 C, and at ss and 85 C on
-       the first amplification after a power-down
+     - 14.4
+     - 20.4 (27 C)
+     - 40.4 (ss, -40 C)
+     - extracted; CI bc5c61d and signoff/resamp.toml on d175cfc; missed at ss
+       and -40 C
    * - residue ripple in a long hold
      - 0.8 mV
-     - 0.032
-     - 0.051 (27 C)
-     - 0.067
-     - extracted; CI ca39bf4
+     - 0.033
+     - 0.052 (27 C)
+     - 0.068
+     - extracted; CI bc5c61d
    * - residue start-up
      - 20 ns
-     - 3.23
-     - 4.76 (27 C)
-     - 7.73
-     - extracted; CI ca39bf4
+     - 1.93
+     - 3.45 (27 C)
+     - 8.41
+     - extracted; CI bc5c61d
    * - wake-up to the first valid code
      - 1000 ns
-     - 378
      - 379
      - 379
-     - schematic, extracted ring amplifier; CI ca39bf4
+     - 380
+     - schematic, extracted ring amplifier; CI bc5c61d
    * - first code error after wake-up
      - 2 LSB
      - 0
@@ -168,62 +167,62 @@ temperatures and the mismatch samples that each row runs.
      - 1000 ns, 2 LSB
      - 
      - 
-     - 391 ns, 1 LSB
-     - CI ca39bf4
+     - 392 ns, 1 LSB
+     - CI bc5c61d
    * - power-down current (ff, 85 C)
      - 2 uA
      - 
      - 
-     - 0.89 uA
-     - CI ca39bf4
+     - 0.91 uA
+     - CI bc5c61d
    * - active power (tt, 10 MS/s)
      - 1.0 mW
      - 
-     - 0.82 mW
+     - 0.87 mW
      - 
-     - CI ca39bf4
+     - CI bc5c61d
    * - SNDR near Nyquist (ss, samples 1 and 2)
      - 55 dB
-     - 59.7
+     - 60.0
      - 
-     - 60.4
-     - model; CI ca39bf4
+     - 60.3
+     - model; CI bc5c61d
    * - SFDR (stretch)
      - 65 dB
-     - 77.8
+     - 77.3
      - 
      - 81.6
-     - model; CI ca39bf4
+     - model; CI bc5c61d
    * - SNDR at 20 MS/s (stretch)
      - 50 dB
-     - 26.8
+     - 26.0
      - 
-     - 26.9
-     - model; CI ca39bf4; missed
-   * - model against transistors
+     - 26.0
+     - model; CI bc5c61d; missed
+   * - model against transistors (nominal devices)
      - 1 LSB
-     - 1 (tt)
-     - 1
-     - 4 (ss)
-     - model and schematic; make agreement on edc1cd3
+     - 0 (tt)
+     - 0
+     - 1 (ss, ff)
+     - model and schematic, extracted ring amplifier; CI bc5c61d
    * - logic bench failures, unknown outputs
      - 0
      - 
      - 0, 0
      - 
-     - logic in the model; CI ca39bf4
+     - logic in the model; CI bc5c61d
    * - logic setup slack (slow, fast, 5 % derate)
      - 0 ns
-     - 0.101
+     - 0.041
      - 
-     - 0.119
-     - routed logic; CI ca39bf4
+     - 0.096
+     - routed logic; CI bc5c61d
    * - logic hold slack, route violations
      - 0 ns, 0
-     - 0.203
+     - 0.146
      - 
-     - 0.500
-     - routed logic; CI ca39bf4
+     - 0.268
+     - routed logic; CI bc5c61d
 
 Curves
 ------
@@ -232,20 +231,23 @@ Curves
 named below.
 
 DC transfer and INL on the 16 levels at tt, ss and ff (nominal devices at tt,
-both mismatch samples at every corner), from the dc16 runs of CI ca39bf4:
+both mismatch samples at every corner), from the dc16 runs of the CI run of
+commit bc5c61d, whose circuits and simulations commit d175cfc keeps unchanged:
 
 .. image:: transfer_inl.png
    :width: 560
 
 Residue settling of the extracted ring amplifier after a 0.8 V step at 27 C,
-at tt, ss and ff, from the residue_step runs of CI ca39bf4; the
-specification asks for 0.1 % within 30 ns (the grey line):
+at tt, ss and ff, from the residue_step runs of ``signoff run
+signoff/resamp.toml`` on a clean clone of commit d175cfc; the specification
+asks for 0.1 % within 30 ns (the grey line):
 
 .. image:: residue_settling.png
    :width: 560
 
 Spectrum of the real-number model at ss with mismatch sample 1, with the
-parameters that the model bench characterised in the same run (CI ca39bf4):
+parameters that the model bench characterised in the same run (the CI run of
+commit bc5c61d):
 
 .. image:: model_spectrum.png
    :width: 560

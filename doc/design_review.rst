@@ -270,7 +270,7 @@ and by small kit-device decks. Findings marked open stand in
        44 ns, under the 45 ns that residue_step assumes.
      - moderate
      - open: with the routed logic timing dc16 gives 42.94 and 43.14 ns at
-       ss (mismatch samples 1 and 2, CI d175cfc). Listed as review_g4.
+       ss (mismatch samples 1 and 2, CI bc5c61d). Listed as review_g4.
      - dc16 (amp_min_ns) at every corner.
    * - G5
      - pfet_01v8_lvt at 0.35 um leaks 205 nA/um at ff and 85 C, more than
@@ -741,7 +741,7 @@ commit 9790909.
        and gives each group of outputs its slowest routed edge (AMPREQ
        0.94 ns, GO1 1.54 ns, UP1 and DN1 1.51 ns at ss). The model's window
        at ss is 44.17 and 44.59 ns against 42.94 and 43.14 ns in dc16
-       (mismatch samples 1 and 2, CI d175cfc). Still open: model/agreement.tcl
+       (mismatch samples 1 and 2, CI bc5c61d). Still open: model/agreement.tcl
        compares codes only. Listed as review_n4.
      - none yet. The agreement bench, now part of the sign-off, prints
        max_error_lsb alone.

@@ -22,17 +22,20 @@ within 1 us.
 ## Results
 
 Every figure below is from the run of `.ci/run` on a clean clone of commit
-ca39bf4 with an empty HOME (started 2026-12-21 21:06 UTC, 8 cores, `make
-signoff` on 4), called "CI ca39bf4" below, unless its source says otherwise.
-It ended with SIGNOFF OPEN for both configurations (every failing item stands
-in `signoff/pending`), all 220 measurement tests passed, and the logic
-testbench gave 13294 passed, 0 failed with PD raised after time 0 and 11372
-passed, 0 failed with PD high from time 0; `.ci/run` exited 0 after 26
-minutes. Every transistor figure equals that of the run of commit beccf43
-(CI beccf43), because no circuit changed between the two. "sim COMMIT" is
-`signoff sim` of one bench at the named corners on that commit, and "make
-agreement" the comparison of the model with the transistors, which runs
-outside CI.
+bc5c61d with an empty HOME (started 2026-12-22 01:32 UTC, 8 cores, `make
+signoff` on 4), called "CI bc5c61d" below, unless its source says otherwise.
+Its build, its 253 measurement tests and both logic testbenches (14182 and
+12129 checks, 0 failed) passed, and the sign-off of `signoff/jurvo.toml` ran
+every row in 5007 s. That sign-off failed on one item only: the agreement
+bench, new in the sign-off, met its row at every corner, and a row in
+`signoff/pending` under which nothing fails must be removed. The run was
+stopped in its fault stage, the row was removed (commit d175cfc, which
+changes nothing else), and `.ci/run` was started again on a clean clone of
+d175cfc, which was still running when this table was written. The residue stage's own configuration was signed
+off separately on a clean clone of d175cfc (`signoff run -j 4
+signoff/resamp.toml`, 6.5 minutes): SIGNOFF OPEN, DRC, LVS, extraction and
+both layout faults passed, and residue_settling gave the figures below. "sim
+COMMIT" is `signoff sim` of one bench at the named corners on that commit.
 
 The converter rows simulate the drawn residue stage's extracted netlist
 (capacitance only) with every other block as its schematic (estimated wire
@@ -47,49 +50,40 @@ in runs before commit bf3652e, which added a device to the comparator.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| linearity_typ (INL, nominal devices) | 2 LSB | 0.50 |  |  | CI ca39bf4 | met |
-| linearity (INL, two mismatch samples) | 2 LSB | 0.47, 0.48 | 0.48, 0.48 | 0.71, 1.01 | CI ca39bf4 | met; ff with sample 1 read 2.11 LSB with an equivalent DAC decoder on the draws before bf3652e (see `residue_gain_error` in `signoff/pending`) |
-| gain_error, offset_error | reported | 0.038 %, -0.125 LSB |  |  | CI ca39bf4 | reported |
-| residue_settling, converter benches (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI ca39bf4 | pending: missed at ss (-40, 27 C) and tt -40 C, and at ss and 85 C on the first amplification after a power-down (the figures are of the third amplification after a power-down) |
-| residue_settling, signoff/resamp.toml (-40, 27, 85 C) | 30 ns | 30.7, 20.6, 14.2 | 42.0, 41.1, 29.5 | 18.4, 15.4, 15.2 | CI ca39bf4 | pending, as above |
-| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.039, 0.051, 0.065 | 0.032, 0.050, 0.063 | 0.045, 0.059, 0.067 | CI ca39bf4 | met |
-| residue_startup (-40, 27, 85 C) | 20 ns | 4.40, 4.76, 4.95 | 7.73, 7.38, 7.49 | 3.23, 3.45, 3.80 | CI ca39bf4 | met |
-| wakeup_time | 1000 ns | 379 | 379 | 378 | CI ca39bf4 | met |
-| wakeup_error | 2 LSB | 0 | 0 | 1 | CI ca39bf4 | met |
-| wakeup_after_search_time (project) | 1000 ns | 391 | 391 | 390 | CI ca39bf4 | met |
-| wakeup_after_search_error (project) | 2 LSB | 0 | 0 | 1 | CI ca39bf4 | met |
-| powerdown_current (85 C) | 2 uA |  |  | 0.89 | CI ca39bf4 | met |
-| active_power | 1.0 mW | 0.82 |  |  | CI ca39bf4 | met |
-| sndr (model, samples 1 and 2) | 55 dB |  | 60.4, 59.7 |  | CI ca39bf4 | met |
-| sfdr (model, stretch) | 65 dB |  | 81.6, 77.8 |  | CI ca39bf4 | met |
-| sndr_20msps (model, stretch) | 50 dB |  | 26.8, 26.9 |  | CI ca39bf4 | missed (stretch) |
-| model_agreement | 1 LSB | 1 | 4 | 2 | make agreement on edc1cd3, truncation tolerance 7 | pending: not in the sign-off yet |
-| logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | CI ca39bf4 | met |
-| logic_setup_slack (slow, fast) | 0 ns | 0.119, 0.101 |  |  | CI ca39bf4 | met |
-| logic_hold_slack, logic_route | 0 ns, 0 | 0.203, 0 |  |  | CI ca39bf4 | met |
-| tie_code_low, tie_code_high (project) | 511 to 512 | 511, 511 |  |  | CI ca39bf4 | met |
-| comparator_release_decisions (project; nominal, then samples 1 and 2) | at least 40 | 83; 83, 83 | 57; 57, 57 | 101; 105, 104 | CI ca39bf4 | met |
-| comparator_release_wait (project; nominal, then samples 1 and 2) | 9 ns | 4.67; 4.57, 4.53 | 6.65; 6.45, 6.41 | 3.85; 3.69, 3.80 | CI ca39bf4 | met |
-| vcm_step_settled (project) | 1 mV | 0.55 | 0.43 | 0.54 | CI ca39bf4 | met |
-| vcm_step_sign (project) | -1 to -0.75 | -0.83 | -0.85 | -0.82 | CI ca39bf4 | met |
-| dac_settle_movement (project) | 1 mV | 0.24 | 0.77 | 0.30 | CI ca39bf4 | met |
-| sample_error_step (project) | 0.78 mV | 0.0048 | 0.0002 | 0.0131 | CI ca39bf4 | met |
+| linearity_typ (INL, nominal devices) | 2 LSB | 0.48 |  |  | CI bc5c61d | met |
+| linearity (INL, two mismatch samples) | 2 LSB | 0.48, 0.60 | 0.91, 0.77 | 0.90, 0.83 | CI bc5c61d | met |
+| gain_error, offset_error | reported | -0.019 %, 0.25 LSB |  |  | CI bc5c61d | reported |
+| residue_settling, converter benches (-40, 27, 85 C) | 30 ns | 23.2, 20.4, 17.5 | 40.4, 29.6, 29.5 | 16.0, 14.9, 14.4 | CI bc5c61d | pending: missed at ss and -40 C (the figures are of the third amplification after a power-down; the first one after a release was not rerun on this design) |
+| residue_settling, signoff/resamp.toml (-40, 27, 85 C) | 30 ns | 23.2, 20.4, 17.5 | 40.4, 29.6, 29.5 | 16.0, 14.9, 14.4 | signoff run of resamp.toml on d175cfc | pending, as above |
+| residue_stability (-40, 27, 85 C) | 0.8 mV | 0.037, 0.052, 0.066 | 0.033, 0.050, 0.064 | 0.043, 0.055, 0.068 | CI bc5c61d | met |
+| residue_startup (-40, 27, 85 C) | 20 ns | 3.09, 3.45, 3.69 | 8.41, 6.50, 6.48 | 1.93, 2.27, 2.50 | CI bc5c61d | met |
+| wakeup_time | 1000 ns | 379 | 380 | 379 | CI bc5c61d | met |
+| wakeup_error | 2 LSB | 0 | 0 | 1 | CI bc5c61d | met |
+| wakeup_after_search_time (project) | 1000 ns | 391 | 392 | 391 | CI bc5c61d | met |
+| wakeup_after_search_error (project) | 2 LSB | 0 | 0 | 1 | CI bc5c61d | met |
+| powerdown_current (85 C) | 2 uA |  |  | 0.91 | CI bc5c61d | met |
+| active_power | 1.0 mW | 0.87 |  |  | CI bc5c61d | met |
+| sndr (model, samples 1 and 2) | 55 dB |  | 60.3, 60.0 |  | CI bc5c61d | met |
+| sfdr (model, stretch) | 65 dB |  | 81.6, 77.3 |  | CI bc5c61d | met |
+| sndr_20msps (model, stretch) | 50 dB |  | 26.0, 26.0 |  | CI bc5c61d | missed (stretch) |
+| model_agreement (nominal devices) | 1 LSB | 0 | 1 | 1 | CI bc5c61d | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 |  |  | CI bc5c61d | met |
+| logic_setup_slack (slow, fast) | 0 ns | 0.041, 0.096 |  |  | CI bc5c61d | met |
+| logic_hold_slack (slow, fast), logic_route | 0 ns, 0 | 0.268, 0.146, 0 |  |  | CI bc5c61d | met |
+| tie_code_low, tie_code_high (project) | 511 to 512 | 512, 512 |  |  | CI bc5c61d | met |
+| comparator_release_decisions (project; nominal, then samples 1 and 2) | at least 40 | 85; 86, 86 | 62; 60, 61 | 106; 108, 107 | CI bc5c61d | met |
+| comparator_release_wait (project; nominal, then samples 1 and 2) | 9 ns | 4.56; 4.46, 4.41 | 6.42; 6.14, 6.04 | 3.73; 3.63, 3.59 | CI bc5c61d | met |
+| vcm_step_settled (project) | 1 mV | 0.47 | 0.35 | 0.46 | CI bc5c61d | met |
+| vcm_step_sign (project) | -1 to -0.75 | -0.83 | -0.85 | -0.82 | CI bc5c61d | met |
+| dac_settle_movement (project) | 1 mV | 0.46 | 0.74 | 0.51 | CI bc5c61d | met |
+| sample_error_step (project) | 0.78 mV | 0.0073 | 0.0176 | 0.0075 | CI bc5c61d | met |
 
-The drawn residue stage passed DRC (KLayout and Magic) with no error, matched
-its schematic in LVS and was extracted in CI ca39bf4, and the three planted
-faults of `signoff/jurvo.toml` (a comparator input device at half width on
-sndr, which fell to 35 and 39 dB under it in a `signoff sim` of a patched
-copy made before the model took the residue stage's noise, the
-third-stage fault and the logic fault) and the layout fault of
-`signoff/resamp.toml` were caught. The sign-off's CPU time in CI ca39bf4 was
-94.1 core-minutes (88.9 for `signoff/jurvo.toml` and 5.2 for
-`signoff/resamp.toml`) against a budget of 200. CI beccf43 took 347.0
-core-minutes for a sign-off with the same transistor simulations and the same
-results, and a 300 ns copy of the dc16 deck took 112 s of one core at 19:57
-and 33 s at 21:45 UTC on this machine, so the figure follows the host's load; `ci_cpu_time` in
-`signoff/pending` stays until it holds with margin. A row marked pending
-stands in `signoff/pending` with its reason, and the crossed corners of
-`doc/corners.rst` run outside CI with `make crossed`.
+In the sign-off of `signoff/resamp.toml` on d175cfc the drawn residue stage
+passed DRC (KLayout and Magic) with no error and matched its schematic in LVS,
+and both layout faults were caught; its drawn devices matched the schematic's
+instances in `make layout`. The correction fault of `signoff/jurvo.toml` was caught in CI bc5c61d (logic_bench 2765 failures under it) before the run was stopped; its other two faults were not run there. The sign-off's CPU time was not printed, because the run was stopped before `make signoff` ended: the sign-off of `signoff/jurvo.toml` took 5007 s on 4 jobs, which bounds it at 334 core-minutes, against a budget of 200. On this host at that time the same 300 ns copy of the dc16 deck took 122 s of one core with the circuits of commit ca39bf4 and 134 s with those of this design, where it took 33 s on 2026-12-21 at 21:45 UTC, so most of the rise follows the host's speed, 9 % the larger circuit and the rest the agreement bench's three converter runs; `ci_cpu_time` in `signoff/pending` stays. A row marked pending stands in `signoff/pending`
+with its reason, and the crossed corners of `doc/corners.rst` run outside CI
+with `make crossed`.
 
 ## Ports
 
