@@ -516,18 +516,20 @@ bench alone through ``signoff sim``.
 
    * - Corner
      - max_error_lsb
-     - Where the two differ most
+     - Where the two differ
    * - tt
-     - 1
-     - 1 LSB on five levels
+     - 0
+     - nowhere
    * - ss
-     - 4
-     - -0.78 V: 16 on transistors, 12 in the model
+     - 1
+     - 1 LSB at three levels, both ways
    * - ff
-     - 2
-     - 2 LSB at -0.68 V and +0.57 V
+     - 1
+     - the model 1 LSB higher at six levels
 
-These figures come from ``signoff sim benches/agreement.toml agreement`` at
-each corner on commit edc1cd3, with the converter deck's truncation tolerance
-at 7 (the sign-off's converter decks keep ngspice's 1, and so does the script
-now); the specification's limit is 1 LSB.
+These figures come from the agreement bench in CI bc5c61d, with nominal
+devices and the routed logic delays in both; the specification's limit is
+1 LSB. The same bench on commit 7984c0e, before the model took the routed
+delays and the finer residue tail, gave 0 LSB at ss and 2 LSB at ff, where
+the transistors' codes lay 1 LSB under the model's at 14 levels (signoff sim
+of the bench, outside CI).

@@ -133,8 +133,9 @@ its picture in `doc/`, which needs the klayout Python module.
 comparator's schematics (it needs xvfb-run). `make model` runs the
 real-number model on a test parameter file, `make logic-bench` runs the
 logic's self-checking bench around the model, and `make flow` takes the logic
-through the stock OpenROAD flow. Outside CI, `make agreement` compares the
-model with the transistors at tt, ss and ff, `make crossed` runs each
+through the stock OpenROAD flow. `make agreement` runs the sign-off's
+comparison of the model with the transistors at tt, ss and ff on its own.
+Outside CI, `make crossed` runs each
 block's shortest benches at the crossed corners of `doc/corners.rst`,
 `make loopgain` measures the residue stage's loop gain and phase margin at ss
 and -40 C and at tt and 27 C (`doc/cells.rst`), and `make plots` draws the datasheet's curves from a finished sign-off (it needs
