@@ -31,7 +31,7 @@ bench, new in the sign-off, met its row at every corner, and a row in
 `signoff/pending` under which nothing fails must be removed. The run was
 stopped in its fault stage, the row was removed (commit d175cfc, which
 changes nothing else), and `.ci/run` was started again on a clean clone of
-d175cfc, which was still running when this table was written. The residue stage's own configuration was signed
+d175cfc, which was still running when this table was written; its agreement and dc16 figures, finished by then, equal those below. The residue stage's own configuration was signed
 off separately on a clean clone of d175cfc (`signoff run -j 4
 signoff/resamp.toml`, 6.5 minutes): SIGNOFF OPEN, DRC, LVS, extraction and
 both layout faults passed, and residue_settling gave the figures below. "sim
